@@ -1,0 +1,118 @@
+.. ============================================================================
+.. design_review.rst: review findings, fixes and their tests
+.. ============================================================================
+
+Design review of the first integrator
+=====================================
+
+The plan of the first integrator was examined in a review that gave ten findings, and a second review of the plan added three failing cases. This document holds both, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
+
+1 Review table
+--------------
+
+The ten findings of the first review are given in the next table, in the order of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Top-plate switches at 0.9 V barely conduct at ss.
+     - An nfet_01v8 of 10/0.15 um with its source at 0.9 V reads about 13.8 kOhm at ss, 85 C and 1.62 V (790 Ohm at tt), because its threshold with body effect (0.84 V) is above its 0.72 V of gate drive. NMOS switches would need about 700 um per side for 200 Ohm, and the settling budget held no switch term.
+     - High
+     - Both top-plate switches are lvt transmission gates sized at ss (about 70 + 70 um for 150 Ohm), and each switch is sized at its worst voltage at ss. Switch resistance enters the settling budget and switch capacitance enters Cp.
+     - Not built yet: step 3 of the order of work (switch-primitive tests of on-resistance at 0.4, 0.9 and 1.4 V at the three corners, and the settle bench at ss on the extracted integrator).
+   * - 2
+     - A PMOS input pair cannot be biased at 0.9 V.
+     - A pfet_01v8 input device of 100/0.5 um at 225 uA needs its source at 1.97 V at ss, 2.04 V at tt and 2.13 V at ff, above VDDA at each corner. The flicker rule of the plan would still have picked PMOS (4.8 uV against 13.3 uV in band), while the tail node of an NMOS pair sits at only 0.16 to 0.19 V.
+     - Medium
+     - The input pair is NMOS (lvt if needed), and the gm/ID code keeps VDS - VDSAT of the tail device at 50 mV or more at ff and -40 C. The pair area is set by flicker, and its Cgs is carried into Cp and the feedback factor.
+     - Not built yet: step 2 of the order of work (an OTA .op test at the three corners that fails on any device with VDS - VDSAT under 50 mV, and .noise of the pair at the chosen area).
+   * - 3
+     - The settling budget left out the kick through Cf.
+     - When PH2D moves the bottom plates, the summing node jumps by about 0.6 of the 1.07 V step and the output first moves about 0.55 V the wrong way. The OTA then slews about 0.8 V at 0.45 mA into 2.6 pF (4.6 ns against the 2 ns budgeted), which cuts the slack from 9.5 ns to 7 ns before any switch term.
+     - High
+     - The budget counts the kick, slewing at 0.6 mA, the switch time constant and the switch capacitance. It closes at about 16 ns of the 23.5 ns phase at ss.
+     - Not built yet: step 3 of the order of work (the settle bench at ss on the extracted integrator, run once with the drawn switches and once with the schematic switches).
+   * - 4
+     - The settle bench drove the integrator out of its swing.
+     - With +VREF held and y = 7, each cycle adds 0.53 V, and the outputs clip by the third cycle. The short and long runs then end at the same clipped level and error_pct reads about 0, a pass. The first PH2 also started from floating summing nodes, and the default reltol of ngspice allows about 1 mV against the 0.27 mV that 0.05 % of a step is.
+     - High
+     - The bench starts from a defined state through 1 TOhm resistors on SUMP and SUMN, takes a half first step and then alternates full-scale steps (-VREF with y = 8, +VREF with y = 7), each judged PH2 with a long twin from the same start. It prints 100 % when a PH2 end leaves VCM ± 0.3 V and runs with reltol 1e-5 and a maximum step whose halving moves error_pct by less than a tenth of the limit.
+     - Not built yet: step 3 of the order of work (a patched copy with Cf halved that must fail the settling row, and one sample with a 1 mV offset at SUMP).
+   * - 5
+     - The halved-input-pair faults would not fail a row.
+     - With the first budget (flicker 20 uV of 33 uV, gain target 63 dB), halving the pair gives about 39 uV of noise and lowers the gain by about 1.8 dB to 61 dB, so neither row fails. A fault left in the pending list blocks each release.
+     - High
+     - The OTA is sized for minimum current and input capacitance, with about 1.5 dB and 10 % margin at the worst point, and the sizing step predicts the faulted figures and runs the patch on the schematic before layout. A miss that a sound design still leaves is listed with that analysis, and the design is not weakened to catch it.
+     - Not built yet: steps 2 and 4 of the order of work (``signoff sim`` of the ota and loop benches with the patch at ss and at the worst sample before layout, then the two [[fault]] entries).
+   * - 6
+     - N-side weights were read as sums of fourteen elements.
+     - With AC 1 on VREFP and D one-hot at i, N-side unit i sits on VREFN and the other 14 N units on VREFP. The SUMN current is then the sum of the other 14 weights and its spread reads 14 times too small, so an N-side unit 2 % small reads 0.037 % instead of 0.52 %.
+     - Medium
+     - Each side is measured element by element, and the N-side weights are read with AC 1 on VREFN only.
+     - The cap bench behind the caparray_spread, caparray_spread_mc and caparray_systematic rows drives each bottom plate alone with AC 1 and reads the current into the held summing bus of the same side. ``tests/test_weights.py::test_unequal_sides_both_orders`` reads the P and N weights side by side and reports the larger. Not built yet: step 4 of the order of work (the weight part of the loop bench, which inherits the fix, and the dac_unit_shrunk_n fault).
+   * - 7
+     - The noise figure referred the OTA noise through the wrong gain.
+     - The charge kept at the end of PH2 is Cs times the voltage across the units, which refers the OTA noise to the input at unit gain. Reading it across Cf and dividing by Cs/Cf overstates it by (Cs + Cp)/Cs = 1.33, across Cs by 2 and at the outputs by 3.3, enough to fail a sound design. The kT/C hand check covers only PH1 and did not catch it.
+     - Medium
+     - s1 and s2 are the noise of the differential voltage across the 15 units at the end of each phase, and f is the input-referred flicker of the OTA at the summing node, all at unit gain (the plan, Section 6.3).
+     - Not built yet: step 4 of the order of work (a clocked ideal integrator with a known trnoise density that must match the frozen-phase procedure within 1 dB, a case scaled by 2 that must fail, and the held-input trnoise run of the real integrator).
+   * - 8
+     - The in-situ gain was taken with the OTA open at DC.
+     - With SUMP and SUMN held by ideal sources, a mismatch offset of about 0.7 mV times a gain of 1400 puts about 0.9 V on the outputs, and roughly half of the 40 samples saturate. The loop model would then read a large leak and fail sndr_mc on a sound design.
+     - Medium
+     - The gain is read with the 1 TOhm DC loop closed, and the loop bench fails when the operating point of either output leaves VCM ± 0.3 V.
+     - Not built yet: step 4 of the order of work (in-situ gain within 1 dB of the ota bench at the same corner, and a sample with a 1 mV offset).
+   * - 9
+     - The DAC-spread budget used the wrong statistic.
+     - The figure takes the larger side in each of 40 samples, which is the worst of 80 sample standard deviations with 14 degrees of freedom, and its 99th percentile is 1.74 sigma rather than 1.37. With 150 fF units that is 0.093 %, which leaves about 0.06 fF for systematic spread, less than one extra metal3 crossing under a metal4 strap (about 0.067 fF).
+     - Medium
+     - Units are 10 um square (206 fF from the kit's MIM parameters at tt, about 215 fF extracted), giving 0.081 % random spread at the 99th percentile and a systematic target of 0.03 %. Each element track has the same overlap and crossing count against SUMP and SUMN.
+     - ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_centroids_coincide``, ``::test_pairs_adjacent`` and ``::test_dummy_ring_complete``. ``tests/test_weights.py::test_shrunk_unit_hand_calculation`` and ``tests/test_extracted_unit.py::test_unit_capacitance_against_kit_parameters``. The caparray_spread, caparray_spread_mc and caparray_systematic rows, for which the sign-off run of the first caparray gave 0.018 % (tt), 0.016 % (ss) and 0.021 % (ff), and 0.067 % as the worst of 40 mismatch samples. Not built yet: step 4 of the order of work (the dac_spread row on the integrator).
+   * - 10
+     - The CI budget did not close.
+     - 129 bench runs at 30 s are 64.5 core-minutes, dwa_disabled reruns 40 loop samples (20 core-minutes), four faults rebuild and re-extract, and a 200-sample ladder Monte Carlo at 10 s of model loading each is 33 core-minutes. The total came to about 70 to 90 minutes against 60 minutes on 2 cores.
+     - Medium
+     - Each point has a ceiling (loop 15 s, ota 12 s, settle 40 s) and each bench runs one ngspice session. The ladder deck loads only the resistor models of the kit, the trnoise check uses per-cycle variance over a short run, and dwa_disabled is budgeted on a separate line.
+     - CI prints the wall time of each stage. Not built yet: step 3 of the order of work (the budget table redrawn from measured times and the first full run on 2 cores finishing under 55 minutes, once the integrator is extracted).
+
+2 Second review
+---------------
+
+The three cases of the second review are given in the next table. They apply to the plan as drawn, and their fixes come in with steps 2 and 3 of the order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The feedback wiring of the plan integrates with the wrong sign.
+     - With Cf between SUMP and OUTN as the plan draws it, a behavioural clocked integrator (ideal switches and amplifier, Cs 3 pF, Cf 6 pF) gave dV(OUTP - OUTN) = -0.1333 V where the integrator equation (the plan, Section 3.1) gives +0.1333 V. With Cf from SUMP to OUTP and from SUMN to OUTN and the amplifier inputs swapped, it gave +0.1333 V (0.015 % low, the finite-gain error).
+     - High
+     - Cf and the 1 TOhm bench resistors join SUMP to OUTP and SUMN to OUTN, and the OTA inputs are swapped to keep the feedback negative. The settle bench fails unless each step has the sign and size of the integrator equation.
+     - ``tests/test_review_cases.py::test_plan_wiring_integrates_with_the_wrong_sign`` and ``::test_fixed_wiring_follows_the_integrator_equation`` (behavioural ngspice decks). Not built yet: step 3 of the order of work (the integrator with the fixed wiring and the sign and size check of the settle bench). The rule is carried in the pending list until then.
+   * - S2
+     - The output swing leaves no room for the kick through Cf.
+     - By analysis only, because the OTA does not exist yet. The kick through Cf takes an output already at VCM ± 0.3 V to about 0.6 V from VCM, while at ss (VDDA 1.62 V) the PMOS cascode leaves only 20 to 70 mV above VCM + 0.3 V. The CMFB pairs steer fully at about 1.4 times their overdrive (0.2 to 0.3 V).
+     - High
+     - The settle bench gets judged full-scale steps that start near +0.3 V and -0.3 V per side, and others that end there, at each corner and sample, and fails when the output common mode is off VCM at the end of PH2. The OTA and CMFB are designed for that range.
+     - Not built yet: steps 2 and 3 of the order of work (the OTA and CMFB designed for that range, and the edge-of-swing steps and common-mode check of the settle bench).
+   * - S3
+     - A 1 kOhm input path does not sample to 0.01 % in PH1.
+     - A 1 kOhm PH1 path into Cs of 3.35 pF leaves 0.090 % after 23.5 ns (RC deck), and 740 Ohm leaves 0.0076 %. With the kit's MIM at ss and high C, Cs is 3.51 pF (234 fF per 10 um unit), and then 1 kOhm leaves 0.124 % and 740 Ohm leaves 0.0118 %. The limit is about 727 Ohm per side at ss, at the worst input voltage.
+     - Medium
+     - The input transmission gates are sized for 720 Ohm or less over the whole PH1 path at ss, in place of the 1 kOhm of the plan (Section 3.2). A settle twin with a longer PH1 is judged against 0.01 %.
+     - ``tests/test_review_cases.py::test_one_kilohm_input_path_misses_ph1_sampling`` (RC deck at ss, ideal Cs at 1000, 760 and 740 Ohm against the closed form, and the kit's MIM at 1 kOhm). Not built yet: step 3 of the order of work (the input gates sized at ss and the settle twin with a longer PH1).

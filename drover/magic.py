@@ -1,0 +1,149 @@
+# ============================================================================
+# magic.py: Magic Tcl writer and batch runner
+# ============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from drover import tech
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    net: str = ""
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def overlap(self, other):
+        dx = min(self.x2, other.x2) - max(self.x1, other.x1)
+        dy = min(self.y2, other.y2) - max(self.y1, other.y1)
+        return dx * dy if dx > 0 and dy > 0 else 0.0
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: int
+
+
+def _number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+class MagicScript:
+    def __init__(self, cell):
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+            raise LayoutError(f"cell name {cell!r} is not a plain identifier")
+        self.cell = cell
+        self.rects = []
+        self.labels = []
+
+    def rect(self, layer, x1, y1, x2, y2, net=""):
+        if layer not in tech.LAYER:
+            raise LayoutError(f"layer {layer!r} is not in tech.LAYER")
+        for value in (x1, y1, x2, y2):
+            if not tech.on_grid(value):
+                raise LayoutError(f"{layer} edge {value} is off the {tech.GRID} um grid")
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{layer} box ({x1}, {y1}, {x2}, {y2}) is empty")
+        shape = Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3), net)
+        self.rects.append(shape)
+        return shape
+
+    def label(self, text, layer, x1, y1, x2, y2):
+        shape = Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3), text)
+        if any(existing.text == text for existing in self.labels):
+            raise LayoutError(f"port {text} is labelled twice")
+        self.labels.append(Label(text, layer, shape, len(self.labels) + 1))
+        return shape
+
+    def bbox(self):
+        return (min(r.x1 for r in self.rects), min(r.y1 for r in self.rects),
+                max(r.x2 for r in self.rects), max(r.y2 for r in self.rects))
+
+    def tcl(self, mag_dir, gds_path):
+        lines = [
+            "# " + "=" * 76,
+            f"# {self.cell}.tcl: Magic batch layout, written by drover",
+            "# " + "=" * 76,
+            "",
+            "drc off",
+            "units microns",
+            f"cellname rename (UNNAMED) {self.cell}",
+            "proc r {layer x1 y1 x2 y2} {",
+            "    box ${x1}um ${y1}um ${x2}um ${y2}um",
+            "    paint $layer",
+            "}",
+            "",
+            "# shapes",
+        ]
+        for shape in self.rects:
+            coords = " ".join(_number(v) for v in (shape.x1, shape.y1, shape.x2, shape.y2))
+            lines.append(f"r {tech.LAYER[shape.layer]} {coords}")
+
+        lines += ["", "# ports"]
+        for label in self.labels:
+            box = label.rect
+            coords = " ".join(_number(v) + "um" for v in (box.x1, box.y1, box.x2, box.y2))
+            lines.append(f"box {coords}")
+            lines.append(f"label {label.text} FreeSans 0.3 0 0 0 c {tech.LAYER[label.layer]}")
+            lines.append(f"port make {label.port}")
+
+        lines += [
+            "",
+            "# views",
+            "select top cell",
+            f"gds write {Path(gds_path).resolve()}",
+            f"cd {Path(mag_dir).resolve()}",
+            f"save {self.cell}",
+            "quit -noprompt",
+            "",
+        ]
+        return "\n".join(lines)
+
+
+def run_magic(script, log_path, timeout=600):
+    """Run one Magic batch script and fail on any error it prints."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rcfile.is_file():
+        raise LayoutError(f"Magic startup file missing: {rcfile}")
+    try:
+        done = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"magic timed out after {timeout} s on {script}") from error
+    output = done.stdout + done.stderr
+    Path(log_path).write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        detail = "\n".join(errors[:10]) or f"exit code {done.returncode}"
+        raise LayoutError(f"magic failed on {script} (log {log_path}):\n{detail}")
+    return output

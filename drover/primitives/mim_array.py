@@ -1,0 +1,299 @@
+# ============================================================================
+# mim_array.py: common-centroid cap_mim_m3_1 unit array
+# ============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import hdl21 as h
+from sky130_hdl21 import Sky130MimParams
+from sky130_hdl21.primitives import MIM_M3
+
+from drover import tech
+from drover.magic import LayoutError, MagicScript
+
+
+@dataclass(frozen=True)
+class Site:
+    top: str
+    bottom: str
+    track: int
+    kind: str
+
+
+# Unit geometry, relative to the lower-left corner of capm
+TAB          = 0.60    # met3 below capm that carries the via2 to the track
+TOP_INSET    = 0.30    # met4 top-plate landing inside capm
+CONTACT_IN   = 0.50    # capm contact inside capm
+TRACK_WIDTH  = 0.40
+TRACK_PITCH  = 2.00
+BUS_HEIGHT   = 2.00    # met5 summing buses over each row
+STRAP_WIDTH  = 6.00
+
+
+def _ceil_to(value, step):
+    return round(math.ceil(round(value / step, 6)) * step, 3)
+
+
+@dataclass
+class MimArray:
+    """Active sites inside a full ring of dummy units.
+
+    sites maps (column, row) of the active area, origin at its lower left,
+    to a Site; empty places are not allowed. Every active column carries
+    `tracks` met2 tracks of one length; a track no site uses is grounded.
+    """
+
+    name: str
+    columns: int
+    rows: int
+    sites: dict
+    unit: float = 10.0
+    tracks: int = 5
+    ground: str = "VSSA"
+    summing: tuple = ("SUMP", "SUMN")
+    bottom_buses: tuple = ("OUTN", "OUTP")
+    ports: tuple = ()
+    pitch_x: float = field(init=False)
+    pitch_y: float = field(init=False)
+
+    def __post_init__(self):
+        for name, value in (("columns", self.columns), ("rows", self.rows),
+                            ("tracks", self.tracks)):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise LayoutError(f"{name} must be a positive whole number, got {value!r}")
+        if not isinstance(self.unit, (int, float)) or self.unit < tech.RULES["capm.1"]:
+            raise LayoutError(
+                f"unit {self.unit!r} um is under the capm.1 width of {tech.RULES['capm.1']} um")
+        if not tech.on_grid(self.unit):
+            raise LayoutError(f"unit {self.unit} um is off the {tech.GRID} um grid")
+        expected = {(c, r) for c in range(self.columns) for r in range(self.rows)}
+        if set(self.sites) != expected:
+            missing = sorted(expected - set(self.sites))[:3]
+            extra = sorted(set(self.sites) - expected)[:3]
+            raise LayoutError(f"sites do not fill the active area: missing {missing}, extra {extra}")
+        for place, site in self.sites.items():
+            if not (isinstance(site.track, int) and 0 <= site.track < self.tracks):
+                raise LayoutError(f"site {place} track {site.track!r} is not in 0..{self.tracks - 1}")
+            if site.top not in self.summing + (self.ground,):
+                raise LayoutError(f"site {place} top plate {site.top!r} is not a summing bus or ground")
+        self._check_tracks()
+
+        plate = self.unit + 2 * tech.RULES["capm.3"]
+        self.pitch_x = _ceil_to(plate + tech.RULES["capm.2b"], 0.2)
+        self.pitch_y = _ceil_to(self.unit + TAB + tech.MIM_FOREIGN_MET3, 0.2)
+        span = TRACK_PITCH * (self.tracks - 1) + TRACK_WIDTH
+        if span > self.unit - 2 * 0.2:
+            raise LayoutError(f"{self.tracks} tracks do not fit under a {self.unit} um unit")
+
+    # ------------------------------------------------------------------
+    # Nets and tracks
+    # ------------------------------------------------------------------
+
+    def _check_tracks(self):
+        for column in range(self.columns):
+            for track in range(self.tracks):
+                nets = {site.bottom for (c, r), site in self.sites.items()
+                        if c == column and site.track == track}
+                if len(nets) > 1:
+                    raise LayoutError(
+                        f"column {column} track {track} is shared by nets {sorted(nets)}")
+
+    def track_net(self, column, track):
+        """Net of one met2 track; active columns only."""
+        for (c, r), site in self.sites.items():
+            if c == column and site.track == track:
+                return site.bottom
+        return self.ground
+
+    def element_nets(self):
+        buses = set(self.bottom_buses) | {self.ground}
+        return sorted({s.bottom for s in self.sites.values()} - buses)
+
+    # ------------------------------------------------------------------
+    # Geometry
+    # ------------------------------------------------------------------
+
+    def origin(self, ring_column, ring_row):
+        """Lower-left corner of capm, in ring coordinates (ring at 0)."""
+        x = 0.5 + ring_column * self.pitch_x
+        y = 6.0 + ring_row * self.pitch_y
+        return round(x, 3), round(y, 3)
+
+    def track_x(self, ring_column, track):
+        x, _ = self.origin(ring_column, 0)
+        offset = (self.unit - TRACK_PITCH * (self.tracks - 1)) / 2
+        return round(x + offset + TRACK_PITCH * track, 3)
+
+    @property
+    def ring_columns(self):
+        return self.columns + 2
+
+    @property
+    def ring_rows(self):
+        return self.rows + 2
+
+    def layout(self):
+        script = MagicScript(self.name)
+        unit = self.unit
+        margin = tech.RULES["capm.3"]
+        via2 = tech.CONTACT["via2"]
+        via3 = tech.CONTACT["via3"]
+        via4 = tech.CONTACT["via4"]
+        last_column = self.ring_columns - 1
+        last_row = self.ring_rows - 1
+        track_bottom = 0.0
+        track_top = self.origin(0, last_row)[1] + unit
+        bus_y = {"OUTN": (1.0, 2.0), "OUTP": (2.6, 3.6)}
+        ground_band = (4.2, self.origin(0, 0)[1] - TAB)
+
+        def ring(c, r):
+            return c in (0, last_column) or r in (0, last_row)
+
+        # units
+        for c in range(self.ring_columns):
+            for r in range(self.ring_rows):
+                x, y = self.origin(c, r)
+                site = None if ring(c, r) else self.sites[(c - 1, r - 1)]
+                net_bottom = self.ground if site is None else site.bottom
+                net_top = self.ground if site is None else site.top
+                script.rect("met3", x - margin, y - TAB, x + unit + margin, y + unit + margin, net_bottom)
+                script.rect("capm", x, y, x + unit, y + unit, net_top)
+                script.rect("capmc", x + CONTACT_IN, y + CONTACT_IN,
+                            x + unit - CONTACT_IN, y + unit - CONTACT_IN, net_top)
+                script.rect("met4", x + TOP_INSET, y + TOP_INSET,
+                            x + unit - TOP_INSET, y + unit - TOP_INSET, net_top)
+                if site is None:
+                    continue
+
+                # bottom plate down to its track
+                tx = self.track_x(c, site.track)
+                script.rect("via2", tx - via2 / 2, y - 0.46, tx + via2 / 2, y - 0.46 + via2, net_bottom)
+
+                # top plate up to its summing bus, or down to the bottom plate
+                if site.top in self.summing:
+                    centre = y + (2.5 if site.top == self.summing[0] else 7.5)
+                    script.rect("via4", x + unit / 2 - via4 / 2, centre - via4 / 2,
+                                x + unit / 2 + via4 / 2, centre + via4 / 2, net_top)
+                else:
+                    vx = self.track_x(c, (site.track + 2) % self.tracks)
+                    script.rect("met4", vx - 0.4, y - TAB, vx + 0.4, y + TOP_INSET + 0.2, net_top)
+                    script.rect("via3", vx - via3 / 2, y - 0.55, vx + via3 / 2, y - 0.55 + via3, net_top)
+
+        # ring bridges in met3 and met4, with a via3 in each gap
+        for c in range(self.ring_columns):
+            for r in range(self.ring_rows):
+                if not ring(c, r):
+                    continue
+                x, y = self.origin(c, r)
+                if c < last_column and ring(c + 1, r) and r in (0, last_row):
+                    gap_x1, gap_x2 = x + unit + margin, x + self.pitch_x - margin
+                    script.rect("met3", gap_x1, y - TAB, gap_x2, y + unit + margin, self.ground)
+                    script.rect("met4", x + unit - TOP_INSET, y + TOP_INSET,
+                                x + self.pitch_x + TOP_INSET, y + unit - TOP_INSET, self.ground)
+                    mid = (gap_x1 + gap_x2) / 2
+                    script.rect("via3", mid - via3 / 2, y + unit / 2 - via3 / 2,
+                                mid + via3 / 2, y + unit / 2 + via3 / 2, self.ground)
+                if r < last_row and ring(c, r + 1) and c in (0, last_column):
+                    gap_y1, gap_y2 = y + unit + margin, y + self.pitch_y - TAB
+                    script.rect("met3", x - margin, gap_y1, x + unit + margin, gap_y2, self.ground)
+                    script.rect("met4", x + TOP_INSET, y + unit - TOP_INSET,
+                                x + unit - TOP_INSET, y + self.pitch_y + TOP_INSET, self.ground)
+                    mid = (gap_y1 + gap_y2) / 2
+                    script.rect("via3", x + unit / 2 - via3 / 2, mid - via3 / 2,
+                                x + unit / 2 + via3 / 2, mid + via3 / 2, self.ground)
+
+        # met2 tracks, one length for all
+        for c in range(self.ring_columns):
+            for k in range(self.tracks):
+                net = self.ground if c in (0, last_column) else self.track_net(c - 1, k)
+                tx = self.track_x(c, k)
+                script.rect("met2", tx - TRACK_WIDTH / 2, track_bottom,
+                            tx + TRACK_WIDTH / 2, track_top, net)
+
+        # bottom buses and the ground band
+        left, _ = self.origin(0, 0)
+        right = self.origin(last_column, 0)[0] + unit
+        first_active = self.origin(1, 0)[0]
+        last_active = self.origin(last_column - 1, 0)[0] + unit
+        script.rect("met3", left - margin, ground_band[0], right + margin, ground_band[1], self.ground)
+        for net, (y1, y2) in bus_y.items():
+            script.rect("met3", first_active, y1, last_active, y2, net)
+        for c in range(self.ring_columns):
+            for k in range(self.tracks):
+                net = self.ground if c in (0, last_column) else self.track_net(c - 1, k)
+                band = ground_band if net == self.ground else bus_y.get(net)
+                if band is None:
+                    continue
+                tx = self.track_x(c, k)
+                centre = (band[0] + band[1]) / 2
+                if net == self.ground:
+                    centre = ground_band[0] + 0.5
+                script.rect("via2", tx - via2 / 2, centre - via2 / 2, tx + via2 / 2, centre + via2 / 2, net)
+
+        # met5 summing buses and their straps
+        strap = {}
+        for index, net in enumerate(self.summing):
+            column = 0 if index == 0 else last_column
+            x, _ = self.origin(column, 0)
+            strap[net] = (x + (unit - STRAP_WIDTH) / 2, x + (unit + STRAP_WIDTH) / 2)
+        for r in range(1, last_row):
+            _, y = self.origin(0, r)
+            for index, net in enumerate(self.summing):
+                bottom = y + (1.5 if index == 0 else 6.5)
+                if index == 0:
+                    x1, x2 = strap[net][0], last_active
+                else:
+                    x1, x2 = first_active, strap[net][1]
+                script.rect("met5", x1, bottom, x2, bottom + BUS_HEIGHT, net)
+        for index, net in enumerate(self.summing):
+            low = self.origin(0, 1)[1] + (1.5 if index == 0 else 6.5)
+            high = self.origin(0, last_row - 1)[1] + (1.5 if index == 0 else 6.5) + BUS_HEIGHT
+            script.rect("met5", strap[net][0], low, strap[net][1], high, net)
+
+        # ports
+        for c in range(1, last_column):
+            for k in range(self.tracks):
+                net = self.track_net(c - 1, k)
+                if net in self.bottom_buses or net == self.ground:
+                    continue
+                tx = self.track_x(c, k)
+                script.label(net, "met2", tx - TRACK_WIDTH / 2, track_bottom,
+                             tx + TRACK_WIDTH / 2, track_bottom + 0.4)
+        for index, net in enumerate(self.summing):
+            x1, x2 = strap[net]
+            y = self.origin(0, self.ring_rows // 2)[1] + (1.5 if index == 0 else 6.5)
+            script.label(net, "met5", x1, y, x2, y + BUS_HEIGHT)
+        for net, (y1, y2) in bus_y.items():
+            script.label(net, "met3", first_active, y1, first_active + 1.0, y2)
+        script.label(self.ground, "met3", left, ground_band[0], left + 1.0, ground_band[1])
+
+        labelled = [label.text for label in script.labels]
+        if self.ports and sorted(labelled) != sorted(self.ports):
+            raise LayoutError(f"labelled ports {sorted(labelled)} differ from {sorted(self.ports)}")
+        return script
+
+    # ------------------------------------------------------------------
+    # Schematic
+    # ------------------------------------------------------------------
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        params = Sky130MimParams(w=self.unit, l=self.unit)
+
+        def net(name):
+            return getattr(module, name)
+
+        for c in range(self.ring_columns):
+            for r in range(self.ring_rows):
+                inner = 0 < c < self.ring_columns - 1 and 0 < r < self.ring_rows - 1
+                if inner:
+                    site = self.sites[(c - 1, r - 1)]
+                    top, bottom, kind = site.top, site.bottom, site.kind
+                else:
+                    top, bottom, kind = self.ground, self.ground, "dummy"
+                device = MIM_M3(params)(p=net(top), n=net(bottom))
+                setattr(module, f"c{kind}_{c}_{r}", device)
+        return module
