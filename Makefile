@@ -29,7 +29,7 @@ $(VENV)/.done: requirements.txt
 
 netlist layout: $(BUILD)/gds/caparray.gds
 
-$(BUILD)/gds/caparray.gds: venv drover/caparray.py drover/primitives/mim_array.py drover/magic.py drover/tech.py
+$(BUILD)/gds/caparray.gds: drover/caparray.py drover/primitives/mim_array.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.caparray --build $(BUILD)
 
 lef:
@@ -45,7 +45,7 @@ extract: layout
 signoff: layout
 	signoff run signoff/integrator.toml
 
-test: venv layout
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 clean:

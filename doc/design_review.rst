@@ -57,7 +57,7 @@ The ten findings of the first review are given in the next table, in the order o
      - With AC 1 on VREFP and D one-hot at i, N-side unit i sits on VREFN and the other 14 N units on VREFP. The SUMN current is then the sum of the other 14 weights and its spread reads 14 times too small, so an N-side unit 2 % small reads 0.037 % instead of 0.52 %.
      - Medium
      - Each side is measured element by element, and the N-side weights are read with AC 1 on VREFN only.
-     - The cap bench behind the caparray_spread, caparray_spread_mc and caparray_systematic rows drives each bottom plate alone with AC 1 and reads the current into the held summing bus of the same side. ``tests/test_weights.py::test_unequal_sides_both_orders`` reads the P and N weights side by side and reports the larger. Not built yet: step 4 of the order of work (the weight part of the loop bench, which inherits the fix, and the dac_unit_shrunk_n fault).
+     - The cap bench behind the caparray_spread, caparray_spread_mc and caparray_systematic rows drives each bottom plate alone with AC 1 and reads the current into the held summing bus of the same side. ``tests/test_weights.py::test_unequal_sides_both_orders`` reads the P and N weights side by side and reports the larger. The fault caparray_unit_shrunk_n (one N-side unit 2 % small) must fail caparray_spread, and read 0.482 % in the first fault run. Not built yet: step 4 of the order of work (the weight part of the loop bench, which inherits the fix, and the dac_unit_shrunk_n fault).
    * - 7
      - The noise figure referred the OTA noise through the wrong gain.
      - The charge kept at the end of PH2 is Cs times the voltage across the units, which refers the OTA noise to the input at unit gain. Reading it across Cf and dividing by Cs/Cf overstates it by (Cs + Cp)/Cs = 1.33, across Cs by 2 and at the outputs by 3.3, enough to fail a sound design. The kT/C hand check covers only PH1 and did not catch it.
@@ -75,7 +75,7 @@ The ten findings of the first review are given in the next table, in the order o
      - The figure takes the larger side in each of 40 samples, which is the worst of 80 sample standard deviations with 14 degrees of freedom, and its 99th percentile is 1.74 sigma rather than 1.37. With 150 fF units that is 0.093 %, which leaves about 0.06 fF for systematic spread, less than one extra metal3 crossing under a metal4 strap (about 0.067 fF).
      - Medium
      - Units are 10 um square (206 fF from the kit's MIM parameters at tt, about 215 fF extracted), giving 0.081 % random spread at the 99th percentile and a systematic target of 0.03 %. Each element track has the same overlap and crossing count against SUMP and SUMN.
-     - ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_centroids_coincide``, ``::test_pairs_adjacent`` and ``::test_dummy_ring_complete``. ``tests/test_weights.py::test_shrunk_unit_hand_calculation`` and ``tests/test_extracted_unit.py::test_unit_capacitance_against_kit_parameters``. The caparray_spread, caparray_spread_mc and caparray_systematic rows, for which the sign-off run of the first caparray gave 0.018 % (tt), 0.016 % (ss) and 0.021 % (ff), and 0.067 % as the worst of 40 mismatch samples. Not built yet: step 4 of the order of work (the dac_spread row on the integrator).
+     - ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_centroids_coincide``, ``::test_pairs_adjacent`` and ``::test_dummy_ring_complete``. ``tests/test_weights.py::test_shrunk_unit_hand_calculation`` and ``tests/test_extracted_unit.py::test_unit_capacitance_against_kit_parameters``. The faults caparray_unit_shrunk_p and caparray_unit_shrunk_n. The caparray_spread, caparray_spread_mc and caparray_systematic rows, for which the sign-off run of the first caparray gave 0.018 % (tt), 0.016 % (ss) and 0.021 % (ff), and 0.067 % as the worst of 40 mismatch samples. Not built yet: step 4 of the order of work (the dac_spread row on the integrator).
    * - 10
      - The CI budget did not close.
      - 129 bench runs at 30 s are 64.5 core-minutes, dwa_disabled reruns 40 loop samples (20 core-minutes), four faults rebuild and re-extract, and a 200-sample ladder Monte Carlo at 10 s of model loading each is 33 core-minutes. The total came to about 70 to 90 minutes against 60 minutes on 2 cores.

@@ -55,7 +55,7 @@ SNT2     tn   sumn   ph2  0 swm
 EOUTP    outp vcm    sump sumn {gain/2}
 EOUTN    outn vcm    sumn sump {gain/2}
 
-* feedback as Section 6.2 draws it
+* feedback as drover-cells architecture, Section 6.2, draws it
 CFP      sump outn   {cf}
 RFP      sump outn   1T
 CFN      sumn outp   {cf}

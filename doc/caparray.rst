@@ -1,0 +1,124 @@
+.. ============================================================================
+.. caparray.rst: datasheet of the DAC and feedback capacitor array
+.. ============================================================================
+
+caparray: DAC and feedback capacitor array
+==========================================
+
+caparray holds the 15 DAC units and the 30 integrating (Cf) units of each side of the first integrator, in one common-centroid array of cap_mim_m3_1 units inside a full ring of dummy units. Each DAC element is one unit that samples the input in PH1 and carries the reference charge in PH2, so its weight sets the DAC linearity that data weighted averaging has to shape (Broadband Sigma-Delta A/D Converters, Sections 2.4 and 5.3). The array is written by ``drover.caparray`` through the ``mim_array`` primitive.
+
+1 Pins
+------
+
+The pins are given in the next table. Every pin is a label on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Description
+   * - BP0 to BP14
+     - met2, bottom edge
+     - Bottom plate of P-side DAC element i
+   * - BN0 to BN14
+     - met2, bottom edge
+     - Bottom plate of N-side DAC element i
+   * - SUMP, SUMN
+     - met5, left and right straps
+     - Top plates of each side (the OTA summing nodes)
+   * - OUTP, OUTN
+     - met3, bottom buses
+     - Bottom plates of the Cf units of each side (the OTA outputs)
+   * - VSSA
+     - met3, ground band
+     - Both plates of every dummy unit, and every unused track
+
+2 Placement
+-----------
+
+The active area is 13 columns by 7 rows. The DAC units fill the middle three rows, and the Cf units the rest in a checkerboard of P and N. The centre unit is an inner dummy, because fifteen units with integer positions can only share a centroid on a unit position. The placement is shown below with the top row first (Pn and Nn are DAC element n, p and n are Cf units, X is the inner dummy).
+
+.. code-block:: text
+
+   p   n   p   n   p   n   p   n   p   n   p   n   p
+   n   p   n   p   n   p   n   p   n   p   n   p   n
+   p   n   P11 N11 P12 N12 N8  N13 P13 N14 P14 n   p
+   N5  P5  N6  P6  N7  P7  X   P8  N9  P9  P4  P10 N10
+   p   n   P0  N0  P1  N1  P2  N2  P3  N3  N4  n   p
+   n   p   n   p   n   p   n   p   n   p   n   p   n
+   p   n   p   n   p   n   p   n   p   n   p   n   p
+
+The P-side and N-side DAC units share one centroid on the centre unit, and so do the P-side and N-side Cf units. Element i of the P side touches element i of the N side. Thirteen pairs share an edge, element 4 is a vertical pair and element 8 a diagonal one. Note that fifteen pairs cannot share one centroid if every pair shares an edge, because the P-to-N offsets of such pairs never sum to zero.
+
+3 Unit and routing
+------------------
+
+The unit is a 10 um square capm (206 fF at tt from the kit's MIM parameters), on a pitch of 11.6 um by 12.0 um. The pitch is set by the 1.34 um that Magic keeps between a capm and any foreign metal3, which is capm.2b measured from the plate plus capm.3. The bottom plate extends 0.6 um below the capm to carry a via2 down to its track, and the top plate lands on a metal4 square through a mimcc array.
+
+Every column carries five metal2 tracks of one length, from the bottom edge of the cell to the top of the dummy ring, under the bottom plates of its own units. Tracks 0 to 2 carry the DAC units of the three middle rows, track 3 collects the P-side Cf units and track 4 the N-side ones. A track that no unit uses is tied to VSSA. Each row carries a SUMP and a SUMN bus in metal5 over the units, so every DAC track crosses the same seven SUMP and seven SUMN buses with the same overlap, and under the bottom plates it is shielded from them.
+
+4 Characteristics
+-----------------
+
+The figures below come from the sign-off run of this caparray (``signoff run signoff/integrator.toml``) and from ``signoff sim signoff/integrator.toml cap`` at each corner, both on the extracted layout with parasitic capacitance. The cap bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V, drives one bottom plate at a time with AC 1 at 1 MHz and reads the current into the summing bus of the same side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Unit weight (fF)
+     - 214.98
+     - 243.0
+     - 188.9
+     -
+   * - P-side weight spread (%)
+     - 0.0116
+     - 0.0103
+     - 0.0132
+     - 0.1 (stretch 0.03)
+   * - N-side weight spread (%)
+     - 0.0185
+     - 0.0164
+     - 0.0210
+     - 0.1 (stretch 0.03)
+   * - P to N total weight (%)
+     - +0.0031
+     - +0.0028
+     - +0.0035
+     -
+
+Over 40 mismatch samples at tt the worse side reached 0.0670 % (sample 31, where the P side read 0.0535 % and the N side 0.0670 %). The P side ranged from 0.0270 % to 0.0649 % and the N side from 0.0358 % to 0.0670 %, against the 0.1 % limit of caparray_spread_mc.
+
+The extracted unit is 8.9 fF above the 206.0 fF of the kit's model at tt. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
+
+The systematic spread comes mostly from the elements at the ends of the middle row. Element 4 reads 0.027 % (P) and 0.046 % (N) above the mean, and N5 0.030 % below it, because their neighbours are Cf units of either side instead of DAC units.
+
+The array measures 19 364 um2 (the caparray.area_um2 figure of the sign-off run), against about 25 000 um2 in the area budget.
+
+5 Checks
+--------
+
+The checks of the array are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+   * - DRC (KLayout deck and Magic), LVS, extraction
+     - ``signoff run``, cell caparray
+   * - Weight spread at the three corners and over 40 samples
+     - Rows caparray_spread, caparray_spread_mc and caparray_systematic
+   * - One P-side or N-side DAC unit 2 % small must fail caparray_spread
+     - Faults caparray_unit_shrunk_p and caparray_unit_shrunk_n (0.485 % and 0.482 % at ff against 0.49 % by hand)
+   * - Centroids, adjacency, dummy ring, track length, overlap and crossings
+     - ``tests/test_caparray.py``
+   * - Extracted unit against the kit's MIM parameters
+     - ``tests/test_extracted_unit.py``
+   * - Netlist models
+     - ``tests/test_netlist.py``
