@@ -117,13 +117,19 @@ class MimArray:
     def origin(self, ring_column, ring_row):
         """Lower-left corner of capm, in ring coordinates (ring at 0)."""
         x = 0.5 + ring_column * self.pitch_x
-        y = 6.0 + ring_row * self.pitch_y
+        y = self.ground_band[1] + TAB + ring_row * self.pitch_y
         return round(x, 3), round(y, 3)
 
     def track_x(self, ring_column, track):
         x, _ = self.origin(ring_column, 0)
         offset = (self.unit - TRACK_PITCH * (self.tracks - 1)) / 2
         return round(x + offset + TRACK_PITCH * track, 3)
+
+    @property
+    def ground_band(self):
+        """Metal3 band under the ring, above the bottom buses."""
+        bottom = 1.0 + 1.6 * len(self.bottom_buses)
+        return bottom, bottom + 1.2
 
     @property
     def ring_columns(self):
@@ -144,8 +150,9 @@ class MimArray:
         last_row = self.ring_rows - 1
         track_bottom = 0.0
         track_top = self.origin(0, last_row)[1] + unit
-        bus_y = {"OUTN": (1.0, 2.0), "OUTP": (2.6, 3.6)}
-        ground_band = (4.2, self.origin(0, 0)[1] - TAB)
+        bus_y = {net: (1.0 + 1.6 * index, 2.0 + 1.6 * index)
+                 for index, net in enumerate(self.bottom_buses)}
+        ground_band = self.ground_band
 
         def ring(c, r):
             return c in (0, last_column) or r in (0, last_row)
@@ -227,8 +234,6 @@ class MimArray:
                     continue
                 tx = self.track_x(c, k)
                 centre = (band[0] + band[1]) / 2
-                if net == self.ground:
-                    centre = ground_band[0] + 0.5
                 script.rect("via2", tx - via2 / 2, centre - via2 / 2, tx + via2 / 2, centre + via2 / 2, net)
 
         # met5 summing buses and their straps
