@@ -29,6 +29,9 @@ TRACK_WIDTH  = 0.40
 TRACK_PITCH  = 2.00
 BUS_HEIGHT   = 2.00    # met5 summing buses over each row
 STRAP_WIDTH  = 6.00
+BUS_FIRST    = 1.00    # met3 buses under the array, from the bottom edge
+BUS_PITCH    = 1.60
+BUS_WIDTH    = 1.00
 
 
 def _ceil_to(value, step):
@@ -128,8 +131,12 @@ class MimArray:
     @property
     def ground_band(self):
         """Metal3 band under the ring, above the bottom buses."""
-        bottom = 1.0 + 1.6 * len(self.bottom_buses)
+        bottom = self.bottom_bus(len(self.bottom_buses))[0]
         return bottom, bottom + 1.2
+
+    def bottom_bus(self, index):
+        y = BUS_FIRST + BUS_PITCH * index
+        return round(y, 3), round(y + BUS_WIDTH, 3)
 
     @property
     def ring_columns(self):
@@ -150,8 +157,7 @@ class MimArray:
         last_row = self.ring_rows - 1
         track_bottom = 0.0
         track_top = self.origin(0, last_row)[1] + unit
-        bus_y = {net: (1.0 + 1.6 * index, 2.0 + 1.6 * index)
-                 for index, net in enumerate(self.bottom_buses)}
+        bus_y = {net: self.bottom_bus(index) for index, net in enumerate(self.bottom_buses)}
         ground_band = self.ground_band
 
         def ring(c, r):
