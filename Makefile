@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 BUILD       := build
 CELLS       := caparray
 
-.PHONY: all venv netlist layout lef extract signoff test clean
+.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom clean
 
 all: venv layout signoff
 
@@ -27,13 +27,21 @@ $(VENV)/.done: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
-netlist layout: $(BUILD)/gds/caparray.gds
+netlist: $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice
+
+layout: $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice
 
 $(BUILD)/gds/caparray.gds: drover/caparray.py drover/primitives/mim_array.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.caparray --build $(BUILD)
 
+$(BUILD)/spice/ota.spice: drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py data/gmid/*.csv | $(VENV)/.done
+	$(PYTHON) -m drover.ota --build $(BUILD)
+
 lef:
-	@echo "lef: no LEF view until the integrator is laid out (caparray has none)"
+	@echo "$(BUILD)/spice/ota.spice: drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py data/gmid/*.csv | $(VENV)/.done
+	$(PYTHON) -m drover.ota --build $(BUILD)
+
+lef: no LEF view until the integrator is laid out (caparray has none)"
 
 extract: layout
 	signoff extract signoff/integrator.toml $(CELLS)
@@ -47,6 +55,12 @@ signoff: layout
 
 test: layout
 	$(PYTHON) -m pytest -q tests
+
+check-headroom: $(BUILD)/spice/ota.spice
+	$(PYTHON) -m drover.headroom $(BUILD)/spice/ota.spice --build $(BUILD)/headroom
+
+gmid: | $(VENV)/.done
+	$(PYTHON) -m drover.gmid --out data/gmid
 
 clean:
 	rm -rf $(BUILD)

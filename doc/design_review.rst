@@ -5,7 +5,7 @@
 Design review of the first integrator
 =====================================
 
-The plan of the first integrator was examined in a review that gave ten findings, and a second review of the plan added three failing cases. This document holds both, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
+The plan of the first integrator was examined in a review that gave ten findings, a second review of the plan added three failing cases, and a review of the OTA revision added four more. This document holds all three, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
 
 1 Review table
 --------------
@@ -33,7 +33,7 @@ The ten findings of the first review are given in the next table, in the order o
      - A pfet_01v8 input device of 100/0.5 um at 225 uA needs its source at 1.97 V at ss, 2.04 V at tt and 2.13 V at ff, above VDDA at each corner. The flicker rule of the plan would still have picked PMOS (4.8 uV against 13.3 uV in band), while the tail node of an NMOS pair sits at only 0.16 to 0.19 V.
      - Medium
      - The input pair is NMOS (lvt if needed), and the gm/ID code keeps VDS - VDSAT of the tail device at 50 mV or more at ff and -40 C. The pair area is set by flicker, and its Cgs is carried into Cp and the feedback factor.
-     - Not built yet: step 2 of the order of work (an OTA .op test at the three corners that fails on any device with VDS - VDSAT under 50 mV, and .noise of the pair at the chosen area).
+     - ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere`` (.op of every OTA device at the three corners, at balance and with the outputs at VCM +-0.2 V, failing under 50 mV; least 73.9 mV at ss and 100.9 mV at ff), with ``::test_bias_past_the_limit_fails`` and ``::test_bias_just_inside_the_limit_passes`` on the cases under tests/cases/ota. The ota bench's .noise of the chosen pair (lvt, 80/0.25 um a side): 3.87 uV of in-band flicker at tt and 4.40 uV at ss (the OTA datasheet, Section 5).
    * - 3
      - The settling budget left out the kick through Cf.
      - When PH2D moves the bottom plates, the summing node jumps by about 0.6 of the 1.07 V step and the output first moves about 0.55 V the wrong way. The OTA then slews about 0.8 V at 0.45 mA into 2.6 pF (4.6 ns against the 2 ns budgeted), which cuts the slack from 9.5 ns to 7 ns before any switch term.
@@ -51,7 +51,7 @@ The ten findings of the first review are given in the next table, in the order o
      - With the first budget (flicker 20 uV of 33 uV, gain target 63 dB), halving the pair gives about 39 uV of noise and lowers the gain by about 1.8 dB to 61 dB, so neither row fails. A fault left in the pending list blocks each release.
      - High
      - The OTA is sized for minimum current and input capacitance, with about 1.5 dB and 10 % margin at the worst point, and the sizing step predicts the faulted figures and runs the patch on the schematic before layout. A miss that a sound design still leaves is listed with that analysis, and the design is not weakened to catch it.
-     - Not built yet: steps 2 and 4 of the order of work (``signoff sim`` of the ota and loop benches with the patch at ss and at the worst sample before layout, then the two [[fault]] entries).
+     - ``python -m drover.sizing --halved-pair`` predicts 61.8 to 61.0 dB at ss. ``signoff sim signoff/integrator.toml ota --schematic`` on a patched copy gave 60.87 dB at ss and 62.73 dB in the worst sample, over the 60 dB row, because the NMOS side sets the gain. The [[fault]] input_pair_halved_gain runs in the sign-off faults check, misses, and is listed pending with that analysis (the OTA datasheet, Section 6). Not built yet: step 4 of the order of work (input_pair_halved_noise with the loop bench, expected to miss by the same kind of analysis).
    * - 6
      - N-side weights were read as sums of fourteen elements.
      - With AC 1 on VREFP and D one-hot at i, N-side unit i sits on VREFN and the other 14 N units on VREFP. The SUMN current is then the sum of the other 14 weights and its spread reads 14 times too small, so an N-side unit 2 % small reads 0.037 % instead of 0.52 %.
@@ -86,7 +86,7 @@ The ten findings of the first review are given in the next table, in the order o
 2 Second review
 ---------------
 
-The three cases of the second review are given in the next table. They apply to the plan as drawn, and their fixes come in with steps 2 and 3 of the order of work.
+The three cases of the second review are given in the next table. They apply to the plan as first drawn, and their fixes come in with steps 2 and 3 of the order of work.
 
 .. list-table::
    :header-rows: 1
@@ -105,14 +105,54 @@ The three cases of the second review are given in the next table. They apply to 
      - Cf and the 1 TOhm bench resistors join SUMP to OUTP and SUMN to OUTN, and the OTA inputs are swapped to keep the feedback negative. The settle bench fails unless each step has the sign and size of the integrator equation.
      - ``tests/test_review_cases.py::test_plan_wiring_integrates_with_the_wrong_sign`` and ``::test_fixed_wiring_follows_the_integrator_equation`` (behavioural ngspice decks). Not built yet: step 3 of the order of work (the integrator with the fixed wiring and the sign and size check of the settle bench). The rule is carried in the pending list until then.
    * - S2
-     - The output swing leaves no room for the kick through Cf.
-     - By analysis only, because the OTA does not exist yet. The kick through Cf takes an output already at VCM ± 0.3 V to about 0.6 V from VCM, while at ss (VDDA 1.62 V) the PMOS cascode leaves only 20 to 70 mV above VCM + 0.3 V. The CMFB pairs steer fully at about 1.4 times their overdrive (0.2 to 0.3 V).
+     - No bench took the outputs to the range that the OTA must hold.
+     - The settle bench stays within 0.14 V of VCM per side and the gain and noise benches sit at balance, so an OTA whose PMOS cascode or CMFB gives out near the edges of its range at ss passes every row. The first reading of this case took VCM +-0.3 V per side, which a telescopic OTA on 1.62 V cannot hold.
      - High
-     - The settle bench gets judged full-scale steps that start near +0.3 V and -0.3 V per side, and others that end there, at each corner and sample, and fails when the output common mode is off VCM at the end of PH2. The OTA and CMFB are designed for that range.
-     - Not built yet: steps 2 and 3 of the order of work (the OTA and CMFB designed for that range, and the edge-of-swing steps and common-mode check of the settle bench).
+     - The range held is VCM +-0.2 V per side at ss, three times the loop's first state. The ota bench takes dc_gain_db as the least gain at balance and at VCM +-0.2 V per side, and the settle benches add steps that start and end there and fail when the output common mode at a PH2 end is more than 20 mV from VCM or a PH2 end leaves VCM +-0.25 V.
+     - The ota bench's dc_gain_db over the range at every corner and sample (61.68 dB at ss, 63.25 dB in the worst sample, ``signoff sim signoff/integrator.toml ota --schematic``), ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the edge sequences of settle_edges at ss on the schematic and the extracted integrator).
    * - S3
      - A 1 kOhm input path does not sample to 0.01 % in PH1.
      - A 1 kOhm PH1 path into Cs of 3.35 pF leaves 0.090 % after 23.5 ns (RC deck), and 740 Ohm leaves 0.0076 %. With the kit's MIM at ss and high C, Cs is 3.51 pF (234 fF per 10 um unit), and then 1 kOhm leaves 0.124 % and 740 Ohm leaves 0.0118 %. The limit is about 727 Ohm per side at ss, at the worst input voltage.
      - Medium
-     - The input transmission gates are sized for 720 Ohm or less over the whole PH1 path at ss, in place of the 1 kOhm of the plan (Section 3.2). A settle twin with a longer PH1 is judged against 0.01 %.
+     - The input transmission gates are sized for 720 Ohm or less over the whole PH1 path at ss, in place of the 1 kOhm of the plan (Section 3.2), tightened to 650 Ohm by R4 below. A settle twin with a longer PH1 is judged against 0.01 %.
      - ``tests/test_review_cases.py::test_one_kilohm_input_path_misses_ph1_sampling`` (RC deck at ss, ideal Cs at 1000, 760 and 740 Ohm against the closed form, and the kit's MIM at 1 kOhm). Not built yet: step 3 of the order of work (the input gates sized at ss and the settle twin with a longer PH1).
+
+3 Review of the OTA revision
+----------------------------
+
+The four findings of the review of the revised OTA plan (telescopic OTA at VCM, range held of VCM +-0.2 V per side, gain taken over that range) are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The in-situ gain cross-check would fail a sound design.
+     - The loop bench reads the in-situ gain at balance, while the ota bench printed only the least gain over the range. With the feasibility sizes at ss (77.3 dB at balance, 61.5 dB at the edges) the two differ by 8 to 16 dB, so the 1 dB cross-check fails or gets loosened.
+     - Medium
+     - The ota bench also prints gain_balance_db, and the cross-check uses it.
+     - benches/ota.sp prints gain_balance_db (65.51 dB at tt against 63.93 dB least, ``signoff sim signoff/integrator.toml ota --schematic``), and ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` checks that dc_gain_db is the least of the three points. Not built yet: step 4 of the order of work (the loop bench's in-situ gain within 1 dB of gain_balance_db at the same corner).
+   * - R2
+     - The settle bench outgrew its ceiling and the CI budget.
+     - Five judged steps with twins of ten phase widths and a long-PH1 twin come to about 2.5 to 3.3 us of simulated time a point. A stand-in with 216 switch transistors and a behavioural OTA took 1.3 s per 100 ns at ss with reltol 1e-5, so 33 to 125 s a point against a 40 s ceiling.
+     - Medium
+     - The edge sequences and the PH1 twin move to a settle_edges bench run at the three corners only, under own rows, and the twins last three phase widths. The budget counts 3 x 120 s for it.
+     - Not built yet: step 3 of the order of work (CI's stage times and the measured time a point against each ceiling). The ota bench, for comparison, ran its 43 points in 9.8 s of wall time on 8 cores, about 2.5 s a point against its 12 s ceiling.
+   * - R3
+     - The differential-difference CMFB loses its gain at the edges.
+     - An nfet_01v8_lvt sense pair at ss with a 25 uA tail keeps 15 % of its balance slope at 0.2 V of offset at gm/ID 15, 52 % at gm/ID 10 and 79 % at gm/ID 7, and under 1 % at the 0.44 to 0.5 V that a kick reaches, so the common-mode loop opens while the OTA slews.
+     - Medium
+     - The sense pairs have split sources, a tail under each device and a 5.9 kOhm poly resistor between the sources, so they run near gm/ID 17 for headroom and keep most of their slope. The own row ota_cm_error holds the common mode to 20 mV at the three corners, and the headroom test runs at the edge points.
+     - ``tests/test_ota.py::test_cmfb_keeps_its_slope_at_the_edges`` (77 %, 82 % and 66 % of the balance slope kept at tt, ss and ff, failing under 50 %), ``::test_common_mode_held_on_the_schematic`` and the ota_cm_error row (4.41 mV at worst, at ss), and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the settle benches' 20 mV check at each PH2 end).
+   * - R4
+     - The 720 Ohm PH1 path misses 0.01 %, and the PH1 twin could not see it.
+     - With delayed edges the input tracks for 23.0 ns, and the extracted unit at ss is about 243 fF, so Cs is about 3.65 pF and 720 Ohm leaves 0.016 %. The twin's step followed a PH2 with y = 7 or 8, so only about half the units swung and it read about 7/16 of the worst case.
+     - Medium
+     - The PH1 path is at most 650 Ohm per side at ss, and the PH1 twin follows a zero step (-VREF with y = 0) and samples +VREF, so all 15 units swing by 1 V.
+     - Not built yet: step 3 of the order of work (the switch tests at 0.4, 0.9 and 1.4 V and settle_edges' sample_error_pct at the three corners). The 650 Ohm rule is in the pending reason of cells:integrator.

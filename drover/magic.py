@@ -79,6 +79,8 @@ class MagicScript:
         return shape
 
     def bbox(self):
+        if not self.rects:
+            raise LayoutError(f"{self.cell} has no shapes to bound")
         return (min(r.x1 for r in self.rects), min(r.y1 for r in self.rects),
                 max(r.x2 for r in self.rects), max(r.y2 for r in self.rects))
 

@@ -2,9 +2,23 @@
 # netlist.py: device models named by a written netlist
 # ============================================================================
 
+import re
+
 
 class NetlistError(ValueError):
     pass
+
+
+# parameter values may hold spaces inside quotes or braces
+VALUE  = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
+ASSIGN = re.compile(r"\s*=\s*")
+
+
+def _tokens(statement):
+    bare = VALUE.sub("0", statement)
+    if any(mark in bare for mark in "'{}\""):
+        raise NetlistError(f"unbalanced quote or brace: {statement[:80]}")
+    return ASSIGN.sub("=", bare).lower().split()
 
 
 def _statements(text):
@@ -27,21 +41,22 @@ def models_used(text):
     defined = set()
     called = set()
     for statement in _statements(text):
-        tokens = statement.split()
-        head = tokens[0].lower()
+        # SPICE names are case-insensitive
+        tokens = _tokens(statement)
+        head = tokens[0]
+        plain = [t for t in tokens[1:] if "=" not in t and not t.startswith("'")]
         if head == ".subckt":
             if len(tokens) < 2:
                 raise NetlistError(f"unnamed subcircuit: {statement}")
             defined.add(tokens[1])
         elif head.startswith("x"):
-            plain = [t for t in tokens[1:] if "=" not in t and not t.startswith("'")]
             if len(plain) < 2:
                 raise NetlistError(f"instance without a subcircuit: {statement[:80]}")
             called.add(plain[-1])
         elif head.startswith("m"):
-            if len(tokens) < 6:
+            if len(plain) < 5:
                 raise NetlistError(f"transistor without a model: {statement[:80]}")
-            called.add(tokens[5])
+            called.add(plain[-1])
     return called - defined
 
 
@@ -49,7 +64,7 @@ def check_models(text, allowed, source="netlist"):
     used = models_used(text)
     if not used:
         raise NetlistError(f"{source} names no device model")
-    unexpected = sorted(used - set(allowed))
+    unexpected = sorted(used - {name.lower() for name in allowed})
     if unexpected:
         raise NetlistError(f"{source} uses models it should not: {', '.join(unexpected)}")
     return used

@@ -34,6 +34,18 @@ def test_refuses_port_labelled_twice():
         script.label("A", "met2", 2, 0, 3, 1)
 
 
+def test_bbox_spans_every_shape():
+    script = MagicScript("x")
+    script.rect("met2", 0.5, 1, 2, 3)
+    script.rect("met3", -1, 2, 1, 4.5)
+    assert script.bbox() == (-1, 1, 2, 4.5)
+
+
+def test_bbox_of_empty_script_raises():
+    with pytest.raises(LayoutError, match="no shapes"):
+        MagicScript("x").bbox()
+
+
 def test_failed_magic_run_raises(tmp_path):
     script = tmp_path / "broken.tcl"
     script.write_text("box 0um 0um 1um 1um\npaint nokit_layer\nnokit_command\nquit -noprompt\n")

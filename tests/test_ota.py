@@ -1,0 +1,197 @@
+# ============================================================================
+# test_ota.py: OTA netlist, polarity, common mode and cross-checks
+# ============================================================================
+
+import math
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from drover import sizing
+from drover.gmid import corners, load_table
+from drover.headroom import operating_point
+from drover.netlist import _statements, _tokens, check_models
+from drover.ota import MODELS, PORTS
+
+NETLIST = ROOT / "build" / "spice" / "ota.spice"
+CONFIG  = "signoff/integrator.toml"
+CLOAD   = 3.124e-12
+CM_LIMIT_MV = 20.0
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    subprocess.run(["make", "netlist"], cwd=ROOT, check=True, capture_output=True)
+    return NETLIST.read_text()
+
+
+def instances(text):
+    """(cell, instance) -> (nets, callee) for every x line."""
+    found, cell = {}, None
+    for statement in _statements(text):
+        tokens = _tokens(statement)
+        if tokens[0] == ".subckt":
+            cell = tokens[1]
+            found[(cell, ".ports")] = (tokens[2:], None)
+        elif tokens[0].startswith("x"):
+            plain = [token for token in tokens[1:] if "=" not in token]
+            found[(cell, tokens[0])] = (plain[:-1], plain[-1])
+    return found
+
+
+def bench_figures(text):
+    """Figures per corner from the lines that signoff sim prints."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"ota (\w+): (.*)", line)
+        if match:
+            pairs = re.findall(r"(\w+)=([-+0-9.e]+(?:\.\.[-+0-9.e]+)?)", match.group(2))
+            figures[match.group(1)] = {name: float(value.split("..")[-1]) for name, value in pairs}
+    return figures
+
+
+@pytest.fixture(scope="module")
+def bench(netlist):
+    done = subprocess.run(["signoff", "sim", CONFIG, "ota", "--schematic", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = bench_figures(done.stdout)
+    assert set(figures) == {"tt", "ss", "ff"}, done.stdout
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def test_models(netlist):
+    assert check_models(netlist, MODELS) == {name.lower() for name in MODELS}
+
+
+def test_ports(netlist):
+    nets, _ = instances(netlist)[("ota", ".ports")]
+    assert nets == [port.lower() for port in PORTS]
+
+
+def test_sump_drives_the_half_of_outp(netlist):
+    found = instances(netlist)
+    pair_nets, pair_cell = found[("ota", "xpair")]
+    pair_ports, _ = found[(pair_cell, ".ports")]
+    pair = dict(zip(pair_ports, pair_nets))
+    drain_of_sump = pair["d1"] if pair["g1"] == "sump" else pair["d2"]
+    assert "sump" in (pair["g1"], pair["g2"])
+
+    # the NMOS cascode on that drain ends on OUTP
+    cascodes = [nets for (cell, name), (nets, callee) in found.items()
+                if cell == "ota" and callee == "sky130_fd_pr__nfet_01v8" and nets[2] == drain_of_sump]
+    assert len(cascodes) == 1
+    assert cascodes[0][0] == "outp"
+
+
+# ---------------------------------------------------------------------------
+# Bench figures on the schematic
+# ---------------------------------------------------------------------------
+
+def test_common_mode_held_on_the_schematic(bench):
+    """Stands in for the own row ota_cm_error until the OTA has a layout."""
+    for corner, figures in bench.items():
+        assert figures["cm_error_mv"] <= CM_LIMIT_MV, corner
+
+
+def test_least_gain_is_the_least_of_three(bench):
+    for figures in bench.values():
+        three = (figures["gain_balance_db"], figures["gain_plus_db"], figures["gain_minus_db"])
+        assert figures["dc_gain_db"] == pytest.approx(min(three), abs=1e-3)
+
+
+def hand_figures(folder):
+    """Gain at balance and gm1 at tt from table values at the simulated operating point."""
+    corner = corners()["tt"]
+    _, points = operating_point(NETLIST, corner, 0.0, folder)
+    by_name = {point.short: point for point in points}
+    design = sizing.choose()
+    roles = {"pair": "xdut.xpair.xm1", "ncas": "xdut.xncas_p",
+             "pcas": "xdut.xloads.xc_outp", "load": "xdut.xloads.xm_outp"}
+    gm, gds = {}, {}
+    for role, name in roles.items():
+        device = design.devices[role]
+        values = by_name[name].values
+        current = abs(values["id"])
+        table = load_table(device.device, "tt")
+        gm_id = sizing.gm_id_at_density(table, device.l, 0.3, current / device.width)
+        drains = table.drain_voltages()
+        vds = min(max(abs(values["vds"]), drains[0]), drains[-1])
+        gm[role] = gm_id * current
+        gds[role] = gm[role] / table.lookup(device.l, vds, gm_id)["gm_gds"]
+    # cascodes work with gm + gmb, their sources above their bulks
+    vsb_ncas = abs(by_name["xdut.xpair.xm1"].values["vds"]) + abs(by_name["xdut.xtail_source"].values["vds"])
+    vsb_pcas = abs(by_name["xdut.xloads.xm_outp"].values["vds"])
+    gm["ncas"] *= 1 + sizing.body_factor(vsb_ncas)
+    gm["pcas"] *= 1 + sizing.body_factor(vsb_pcas)
+    gain = gm["pair"] / (gds["pair"] * gds["ncas"] / gm["ncas"] + gds["pcas"] * gds["load"] / gm["pcas"])
+    # drain overlap and junction of both cascodes, and the CMFB sense gate
+    output_cap = sum(abs(by_name[name].values[key]) for name, key in
+                     (("xdut.xncas_p", "cgdo"), ("xdut.xncas_p", "capbd"),
+                      ("xdut.xloads.xc_outp", "cgdo"), ("xdut.xloads.xc_outp", "capbd"),
+                      ("xdut.xsense_a.xm1", "cgg")))
+    return 20 * math.log10(gain), gm["pair"], output_cap
+
+
+def test_gain_against_hand_calculation(bench, tmp_path):
+    gain_db, _, _ = hand_figures(tmp_path)
+    assert abs(bench["tt"]["gain_balance_db"] - gain_db) <= 1.5
+
+
+def test_ugb_against_gm_over_load(bench, tmp_path):
+    _, gm_pair, output_cap = hand_figures(tmp_path)
+    expected_mhz = gm_pair / (2 * math.pi * (CLOAD + output_cap)) / 1e6
+    assert bench["tt"]["ugb_mhz"] == pytest.approx(expected_mhz, rel=0.25)
+
+
+# ---------------------------------------------------------------------------
+# CMFB slope at the edges
+# ---------------------------------------------------------------------------
+
+SLOPE_DECK = """* CMFB slope with the outputs forced
+{header}
+.include {netlist}
+.param split = 0 cm = 0.9
+xdut sump sumn outp outn vcm ibias vdda 0 ota
+vdda vdda 0 {vdd}
+vcmr vcm 0 0.9
+iref vdda ibias 10u
+vsp sump 0 0.9
+vsn sumn 0 0.9
+vop outp 0 {{cm + split}}
+von outn 0 {{cm - split}}
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def cmfb_slopes(corner, folder):
+    """dV(vcmfb)/dVcm at balance and with the outputs split by 0.2 V per side."""
+    from drover.gmid import model_header, run_ngspice
+    steps = []
+    for index, split in enumerate((0.0, 0.2)):
+        for level in (0.895, 0.905):
+            steps += [f"alterparam split = {split}", f"alterparam cm = {level}", "reset", "op",
+                      f"let y = v(xdut.vcmfb)", f'echo "slope{index}_{level} = $&y"']
+    text = SLOPE_DECK.format(header=model_header(corner).rstrip(), netlist=NETLIST.resolve(),
+                             vdd=corner.vdd, steps="\n".join(steps))
+    log = run_ngspice(folder, text, f"cmfb slope {corner.name}")
+    values = dict(re.findall(r"^(slope\d_[\d.]+) = (\S+)$", log, re.M))
+    assert len(values) == 4, log[-2000:]
+    return [(float(values[f"slope{index}_0.905"]) - float(values[f"slope{index}_0.895"])) / 0.01
+            for index in (0, 1)]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_cmfb_keeps_its_slope_at_the_edges(netlist, name, tmp_path):
+    balance, edge = cmfb_slopes(corners()[name], tmp_path)
+    assert balance > 0.1
+    assert edge / balance >= 0.5
