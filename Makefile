@@ -6,9 +6,12 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 BUILD       := build
-CELLS       := caparray
+CELLS       := caparray nmos_test pmos_test pair_test mirror_test
+TESTCELLS   := nmos_test pmos_test pair_test mirror_test
 
-.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom check-rings clean
 
 all: venv layout signoff
 
@@ -27,9 +30,9 @@ $(VENV)/.done: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
-netlist: $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice
+VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(TESTCELLS:%=$(BUILD)/gds/%.gds)
 
-layout: $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice
+netlist layout: $(VIEWS)
 
 $(BUILD)/gds/caparray.gds: drover/caparray.py drover/primitives/mim_array.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.caparray --build $(BUILD)
@@ -37,11 +40,11 @@ $(BUILD)/gds/caparray.gds: drover/caparray.py drover/primitives/mim_array.py dro
 $(BUILD)/spice/ota.spice: drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py data/gmid/*.csv | $(VENV)/.done
 	$(PYTHON) -m drover.ota --build $(BUILD)
 
-lef:
-	@echo "$(BUILD)/spice/ota.spice: drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py data/gmid/*.csv | $(VENV)/.done
-	$(PYTHON) -m drover.ota --build $(BUILD)
+$(BUILD)/gds/%_test.gds: drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
+	$(PYTHON) -m drover.testcells $*_test --build $(BUILD)
 
-lef: no LEF view until the integrator is laid out (caparray has none)"
+lef:
+	@echo "lef: no LEF view until the integrator is laid out (caparray has none)"
 
 extract: layout
 	signoff extract signoff/integrator.toml $(CELLS)
@@ -58,6 +61,9 @@ test: layout
 
 check-headroom: $(BUILD)/spice/ota.spice
 	$(PYTHON) -m drover.headroom $(BUILD)/spice/ota.spice --build $(BUILD)/headroom
+
+check-rings: layout
+	$(KLAYOUT_PYTHON) -m drover.rings $(BUILD)/layout/*.groups.json
 
 gmid: | $(VENV)/.done
 	$(PYTHON) -m drover.gmid --out data/gmid

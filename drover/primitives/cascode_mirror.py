@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import hdl21 as h
 
+from drover import tech
 from drover.primitives.mos import DeviceError, Mos
 
 
@@ -59,7 +60,9 @@ class CascodeMirror:
             names.insert(1, "gate")
         return names
 
-    def schematic(self):
+    def schematic(self, wiring=None):
+        """wiring maps ports to the capacitance that the layout adds, for a
+        netlist simulated before layout."""
         module = h.Module(name=self.name)
         for port in self.ports:
             setattr(module, port, h.Port())
@@ -72,4 +75,75 @@ class CascodeMirror:
                 d=middle, g=gate, s=module.rail, b=module.rail))
             setattr(module, f"c_{branch.name}", self.cascode(branch).instance(
                 d=output, g=module.cascode, s=middle, b=module.rail))
+        if wiring:
+            from drover.primitives.wiring import add_wiring
+            add_wiring(module, wiring, module.rail)
         return module
+
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+ISLAND_SPACE = 0.40      # diff to diff between cascode islands
+
+def mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dummies=1):
+    """The mirror fingers in one row on the rail, two-finger units sharing a
+    drain and placed about a common centroid, and above it one island of
+    cascode fingers per unit. Unit drains are named <branch>_mid."""
+    from drover.primitives.diff_pair import centroid_units
+    from drover.primitives.mos import Gate, MosRow, snap
+
+    counts, cascodes = {}, {}
+    for branch in mirror.branches:
+        if branch.fingers % 2 or branch.cascode_fingers % 2:
+            raise DeviceError(f"branch {branch.name}: fingers come in two-finger units")
+        counts[branch.name] = branch.fingers // 2
+        cascodes[branch.name] = branch.cascode_fingers // 2
+    units = centroid_units(counts)
+
+    # mirror row
+    regions, gates = [rail], []
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    for unit in units:
+        finger = Gate(gate, "m_" + unit, "bottom")
+        gates += [finger, finger]
+        regions += [unit + "_mid", rail]
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    lower = MosRow(mirror.device, mirror.w, mirror.l, regions, gates, x, y)
+
+    # cascode islands in their own common-centroid order, centred over the row
+    order = centroid_units(cascodes)
+    sample = MosRow(mirror.device, mirror.w, mirror.l_cascode, ["a", "b", "a"],
+                    [Gate(cascode, "", "top")] * 2)
+    pitch = snap(sample.width + ISLAND_SPACE)
+    start = snap(x + (lower.width - (len(order) * pitch - ISLAND_SPACE)) / 2)
+
+    # The unit drains rise and the island sources fall through one channel,
+    # so the islands slide until no two of those stripes share an x.
+    rising = [lower.region_center(index) for index, net in enumerate(lower.regions) if net != rail]
+    clear = tech.CONTACT["via1"] + tech.RULES["met1.2"]
+    for step in range(int(pitch / tech.GRID)):
+        offset = snap(step * 4 * tech.GRID)
+        falling = []
+        for index in range(len(order)):
+            left = start + offset + index * pitch
+            island = MosRow(mirror.device, mirror.w, mirror.l_cascode, ["a", "b", "a"],
+                            [Gate(cascode, "", "top")] * 2, snap(left), y)
+            falling += [island.region_center(0), island.region_center(2)]
+        if all(abs(a - b) >= clear for a in rising for b in falling):
+            start = snap(start + offset)
+            break
+    else:
+        raise DeviceError("no island position keeps the channel stripes apart")
+    islands = []
+    for index, unit in enumerate(order):
+        finger = Gate(cascode, "c_" + unit, "top")
+        islands.append(MosRow(mirror.device, mirror.w, mirror.l_cascode,
+                              [unit + "_mid", unit, unit + "_mid"], [finger, finger],
+                              snap(start + index * pitch), snap(y + gap)))
+    return lower, islands

@@ -1,0 +1,228 @@
+# ============================================================================
+# testcells.py: one small cell per transistor primitive
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import hdl21 as h
+
+from drover.magic import LayoutError, MagicScript, run_magic
+from drover.netlist import NetlistError, check_models
+from drover.primitives.block import TRACK_PITCH, Block
+from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
+from drover.primitives.diff_pair import DiffPair, pair_row
+from drover.primitives.mos import BAR, BAR_GAP, DeviceError, Gate, Mos, MosRow, model_name, snap
+
+TRACK_GAP = 0.45          # last bar to the first track
+BAR_GAP_BELOW = BAR_GAP + BAR  # bottom of a row's diffusion to the top of its lowest bottom bar
+
+
+def tracks_above(row, nets, levels=1):
+    base = row.bar_y("top", levels - 1) + BAR + TRACK_GAP
+    return {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
+
+
+def tracks_below(row, nets, levels=1):
+    base = row.bar_y("bottom", levels - 1) - TRACK_GAP
+    return {net: snap(base - index * TRACK_PITCH) for index, net in enumerate(nets)}
+
+
+# ---------------------------------------------------------------------------
+# MOS arrays
+# ---------------------------------------------------------------------------
+
+def finger_row(device, w, l, fingers, dummies=1):
+    """S and D alternate, G on top, dummies tied to S on a lower bar."""
+    regions, gates = ["S"], []
+    for _ in range(dummies):
+        gates.append(Gate("S", "", "bottom"))
+        regions.append("S")
+    for index in range(fingers):
+        gates.append(Gate("G", "m1", "top"))
+        regions.append("D" if index % 2 == 0 else "S")
+    if fingers % 2:
+        # an odd count ends on D; the dummies need S on both sides
+        gates.append(Gate("D", "", "top", 1))
+        regions.append("D")
+    for _ in range(dummies):
+        gates.append(Gate("S", "", "bottom"))
+        regions.append("S")
+    return MosRow(device, w, l, regions, gates)
+
+
+class MosArrayCell:
+    def __init__(self, name, device, w, l, fingers):
+        self.name = name
+        self.mos = Mos(device, w, l, fingers)
+        self.well = "n" if self.mos.polarity == "p" else "p"
+        self.body = "VDDA" if self.mos.polarity == "p" else "VSSA"
+        self.ports = ["D", "G", "S", self.body] + (["VSSA"] if self.body == "VDDA" else [])
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        body = getattr(module, self.body)
+        module.m1 = self.mos.instance(d=module.D, g=module.G, s=module.S, b=body)
+        dummy = self.mos.scaled(2)
+        module.dummy = dummy.instance(d=module.S, g=module.S, s=module.S, b=body)
+        return module
+
+    def layout(self):
+        script = MagicScript(self.name)
+        block = Block(self.name, self.ports)
+        row = block.add_row(finger_row(self.mos.device, self.mos.w, self.mos.l, self.mos.fingers), "array")
+        for net, y in tracks_above(row, ["D"]).items():
+            block.add_track(net, y)
+        for net, y in tracks_below(row, ["S"]).items():
+            block.add_track(net, y)
+        block.draw(script)
+        block.ring_around(script, self.well, self.body)
+        if self.body == "VDDA":
+            block.ring_around(script, "p", "VSSA", margin=0.6)
+        return script, block, {"array": self.body}
+
+
+# ---------------------------------------------------------------------------
+# Differential pair
+# ---------------------------------------------------------------------------
+
+class PairCell:
+    ports = ["D1", "D2", "G1", "G2", "S", "VSSA"]
+
+    def __init__(self, name, device, w, l, fingers):
+        self.name = name
+        self.pair = DiffPair(f"{name}_pair", device, w, l, fingers)
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.pair = self.pair.schematic()(d1=module.D1, d2=module.D2, g1=module.G1, g2=module.G2,
+                                            s=module.S, b=module.VSSA)
+        dummy = self.pair.half.scaled(2)
+        module.dummy = dummy.instance(d=module.S, g=module.S, s=module.S, b=module.VSSA)
+        return module
+
+    def layout(self):
+        script = MagicScript(self.name)
+        block = Block(self.name, self.ports)
+        nets = {"d1": "D1", "d2": "D2", "g1": "G1", "g2": "G2", "s": "S"}
+        row = block.add_row(pair_row(self.pair.device, self.pair.w, self.pair.l, self.pair.fingers, nets), "pair")
+        for net, y in tracks_above(row, ["D1", "D2"]).items():
+            block.add_track(net, y)
+        for net, y in tracks_below(row, ["S"], levels=2).items():
+            block.add_track(net, y)
+        block.equalize(["D1", "D2"])
+        block.draw(script)
+        block.ring_around(script, "p", "VSSA")
+        return script, block, {"pair": "VSSA"}
+
+
+# ---------------------------------------------------------------------------
+# Cascode mirror
+# ---------------------------------------------------------------------------
+
+class MirrorCell:
+    ports = ["OUTP", "OUTN", "REF", "CASC", "VDDA", "VSSA"]
+
+    def __init__(self, name, device, w, l, l_cascode):
+        self.name = name
+        self.mirror = CascodeMirror(f"{name}_mirror", device, w, l, l_cascode,
+                                    (Branch("OUTP", 4, 4), Branch("OUTN", 4, 4), Branch("REF", 2, 2, diode=True)))
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.mirror = self.mirror.schematic()(rail=module.VDDA, cascode=module.CASC, OUTP=module.OUTP,
+                                                OUTN=module.OUTN, REF=module.REF)
+        dummy = self.mirror.mirror(self.mirror.branches[0]).scaled(2)
+        module.dummy = dummy.instance(d=module.VDDA, g=module.VDDA, s=module.VDDA, b=module.VDDA)
+        return module
+
+    def layout(self):
+        script = MagicScript(self.name)
+        block = Block(self.name, self.ports)
+        mids = [f"{branch.name}_mid" for branch in self.mirror.branches]
+        outputs = [branch.name for branch in self.mirror.branches]
+        probe, _ = mirror_rows(self.mirror, "VDDA", "REF", "CASC")
+        channel = tracks_above(probe, mids, levels=1)
+        gap = snap(max(channel.values()) + TRACK_GAP + BAR_GAP_BELOW - probe.y)
+        lower, islands = mirror_rows(self.mirror, "VDDA", "REF", "CASC", gap=gap)
+        block.add_row(lower, "mirror")
+        for island in islands:
+            block.add_row(island, "mirror")
+        for net, y in channel.items():
+            block.add_track(net, y)
+        for net, y in tracks_below(lower, ["VDDA"], levels=2).items():
+            block.add_track(net, y)
+        for net, y in tracks_above(islands[0], outputs).items():
+            block.add_track(net, y)
+        block.equalize(outputs)
+        block.draw(script)
+        ring = block.ring_around(script, "n", "VDDA")
+        block.tie_to_ring(script, "VDDA", ring)
+        block.ring_around(script, "p", "VSSA", margin=0.6)
+        return script, block, {"mirror": "VDDA"}
+
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+CELLS = {
+    "nmos_test":   lambda: MosArrayCell("nmos_test", "nfet_01v8", 2.0, 0.5, 4),
+    "pmos_test":   lambda: MosArrayCell("pmos_test", "pfet_01v8", 2.0, 0.5, 4),
+    "pair_test":   lambda: PairCell("pair_test", "nfet_01v8_lvt", 2.0, 0.5, 4),
+    "mirror_test": lambda: MirrorCell("mirror_test", "pfet_01v8", 2.0, 0.5, 0.5),
+}
+
+MODELS = {model_name(device) for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}
+
+
+def write_views(name, build):
+    build = Path(build)
+    for folder in ("spice", "mag", "gds", "tcl", "logs", "layout"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    cell = CELLS[name]()
+
+    netlist = build / "spice" / f"{name}.spice"
+    with open(netlist, "w") as stream:
+        h.netlist(cell.schematic(), stream, fmt="spice")
+    check_models(netlist.read_text(), MODELS, str(netlist))
+
+    script, block, rings = cell.layout()
+    gds = build / "gds" / f"{name}.gds"
+    gds.unlink(missing_ok=True)
+    tcl = build / "tcl" / f"{name}.tcl"
+    tcl.write_text(script.tcl(build / "mag", gds))
+    run_magic(tcl, build / "logs" / f"{name}.magic.log")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise LayoutError(f"magic wrote no GDS at {gds}")
+    block.write_groups(build / "layout" / f"{name}.groups.json", gds, rings)
+    return script
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drover.testcells")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            print(f"testcells: no cell {name}; there are {', '.join(CELLS)}", file=sys.stderr)
+            return 1
+        try:
+            write_views(name, args.build)
+        except (LayoutError, NetlistError, DeviceError) as error:
+            print(f"testcells: {name}: {error}", file=sys.stderr)
+            return 1
+        print(f"testcells: wrote {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

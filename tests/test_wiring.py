@@ -1,0 +1,95 @@
+# ============================================================================
+# test_wiring.py: wiring capacitance estimate against hand and Magic
+# ============================================================================
+
+import subprocess
+
+import hdl21 as h
+import pytest
+
+from conftest import ROOT
+from drover.magic import MagicScript
+from drover.primitives.diff_pair import DiffPair
+from drover.primitives.wiring import WiringError, add_wiring, estimate, kit_capacitance
+from drover.testcells import CELLS
+
+CONFIG = "signoff/integrator.toml"
+SIGNALS = {"pair_test": ["D1", "D2", "G1", "G2", "S"],
+           "mirror_test": ["OUTP", "OUTN", "REF", "CASC"]}
+
+
+def test_kit_values():
+    values = kit_capacitance()
+    assert values["area"]["met1"] == 25.78
+    assert values["fringe"]["met1"] == 40.57
+    assert values["sidewall"]["met1"] == (44.0, 0.25)
+    assert values["overlap"][("met2", "met1")] == 133.86
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(WiringError, match="PDK_ROOT"):
+        kit_capacitance()
+
+
+def test_lone_wire_by_hand():
+    script = MagicScript("wire")
+    script.rect("met1", 0, 0, 10, 0.3, "A")
+    area_and_fringe = 25.78 * 3.0 + 40.57 * 20.6
+    assert estimate(script)["A"] == pytest.approx(area_and_fringe * 1e-18, rel=1e-6)
+
+
+def test_parallel_wires_against_magic():
+    """Magic extracted 1.128 fF of coupling and 0.526 fF to the substrate
+    for each of two 10 um met1 wires 0.3 um wide at 0.14 um."""
+    script = MagicScript("wires")
+    script.rect("met1", 0, 0, 10, 0.3, "A")
+    script.rect("met1", 0, 0.44, 10, 0.74, "B")
+    coupling = 44.0 * 10 / (0.14 + 0.25)
+    total = estimate(script)["A"]
+    assert total == pytest.approx((coupling + 77.34 + 40.57 * 10.6) * 1e-18, rel=1e-3)
+    assert total == pytest.approx(1.654e-15, rel=0.05)
+
+
+def test_empty_layout_fails():
+    with pytest.raises(WiringError, match="no shapes"):
+        estimate(MagicScript("empty"))
+
+
+def extracted_totals(path):
+    totals = {}
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].upper().startswith("C") and len(tokens) >= 4:
+            value = tokens[3]
+            farads = float(value[:-1]) * 1e-15 if value.endswith("f") else float(value)
+            for net in tokens[1:3]:
+                totals[net] = totals.get(net, 0.0) + farads
+    return totals
+
+
+@pytest.fixture(scope="module")
+def extraction():
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["signoff", "extract", CONFIG, *SIGNALS], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: extracted_totals(ROOT / "build" / "extracted" / f"{name}.spice") for name in SIGNALS}
+
+
+@pytest.mark.parametrize("cell", sorted(SIGNALS))
+def test_estimate_within_a_fifth_of_magic(cell, extraction):
+    script, _, _ = CELLS[cell]().layout()
+    estimated = estimate(script, SIGNALS[cell])
+    for net in SIGNALS[cell]:
+        assert estimated[net] == pytest.approx(extraction[cell][net], rel=0.20), net
+
+
+def test_layout_aware_pair_adds_a_capacitor_per_net():
+    pair = DiffPair("wired", "nfet_01v8_lvt", 2.0, 0.5, 4)
+    module = pair.schematic(wiring={"d1": 2e-15, "d2": 2e-15})
+    assert sorted(name for name in module.instances if name.startswith("cwire")) == ["cwire0", "cwire1"]
+    with pytest.raises(WiringError, match="no net nokit"):
+        add_wiring(pair.schematic(), {"nokit": 1e-15}, h.Signal(name="ground"))
+    with pytest.raises(WiringError, match="not a positive"):
+        pair.schematic(wiring={"d1": 0.0})

@@ -34,7 +34,12 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, Net
 | drover/primitives/mim_array.py | Common-centroid cap_mim_m3_1 array with a dummy ring |
 | drover/caparray.py | DAC and feedback capacitor array of the first integrator |
 | drover/weights.py | Element weight spread, read by the cap bench |
-| drover/primitives/mos.py, diff_pair.py, cascode_mirror.py, resistor.py | Transistor and resistor primitives (schematic methods so far) |
+| drover/primitives/mos.py, diff_pair.py, cascode_mirror.py | Transistor primitives: Hdl21 modules and Magic rows of fingers |
+| drover/primitives/guard_ring.py, block.py | Guard rings, and the bars, tracks and rings of a cell |
+| drover/primitives/wiring.py | Wiring capacitance of drawn nets, for layout-aware schematics |
+| drover/primitives/resistor.py | Poly resistor (schematic) |
+| drover/testcells.py | One test cell per transistor primitive |
+| drover/rings.py | Guard-ring rule check (KLayout Python) |
 | drover/gmid.py | gm/ID sweeps of the kit's 1.8 V devices and the table reader |
 | drover/sizing.py | gm/ID sizing of the OTA's main path |
 | drover/ota.py | Telescopic OTA with its CMFB and bias (schematic so far) |
@@ -44,7 +49,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, Net
 | benches/ota.sp | OTA gain over the range held, bandwidth, common mode and noise |
 | doc/ | Datasheets and the review table |
 
-Other targets: `make netlist` writes `build/spice/*.spice`, `make check-headroom` runs the headroom check on the OTA, and `make gmid` regenerates the gm/ID tables.
+Other targets: `make netlist` writes `build/spice/*.spice`, `make check-headroom` runs the headroom check on the OTA, `make check-rings` runs the guard-ring check on every cell with a groups file (with the klayout module of `$PYTHON_EXE`), and `make gmid` regenerates the gm/ID tables.
 
 ## 4 Python
 
