@@ -97,7 +97,7 @@ One small cell per primitive is listed in the sign-off configuration, so ``signo
      - 7.9 / 2.2 / 2.2
    * - pmos_test
      - pfet_01v8, 4 fingers of 2/0.5 um, two dummies, n+ ring on VDDA inside a p+ ring on VSSA
-     - 84.4
+     - 85.7
      - clean
      - 2 devices, 5 ports
      - 7.8 / 2.6 / 2.4
@@ -109,7 +109,7 @@ One small cell per primitive is listed in the sign-off configuration, so ``signo
      - 9.3 / 1.7 / 2.2
    * - mirror_test
      - pfet_01v8 cascode mirror, 2/0.5 um fingers, branches OUTP and OUTN (4 and 4) and the diode REF (2 and 2), n+ ring on VDDA inside a p+ ring on VSSA
-     - 325.3
+     - 327.6
      - clean
      - 7 devices, 6 ports
      - 7.2 / 2.1 / 2.0

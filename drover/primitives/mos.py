@@ -219,6 +219,10 @@ class MosRow:
         diff, contact = ("ndiff", "ndiffc") if n else ("pdiff", "pdiffc")
         x_end = snap(self.x + self.width)
         script.rect(diff, self.x, self.y, x_end, self.top)
+        if not n:
+            margin = R["difftap.8"]
+            script.rect("nwell", snap(self.x - margin), snap(self.y - margin), snap(x_end + margin),
+                        snap(self.top + margin))
 
         # gates
         for index, gate in enumerate(self.gates):
