@@ -6,10 +6,10 @@ ota open-loop gain over the range held, with the integrator's PH2 load
 * PH2 load per side: Cf (Cs + Cp) / (Cf + Cs + Cp) + Cnext, with the
 * extracted unit at tt (214.98 fF): Cs = 15 units = 3.225 pF, Cf = 30 units
 * = 6.449 pF, Cp = 1.2 pF (pair, top-plate switches, summing wiring) and
-* Cnext = 0.5 pF. Feedback factor beta = Cf / (Cf + Cs + Cp).
+* Cnext = 0.5 pF. The feedback factor Cf / (Cf + Cs + Cp) = 0.593 and VCM
+* = 0.9 V are written out in the control section, which cannot read .param.
 .param vcm    = 0.9
 .param cload  = 3.124p
-.param beta   = 0.593
 .param offset = 0
 .param ibias  = 10u
 

@@ -125,14 +125,20 @@ class MagicScript:
         return "\n".join(lines)
 
 
-def run_magic(script, log_path, timeout=600):
-    """Run one Magic batch script and fail on any error it prints."""
+def kit_magic_file(name):
+    """A file of the kit's Magic set-up, which must exist."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise LayoutError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"Magic startup file missing: {rcfile}")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / name
+    if not path.is_file():
+        raise LayoutError(f"kit Magic file missing: {path}")
+    return path
+
+
+def run_magic(script, log_path, timeout=600):
+    """Run one Magic batch script and fail on any error it prints."""
+    rcfile = kit_magic_file("sky130A.magicrc")
     try:
         done = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],

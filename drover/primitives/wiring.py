@@ -2,12 +2,12 @@
 # wiring.py: wiring capacitance of drawn nets from the kit's values
 # ============================================================================
 
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
+from drover.magic import LayoutError, kit_magic_file
 from drover.primitives.mos import DeviceError
 
 # conductors from the substrate up, with the Magic type that holds their values
@@ -23,13 +23,10 @@ class WiringError(DeviceError):
 
 
 def tech_file():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WiringError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
-    if not path.is_file():
-        raise WiringError(f"Magic technology file missing: {path}")
-    return path
+    try:
+        return kit_magic_file("sky130A.tech")
+    except LayoutError as error:
+        raise WiringError(str(error)) from None
 
 
 def kit_capacitance(path=None):

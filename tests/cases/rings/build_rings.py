@@ -7,19 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell":      (64, 20),
-    "diff":       (65, 20),
-    "tap":        (65, 44),
-    "licon1":     (66, 44),
-    "li1":        (67, 20),
-    "li1_label":  (67, 5),
-    "mcon":       (67, 44),
-    "met1":       (68, 20),
-    "met1_label": (68, 5),
-    "psdm":       (94, 20),
-    "nsdm":       (93, 44),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from drover.rings import LAYERS  # noqa: E402
+
 
 HOLE     = db.DBox(-1.0, -1.0, 3.0, 2.0)
 OUTER    = HOLE.enlarged(0.3, 0.3)
