@@ -6,7 +6,6 @@ import json
 from pathlib import Path
 
 from drover import tech
-from drover.magic import MagicScript
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.guard_ring import GuardRing
 from drover.primitives.mos import BAR, STRIPE, DeviceError, snap
@@ -142,7 +141,3 @@ class Block:
                   for name, boxes in self.group_boxes().items()]
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(json.dumps({"cell": self.cell, "gds": str(gds), "groups": groups}, indent=2) + "\n")
-
-
-def new_script(cell):
-    return MagicScript(cell)

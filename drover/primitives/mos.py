@@ -4,7 +4,6 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
 from sky130_hdl21 import MosParams
 from sky130_hdl21.primitives import (NMOS_1p8V_LOW, NMOS_1p8V_STD,
                                      PMOS_1p8V_LOW, PMOS_1p8V_STD)

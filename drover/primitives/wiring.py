@@ -92,9 +92,6 @@ class Raster:
             grid[i1:i2, j1:j2] = True
         return grid
 
-    def area(self, grid):
-        return float(np.sum(grid * np.outer(self.dx, self.dy)))
-
 
 def estimate(script, nets=None, values=None):
     """Total capacitance of each net in farads: area and fringe to the
