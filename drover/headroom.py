@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drover.gmid import SweepError, corners, model_header, run_ngspice
-from drover.netlist import _statements, _tokens
+from drover.netlist import NetlistError, subcircuits
 
 LIMIT_V   = 0.050
 OFFSETS   = (0.0, 0.2, -0.2)
@@ -28,34 +28,18 @@ class HeadroomError(ValueError):
 # Device paths from the netlist
 # ---------------------------------------------------------------------------
 
-def subcircuits(text):
-    """Instances of each .subckt as (name, callee) pairs."""
-    found, current = {}, None
-    for statement in _statements(text):
-        tokens = _tokens(statement)
-        if tokens[0] == ".subckt":
-            if len(tokens) < 2:
-                raise HeadroomError(f"unnamed subcircuit: {statement[:80]}")
-            current = found.setdefault(tokens[1], [])
-        elif tokens[0] == ".ends":
-            current = None
-        elif tokens[0].startswith("x") and current is not None:
-            plain = [token for token in tokens[1:] if "=" not in token]
-            if not plain:
-                raise HeadroomError(f"instance without a subcircuit: {statement[:80]}")
-            current.append((tokens[0], plain[-1]))
-    return found
-
-
 def device_paths(text, top, prefix="xdut"):
     """ngspice names of every MOS below top, with the kit device of each."""
-    cells = subcircuits(text)
+    try:
+        cells = {name: cell["instances"] for name, cell in subcircuits(text).items()}
+    except NetlistError as error:
+        raise HeadroomError(str(error)) from None
     if top not in cells:
         raise HeadroomError(f"the netlist has no .subckt {top}")
     paths = []
 
     def walk(cell, path):
-        for name, callee in cells[cell]:
+        for name, _, callee in cells[cell]:
             match = PRIMITIVE.match(callee)
             if match:
                 paths.append((f"m.{path}.{name}.m{callee}", match.group(1)))

@@ -14,14 +14,14 @@ VALUE  = re.compile(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"")
 ASSIGN = re.compile(r"\s*=\s*")
 
 
-def _tokens(statement):
+def tokens_of(statement):
     bare = VALUE.sub("0", statement)
     if any(mark in bare for mark in "'{}\""):
         raise NetlistError(f"unbalanced quote or brace: {statement[:80]}")
     return ASSIGN.sub("=", bare).lower().split()
 
 
-def _statements(text):
+def statements(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -40,9 +40,9 @@ def models_used(text):
     """Models and subcircuits that instances call but the text does not define."""
     defined = set()
     called = set()
-    for statement in _statements(text):
+    for statement in statements(text):
         # SPICE names are case-insensitive
-        tokens = _tokens(statement)
+        tokens = tokens_of(statement)
         head = tokens[0]
         plain = [t for t in tokens[1:] if "=" not in t and not t.startswith("'")]
         if head == ".subckt":
@@ -58,6 +58,25 @@ def models_used(text):
                 raise NetlistError(f"transistor without a model: {statement[:80]}")
             called.add(plain[-1])
     return called - defined
+
+
+def subcircuits(text):
+    """Each .subckt with its ports and its x instances as (name, nets, callee)."""
+    found, current = {}, None
+    for statement in statements(text):
+        tokens = tokens_of(statement)
+        if tokens[0] == ".subckt":
+            if len(tokens) < 2:
+                raise NetlistError(f"unnamed subcircuit: {statement[:80]}")
+            current = found.setdefault(tokens[1], {"ports": tokens[2:], "instances": []})
+        elif tokens[0] == ".ends":
+            current = None
+        elif tokens[0].startswith("x") and current is not None:
+            plain = [token for token in tokens[1:] if "=" not in token]
+            if not plain:
+                raise NetlistError(f"instance without a subcircuit: {statement[:80]}")
+            current["instances"].append((tokens[0], plain[:-1], plain[-1]))
+    return found
 
 
 def check_models(text, allowed, source="netlist"):

@@ -10,24 +10,10 @@ import hdl21 as h
 
 from drover.magic import LayoutError, MagicScript, run_magic
 from drover.netlist import NetlistError, check_models
-from drover.primitives.block import TRACK_PITCH, Block
+from drover.primitives.block import BAR_GAP_BELOW, TRACK_GAP, Block, tracks_above, tracks_below
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
 from drover.primitives.diff_pair import DiffPair, pair_row
-from drover.primitives.mos import BAR, BAR_GAP, DeviceError, Gate, Mos, MosRow, model_name, snap
-
-TRACK_GAP = 0.45          # last bar to the first track
-BAR_GAP_BELOW = BAR_GAP + BAR  # bottom of a row's diffusion to the top of its lowest bottom bar
-
-
-def tracks_above(row, nets, levels=1):
-    base = row.bar_y("top", levels - 1) + BAR + TRACK_GAP
-    return {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
-
-
-def tracks_below(row, nets, levels=1):
-    base = row.bar_y("bottom", levels - 1) - TRACK_GAP
-    return {net: snap(base - index * TRACK_PITCH) for index, net in enumerate(nets)}
-
+from drover.primitives.mos import DeviceError, Gate, Mos, MosRow, model_name, snap
 
 # ---------------------------------------------------------------------------
 # MOS arrays

@@ -12,7 +12,7 @@ from conftest import ROOT
 from drover import sizing
 from drover.gmid import corners, load_table
 from drover.headroom import operating_point
-from drover.netlist import _statements, _tokens, check_models
+from drover.netlist import check_models, subcircuits
 from drover.ota import MODELS, PORTS
 
 NETLIST = ROOT / "build" / "spice" / "ota.spice"
@@ -25,20 +25,6 @@ CM_LIMIT_MV = 20.0
 def netlist():
     subprocess.run(["make", "netlist"], cwd=ROOT, check=True, capture_output=True)
     return NETLIST.read_text()
-
-
-def instances(text):
-    """(cell, instance) -> (nets, callee) for every x line."""
-    found, cell = {}, None
-    for statement in _statements(text):
-        tokens = _tokens(statement)
-        if tokens[0] == ".subckt":
-            cell = tokens[1]
-            found[(cell, ".ports")] = (tokens[2:], None)
-        elif tokens[0].startswith("x"):
-            plain = [token for token in tokens[1:] if "=" not in token]
-            found[(cell, tokens[0])] = (plain[:-1], plain[-1])
-    return found
 
 
 def bench_figures(text):
@@ -71,21 +57,20 @@ def test_models(netlist):
 
 
 def test_ports(netlist):
-    nets, _ = instances(netlist)[("ota", ".ports")]
-    assert nets == [port.lower() for port in PORTS]
+    assert subcircuits(netlist)["ota"]["ports"] == [port.lower() for port in PORTS]
 
 
 def test_sump_drives_the_half_of_outp(netlist):
-    found = instances(netlist)
-    pair_nets, pair_cell = found[("ota", "xpair")]
-    pair_ports, _ = found[(pair_cell, ".ports")]
-    pair = dict(zip(pair_ports, pair_nets))
+    cells = subcircuits(netlist)
+    top = {name: (nets, callee) for name, nets, callee in cells["ota"]["instances"]}
+    pair_nets, pair_cell = top["xpair"]
+    pair = dict(zip(cells[pair_cell]["ports"], pair_nets))
     drain_of_sump = pair["d1"] if pair["g1"] == "sump" else pair["d2"]
     assert "sump" in (pair["g1"], pair["g2"])
 
     # the NMOS cascode on that drain ends on OUTP
-    cascodes = [nets for (cell, name), (nets, callee) in found.items()
-                if cell == "ota" and callee == "sky130_fd_pr__nfet_01v8" and nets[2] == drain_of_sump]
+    cascodes = [nets for nets, callee in top.values()
+                if callee == "sky130_fd_pr__nfet_01v8" and nets[2] == drain_of_sump]
     assert len(cascodes) == 1
     assert cascodes[0][0] == "outp"
 

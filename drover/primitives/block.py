@@ -8,7 +8,7 @@ from pathlib import Path
 from drover import tech
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.guard_ring import GuardRing
-from drover.primitives.mos import BAR, STRIPE, DeviceError, snap
+from drover.primitives.mos import BAR, BAR_GAP, STRIPE, DeviceError, snap
 
 R = tech.RULES
 
@@ -16,6 +16,18 @@ TRACK_PITCH = 0.50
 PAD = 0.29                                  # met1 over a gate-bar mcon
 PAD_PITCH = 0.60
 RING_CLEARANCE = 0.40                       # ring inner edge to any other shape
+TRACK_GAP = 0.45                            # last bar to the first track
+BAR_GAP_BELOW = BAR_GAP + BAR               # diffusion bottom to the top of its lowest bottom bar
+
+
+def tracks_above(row, nets, levels=1):
+    base = row.bar_y("top", levels - 1) + BAR + TRACK_GAP
+    return {net: snap(base + index * TRACK_PITCH) for index, net in enumerate(nets)}
+
+
+def tracks_below(row, nets, levels=1):
+    base = row.bar_y("bottom", levels - 1) - TRACK_GAP
+    return {net: snap(base - index * TRACK_PITCH) for index, net in enumerate(nets)}
 
 
 class Block:
