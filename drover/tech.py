@@ -16,7 +16,14 @@ RULES = {
     "poly.4":    0.075,  # poly spacing to diff
     "poly.7":    0.25,   # diff extension past the gate
     "poly.8":    0.13,   # poly extension past the diff
+    "poly.9":    0.48,   # poly resistor spacing to poly, diff and tap
+    "rpm.1a":    1.27,   # rpm width
+    "rpm.1b":    0.35,   # width of the narrowest high-sheet poly resistor
+    "rpm.3":     0.20,   # rpm enclosure of the resistor
+    "rpm.6":     0.20,   # rpm spacing to nsdm
+    "nsd.5a":    0.125,  # nsdm enclosure of diff
     "licon.1":   0.17,
+    "licon.1c":  2.00,   # slot length in a poly resistor head
     "licon.2":   0.17,
     "licon.5a":  0.04,   # diff enclosure of licon
     "licon.5c":  0.06,   # the same in one direction
@@ -110,6 +117,8 @@ LAYER = {
     "via2":    "via2",
     "via3":    "via3",
     "via4":    "via4",
+    "hrpoly":  "xhrpoly",
+    "hrpolyc": "xpc",
 }
 
 GRID = 0.005

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -13,7 +14,9 @@ from drover.netlist import NetlistError, check_models
 from drover.primitives.block import BAR_GAP_BELOW, TRACK_GAP, Block, tracks_above, tracks_below
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
 from drover.primitives.diff_pair import DiffPair, pair_row
+from drover.primitives.guard_ring import GuardRing
 from drover.primitives.mos import DeviceError, Gate, Mos, MosRow, model_name, snap
+from drover.primitives.resistor import PolyResistor
 
 # ---------------------------------------------------------------------------
 # MOS arrays
@@ -156,6 +159,59 @@ class MirrorCell:
 
 
 # ---------------------------------------------------------------------------
+# Poly resistor
+# ---------------------------------------------------------------------------
+
+class ResistorCell:
+    """One poly resistor between two dummies in a VSSA ring. The cell writes
+    its own groups file because the ring is drawn without a Block."""
+
+    ports = ["P", "N", "VSSA"]
+
+    def __init__(self, name, w, l):
+        self.name = name
+        self.resistor = PolyResistor(w, l)
+        self.rings = []
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.r1 = self.resistor.instance(p=module.P, n=module.N, b=module.VSSA)
+        module.dummy1 = self.resistor.instance(p=module.VSSA, n=module.VSSA, b=module.VSSA)
+        module.dummy2 = self.resistor.instance(p=module.VSSA, n=module.VSSA, b=module.VSSA)
+        return module
+
+    def layout(self):
+        script = MagicScript(self.name)
+        width, height = self.resistor.footprint
+        for net, box in self.resistor.draw(script, width, 0, "P", "N").items():
+            script.label(net, "met1", *box)
+        left = self.resistor.draw_dummy(script, 0, 0, "VSSA")
+        right = self.resistor.draw_dummy(script, snap(2 * width), 0, "VSSA")
+
+        # the footprints already hold the tap clear of the bodies
+        ring = GuardRing("p", "VSSA", 0, 0, snap(3 * width), height)
+        ring.draw(script)
+        self.rings = [ring]
+
+        # dummy heads strapped out to the ring sides
+        for x1, y1, x2, y2 in left:
+            script.rect("met1", ring.x1, y1, x1, y2, "VSSA")
+        for x1, y1, x2, y2 in right:
+            script.rect("met1", x2, y1, ring.x2, y2, "VSSA")
+        poly = [rect for rect in script.rects if rect.layer in ("hrpoly", "hrpolyc")]
+        self.box = [min(rect.x1 for rect in poly), min(rect.y1 for rect in poly),
+                    max(rect.x2 for rect in poly), max(rect.y2 for rect in poly)]
+        return script, self, {"resistor": "VSSA"}
+
+    def write_groups(self, path, gds, ring_of):
+        groups = [{"name": "resistor", "net": ring_of["resistor"], "layer": "poly", "boxes": [self.box]}]
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps({"cell": self.name, "gds": str(gds), "groups": groups}, indent=2) + "\n")
+
+
+# ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
@@ -164,9 +220,11 @@ CELLS = {
     "pmos_test":   lambda: MosArrayCell("pmos_test", "pfet_01v8", 2.0, 0.5, 4),
     "pair_test":   lambda: PairCell("pair_test", "nfet_01v8_lvt", 2.0, 0.5, 4),
     "mirror_test": lambda: MirrorCell("mirror_test", "pfet_01v8", 2.0, 0.5, 0.5),
+    "res_test":    lambda: ResistorCell("res_test", 0.35, 5.0),
 }
 
 MODELS = {model_name(device) for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}
+MODELS.add("sky130_fd_pr__res_high_po_0p35")
 
 
 def write_views(name, build):

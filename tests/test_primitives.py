@@ -2,6 +2,7 @@
 # test_primitives.py: MOS arrays, differential pair and cascode mirror
 # ============================================================================
 
+import re
 import shlex
 from io import StringIO
 
@@ -11,7 +12,9 @@ import pytest
 from drover.primitives.cascode_mirror import Branch, CascodeMirror
 from drover.primitives.diff_pair import DiffPair
 from drover.primitives.mos import DEVICES, DeviceError, Mos
-from drover.primitives.resistor import PolyResistor
+from drover import tech
+from drover.magic import MagicScript, kit_magic_file
+from drover.primitives.resistor import KEEP_OUT, WIDTHS, PolyResistor
 
 # least W and L of the bins in the kit's combined models
 KIT_MINIMUMS = {
@@ -168,3 +171,112 @@ def test_poly_resistor_limits():
         PolyResistor(0.35, 0.49)
     with pytest.raises(DeviceError, match="w 0.5"):
         PolyResistor(0.5, 5.0)
+
+
+# ---------------------------------------------------------------------------
+# Poly resistor layout
+# ---------------------------------------------------------------------------
+
+def kit_length_offset(model):
+    """What Magic adds to the drawn body to give l, from the kit's tech file."""
+    text = kit_magic_file("sky130A.tech").read_text().replace("\\\n", " ")
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens[:3] == ["device", "rsubcircuit", model]:
+            found = re.search(r"\bl=l\+([0-9.]+)", line)
+            assert found, f"no l offset for {model}: {line.strip()}"
+            return float(found.group(1))
+    raise AssertionError(f"{model} is not extracted by the kit's tech file")
+
+
+def drawn(resistor, x=0.0, y=0.0):
+    script = MagicScript("res")
+    terminals = resistor.draw(script, x, y, "P", "N")
+    return script, terminals
+
+
+@pytest.mark.parametrize("w", sorted(WIDTHS))
+def test_resistor_footprint_and_terminals_are_on_grid(w):
+    resistor = PolyResistor(w, 5.0)
+    script, terminals = drawn(resistor, 1.005, -2.5)
+    width, height = resistor.footprint
+    assert all(tech.on_grid(value) for value in (width, height))
+    assert sorted(terminals) == ["N", "P"]
+    for box in terminals.values():
+        assert all(tech.on_grid(value) for value in box)
+    x1, y1, x2, y2 = script.bbox()
+    assert 1.005 <= x1 and x2 <= 1.005 + width and -2.5 <= y1 and y2 <= -2.5 + height
+    assert terminals["P"][3] < terminals["N"][1]
+
+
+@pytest.mark.parametrize("w", sorted(WIDTHS))
+def test_resistor_poly_keeps_out_of_the_footprint_edge(w):
+    resistor = PolyResistor(w, 5.0)
+    script, _ = drawn(resistor)
+    width, height = resistor.footprint
+    poly = [rect for rect in script.rects if rect.layer in ("hrpoly", "hrpolyc")]
+    gaps = [min(rect.x1, rect.y1, width - rect.x2, height - rect.y2) for rect in poly]
+    assert min(gaps) == pytest.approx(KEEP_OUT)
+    assert KEEP_OUT >= tech.RULES["poly.9"]
+
+
+def test_resistor_terminals_are_metal1_over_the_heads():
+    script, terminals = drawn(PolyResistor(0.35, 5.0))
+    heads = {rect.net: rect for rect in script.rects if rect.layer == "hrpolyc"}
+    metal = {rect.net: rect for rect in script.rects if rect.layer == "met1"}
+    for net, box in terminals.items():
+        assert (metal[net].x1, metal[net].y1, metal[net].x2, metal[net].y2) == box
+        assert metal[net].overlap(heads[net]) == pytest.approx(heads[net].width * heads[net].height)
+
+
+@pytest.mark.parametrize("l", [0.51, 5.0, 12.345])
+def test_resistor_body_extracts_as_l(l):
+    resistor = PolyResistor(0.35, l)
+    script, _ = drawn(resistor)
+    bodies = [rect for rect in script.rects if rect.layer == "hrpoly"]
+    heads = sorted((rect for rect in script.rects if rect.layer == "hrpolyc"), key=lambda rect: rect.y1)
+    assert len(bodies) == 1 and len(heads) == 2
+    body = bodies[0]
+    assert body.width == pytest.approx(0.35)
+    assert (body.y1, body.y2) == (heads[0].y2, heads[1].y1)
+    assert body.height + kit_length_offset(resistor.model) == pytest.approx(l)
+
+
+@pytest.mark.parametrize("w", [0.34, 0.36, 0.5, 0.7])
+def test_resistor_width_off_the_kit_fails(w):
+    with pytest.raises(DeviceError, match=rf"^w {w} um is not one of the kit's widths"):
+        PolyResistor(w, 5.0)
+
+
+def test_resistor_off_grid_length_fails_to_draw():
+    resistor = PolyResistor(0.35, 5.002)
+    with pytest.raises(DeviceError, match="l 5.002 um is off the"):
+        drawn(resistor)
+    with pytest.raises(DeviceError, match="off the"):
+        resistor.footprint
+
+
+def test_dummy_resistor_has_both_heads_on_its_net():
+    script = MagicScript("res")
+    heads = PolyResistor(0.35, 5.0).draw_dummy(script, 0, 0, "VSSA")
+    assert len(heads) == 2 and heads[0][3] < heads[1][1]
+    assert {rect.net for rect in script.rects if rect.layer in ("hrpolyc", "met1")} == {"VSSA"}
+    with pytest.raises(DeviceError, match="needs a net"):
+        PolyResistor(0.35, 5.0).draw_dummy(script, 0, 0, "")
+
+
+def test_resistor_too_short_to_draw_fails():
+    assert PolyResistor(0.35, 0.51).footprint
+    with pytest.raises(DeviceError, match="l 0.505 um leaves a body under 0.35"):
+        drawn(PolyResistor(0.35, 0.505))
+
+
+@pytest.mark.parametrize("p, n", [("P", "P"), ("", "N"), ("P", None)])
+def test_resistor_needs_two_terminal_nets(p, n):
+    with pytest.raises(DeviceError, match="two different terminal nets"):
+        PolyResistor(0.35, 5.0).draw(MagicScript("res"), 0, 0, p, n)
+
+
+def test_resistor_off_grid_corner_fails():
+    with pytest.raises(DeviceError, match=r"corner \(0.002, 0\)"):
+        drawn(PolyResistor(0.35, 5.0), 0.002, 0)
