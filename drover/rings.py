@@ -24,15 +24,30 @@ LAYERS = {
     "met1":       (68, 20),
     "met1_label": (68, 5),
     "met1_pin":   (68, 16),
+    "via1":       (68, 44),
+    "met2":       (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin":   (70, 16),
+    "via3":       (70, 44),
+    "met4":       (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin":   (71, 16),
     "psdm":       (94, 20),
     "nsdm":       (93, 44),
     "lvtn":       (125, 44),
 }
 
-STACK  = ("tap", "licon1", "li1", "mcon", "met1")
+STACK  = ("tap", "licon1", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
 LABELS = {
     "li1":  ("li1", "li1_label", "li1_pin"),
     "met1": ("met1", "met1_label", "met1_pin"),
+    "met2": ("met2", "met2_label", "met2_pin"),
+    "met3": ("met3", "met3_label", "met3_pin"),
+    "met4": ("met4", "met4_label", "met4_pin"),
 }
 KIND   = {"VSSA": "p+", "VDDA": "n+"}
 

@@ -54,7 +54,7 @@ def check(python, cells, *paths):
 # Rings
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["closed", "li1_label", "hierarchy"])
+@pytest.mark.parametrize("cell", ["closed", "li1_label", "hierarchy", "met2_pin", "met3_label", "met4_pin"])
 def test_labelled_ring_passes(python, cells, tmp_path, cell):
     code, output = check(python, cells, groups_file(tmp_path, cell))
     assert code == 0, output
@@ -66,6 +66,7 @@ def test_labelled_ring_passes(python, cells, tmp_path, cell):
     ("vdda",     "VSSA", "is on VDDA, not VSSA"),
     ("floating", "VSSA", "unlabelled net"),
     ("nplus",    "VSSA", "is n+, where VSSA needs p+"),
+    ("no_via2",  "VSSA", "unlabelled net"),
 ])
 def test_ring_fails(python, cells, tmp_path, cell, net, reason):
     code, output = check(python, cells, groups_file(tmp_path, cell, net=net))

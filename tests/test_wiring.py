@@ -26,6 +26,46 @@ def test_kit_values():
     assert values["overlap"][("met2", "met1")] == 133.86
 
 
+def test_kit_values_of_met3():
+    values = kit_capacitance()
+    assert values["area"]["met3"] == 12.37
+    assert values["fringe"]["met3"] == 40.99
+    assert values["sidewall"]["met3"] == (74.0, 0.40)
+    overlaps = {"poly": (16.06, 43.53), "li": (20.79, 46.71), "met1": (34.54, 54.81), "met2": (86.19, 69.85)}
+    for lower, (overlap, side) in overlaps.items():
+        assert values["overlap"][("met3", lower)] == overlap, lower
+        assert values["sideoverlap"][("met3", lower)] == side, lower
+
+
+def nokit_tech(path, met3=True):
+    """A small extraction section in the kit's syntax, with met3 given
+    only in a non-default variant unless asked."""
+    lines = ["tech", " nokit", "end", "", "extract", " style ngspice variants (),(si)", " variants (),(si)"]
+    for magic, area, fringe, sidewall in (("*poly", 100.0, 50.0, "16.0"), ("allli", 30.0, 40.0, "25.0 0.1"),
+                                          ("allm1", 20.0, 40.0, "40.0 0.2"), ("allm2", 15.0, 35.0, "50.0 0.3"),
+                                          ("allm3", 10.0, 30.0, "70.0 0.4")):
+        if magic == "allm3" and not met3:
+            lines.append(" variants (si)")
+        lines += [f" defaultsidewall    {magic} metal {sidewall}",
+                  f" defaultareacap     {magic} metal {area}",
+                  f" defaultperimeter   {magic} metal {fringe}"]
+    lines += [" variants (),(si)", " defaultoverlap     allm3 metal allm2 metal 80.0", "end"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_nokit_met3_values(tmp_path):
+    values = kit_capacitance(nokit_tech(tmp_path / "nokit.tech"))
+    assert values["area"]["met3"] == 10.0
+    assert values["sidewall"]["met3"] == (70.0, 0.4)
+    assert values["overlap"] == {("met3", "met2"): 80.0}
+
+
+def test_met3_outside_the_default_variant_fails(tmp_path):
+    with pytest.raises(WiringError, match="no area capacitance for met3"):
+        kit_capacitance(nokit_tech(tmp_path / "nokit.tech", met3=False))
+
+
 def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(WiringError, match="PDK_ROOT"):
@@ -37,6 +77,21 @@ def test_lone_wire_by_hand():
     script.rect("met1", 0, 0, 10, 0.3, "A")
     area_and_fringe = 25.78 * 3.0 + 40.57 * 20.6
     assert estimate(script)["A"] == pytest.approx(area_and_fringe * 1e-18, rel=1e-6)
+
+
+def test_met3_strip_by_hand():
+    script = MagicScript("strip")
+    script.rect("met3", 0, 0, 10, 0.3, "A")
+    area_and_fringe = 12.37 * 3.0 + 40.99 * 20.6
+    assert estimate(script)["A"] == pytest.approx(area_and_fringe * 1e-18, rel=1e-6)
+
+
+def test_met3_over_met2_plate_by_hand():
+    script = MagicScript("plate")
+    script.rect("met2", -1, -1, 11, 1.3, "B")
+    script.rect("met3", 0, 0, 10, 0.3, "A")
+    overlap_and_side = 86.19 * 3.0 + 69.85 * 20.6
+    assert estimate(script, ["A"])["A"] == pytest.approx(overlap_and_side * 1e-18, rel=1e-6)
 
 
 def test_parallel_wires_against_magic():

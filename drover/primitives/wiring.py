@@ -11,7 +11,8 @@ from drover.magic import LayoutError, kit_magic_file
 from drover.primitives.mos import DeviceError
 
 # conductors from the substrate up, with the Magic type that holds their values
-STACK = (("poly", "*poly"), ("li", "allli"), ("met1", "allm1"), ("met2", "allm2"))
+STACK = (("poly", "*poly"), ("li", "allli"), ("met1", "allm1"), ("met2", "allm2"), ("met3", "allm3"))
+BELOW = {"allpolynonres": "poly", "allli": "li", "allm1": "met1", "allm2": "met2"}
 GATES = ("nfet", "nfetlvt", "pfet", "pfetlvt")
 DIFFUSION = ("ndiff", "pdiff")
 SIDEWALL_REACH = 1.5       # um; further neighbours get fringe to the substrate
@@ -40,6 +41,7 @@ def kit_capacitance(path=None):
     end = start + styles[1] if len(styles) > 1 else len(text)
     section = text[start + styles[0]:end]
     names = {magic: layer for layer, magic in STACK}
+    order = [layer for layer, _ in STACK]
     found = {"area": {}, "fringe": {}, "sidewall": {}, "overlap": {}, "sideoverlap": {}}
     active = True
     for line in section.splitlines():
@@ -59,9 +61,11 @@ def kit_capacitance(path=None):
         elif kind == "defaultsidewall" and tokens[1] in names:
             found["sidewall"][names[tokens[1]]] = (float(tokens[3]), float(tokens[4]) if len(tokens) > 4 else 0.0)
         elif kind in ("defaultoverlap", "defaultsideoverlap") and len(tokens) == 6 and tokens[1] in names:
-            lower = {"allpolynonres": "poly", "allli": "li", "allm1": "met1"}.get(tokens[3])
-            if lower:
-                found[kind[7:]][(names[tokens[1]], lower)] = float(tokens[5])
+            upper, lower = names[tokens[1]], BELOW.get(tokens[3])
+            # The kit also lists the side overlap of an edge onto a plate above it. Only
+            # downward pairs are kept, because the estimate looks up nothing else.
+            if lower and order.index(lower) < order.index(upper):
+                found[kind[7:]][(upper, lower)] = float(tokens[5])
     for kind in ("area", "fringe", "sidewall"):
         missing = [layer for layer, _ in STACK if layer not in found[kind]]
         if missing:

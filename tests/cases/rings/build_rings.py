@@ -17,15 +17,23 @@ GAP      = db.DBox(2.9, 0.365, 3.4, 0.635)
 CONTACTS = [db.DPoint(-1.15, 0.5), db.DPoint(1.0, -1.15), db.DPoint(1.0, 2.15)]
 LABEL    = db.DPoint(-1.15, 0.5)
 DIFFS    = [db.DBox(0.0, 0.0, 2.0, 1.0), db.DBox(5.0, 0.0, 6.0, 1.0)]
+TRUNK    = db.DBox(-3.0, 0.35, -1.0, 0.65)
+PAD      = db.DBox(-3.1, 0.2, -2.5, 0.8)
+VIAS     = {"via1": (LABEL, 0.15), "via2": (PAD.center(), 0.2), "via3": (PAD.center(), 0.2)}
+LEVELS   = (("via1", "met2", TRUNK), ("via2", "met3", PAD), ("via3", "met4", PAD))
 
 VARIANTS = {
-    "closed":    {},
-    "gap":       {"gap": True},
-    "vdda":      {"label": "VDDA"},
-    "li1_label": {"label_layer": "li1_label"},
-    "floating":  {"contacts": False},
-    "nplus":     {"implant": "nsdm"},
-    "hierarchy": {"hierarchy": True},
+    "closed":     {},
+    "gap":        {"gap": True},
+    "vdda":       {"label": "VDDA"},
+    "li1_label":  {"label_layer": "li1_label"},
+    "floating":   {"contacts": False},
+    "nplus":      {"implant": "nsdm"},
+    "hierarchy":  {"hierarchy": True},
+    "met2_pin":   {"trunk": "met2", "label_layer": "met2_pin"},
+    "met3_label": {"trunk": "met3", "label_layer": "met3_label"},
+    "met4_pin":   {"trunk": "met4", "label_layer": "met4_pin"},
+    "no_via2":    {"trunk": "met3", "label_layer": "met3_label", "skip": "via2"},
 }
 
 
@@ -34,8 +42,13 @@ def ring(dbu, width_out=0.0):
     return outer - db.Region(HOLE.enlarged(-width_out, -width_out).to_itype(dbu))
 
 
+def square(center, side):
+    half = side / 2
+    return db.DBox(center.x - half, center.y - half, center.x + half, center.y + half)
+
+
 def draw(layout, cell, label_cell, gap=False, label="VSSA", label_layer="met1_label",
-         contacts=True, implant="psdm", hierarchy=False):
+         contacts=True, implant="psdm", hierarchy=False, trunk=None, skip=None):
     dbu = layout.dbu
 
     def layer(name):
@@ -52,10 +65,21 @@ def draw(layout, cell, label_cell, gap=False, label="VSSA", label_layer="met1_la
         cell.shapes(layer("nwell")).insert(OUTER.enlarged(0.2, 0.2))
     if contacts:
         for point in CONTACTS:
-            square = db.DBox(point.x - 0.085, point.y - 0.085, point.x + 0.085, point.y + 0.085)
-            cell.shapes(layer("licon1")).insert(square)
-            cell.shapes(layer("mcon")).insert(square)
-    label_cell.shapes(layer(label_layer)).insert(db.DText(label, LABEL.x, LABEL.y))
+            cell.shapes(layer("licon1")).insert(square(point, 0.17))
+            cell.shapes(layer("mcon")).insert(square(point, 0.17))
+
+    # trunk from the ring out to an upper-metal pad
+    point = LABEL
+    if trunk:
+        for via, metal, box in LEVELS:
+            if via != skip:
+                center, side = VIAS[via]
+                cell.shapes(layer(via)).insert(square(center, side))
+            cell.shapes(layer(metal)).insert(box)
+            if metal == trunk:
+                break
+        point = PAD.center()
+    label_cell.shapes(layer(label_layer)).insert(db.DText(label, point.x, point.y))
 
     # transistor diffusion
     for box in DIFFS:
