@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 BUILD       := build
-CELLS       := caparray nmos_test pmos_test pair_test mirror_test res_test
+CELLS       := caparray ota nmos_test pmos_test pair_test mirror_test res_test
 TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -30,15 +30,20 @@ $(VENV)/.done: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
-VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(TESTCELLS:%=$(BUILD)/gds/%.gds)
+VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(BUILD)/gds/ota.gds $(TESTCELLS:%=$(BUILD)/gds/%.gds)
 
 netlist layout: $(VIEWS)
 
 $(BUILD)/gds/caparray.gds: drover/caparray.py drover/primitives/mim_array.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.caparray --build $(BUILD)
 
-$(BUILD)/spice/ota.spice: drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py data/gmid/*.csv | $(VENV)/.done
+OTA_SOURCES := drover/ota.py drover/sizing.py drover/gmid.py drover/primitives/*.py drover/netlist.py drover/magic.py drover/tech.py data/gmid/*.csv
+
+$(BUILD)/spice/ota.spice: $(OTA_SOURCES) | $(VENV)/.done
 	$(PYTHON) -m drover.ota --build $(BUILD)
+
+$(BUILD)/gds/ota.gds: $(OTA_SOURCES) | $(VENV)/.done
+	$(PYTHON) -m drover.ota --layout --build $(BUILD)
 
 $(BUILD)/gds/%_test.gds: drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.testcells $*_test --build $(BUILD)

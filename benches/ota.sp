@@ -44,13 +44,15 @@ cln   outn  0  {cload}
 set num_threads=1
 
 * Results leave each analysis's plot as variables ($&vector), because a
-* later let writes into the next analysis's plot.
+* later let writes into the next analysis's plot. The offsets change by
+* alter, not alterparam: reset re-parses the deck, which takes about 9 s
+* with the extracted OTA's 700 kit-model instances.
 
 * ---------------------------------------------------------------------------
 * outputs at VCM + 0.2 V on OUTP and VCM - 0.2 V on OUTN, then reversed
 * ---------------------------------------------------------------------------
-alterparam offset = 0.2
-reset
+alter vofp dc = 0.2
+alter vofn dc = -0.2
 op
 let cm = abs((v(outp) + v(outn)) / 2 - 0.9)
 set cm_plus = "$&cm"
@@ -59,8 +61,8 @@ let a_db = db(v(outp) - v(outn))
 meas ac gain_plus_db find a_db at=10
 set gain_plus = "$&gain_plus_db"
 
-alterparam offset = -0.2
-reset
+alter vofp dc = -0.2
+alter vofn dc = 0.2
 op
 let cm = abs((v(outp) + v(outn)) / 2 - 0.9)
 set cm_minus = "$&cm"
@@ -72,8 +74,8 @@ set gain_minus = "$&gain_minus_db"
 * ---------------------------------------------------------------------------
 * balance: gain, bandwidth, phase margin at beta, supply, noise
 * ---------------------------------------------------------------------------
-alterparam offset = 0
-reset
+alter vofp dc = 0
+alter vofn dc = 0
 op
 let cm = abs((v(outp) + v(outn)) / 2 - 0.9)
 set cm_zero = "$&cm"

@@ -37,16 +37,20 @@ class Role:
     device: str
     gm_id: float       # at the design corner
     step: int          # finger count is a multiple of this
+    quantum: int = 0   # then rounded up to a multiple of this for the layout
 
 
 # Pair and NMOS cascode in moderate inversion for headroom at the low edge;
 # the PMOS devices have room to spare, so they run nearer strong inversion.
 # pcas and load fingers come in sixes because the CMFB replica is one sixth.
+# The layout rounds them up: the pair's common-centroid row takes fingers
+# in fours a side, the NMOS cascode's four islands likewise, and the CMFB
+# replicas (one sixth) must be whole two-finger units, so twelves.
 ROLES = {
-    "pair": Role("nfet_01v8_lvt", 15.5, 2),
-    "ncas": Role("nfet_01v8",     15.0, 2),
-    "pcas": Role("pfet_01v8",     10.0, 6),
-    "load": Role("pfet_01v8",     11.5, 6),
+    "pair": Role("nfet_01v8_lvt", 15.5, 2, 4),
+    "ncas": Role("nfet_01v8",     15.0, 2, 4),
+    "pcas": Role("pfet_01v8",     10.0, 6, 12),
+    "load": Role("pfet_01v8",     11.5, 6, 12),
 }
 
 TAIL_DEVICE  = "nfet_01v8"
@@ -187,6 +191,8 @@ def widths(lengths, targets, tables):
         density = table.lookup(lengths[role], TABLE_VDS, spec.gm_id)["id_w"]
         fingers = current / density / targets.finger_w
         fingers = max(spec.step, spec.step * round(fingers / spec.step))
+        if spec.quantum:
+            fingers = spec.quantum * math.ceil(fingers / spec.quantum)
         devices[role] = Device(role, spec.device, lengths[role], fingers, targets.finger_w)
     devices["tail"] = Device("tail", TAIL_DEVICE, TAIL_LENGTH, TAIL_FINGERS, TAIL_W)
     return devices

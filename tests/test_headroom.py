@@ -75,7 +75,7 @@ def test_device_paths(netlist):
     names = [path for path, _ in paths]
     assert "m.xdut.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt" in names
     assert "m.xdut.xloads.xc_outp.msky130_fd_pr__pfet_01v8" in names
-    assert len(names) == len(set(names)) == 30
+    assert len(names) == len(set(names)) == 36
 
 
 def test_unknown_cell_fails():

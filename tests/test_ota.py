@@ -97,13 +97,14 @@ def hand_figures(folder):
     _, points = operating_point(NETLIST, corner, 0.0, folder)
     by_name = {point.short: point for point in points}
     design = sizing.choose()
-    roles = {"pair": "xdut.xpair.xm1", "ncas": "xdut.xncas_p",
-             "pcas": "xdut.xloads.xc_outp", "load": "xdut.xloads.xm_outp"}
+    # the load mirror is two halves in parallel, each with half the fingers
+    roles = {"pair": ("xdut.xpair.xm1", 1), "ncas": ("xdut.xncas_p", 1),
+             "pcas": ("xdut.xloads.xc_outp", 2), "load": ("xdut.xloads.xm_outp", 2)}
     gm, gds = {}, {}
-    for role, name in roles.items():
+    for role, (name, share) in roles.items():
         device = design.devices[role]
         values = by_name[name].values
-        current = abs(values["id"])
+        current = abs(values["id"]) * share
         table = load_table(device.device, "tt")
         gm_id = sizing.gm_id_at_density(table, device.l, 0.3, current / device.width)
         drains = table.drain_voltages()
@@ -120,6 +121,7 @@ def hand_figures(folder):
     output_cap = sum(abs(by_name[name].values[key]) for name, key in
                      (("xdut.xncas_p", "cgdo"), ("xdut.xncas_p", "capbd"),
                       ("xdut.xloads.xc_outp", "cgdo"), ("xdut.xloads.xc_outp", "capbd"),
+                      ("xdut.xloads_twin.xc_outp", "cgdo"), ("xdut.xloads_twin.xc_outp", "capbd"),
                       ("xdut.xsense_a.xm1", "cgg")))
     return 20 * math.log10(gain), gm["pair"], output_cap
 

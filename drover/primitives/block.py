@@ -34,16 +34,18 @@ class Block:
     """Rows of fingers with their poly bars, pads on the left of each bar,
     met2 tracks for the source and drain nets, and guard rings."""
 
-    def __init__(self, cell, ports, ring_nets=("VSSA", "VDDA")):
+    def __init__(self, cell, ports, ring_nets=("VSSA", "VDDA"), pad_side=None):
         self.cell = cell
         self.ports = list(ports)
         self.ring_nets = set(ring_nets)
+        self.pad_side = dict(pad_side or {})   # gate net -> "left" or "right"
         self.rows = []
         self.tracks = {}          # net -> y of the track centre
         self.pads = []            # (net, x, y) of each gate-bar pad
         self.rings = []
         self.reach = {}           # net -> y its stripes reach past their own track
         self.spans = {}           # net -> x extent of its track
+        self.shapes = None        # (first, last) index of its own shapes in the script
 
     def add_row(self, row, group):
         self.rows.append((row, group))
@@ -53,6 +55,23 @@ class Block:
         if net in self.tracks:
             raise DeviceError(f"net {net} has two tracks")
         self.tracks[net] = snap(y)
+
+    def shift(self, dx, dy):
+        """Move rows and tracks before drawing."""
+        if self.shapes is not None:
+            raise DeviceError(f"{self.cell}: a drawn block cannot move")
+        for row, _ in self.rows:
+            row.x, row.y = snap(row.x + dx), snap(row.y + dy)
+        self.tracks = {net: snap(y + dy) for net, y in self.tracks.items()}
+        self.reach = {net: snap(y + dy) for net, y in self.reach.items()}
+
+    def bbox(self, script):
+        if self.shapes is None:
+            raise DeviceError(f"{self.cell}: not drawn yet")
+        first, last = self.shapes
+        rects = script.rects[first:last]
+        return (min(r.x1 for r in rects), min(r.y1 for r in rects),
+                max(r.x2 for r in rects), max(r.y2 for r in rects))
 
     def equalize(self, nets, up=True):
         """Stripes of these nets all run to the farthest of their tracks, so
@@ -65,6 +84,7 @@ class Block:
     # layout ---------------------------------------------------------------
 
     def draw(self, script):
+        first = len(script.rects)
         vias = {net: [] for net in self.tracks}
 
         # rows and their stripes
@@ -86,15 +106,25 @@ class Block:
                 low, high, found = bars.get((y, net), (x1, x2, []))
                 bars[(y, net)] = (min(low, x1), max(high, x2), found + contacts)
         left = min(row.x for row, _ in self.rows)
-        for column, ((y, net), (x1, x2, contacts)) in enumerate(sorted(bars.items())):
+        right = max(row.x + row.width for row, _ in self.rows)
+        columns = {"left": 0, "right": 0}
+        for (y, net), (x1, x2, contacts) in sorted(bars.items()):
             script.rect("poly", x1, y, x2, snap(y + BAR), net)
             contact_y = snap(y + R["licon.8"])
             half = R["licon.1"] / 2
             for center in contacts:
                 script.rect("polycont", snap(center - half), contact_y, snap(center + half),
                             snap(contact_y + R["licon.1"]))
-            pad_x = snap(left - 0.7 - column * PAD_PITCH)
-            script.rect("li", snap(pad_x - PAD / 2), contact_y, snap(x2), snap(contact_y + R["licon.1"]), net)
+            side = self.pad_side.get(net, "left")
+            if side == "left":
+                pad_x = snap(left - 0.7 - columns[side] * PAD_PITCH)
+                script.rect("li", snap(pad_x - PAD / 2), contact_y, snap(x2), snap(contact_y + R["licon.1"]), net)
+            elif side == "right":
+                pad_x = snap(right + 0.7 + columns[side] * PAD_PITCH)
+                script.rect("li", snap(x1), contact_y, snap(pad_x + PAD / 2), snap(contact_y + R["licon.1"]), net)
+            else:
+                raise DeviceError(f"pad side {side!r} of {net} is not left or right")
+            columns[side] += 1
             script.rect("mcon", snap(pad_x - R["mcon.1"] / 2), contact_y, snap(pad_x + R["mcon.1"] / 2),
                         snap(contact_y + R["mcon.1"]))
             pad_y1, pad_y2 = snap(contact_y - R["met1.5"]), snap(contact_y + R["mcon.1"] + R["met1.5"])
@@ -123,9 +153,10 @@ class Block:
             self.spans[net] = (x1, x2)
             if net in self.ports and net not in self.ring_nets:
                 script.label(net, "met2", x1, snap(y - half), snap(x1 + STRIPE), snap(y + half))
+        self.shapes = (first, len(script.rects))
 
-    def ring_around(self, script, kind, net, label=True, margin=RING_CLEARANCE):
-        x1, y1, x2, y2 = script.bbox()
+    def ring_around(self, script, kind, net, label=True, margin=RING_CLEARANCE, box=None):
+        x1, y1, x2, y2 = box or script.bbox()
         ring = GuardRing(kind, net, snap(x1 - margin), snap(y1 - margin), snap(x2 + margin), snap(y2 + margin))
         ring.draw(script, label=label and net in self.ports)
         self.rings.append(ring)

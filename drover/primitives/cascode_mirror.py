@@ -147,3 +147,63 @@ def mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dummies=1):
                               [unit + "_mid", unit, unit + "_mid"], [finger, finger],
                               snap(start + index * pitch), snap(y + gap)))
     return lower, islands
+
+
+CASCODE_ISLAND = 4       # cascode fingers per island over a mirror drain
+
+
+def aligned_mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dummies=1):
+    """The mirror row as in mirror_rows, with the cascodes in islands of
+    four fingers, drain-source-drain-source-drain. Each island is centred
+    over a unit drain, so its two sources fall onto the mirror's rail
+    regions, half a unit away from every rising drain stripe."""
+    from drover.primitives.diff_pair import centroid_units
+    from drover.primitives.mos import Gate, MosRow, snap
+
+    counts, cascodes = {}, {}
+    for branch in mirror.branches:
+        if branch.fingers % 2:
+            raise DeviceError(f"branch {branch.name}: mirror fingers come in two-finger units")
+        if branch.cascode_fingers % CASCODE_ISLAND:
+            raise DeviceError(f"branch {branch.name}: cascode fingers come in islands of {CASCODE_ISLAND}")
+        counts[branch.name] = branch.fingers // 2
+        cascodes[branch.name] = branch.cascode_fingers // CASCODE_ISLAND
+    units = centroid_units(counts)
+
+    regions, gates = [rail], []
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    for unit in units:
+        finger = Gate(gate, "m_" + unit, "bottom")
+        gates += [finger, finger]
+        regions += [unit + "_mid", rail]
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    lower = MosRow(mirror.device, mirror.w, mirror.l, regions, gates, x, y)
+    drains = [lower.region_center(index) for index, net in enumerate(lower.regions) if net != rail]
+
+    # islands every few units, as close as the island width allows
+    order = centroid_units(cascodes)
+    sample = MosRow(mirror.device, mirror.w, mirror.l_cascode, ["d", "s", "d", "s", "d"],
+                    [Gate(cascode, "", "top")] * CASCODE_ISLAND)
+    if abs((sample.region_center(3) - sample.region_center(1)) - (drains[1] - drains[0])) > 1e-6:
+        raise DeviceError("cascode sources do not fall on the mirror's rail regions; lengths must match")
+    unit_pitch = drains[1] - drains[0]
+    step = 1
+    while step * unit_pitch < sample.width + ISLAND_SPACE:
+        step += 1
+    slots = drains[::step]
+    if len(slots) < len(order):
+        raise DeviceError(f"{len(order)} cascode islands do not fit over {len(drains)} mirror units")
+    first = (len(slots) - len(order)) // 2
+    islands = []
+    for index, unit in enumerate(order):
+        centre = slots[first + index]
+        finger = Gate(cascode, "c_" + unit, "top")
+        left = snap(centre - sample.region_center(2) + sample.x)
+        islands.append(MosRow(mirror.device, mirror.w, mirror.l_cascode,
+                              [unit, unit + "_mid", unit, unit + "_mid", unit], [finger] * CASCODE_ISLAND,
+                              left, snap(y + gap)))
+    return lower, islands

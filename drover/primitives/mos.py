@@ -251,3 +251,55 @@ class MosRow:
                 low = min(low, snap(target - STRIPE / 2 - R["met1.5"]))
                 high = max(high, snap(target + STRIPE / 2 + R["met1.5"]))
             script.rect("met1", snap(center - STRIPE / 2), low, snap(center + STRIPE / 2), high, net)
+
+
+# ---------------------------------------------------------------------------
+# Row builders
+# ---------------------------------------------------------------------------
+
+ISLAND_SPACE = 0.40      # diff to diff between islands
+
+
+def source_row(device, w, l, drains, rail, gate, ends=(None, None), dummies=1):
+    """Fingers on a shared rail: each drain region takes two fingers of its
+    device. An end net puts one more finger of that device at the row end,
+    in place of the dummies there. Dummies are tied to the rail."""
+    left, right = ends
+    regions, gates = [], []
+
+    def finger(net):
+        return Gate(gate, "m_" + net, "bottom")
+
+    if left:
+        regions += [left, rail]
+        gates.append(finger(left))
+    else:
+        regions.append(rail)
+        for _ in range(dummies):
+            gates.append(Gate(rail, "", "bottom", 1))
+            regions.append(rail)
+    for net in drains:
+        gates += [finger(net), finger(net)]
+        regions += [net, rail]
+    if right:
+        gates.append(finger(right))
+        regions.append(right)
+    else:
+        for _ in range(dummies):
+            gates.append(Gate(rail, "", "bottom", 1))
+            regions.append(rail)
+    return MosRow(device, w, l, regions, gates)
+
+
+def island_rows(device, w, l, islands, x=0.0, y=0.0):
+    """Separate diffusions left to right. Each island is (source, drain,
+    fingers, gate net, bar side, device name), with the source at both ends."""
+    rows = []
+    for source, drain, fingers, gate, side, name in islands:
+        if fingers % 2:
+            raise DeviceError(f"island {name}: fingers come in pairs, not {fingers}")
+        regions = [source] + [drain, source] * (fingers // 2)
+        row = MosRow(device, w, l, regions, [Gate(gate, name, side)] * fingers, snap(x), snap(y))
+        rows.append(row)
+        x = snap(x + row.width + ISLAND_SPACE)
+    return rows
