@@ -11,7 +11,7 @@ TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom check-rings clean
+.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom check-rings prelayout plots clean
 
 all: venv layout signoff
 
@@ -69,6 +69,13 @@ check-headroom: $(BUILD)/spice/ota.spice
 
 check-rings: layout
 	$(KLAYOUT_PYTHON) -m drover.rings $(BUILD)/layout/*.groups.json
+
+prelayout: layout
+	signoff extract signoff/integrator.toml ota
+	$(PYTHON) -m drover.prelayout --build $(BUILD)
+
+plots: layout
+	$(KLAYOUT_PYTHON) -m drover.plot $(BUILD)/gds/ota.gds doc/ota_layout.png --size 560 880
 
 gmid: | $(VENV)/.done
 	$(PYTHON) -m drover.gmid --out data/gmid

@@ -5,7 +5,7 @@
 ota: telescopic OTA with CMFB
 =============================
 
-The OTA of the first integrator is a fully differential telescopic cascode. An nfet_01v8_lvt input pair on a 600 uA tail drives nfet_01v8 cascodes, and pfet_01v8 cascodes and loads sit above them. A continuous-time CMFB with differential-difference sensing sets the output common mode to VCM through the load gates, and a bias block mirrors the 10 uA sunk at IBIAS to every current source. The thesis uses the same topology in its first integrators (Broadband Sigma-Delta A/D Converters, Section 4.3.5). The cell is written by ``drover.ota`` from the ``diff_pair``, ``cascode_mirror``, ``mos`` and ``resistor`` primitives, with the main-path sizes chosen by ``drover.sizing`` from the project's gm/ID tables. Every figure below is a schematic figure, because the layout comes in the next issue.
+The OTA of the first integrator is a fully differential telescopic cascode. An nfet_01v8_lvt input pair on a 600 uA tail drives nfet_01v8 cascodes, and pfet_01v8 cascodes and loads sit above them. A continuous-time CMFB with differential-difference sensing sets the output common mode to VCM through the load gates, and a bias block mirrors the 10 uA sunk at IBIAS to every current source. The thesis uses the same topology in its first integrators (Broadband Sigma-Delta A/D Converters, Section 4.3.5). The cell is written by ``drover.ota`` from the ``diff_pair``, ``cascode_mirror``, ``mos``, ``resistor`` and ``guard_ring`` primitives, schematic and layout from one description, with the main-path sizes chosen by ``drover.sizing`` from the project's gm/ID tables. The layout is signed off in DRC and LVS, and the gain rows are met on its extracted netlist (Section 7).
 
 1 Pins
 ------
@@ -41,7 +41,7 @@ The input pair runs near gm/ID 15.5 at ss, in moderate inversion, so its tail no
 
 Every NMOS current source is a finger of 5 um by 1 um mirrored from the IBIAS diode, which runs near gm/ID 15, so the tail and the CMFB tails keep their saturation at the edges and share one reference. The CMFB compares each output with VCM in its own pair. Each pair has split sources, a tail under each device and a 5.9 kOhm res_high_po_0p35 resistor between the sources. The devices on VCM feed a cascoded replica of the load (one sixth of it), whose gate is the load gate. A triode MOS in place of the resistor kept the slope but moved the common mode by 11 to 15 mV at the range edges, because its resistance follows the lower source.
 
-The tail is 600 uA nominal and 568 uA as mirrored at ss, where it sits at a lower VDS than the IBIAS diode. The CMFB takes 96 uA and the bias branches about 40 uA, so the OTA draws 0.72 mA with IBIAS included.
+The tail is 600 uA nominal and 568 uA as mirrored at ss, where it sits at a lower VDS than the IBIAS diode. The CMFB takes 96 uA and the bias branches about 40 uA, so the OTA draws 0.72 mA with IBIAS included. The load mirror is built as two equal halves, each with half of every branch and its own cascode nodes, because the layout draws it as two arrays (Section 6), and the schematic holds the same two.
 
 3 Sizing
 --------
@@ -64,7 +64,7 @@ The tail is 600 uA nominal and 568 uA as mirrored at ss, where it sits at a lowe
    * - gm/ID at ss
      - pair 15.5, NMOS cascode 15, PMOS cascode 10, load 11.5
 
-The cascodes work with gm + gmb, and gmb/gm is estimated as gamma / (2 sqrt(2 phiF + VSB)) with gamma 0.45 V^0.5 and 2 phiF 0.8 V for both device types. The tables hold no body effect, so this is the one term of the prediction that is not read from them. The chosen sizes are given in the next table (``python -m drover.sizing``).
+The finger counts are then rounded up for the layout: the pair and the NMOS cascode to fours (the pair's common-centroid row and the cascode's four islands), and the PMOS cascode and the load to twelves, so the one-sixth replicas of each load half are whole two-finger units. The cascodes work with gm + gmb, and gmb/gm is estimated as gamma / (2 sqrt(2 phiF + VSB)) with gamma 0.45 V^0.5 and 2 phiF 0.8 V for both device types. The tables hold no body effect, so this is the one term of the prediction that is not read from them. The chosen sizes are given in the next table (``python -m drover.sizing``).
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +82,18 @@ The cascodes work with gm + gmb, and gmb/gm is estimated as gamma / (2 sqrt(2 ph
    * - NMOS cascode
      - nfet_01v8
      - 0.5
-     - 34
-     - 170
+     - 36
+     - 180
    * - PMOS cascode
      - pfet_01v8
      - 0.5
-     - 42
-     - 210
+     - 48
+     - 240
    * - Load
      - pfet_01v8
      - 0.5
-     - 66
-     - 330
+     - 72
+     - 360
    * - Tail
      - nfet_01v8
      - 1.0
@@ -113,20 +113,20 @@ The predicted figures per corner are given in the next table, from the same run.
      - Tail node (V)
    * - tt
      - 5.25
-     - 66.4
-     - 65.0
+     - 66.6
+     - 65.2
      - 126
      - 0.220
    * - ss
      - 4.61
-     - 64.1
-     - 61.8
+     - 64.4
+     - 62.2
      - 107
      - 0.216
    * - ff
      - 6.12
-     - 67.4
-     - 66.4
+     - 67.5
+     - 66.5
      - 142
      - 0.216
 
@@ -171,10 +171,10 @@ The bias and CMFB devices are given in the next table. They are not sized by the
      - res_high_po_0p35
      - 0.35 / 5
      - 5.9 kOhm at tt, 6.7 at ss, 5.1 at ff
-   * - Load replicas (2)
+   * - Load replicas (one in each load half, and the dump)
      - pfet_01v8
-     - load and PMOS cascode, 11 and 7 fingers
-     - 47 uA each
+     - load and PMOS cascode, 6 and 4 fingers a half, 12 and 8 in the dump
+     - 24 uA a half, 49 uA in the dump
 
 4 Operating point at ss
 -----------------------
@@ -192,38 +192,38 @@ The main devices at balance at ss are given in the next table (``python -m drove
    * - Tail
      - 568
      - 15.1
-     - 0.229
+     - 0.230
      - 122
    * - Input pair
      - 284
-     - 15.5
-     - 0.229
-     - 125
+     - 15.6
+     - 0.232
+     - 128
    * - NMOS cascode
      - 284
-     - 15.6
-     - 0.444
-     - 338
-   * - PMOS cascode
+     - 15.8
+     - 0.441
+     - 337
+   * - PMOS cascode (both halves)
      - 284
-     - 10.6
-     - 0.448
-     - 286
-   * - Load
+     - 11.1
+     - 0.438
+     - 285
+   * - Load (both halves)
      - 284
-     - 11.8
-     - 0.265
-     - 131
+     - 12.0
+     - 0.275
+     - 145
    * - CMFB sense
      - 24
      - 17.2
-     - 0.334
-     - 238
+     - 0.342
+     - 245
    * - CMFB tail
      - 24
      - 15.1
      - 0.306
-     - 198
+     - 199
 
 The least VDS - VDSAT of any device over the range held is given in the next table (``make check-headroom``, which fails under 50 mV). The range held is VCM +-0.2 V per side, and the check runs it at every corner.
 
@@ -235,15 +235,15 @@ The least VDS - VDSAT of any device over the range held is given in the next tab
      - Outputs at VCM +-0.2 V (mV)
      - Device at the edge
    * - tt
-     - 114.9
+     - 117.6
      - 89.0
      - CMFB tail under the low output
    * - ss
-     - 122.0
-     - 73.9
-     - CMFB sense device on the high output
+     - 122.2
+     - 74.1
+     - CMFB tail under the low output
    * - ff
-     - 101.3
+     - 103.8
      - 100.9
      - CMFB tail under the low output
 
@@ -252,7 +252,7 @@ The least VDS - VDSAT of any device over the range held is given in the next tab
 
 The ota bench (``benches/ota.sp``) closes a DC loop through 1 GH inductors, with DC sources in that loop that put the outputs at VCM +-0.2 V per side while the inputs stay at VCM, and drives the inputs through 1 F. Each output carries the integrator's PH2 load, Cf (Cs + Cp) / (Cf + Cs + Cp) + Cnext = 3.124 pF, with the extracted unit at tt (214.98 fF) giving Cs = 3.225 pF and Cf = 6.449 pF, Cp = 1.2 pF and Cnext = 0.5 pF. The phase margin is read where the loop gain at the feedback factor Cf / (Cf + Cs + Cp) = 0.593 crosses unity. The noise figures are input-referred: the in-band total from fs/32768 to 625 kHz, the density at 20 MHz and the flicker part of the in-band total. They bind nothing here.
 
-The figures per corner are given in the next table (``signoff sim signoff/integrator.toml ota --schematic``).
+The figures per corner are given in the next table (``signoff sim signoff/integrator.toml ota --schematic`` on the sizes of Section 3).
 
 .. list-table::
    :header-rows: 1
@@ -262,24 +262,24 @@ The figures per corner are given in the next table (``signoff sim signoff/integr
      - ss
      - ff
    * - dc_gain_db, least of three points (dB)
-     - 63.93
-     - 61.68
-     - 64.88
+     - 64.22
+     - 62.01
+     - 65.16
    * - gain_balance_db (dB)
-     - 65.51
-     - 64.60
-     - 65.83
+     - 65.82
+     - 64.95
+     - 66.12
    * - ugb_mhz (MHz)
-     - 224.1
-     - 196.5
-     - 262.5
+     - 223.0
+     - 195.4
+     - 261.4
    * - phase_margin_deg at beta 0.593 (deg)
-     - 84.9
-     - 84.9
      - 84.8
+     - 84.8
+     - 84.7
    * - cm_error_mv (mV)
      - 3.32
-     - 4.41
+     - 4.42
      - 2.60
    * - supply_ma, IBIAS included (mA)
      - 0.721
@@ -287,18 +287,18 @@ The figures per corner are given in the next table (``signoff sim signoff/integr
      - 0.715
    * - noise_inband_uv (uV)
      - 4.95
-     - 5.73
-     - 4.13
+     - 5.72
+     - 4.12
    * - noise_thermal_nv (nV/rtHz)
-     - 3.91
-     - 4.63
-     - 3.11
+     - 3.92
+     - 4.64
+     - 3.12
    * - noise_flicker_uv (uV)
-     - 3.87
-     - 4.40
-     - 3.31
+     - 3.85
+     - 4.39
+     - 3.30
 
-The least gain falls at ss with the outputs at VCM +-0.2 V, where the NMOS side's pair and cascode both sit near 0.23 V of VDS. Over 40 mismatch samples at tt from the same run, dc_gain_db spans 63.25 dB (sample 5) to 64.18 dB, gain_balance_db 64.58 to 66.05 dB, ugb_mhz 217 to 232 MHz and supply_ma 0.698 to 0.749 mA. cm_error_mv spans 0.9 to 15.7 mV (sigma 3.6 mV); the own row ota_cm_error holds it to 20 mV at the three corners only, and the settle benches will hold the common mode at every PH2 end in every sample.
+The least gain falls at ss with the outputs at VCM +-0.2 V, where the NMOS side's pair and cascode both sit near 0.23 V of VDS. Over 40 mismatch samples at tt from the same run, dc_gain_db spans 63.67 dB (sample 15) to 64.46 dB, gain_balance_db 65.02 to 66.51 dB, ugb_mhz 215 to 230 MHz and supply_ma 0.687 to 0.750 mA. cm_error_mv spans 1.4 to 15.1 mV (sigma 3.5 mV).
 
 The CMFB slope, dV(vcmfb)/dVcm with the outputs forced, is given in the next table (``tests/test_ota.py::test_cmfb_keeps_its_slope_at_the_edges``, which fails under half the balance slope).
 
@@ -310,53 +310,257 @@ The CMFB slope, dV(vcmfb)/dVcm with the outputs forced, is given in the next tab
      - Outputs at VCM +-0.2 V (V/V)
      - Kept
    * - tt
-     - 0.282
-     - 0.217
+     - 0.275
+     - 0.212
      - 77 %
    * - ss
-     - 0.279
-     - 0.229
+     - 0.273
+     - 0.224
      - 82 %
    * - ff
-     - 0.277
-     - 0.184
-     - 66 %
+     - 0.269
+     - 0.179
+     - 67 %
 
-6 Planted fault: input pair halved
-----------------------------------
+6 Layout
+--------
 
-``tests/faults/input_pair_halved.patch`` halves the pair to 8 fingers per side at the same tail current. From the tables (``python -m drover.sizing --halved-pair``) the pair's gm falls by 18 % at every corner (4.61 to 3.77 mS at ss), but the least gain falls only from 61.8 to 61.0 dB at ss. The gain of this OTA is set by the NMOS side, (gm3 + gmb3) ro3 ro1, and the pair's intrinsic gain hardly moves with its width at a fixed current, so the loss is far less than the 1.7 dB that gm alone would give. On the schematic the patch gave the figures of the next table (``signoff sim signoff/integrator.toml ota --schematic`` on a patched copy).
+The layout is drawn by ``python -m drover.ota --layout`` (``make layout``) as one flat cell of 85.04 by 133.76 um, 11 380 um2 (the area figure of ``signoff run``). Every transistor comes from the project's row builders, so no kit cell or PCell is used. The cell is built of blocks stacked from VSSA at the bottom to VDDA at the top, each centred on the vertical axis with its own guard ring, and the blocks are given in the next table from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Arrangement
+     - Ring
+   * - sinks1 to sinks4
+     - Tail, the four CMFB tails, IBIAS diode and the bias sinks, all nfet_01v8 5/1 on IBIAS
+     - Four rows of 2-finger drains on VSSA, 15 tail drains in each. Each CMFB tail has five fingers, so it takes one row end (ta1 and tb1 the ends of the first row, ta2 and tb2 of the second)
+     - p+ on VSSA, two rows to a ring
+   * - sense
+     - CMFB sense pairs and their resistors
+     - Each split-source pair in four 2-finger islands (ABBA), the P half's pair left of the axis and the N half's mirrored on the right, each resistor upright beyond the gate pads of its side
+     - p+ on VSSA
+   * - input_pair
+     - Input pair, VCM follower, NMOS cascode-bias diode
+     - The pair in one common-centroid row (2-finger units, ABBA, dummies on the tail at both ends), the follower on its left and the diode on its right
+     - p+ on VSSA
+   * - ncas
+     - NMOS cascodes
+     - Four islands of 18 fingers, P N N P, sources at the island ends
+     - p+ on VSSA
+   * - loads1, loads2
+     - The two halves of the load mirror
+     - Mirror row of 2-finger units about a common centroid, and above it 13 cascode islands of four fingers, each centred over a mirror drain so its sources fall on the mirror's rail regions. The second half has OUTN's track below OUTP's
+     - n+ on VDDA, one well
+   * - pbias
+     - CMFB dump mirror, PMOS bias row, PMOS cascode-bias diode
+     - The dump as one mirror array on the left; the bias row and the diode on the right, whose drain tracks share the dump's channel height
+     - n+ on VDDA, one well
+
+Inside a block, every source and drain region carries a met1 stripe to a met2 track of its net, and every gate bar a pad at the block's side. Each track that leaves its block runs out in met2 to a 0.42 um met3 trunk in a channel beside the cell, the P half's nets (OUTP, d1p, sa1, sa2) on the left and the N half's on the right at the same distance from the axis, and each ring is tied to the VSSA or VDDA trunk by a via on its bottom side. Pins are labelled on the met3 trunks, and SUMP and SUMN on their met1 gate pads on either side of the pair. The generator fails on any two shapes of different nets that touch on one layer before Magic runs.
+
+.. image:: ota_layout.png
+   :width: 60 %
+
+The picture is made by ``make plots`` (``drover.plot`` in KLayout Python) with the kit's KLayout layer properties.
+
+The sign-off results on the layout are given in the next table (``signoff run signoff/integrator.toml``, Section 10 names the run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Wall time
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+     - 30 s for the seven cells
+   * - LVS, Magic extraction and netgen, sizes compared
+     - match
+     - 5 s for the seven cells
+   * - Extraction, parasitics "c"
+     - 170 capacitors
+     - 5 s for the seven cells
+   * - ``make check-rings``
+     - all ten blocks inside a closed ring of their well's net
+     - under 2 s
+
+The halves differ in their pad columns and in the order of the shared tracks. The estimated wiring (``drover.primitives.wiring``) of each net of the P half against its twin is given in the next table (``tests/test_ota_layout.py::test_halves_carry_equal_wiring``, which fails beyond 5 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Estimate (fF)
+     - Magic extraction (fF)
+   * - OUTP, OUTN
+     - 113.1, 116.7
+     - 120.4, 123.5
+   * - SUMP, SUMN
+     - 12.1, 12.5
+     - 9.9, 9.8
+   * - d1p, d1n
+     - 57.8, 58.5
+     - 56.7, 57.9
+   * - sa1, sb1
+     - 20.9, 20.5
+     - not compared
+   * - sa2, sb2
+     - 21.9, 20.9
+     - not compared
+
+The estimate is compared with Magic's extraction of the same layout on twelve nets of the top level in ``tests/test_ota_layout.py::test_estimate_follows_magic``. It lies within 6 % of Magic on the outputs, the cascode nodes, the tail and the bias nets, 22 to 28 % high on SUMP and SUMN, whose short gate bars are mostly fringe, and 17 % low on IBIAS.
+
+7 Figures after extraction
+--------------------------
+
+The figures of the extracted OTA per corner are given in the next table (``signoff sim signoff/integrator.toml ota`` on the layout of Section 6, the same netlist that ``signoff run`` judges).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Without the patch
-     - With the patch
+     - tt
+     - ss
+     - ff
+   * - dc_gain_db, least of three points (dB)
+     - 64.23
+     - 62.37
+     - 64.39
+   * - gain_balance_db (dB)
+     - 65.82
+     - 65.36
+     - 65.30
+   * - ugb_mhz (MHz)
+     - 220.4
+     - 194.6
+     - 254.4
+   * - phase_margin_deg at beta 0.593 (deg)
+     - 84.7
+     - 84.8
+     - 84.6
+   * - cm_error_mv (mV)
+     - 3.31
+     - 4.12
+     - 2.75
+   * - supply_ma, IBIAS included (mA)
+     - 0.721
+     - 0.724
+     - 0.714
+   * - noise_inband_uv (uV)
+     - 4.94
+     - 5.71
+     - 4.14
+   * - noise_thermal_nv (nV/rtHz)
+     - 3.92
+     - 4.65
+     - 3.12
+   * - noise_flicker_uv (uV)
+     - 3.85
+     - 4.37
+     - 3.32
+
+The rows ota_gain (60 dB or more at every corner) and ota_gain_mc (in every one of 40 samples) are met, with the least gain 62.37 dB at ss with the outputs at VCM +-0.2 V per side. Over 40 mismatch samples at tt, dc_gain_db spans 63.76 dB (sample 20) to 64.41 dB, ugb_mhz 213 to 229 MHz and supply_ma 0.695 to 0.754 mA. cm_error_mv spans 1.4 to 17.6 mV (sigma 4.0 mV); the own row ota_cm_error holds it to 20 mV at the three corners (4.12 mV at worst), and the settle benches must hold the common mode at every PH2 end in every sample.
+
+The ota bench was run on three netlists with one runner, ``python -m drover.prelayout``: the schematic, the schematic with the estimated wiring of every top-level net as a capacitor to VSSA (the load mirrors' cascode nodes and the supplies left out), and Magic's extraction. The figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - dc_gain_db (dB)
+     - gain_balance_db (dB)
+     - ugb_mhz (MHz)
+     - phase_margin_deg (deg)
+   * - Schematic
+     - tt
+     - 64.22
+     - 65.82
+     - 223.0
+     - 84.75
+   * - Estimated wiring
+     - tt
+     - 64.22
+     - 65.82
+     - 215.7
+     - 84.49
+   * - Extracted
+     - tt
+     - 64.23
+     - 65.82
+     - 220.4
+     - 84.70
+   * - Schematic
+     - ss
+     - 62.01
+     - 64.95
+     - 195.4
+     - 84.81
+   * - Estimated wiring
+     - ss
+     - 62.01
+     - 64.95
+     - 188.9
+     - 84.56
+   * - Extracted
+     - ss
+     - 62.37
+     - 65.36
+     - 194.6
+     - 84.78
+
+The wiring adds about 0.11 pF to each output against the 3.12 pF load, so the estimate lowers the UGB by 3.3 % at both corners and leaves the gain as it was. The extracted UGB lies between the two, 1.2 % and 0.4 % under the schematic at tt and ss, and the phase margin moves by less than 0.3 degree. The gain of the extracted OTA equals the schematic's at tt but reads 0.36 dB higher at ss and 0.77 dB lower at ff (65.16 dB on the schematic). In the extracted netlist at balance the tail node sits 3.9 mV higher at ss and 2.7 mV lower at ff than on the schematic (an .op of both netlists), and the least gain, taken at the range edges where the pair's VDS is least, follows that node. The extracted devices carry their drawn source and drain areas and perimeters, which the schematic leaves out; the difference was not traced further.
+
+One point of the ota bench takes 14 s on the extracted netlist against 1.9 s on the schematic (one ngspice run at ss, ``signoff sim signoff/integrator.toml ota --corner ss --samples 0``), because the extraction holds about 700 kit-model instances, one per finger, and ngspice takes about 9 s to expand them. The bench changes its offsets with ``alter`` instead of ``alterparam``, which would expand the netlist again for each point. The 43 points took 89 s of wall time on eight cores.
+
+8 Planted faults
+----------------
+
+``tests/faults/input_pair_halved.patch`` halves the pair to 8 fingers per side at the same tail current, in the schematic and in the layout, which both take the pair from ``Ota``. From the tables (``python -m drover.sizing --halved-pair``) the pair's gm falls by 18 % at every corner (4.61 to 3.77 mS at ss), but the least gain falls only from 62.2 to 61.4 dB at ss. The gain of this OTA is set by the NMOS side, (gm3 + gmb3) ro3 ro1, and the pair's intrinsic gain hardly moves with its width at a fixed current, so the loss is far less than the 1.7 dB that gm alone would give. The patch gave the figures of the next table (``signoff sim signoff/integrator.toml ota`` and ``--schematic`` on a patched copy, after ``make layout`` and ``signoff extract``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Extracted, patched
+     - Schematic, patched
    * - dc_gain_db at ss (dB)
-     - 61.68
-     - 60.87
+     - 62.37
+     - 61.56
+     - 61.22
    * - dc_gain_db, worst of 40 samples at tt (dB)
-     - 63.25 (sample 5)
-     - 62.73 (sample 5)
+     - 63.76 (sample 20)
+     - 63.28 (sample 2)
+     - 63.15 (sample 15)
+   * - ugb_mhz at tt (MHz)
+     - 220.4
+     - 180.0
+     - 181.6
    * - noise_inband_uv at tt (uV)
-     - 4.95
-     - 6.99
+     - 4.94
+     - 6.97
+     - 6.98
    * - noise_flicker_uv at tt (uV)
-     - 3.87
-     - 5.99
-   * - noise_thermal_nv at tt (nV/rtHz)
-     - 3.91
-     - 4.56
+     - 3.85
+     - 5.97
+     - 5.98
 
-The gain stays over the 60 dB row, so the entry input_pair_halved_gain does not catch the patch and stays on the pending list with this analysis. The design is not weakened to catch it. The flicker power about doubles with the halved gate area, as expected. The noise row will be set by the sampled thermal noise of Cs, about 23 uV at ss, so the patch is expected to raise it by well under 1 uV, and input_pair_halved_noise is expected to miss too. The headroom check does not catch the patch either (least margin 69.2 mV at ss).
+The gain stays over the 60 dB row, so the [[fault]] entry input_pair_halved_gain runs in the faults check of ``signoff run``, does not catch the patch, and stays on the pending list with this analysis. The design is not weakened to catch it. The flicker power about doubles with the halved gate area, as expected. The noise row will be set by the sampled thermal noise of Cs, about 23 uV at ss, so the patch is expected to raise it by well under 1 uV, and input_pair_halved_noise is expected to miss too.
 
-7 Cross-checks
+``tests/faults/guard_ring_deleted.patch`` leaves out the input pair's ring in the generator, which still places it so the blocks above keep their positions. ``make check-rings`` then fails with "input_pair VSSA FAIL no closed tap ring encloses it", and the [[fault]] entry guard_ring_deleted passes in the faults check. ``tests/test_faults.py`` applies every patch to the tree without fuzz, so a patch whose context has drifted fails there.
+
+9 Cross-checks
 --------------
 
-The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt is recomputed by hand from table values at the simulated operating point of each device (its current density and VDS), as gm1 / (gds1 gds3 / gm3 + gds5 gds7 / gm5) with gm3 and gm5 taken as gm + gmb. It gives 64.83 dB against the bench's 65.51 dB, within the 1.5 dB allowed. Without the gmb term the hand value is 63.20 dB, 2.3 dB under. The UGB is compared with gm1 / (2 pi CL), where CL is the bench's 3.124 pF plus the output node's own 0.264 pF (drain overlap and junction of both cascodes and the CMFB sense gate, read from the operating point). It gives 236 MHz against the bench's 224 MHz, within the 25 % allowed, and 256 MHz with the bench load alone.
+The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt is recomputed by hand from table values at the simulated operating point of each device (its current density and VDS, with the two load halves in parallel), as gm1 / (gds1 gds3 / gm3 + gds5 gds7 / gm5) with gm3 and gm5 taken as gm + gmb. It gives 65.18 dB against the bench's 65.82 dB, within the 1.5 dB allowed. The UGB is compared with gm1 / (2 pi CL), where CL is the bench's 3.124 pF plus the output node's own 0.285 pF (drain overlap and junction of both cascodes and the CMFB sense gate, read from the operating point). It gives 235 MHz against the bench's 223 MHz, within the 25 % allowed. The wiring estimate is compared with Magic's extraction in Section 6.
 
-8 Open items
-------------
+10 Runs and open items
+----------------------
 
-The layout of the OTA, its guard rings and the extracted figures come in the next issues, so the rows ota_gain and ota_gain_mc stay pending with their schematic figures met. The own row ota_cm_error is pending under a 'tool:' reason, because the sign-off tool fails an own row of a cell without a layout and the locked pending list takes no plain row for it; ``tests/test_ota.py::test_common_mode_held_on_the_schematic`` holds the schematic to 20 mV until then. The PMOS body-effect term uses the NMOS estimate, and the common-mode spread over mismatch (15.7 mV at worst) leaves little room under the settle benches' 20 mV.
+The layout figures of Sections 6 to 8 come from the tree of this datasheet's commit: ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``.
+
+The common-mode spread over mismatch (17.6 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench takes 14 s a point on the extracted netlist, above the 12 s that the plan budgets, and most of it is ngspice expanding the kit's models.

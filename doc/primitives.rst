@@ -5,7 +5,7 @@
 Transistor primitives
 =====================
 
-The transistor primitives draw the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt) in Magic Tcl from the project's own code. No kit PCell or Magic device procedure is called, and no kit cell is copied. Every device is a row of gate fingers on shared diffusion, with a contact column, a li stripe and a metal1 stripe on every source and drain, and the gates joined by poly bars above or below the row. A block places rows, draws the bars with their contacts and a metal1 pad at the left end of each bar, runs one metal2 track per source or drain net and closes a guard ring around the whole. Each primitive also writes its Hdl21 module, in which a device of n fingers is one instance with nf = 1 and m = mult = n.
+The transistor primitives draw the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt) in Magic Tcl from the project's own code. No kit PCell or Magic device procedure is called, and no kit cell is copied. Every device is a row of gate fingers on shared diffusion, with a contact column, a li stripe and a metal1 stripe on every source and drain, and the gates joined by poly bars above or below the row. A block places rows, draws the bars with their contacts and a metal1 pad at the left or right end of each bar, runs one metal2 track per source or drain net and closes a guard ring around the whole. A floor stacks blocks and joins their tracks through metal3 trunks beside them. Each primitive also writes its Hdl21 module, in which a device of n fingers is one instance with nf = 1 and m = mult = n.
 
 1 Primitives
 ------------
@@ -22,7 +22,7 @@ The primitives and their parameters are given in the next table.
    * - mos
      - drover/primitives/mos.py
      - device, w (finger width), l, fingers
-     - MosRow: regions (source and drain nets) and gates (net, device, bar side and level)
+     - MosRow: regions (source and drain nets) and gates (net, device, bar side and level). Builders: ``source_row`` (two-finger drains on a shared rail, with an odd device taking a row end in place of the dummies there) and ``island_rows`` (separate diffusions, source at both ends)
    * - diff_pair
      - drover/primitives/diff_pair.py
      - device, w, l, fingers per side, split sources
@@ -30,7 +30,7 @@ The primitives and their parameters are given in the next table.
    * - cascode_mirror
      - drover/primitives/cascode_mirror.py
      - device, w, l, l_cascode, branches (fingers, cascode fingers, diode)
-     - Mirror fingers in one row of two-finger units about a common centroid, with dummies; the cascodes in islands of two fingers above, in their own common-centroid order
+     - Mirror fingers in one row of two-finger units about a common centroid, with dummies. ``mirror_rows`` puts the cascodes in islands of two fingers above, in their own common-centroid order. ``aligned_mirror_rows`` puts them in islands of four fingers (drain, source, drain, source, drain), each centred over a mirror drain, so the cascode sources fall on the mirror's rail regions half a unit from every rising drain stripe; it needs the two lengths equal
    * - guard_ring
      - drover/primitives/guard_ring.py
      - kind (p or n), net, inner edge
@@ -38,7 +38,11 @@ The primitives and their parameters are given in the next table.
    * - resistor
      - drover/primitives/resistor.py
      - w (0.35, 0.69 or 1.41 um), l
-     - Schematic only so far (res_high_po)
+     - One upright res_high_po body with a slotted head at each end and metal1 over the heads, in a keep-out footprint of 1.40 by 10.21 um for 0.35 by 5 um. The body is drawn 0.16 um shorter than l, because Magic extracts l as the body plus 0.16 um
+   * - floor
+     - drover/primitives/floor.py
+     - blocks, trunk order on each side
+     - Each track that leaves its block runs out in metal2 to a 0.42 um metal3 trunk in a channel at the same distance from the axis on either side; rings are tied to their trunk through via1 and a metal2 stub. A self-check fails on any two shapes of different nets that touch on one layer
 
 2 Rules
 -------
@@ -113,13 +117,19 @@ One small cell per primitive is listed in the sign-off configuration, so ``signo
      - clean
      - 7 devices, 6 ports
      - 7.2 / 2.1 / 2.0
+   * - res_test
+     - res_high_po_0p35, 0.35/5 um, between two dummy bodies tied to VSSA, p+ ring on VSSA
+     - 55.5
+     - clean
+     - 3 devices, 3 ports
+     - not timed alone
 
 No rule value of ``drover/tech.py`` needed a change after a DRC run. The first mirror_test failed met1.2 at 8 places, because unit drains rising into the track channel and island sources falling into it met end to end 0.12 um apart. The cascode islands now slide until no two such stripes share an x. Its first LVS found the rail open, because the rail track ended short of its via onto the ring, and the track now runs onto the ring.
 
 4 Guard rings and their check
 -----------------------------
 
-Each generator writes ``build/layout/CELL.groups.json`` beside the GDS, naming each transistor group, the net of the ring that must hold it and the group's diffusion boxes. ``make check-rings`` runs ``drover/rings.py`` (KLayout Python, with the klayout module of ``$PYTHON_EXE``) on every groups file. It fails unless each group lies inside the hole of one closed tap ring whose metal carries the named net, found by netlist extraction through licon, li, mcon and metal1. It passes on all four test cells.
+Each generator writes ``build/layout/CELL.groups.json`` beside the GDS, naming each transistor group, the net of the ring that must hold it and the group's diffusion boxes. ``make check-rings`` runs ``drover/rings.py`` (KLayout Python, with the klayout module of ``$PYTHON_EXE``) on every groups file. It fails unless each group lies inside the hole of one closed tap ring whose metal carries the named net, found by netlist extraction through licon, li, mcon and the metals and vias up to metal4, with labels on any of them. It passes on the five test cells and on the ten blocks of the OTA.
 
 5 Wiring capacitance before layout
 ----------------------------------
@@ -180,4 +190,4 @@ Each primitive's Hdl21 method takes an optional map of wiring capacitance per po
      - 5.66
      - 0.86
 
-The test allows 20 %. Two 10 um metal1 wires 0.14 um apart were extracted by Magic at 1.128 fF of coupling and 0.526 fF each to the substrate, and the estimate gives 1.128 fF and 0.51 fF, which is the hand check of the sidewall and fringe terms. The rails (VDDA and VSSA) are left out, because their extraction carries the well junction, which is the device model's, not the wiring's.
+The test allows 20 %. Two 10 um metal1 wires 0.14 um apart were extracted by Magic at 1.128 fF of coupling and 0.526 fF each to the substrate, and the estimate gives 1.128 fF and 0.51 fF, which is the hand check of the sidewall and fringe terms. Metal3 is estimated with the same terms since the OTA's trunks use it; the OTA datasheet compares the estimate with Magic on the OTA's nets. The rails (VDDA and VSSA) are left out, because their extraction carries the well junction, which is the device model's, not the wiring's.

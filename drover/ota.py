@@ -179,6 +179,7 @@ WELL_GAP     = 0.3       # n-rings this close share one well (nwell.2a)
 STACK_GAP    = 0.5       # between blocks that share a ring
 BIAS_SPACE   = 1.5       # pair to the bias devices beside it
 RESISTOR_SPACE = 1.0     # sense islands to the resistor footprint
+RESISTOR_DROP  = 2.4     # lower source track to the resistor footprint's foot
 RESISTOR_CLEARANCE = 0.6   # poly.9 keeps the resistor 0.48 um from the ring's tap
 LABELLED     = ("OUTP", "OUTN", "VCM", "IBIAS", "VDDA", "VSSA")
 
@@ -208,10 +209,14 @@ class SenseBlock(Block):
             edges += [row.x + row.width for row, _ in self.rows] + [x + PAD / 2 for _, x, _ in self.pads]
             reach = max(abs(edge) for edge in edges)
             x = snap(-reach - RESISTOR_SPACE - width) if side == "left" else snap(reach + RESISTOR_SPACE)
-            heads = DEGENERATE.draw(script, x, snap(self.tracks[lower] - 1.0), lower, upper)
+            # low enough that the upper head stays under the tracks above
+            # the rows, which run out over one side only
+            heads = DEGENERATE.draw(script, x, snap(self.tracks[lower] - RESISTOR_DROP), lower, upper)
 
             # lower head onto its track
             x1, y1, x2, y2 = heads[lower]
+            if not y1 + STRIPE <= self.tracks[lower] <= y2 - STRIPE:
+                raise DeviceError(f"the lower head of the {lower} resistor misses its track")
             centre = snap((x1 + x2) / 2)
             self.via(script, lower, centre, self.tracks[lower])
 
@@ -385,12 +390,14 @@ class OtaLayout:
             for row in rows[side]:
                 block.add_row(row, "sense")
         sample = rows["a"][0]
-        above = tracks_above(sample, ["xcmfb", "vcmfb", "OUTP"])
+        # VCM above the rows, so its pad lead on the left crosses neither
+        # half's source tracks
+        above = tracks_above(sample, ["xcmfb", "vcmfb", "OUTP", "VCM"])
         for net, value in above.items():
             block.add_track(net, value)
         block.add_track("OUTN", above["OUTP"])
         block.equalize(["xcmfb", "vcmfb"])
-        below = tracks_below(sample, ["sa1", "sa2", "VCM"])
+        below = tracks_below(sample, ["sa1", "sa2"])
         for net, value in below.items():
             block.add_track(net, value)
         block.add_track("sb1", below["sa1"])
