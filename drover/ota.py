@@ -177,7 +177,8 @@ RIGHT_TRUNKS = ("OUTN", "d1n", "sb1", "sb2", "VSSA", "vbn2", "vbp2", "IBIAS", "p
 BAND_GAP     = 1.0
 WELL_GAP     = 0.3       # n-rings this close share one well (nwell.2a)
 STACK_GAP    = 0.5       # between blocks that share a ring
-BIAS_SPACE   = 1.5       # pair to the bias devices beside it
+BIAS_SPACE   = 1.5       # between the PMOS bias rows
+MIDDLE_SPACE = 0.6       # sense islands to the bias devices between them
 RESISTOR_SPACE = 1.0     # sense islands to the resistor footprint
 RESISTOR_DROP  = 2.4     # lower source track to the resistor footprint's foot
 RESISTOR_CLEARANCE = 0.6   # poly.9 keeps the resistor 0.48 um from the ring's tap
@@ -369,18 +370,31 @@ class OtaLayout:
 
     def sense(self):
         """The two split-source sense pairs, P half on the left, each with
-        its degeneration resistor on its outer side."""
+        its degeneration resistor on its outer side. Between them sit the
+        follower that copies VCM to the NMOS cascode bias, on the same VCM
+        bar, and the cascode-bias diode, whose bar joins its drain inline."""
         device, w, l, fingers = SENSE
-        block = SenseBlock("sense", (), pad_side={"OUTP": "left", "OUTN": "right", "VCM": "left"})
+        block = SenseBlock("sense", (), pad_side={"OUTP": "left", "OUTN": "right", "VCM": "left",
+                                                  "vbn2": "inline"})
         islands = fingers // 2
+        if islands % 2:
+            raise DeviceError(f"sense devices of {fingers} fingers do not split into pairs of islands")
         rows = {}
         for side, output, first, second in (("a", "OUTP", "sa1", "sa2"), ("b", "OUTN", "sb1", "sb2")):
-            half = [(first, "xcmfb", 2, output, "top", f"sense_{side}1")] * (islands // 2 or 1)
-            other = [(second, "vcmfb", 2, "VCM", "bottom", f"sense_{side}2")] * (islands // 2 or 1)
-            if islands % 2:
-                raise DeviceError(f"sense devices of {fingers} fingers do not split into pairs of islands")
+            half = [(first, "xcmfb", 2, output, "top", f"sense_{side}1")] * (islands // 2)
+            other = [(second, "vcmfb", 2, "VCM", "bottom", f"sense_{side}2")] * (islands // 2)
             rows[side] = island_rows(device, w, l, half + other + other + half)
-        gap = 2.0
+
+        # bias devices in the middle
+        device, w, l, _ = BIAS["follower"]
+        follower = MosRow(device, w, l, ["VDDA", "srep"], [Gate("VCM", "follower", "bottom")])
+        device, w, l, _ = BIAS["vbn_diode"]
+        diode = MosRow(device, w, l, ["srep", "vbn2"], [Gate("vbn2", "vbn_diode", "top")])
+        middle = snap(follower.width + MIDDLE_SPACE + diode.width)
+        follower.x = snap(-middle / 2)
+        diode.x = snap(follower.x + follower.width + MIDDLE_SPACE)
+        gap = snap(middle + 2 * MIDDLE_SPACE)
+
         width = snap(rows["a"][-1].x + rows["a"][-1].width - rows["a"][0].x)
         for row in rows["a"]:
             row.x = snap(row.x - width - gap / 2)
@@ -389,13 +403,17 @@ class OtaLayout:
         for side in "ab":
             for row in rows[side]:
                 block.add_row(row, "sense")
-        sample = rows["a"][0]
+        block.add_row(follower, "sense")
+        block.add_row(diode, "sense")
+
         # VCM above the rows, so its pad lead on the left crosses neither
-        # half's source tracks
-        above = tracks_above(sample, ["xcmfb", "vcmfb", "OUTP", "VCM"])
+        # half's source tracks; VDDA and vbn2 share a height, one each side
+        sample = rows["a"][0]
+        above = tracks_above(sample, ["xcmfb", "vcmfb", "OUTP", "VCM", "srep", "VDDA"])
         for net, value in above.items():
             block.add_track(net, value)
         block.add_track("OUTN", above["OUTP"])
+        block.add_track("vbn2", above["VDDA"])
         block.equalize(["xcmfb", "vcmfb"])
         below = tracks_below(sample, ["sa1", "sa2"])
         for net, value in below.items():
@@ -405,29 +423,16 @@ class OtaLayout:
         return [block]
 
     def pair(self):
-        """The input pair, with the VCM follower on its left and the NMOS
-        cascode diode on its right. Each bias device's gate pad lies on its
-        own outer side, so no pad lead crosses the pair."""
+        """The input pair alone in its ring."""
         pair = self.ota.pair
-        block = Block("input_pair", ("SUMP", "SUMN"),
-                      pad_side={"SUMP": "left", "SUMN": "right", "tail": "left", "VCM": "left", "vbn2": "right"})
+        block = Block("input_pair", ("SUMP", "SUMN"), pad_side={"SUMP": "left", "SUMN": "right", "tail": "left"})
         nets = {"d1": "d1p", "d2": "d1n", "g1": "SUMP", "g2": "SUMN", "s": "tail"}
         row = pair_row(pair.device, pair.w, pair.l, pair.fingers, nets)
         row.x = snap(-row.width / 2)
-        device, w, l, _ = BIAS["follower"]
-        follower = MosRow(device, w, l, ["VDDA", "srep"], [Gate("VCM", "follower", "bottom")])
-        follower.x = snap(row.x - BIAS_SPACE - follower.width)
-        device, w, l, _ = BIAS["vbn_diode"]
-        diode = MosRow(device, w, l, ["srep", "vbn2"], [Gate("vbn2", "vbn_diode", "top")])
-        diode.x = snap(row.x + row.width + BIAS_SPACE)
         block.add_row(row, "input_pair")
-        block.add_row(follower, "nbias")
-        block.add_row(diode, "nbias")
-        above = tracks_above(row, ["d1p", "d1n", "srep", "VDDA"])
-        for net, value in above.items():
+        for net, value in tracks_above(row, ["d1p", "d1n"]).items():
             block.add_track(net, value)
-        block.add_track("vbn2", above["VDDA"])
-        for net, value in tracks_below(row, ["tail", "VCM"], levels=2).items():
+        for net, value in tracks_below(row, ["tail"], levels=2).items():
             block.add_track(net, value)
         block.equalize(["d1p", "d1n"])
         return [block]

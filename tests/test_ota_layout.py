@@ -275,3 +275,33 @@ def test_missing_netlist_and_unknown_corner_fail(tmp_path):
         run(tmp_path / "none.spice", "tt", tmp_path)
     with pytest.raises(CompareError, match="no corner nokit"):
         run(tmp_path / "none.spice", "nokit", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Inline gate join of a diode
+# ---------------------------------------------------------------------------
+
+def diode_block(drain):
+    from drover.primitives.block import Block, tracks_above
+    from drover.primitives.mos import Gate, MosRow
+    block = Block("probe", (), pad_side={"D": "inline"})
+    row = block.add_row(MosRow("nfet_01v8", 1.2, 1.0, ["S", drain], [Gate("D", "m1", "top")]), "probe")
+    for net, y in tracks_above(row, ["S", drain]).items():
+        block.add_track(net, y)
+    return block
+
+
+def test_diode_bar_joins_its_drain_without_a_pad():
+    block = diode_block("D")
+    script = MagicScript("probe")
+    block.draw(script)
+    assert block.pads == []
+    assert find_shorts(script) == []
+    joins = [r for r in script.rects if r.layer == "li" and r.net == "D"]
+    row = block.rows[0][0]
+    assert any(r.y1 <= row.y + row.w / 2 and r.y2 > row.top for r in joins)
+
+
+def test_inline_bar_with_no_region_of_its_net_fails():
+    with pytest.raises(DeviceError, match="no region of its own net"):
+        diode_block("X").draw(MagicScript("probe"))

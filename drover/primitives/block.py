@@ -116,6 +116,9 @@ class Block:
                 script.rect("polycont", snap(center - half), contact_y, snap(center + half),
                             snap(contact_y + R["licon.1"]))
             side = self.pad_side.get(net, "left")
+            if side == "inline":
+                self.join_inline(script, y, net, contacts, contact_y)
+                continue
             if side == "left":
                 pad_x = snap(left - 0.7 - columns[side] * PAD_PITCH)
                 script.rect("li", snap(pad_x - PAD / 2), contact_y, snap(x2), snap(contact_y + R["licon.1"]), net)
@@ -123,7 +126,7 @@ class Block:
                 pad_x = snap(right + 0.7 + columns[side] * PAD_PITCH)
                 script.rect("li", snap(x1), contact_y, snap(pad_x + PAD / 2), snap(contact_y + R["licon.1"]), net)
             else:
-                raise DeviceError(f"pad side {side!r} of {net} is not left or right")
+                raise DeviceError(f"pad side {side!r} of {net} is not left, right or inline")
             columns[side] += 1
             script.rect("mcon", snap(pad_x - R["mcon.1"] / 2), contact_y, snap(pad_x + R["mcon.1"] / 2),
                         snap(contact_y + R["mcon.1"]))
@@ -154,6 +157,29 @@ class Block:
             if net in self.ports and net not in self.ring_nets:
                 script.label(net, "met2", x1, snap(y - half), snap(x1 + STRIPE), snap(y + half))
         self.shapes = (first, len(script.rects))
+
+    def join_inline(self, script, y, net, contacts, contact_y):
+        """A diode's bar joins its own drain in li, with no pad: from the
+        nearest bar contact along the bar, then across the gap to the row."""
+        joined = False
+        half = R["licon.1"] / 2
+        for row, _ in self.rows:
+            levels = {(gate.side, gate.level) for gate in row.gates if gate.net == net}
+            if not any(row.bar_y(side, level) == y for side, level in levels):
+                continue
+            for index, region in enumerate(row.regions):
+                if region != net:
+                    continue
+                x = row.region_center(index)
+                nearest = min(contacts, key=lambda c: abs(c - x))
+                script.rect("li", snap(min(x, nearest) - half - R["li.5"]), contact_y,
+                            snap(max(x, nearest) + half + R["li.5"]), snap(contact_y + R["licon.1"]), net)
+                middle = snap(row.y + row.w / 2)
+                low, high = sorted((middle, contact_y))
+                script.rect("li", snap(x - half), low, snap(x + half), snap(high + R["licon.1"]), net)
+                joined = True
+        if not joined:
+            raise DeviceError(f"bar {net} has no region of its own net to join inline")
 
     def ring_around(self, script, kind, net, label=True, margin=RING_CLEARANCE, box=None):
         x1, y1, x2, y2 = box or script.bbox()

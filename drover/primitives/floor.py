@@ -14,6 +14,7 @@ VIA1        = tech.CONTACT["via1"]
 VIA2        = tech.CONTACT["via2"]
 TRUNK       = 0.42                       # met3 width, encloses via2 by met3.4
 TRUNK_PITCH = 0.80
+TRUNK_LEAST = 0.60                       # length that keeps met3.6 (0.24 um2)
 M2_PAD_X    = snap(VIA2 + 2 * 0.085)     # met2 around a via2, long side along the track
 M2_PAD_Y    = snap(VIA2 + 2 * R["via2.4"])
 CHANNEL     = 1.0                        # widest shape to the first trunk
@@ -103,6 +104,8 @@ class Floor:
                 raise DeviceError(f"trunk {net} joins only {len(ys)} point")
             x = self.trunks[net]
             y1, y2 = snap(min(ys) - TRUNK / 2), snap(max(ys) + TRUNK / 2)
+            if y2 - y1 < TRUNK_LEAST:
+                y1, y2 = snap((y1 + y2 - TRUNK_LEAST) / 2), snap((y1 + y2 + TRUNK_LEAST) / 2)
             self.script.rect("met3", snap(x - TRUNK / 2), y1, snap(x + TRUNK / 2), y2, net)
             extents[net] = (snap(x - TRUNK / 2), y1, snap(x + TRUNK / 2), y2)
         for net in labels:
