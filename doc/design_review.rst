@@ -51,7 +51,7 @@ The ten findings of the first review are given in the next table, in the order o
      - With the first budget (flicker 20 uV of 33 uV, gain target 63 dB), halving the pair gives about 39 uV of noise and lowers the gain by about 1.8 dB to 61 dB, so neither row fails. A fault left in the pending list blocks each release.
      - High
      - The OTA is sized for minimum current and input capacitance, with about 1.5 dB and 10 % margin at the worst point, and the sizing step predicts the faulted figures and runs the patch on the schematic before layout. A miss that a sound design still leaves is listed with that analysis, and the design is not weakened to catch it.
-     - ``python -m drover.sizing --halved-pair`` predicts 62.2 to 61.4 dB at ss. The patch now halves the pair in the schematic and the layout alike; on the extracted OTA it gave 61.56 dB at ss (62.37 dB without it) and 63.28 dB in the worst sample, over the 60 dB row, because the NMOS side sets the gain. The [[fault]] input_pair_halved_gain runs in the sign-off faults check on the rebuilt and re-extracted layout, misses, and is listed pending with that analysis (the OTA datasheet, Section 8). Not built yet: step 4 of the order of work (input_pair_halved_noise with the loop bench, expected to miss by the same kind of analysis).
+     - ``python -m drover.sizing --halved-pair`` predicts 62.2 to 61.4 dB at ss. The patch now halves the pair in the schematic and the layout alike; on the extracted OTA it gave 61.56 dB at ss (62.37 dB without it) and 63.08 dB in the worst sample, over the 60 dB row, because the NMOS side sets the gain. The [[fault]] input_pair_halved_gain runs in the sign-off faults check on the rebuilt and re-extracted layout, misses, and is listed pending with that analysis (the OTA datasheet, Section 8). Not built yet: step 4 of the order of work (input_pair_halved_noise with the loop bench, expected to miss by the same kind of analysis).
    * - 6
      - N-side weights were read as sums of fourteen elements.
      - With AC 1 on VREFP and D one-hot at i, N-side unit i sits on VREFN and the other 14 N units on VREFP. The SUMN current is then the sum of the other 14 weights and its spread reads 14 times too small, so an N-side unit 2 % small reads 0.037 % instead of 0.52 %.
@@ -109,7 +109,7 @@ The three cases of the second review are given in the next table. They apply to 
      - The settle bench stays within 0.14 V of VCM per side and the gain and noise benches sit at balance, so an OTA whose PMOS cascode or CMFB gives out near the edges of its range at ss passes every row. The first reading of this case took VCM +-0.3 V per side, which a telescopic OTA on 1.62 V cannot hold.
      - High
      - The range held is VCM +-0.2 V per side at ss, three times the loop's first state. The ota bench takes dc_gain_db as the least gain at balance and at VCM +-0.2 V per side, and the settle benches add steps that start and end there and fail when the output common mode at a PH2 end is more than 20 mV from VCM or a PH2 end leaves VCM +-0.25 V.
-     - The ota bench's dc_gain_db over the range at every corner and sample on the extracted OTA (62.37 dB at ss, 63.76 dB in the worst sample, ``signoff sim signoff/integrator.toml ota``, the ota_gain and ota_gain_mc rows of ``signoff run``), ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the edge sequences of settle_edges at ss on the schematic and the extracted integrator).
+     - The ota bench's dc_gain_db over the range at every corner and sample on the extracted OTA (62.37 dB at ss, 63.75 dB in the worst sample, ``signoff run signoff/integrator.toml``, the ota_gain and ota_gain_mc rows of ``signoff run``), ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the edge sequences of settle_edges at ss on the schematic and the extracted integrator).
    * - S3
      - A 1 kOhm input path does not sample to 0.01 % in PH1.
      - A 1 kOhm PH1 path into Cs of 3.35 pF leaves 0.090 % after 23.5 ns (RC deck), and 740 Ohm leaves 0.0076 %. With the kit's MIM at ss and high C, Cs is 3.51 pF (234 fF per 10 um unit), and then 1 kOhm leaves 0.124 % and 740 Ohm leaves 0.0118 %. The limit is about 727 Ohm per side at ss, at the worst input voltage.
@@ -143,7 +143,7 @@ The four findings of the review of the revised OTA plan (telescopic OTA at VCM, 
      - Five judged steps with twins of ten phase widths and a long-PH1 twin come to about 2.5 to 3.3 us of simulated time a point. A stand-in with 216 switch transistors and a behavioural OTA took 1.3 s per 100 ns at ss with reltol 1e-5, so 33 to 125 s a point against a 40 s ceiling.
      - Medium
      - The edge sequences and the PH1 twin move to a settle_edges bench run at the three corners only, under own rows, and the twins last three phase widths. The budget counts 3 x 120 s for it.
-     - Not built yet: step 3 of the order of work (CI's stage times and the measured time a point against each ceiling). The ota bench on the extracted OTA takes 14 s a point against its 12 s ceiling, 9 s of it ngspice expanding about 700 kit-model instances; the bench changes its offsets with alter so the expansion runs once a point (the OTA datasheet, Section 7).
+     - Not built yet: step 3 of the order of work (CI's stage times and the measured time a point against each ceiling). The ota bench on the extracted OTA takes 14.6 to 16.7 s a point against its 12 s ceiling; its 573 kit-model instances make each operating point take about 0.9 s, and the bench changes its offsets with alter so the netlist is expanded once a point (the OTA datasheet, Section 7).
    * - R3
      - The differential-difference CMFB loses its gain at the edges.
      - An nfet_01v8_lvt sense pair at ss with a 25 uA tail keeps 15 % of its balance slope at 0.2 V of offset at gm/ID 15, 52 % at gm/ID 10 and 79 % at gm/ID 7, and under 1 % at the 0.44 to 0.5 V that a kick reaches, so the common-mode loop opens while the OTA slews.

@@ -325,7 +325,7 @@ The CMFB slope, dV(vcmfb)/dVcm with the outputs forced, is given in the next tab
 6 Layout
 --------
 
-The layout is drawn by ``python -m drover.ota --layout`` (``make layout``) as one flat cell of 85.04 by 133.76 um, 11 380 um2 (the area figure of ``signoff run``). Every transistor comes from the project's row builders, so no kit cell or PCell is used. The cell is built of blocks stacked from VSSA at the bottom to VDDA at the top, each centred on the vertical axis with its own guard ring, and the blocks are given in the next table from the bottom up.
+The layout is drawn by ``python -m drover.ota --layout`` (``make layout``) as one flat cell of 85.04 by 134.07 um, 11 406 um2 (the area figure of ``signoff run``). Every transistor comes from the project's row builders, so no kit cell or PCell is used. The cell is built of blocks stacked from VSSA at the bottom to VDDA at the top, each centred on the vertical axis with its own guard ring, and the blocks are given in the next table from the bottom up.
 
 .. list-table::
    :header-rows: 1
@@ -339,12 +339,12 @@ The layout is drawn by ``python -m drover.ota --layout`` (``make layout``) as on
      - Four rows of 2-finger drains on VSSA, 15 tail drains in each. Each CMFB tail has five fingers, so it takes one row end (ta1 and tb1 the ends of the first row, ta2 and tb2 of the second)
      - p+ on VSSA, two rows to a ring
    * - sense
-     - CMFB sense pairs and their resistors
-     - Each split-source pair in four 2-finger islands (ABBA), the P half's pair left of the axis and the N half's mirrored on the right, each resistor upright beyond the gate pads of its side
+     - CMFB sense pairs and their resistors, VCM follower, NMOS cascode-bias diode
+     - Each split-source pair in four 2-finger islands (ABBA), the P half's pair left of the axis and the N half's mirrored on the right, each resistor upright beyond the gate pads of its side. The follower sits between the pairs on their VCM bar, and beside it the diode, whose bar joins its drain in li
      - p+ on VSSA
    * - input_pair
-     - Input pair, VCM follower, NMOS cascode-bias diode
-     - The pair in one common-centroid row (2-finger units, ABBA, dummies on the tail at both ends), the follower on its left and the diode on its right
+     - Input pair
+     - One common-centroid row (2-finger units, ABBA, dummies on the tail at both ends), alone in its ring
      - p+ on VSSA
    * - ncas
      - NMOS cascodes
@@ -376,13 +376,13 @@ The sign-off results on the layout are given in the next table (``signoff run si
      - Wall time
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
-     - 30 s for the seven cells
+     - 25 s for the seven cells
    * - LVS, Magic extraction and netgen, sizes compared
      - match
-     - 5 s for the seven cells
+     - 6 s for the seven cells
    * - Extraction, parasitics "c"
-     - 170 capacitors
-     - 5 s for the seven cells
+     - 573 devices (one per finger) and 177 capacitors
+     - 6 s for the seven cells
    * - ``make check-rings``
      - all ten blocks inside a closed ring of their well's net
      - under 2 s
@@ -396,27 +396,27 @@ The halves differ in their pad columns and in the order of the shared tracks. Th
      - Estimate (fF)
      - Magic extraction (fF)
    * - OUTP, OUTN
-     - 113.1, 116.7
-     - 120.4, 123.5
+     - 114.3, 116.6
+     - 121.7, 123.6
    * - SUMP, SUMN
-     - 12.1, 12.5
-     - 9.9, 9.8
+     - 11.7, 12.2
+     - 9.5, 9.6
    * - d1p, d1n
-     - 57.8, 58.5
-     - 56.7, 57.9
+     - 57.6, 55.6
+     - 55.6, 54.0
    * - sa1, sb1
-     - 20.9, 20.5
-     - not compared
+     - 20.8, 20.4
+     - 21.9, 21.3
    * - sa2, sb2
-     - 21.9, 20.9
-     - not compared
+     - 19.8, 20.5
+     - 21.2, 21.7
 
-The estimate is compared with Magic's extraction of the same layout on twelve nets of the top level in ``tests/test_ota_layout.py::test_estimate_follows_magic``. It lies within 6 % of Magic on the outputs, the cascode nodes, the tail and the bias nets, 22 to 28 % high on SUMP and SUMN, whose short gate bars are mostly fringe, and 17 % low on IBIAS.
+The estimate is compared with Magic's extraction of the same layout on twelve nets of the top level in ``tests/test_ota_layout.py::test_estimate_follows_magic``. It lies within 7 % of Magic on the outputs, the cascode nodes, the tail, the CMFB sources and the bias nets, 23 to 28 % high on SUMP and SUMN, whose short gate bars are mostly fringe, and 17 % low on IBIAS.
 
 7 Figures after extraction
 --------------------------
 
-The figures of the extracted OTA per corner are given in the next table (``signoff sim signoff/integrator.toml ota`` on the layout of Section 6, the same netlist that ``signoff run`` judges).
+The figures of the extracted OTA per corner are given in the next table (the ota bench runs of ``signoff run signoff/integrator.toml`` on the layout of Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +462,7 @@ The figures of the extracted OTA per corner are given in the next table (``signo
      - 4.37
      - 3.32
 
-The rows ota_gain (60 dB or more at every corner) and ota_gain_mc (in every one of 40 samples) are met, with the least gain 62.37 dB at ss with the outputs at VCM +-0.2 V per side. Over 40 mismatch samples at tt, dc_gain_db spans 63.76 dB (sample 20) to 64.41 dB, ugb_mhz 213 to 229 MHz and supply_ma 0.695 to 0.754 mA. cm_error_mv spans 1.4 to 17.6 mV (sigma 4.0 mV); the own row ota_cm_error holds it to 20 mV at the three corners (4.12 mV at worst), and the settle benches must hold the common mode at every PH2 end in every sample.
+The rows ota_gain (60 dB or more at every corner) and ota_gain_mc (in every one of 40 samples) are met, with the least gain 62.37 dB at ss with the outputs at VCM +-0.2 V per side. Over 40 mismatch samples at tt, dc_gain_db spans 63.75 dB (sample 1) to 64.38 dB, gain_balance_db 65.15 to 66.28 dB, ugb_mhz 213 to 227 MHz and supply_ma 0.688 to 0.747 mA. cm_error_mv spans 1.1 to 18.8 mV (sample 7); the own row ota_cm_error holds it to 20 mV at the three corners (4.12 mV at worst), and the settle benches must hold the common mode at every PH2 end in every sample.
 
 The ota bench was run on three netlists with one runner, ``python -m drover.prelayout``: the schematic, the schematic with the estimated wiring of every top-level net as a capacitor to VSSA (the load mirrors' cascode nodes and the supplies left out), and Magic's extraction. The figures are given in the next table.
 
@@ -514,7 +514,7 @@ The ota bench was run on three netlists with one runner, ``python -m drover.prel
 
 The wiring adds about 0.11 pF to each output against the 3.12 pF load, so the estimate lowers the UGB by 3.3 % at both corners and leaves the gain as it was. The extracted UGB lies between the two, 1.2 % and 0.4 % under the schematic at tt and ss, and the phase margin moves by less than 0.3 degree. The gain of the extracted OTA equals the schematic's at tt but reads 0.36 dB higher at ss and 0.77 dB lower at ff (65.16 dB on the schematic). In the extracted netlist at balance the tail node sits 3.9 mV higher at ss and 2.7 mV lower at ff than on the schematic (an .op of both netlists), and the least gain, taken at the range edges where the pair's VDS is least, follows that node. The extracted devices carry their drawn source and drain areas and perimeters, which the schematic leaves out; the difference was not traced further.
 
-One point of the ota bench takes 14 s on the extracted netlist against 1.9 s on the schematic (one ngspice run at ss, ``signoff sim signoff/integrator.toml ota --corner ss --samples 0``), because the extraction holds about 700 kit-model instances, one per finger, and ngspice takes about 9 s to expand them. The bench changes its offsets with ``alter`` instead of ``alterparam``, which would expand the netlist again for each point. The 43 points took 89 s of wall time on eight cores.
+One point of the ota bench takes 14.6 to 16.7 s of wall time on the extracted netlist (``signoff sim signoff/integrator.toml ota --corner CORNER --samples 0`` at each corner, the tool's start-up included), against 3.4 s on the schematic, and ngspice alone took 10.7 to 14.1 s of it at ss. The extraction holds 573 kit-model instances, one per finger, and each of the bench's four operating points (three for DC and common mode, and the one that each AC sweep repeats) takes about 0.9 s. The bench changes its offsets with ``alter`` instead of ``alterparam``, because a reset expands the netlist again, which took 8 s a time on the first layout. The spec check of ``signoff run``, with the cap bench, took 98 s on eight cores.
 
 8 Planted faults
 ----------------
@@ -533,8 +533,8 @@ One point of the ota bench takes 14 s on the extracted netlist against 1.9 s on 
      - 61.56
      - 61.22
    * - dc_gain_db, worst of 40 samples at tt (dB)
-     - 63.76 (sample 20)
-     - 63.28 (sample 2)
+     - 63.75 (sample 1)
+     - 63.08 (sample 17)
      - 63.15 (sample 15)
    * - ugb_mhz at tt (MHz)
      - 220.4
@@ -561,6 +561,6 @@ The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt i
 10 Runs and open items
 ----------------------
 
-The layout figures of Sections 6 to 8 come from the tree of this datasheet's commit: ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``.
+The layout figures of Sections 6 to 8 come from the tree of this datasheet's commit: ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN in 158 s on eight cores, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``.
 
-The common-mode spread over mismatch (17.6 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench takes 14 s a point on the extracted netlist, above the 12 s that the plan budgets, and most of it is ngspice expanding the kit's models.
+The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench takes 14.6 to 16.7 s a point on the extracted netlist, above the 12 s that the plan budgets.

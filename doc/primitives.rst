@@ -5,7 +5,7 @@
 Transistor primitives
 =====================
 
-The transistor primitives draw the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt) in Magic Tcl from the project's own code. No kit PCell or Magic device procedure is called, and no kit cell is copied. Every device is a row of gate fingers on shared diffusion, with a contact column, a li stripe and a metal1 stripe on every source and drain, and the gates joined by poly bars above or below the row. A block places rows, draws the bars with their contacts and a metal1 pad at the left or right end of each bar, runs one metal2 track per source or drain net and closes a guard ring around the whole. A floor stacks blocks and joins their tracks through metal3 trunks beside them. Each primitive also writes its Hdl21 module, in which a device of n fingers is one instance with nf = 1 and m = mult = n.
+The transistor primitives draw the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt) in Magic Tcl from the project's own code. No kit PCell or Magic device procedure is called, and no kit cell is copied. Every device is a row of gate fingers on shared diffusion, with a contact column, a li stripe and a metal1 stripe on every source and drain, and the gates joined by poly bars above or below the row. A block places rows, draws the bars with their contacts and a metal1 pad at the left or right end of each bar (or, for a diode, an li join from its bar to its own drain), runs one metal2 track per source or drain net and closes a guard ring around the whole. A floor stacks blocks and joins their tracks through metal3 trunks beside them. Each primitive also writes its Hdl21 module, in which a device of n fingers is one instance with nf = 1 and m = mult = n.
 
 1 Primitives
 ------------

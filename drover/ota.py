@@ -168,10 +168,10 @@ class Ota:
 # Layout
 # ---------------------------------------------------------------------------
 
-# Bands from the bottom up, each in its own guard ring. Nets of the P half
-# leave on the left and those of the N half on the right, so the halves are
-# mirror images about x = 0; shared nets take the side that keeps their
-# tracks clear of another net's track at the same height.
+# Blocks from the bottom up, in guard rings. Nets of the P half leave on the
+# left and those of the N half on the right, so the halves are mirror images
+# about x = 0; shared nets take the side that keeps their tracks clear of
+# another net's track at the same height.
 LEFT_TRUNKS  = ("OUTP", "d1p", "sa1", "sa2", "VDDA", "VCM", "tail", "xcmfb")
 RIGHT_TRUNKS = ("OUTN", "d1n", "sb1", "sb2", "VSSA", "vbn2", "vbp2", "IBIAS", "pbias", "srep", "vcmfb")
 BAND_GAP     = 1.0
@@ -181,7 +181,9 @@ BIAS_SPACE   = 1.5       # between the PMOS bias rows
 MIDDLE_SPACE = 0.6       # sense islands to the bias devices between them
 RESISTOR_SPACE = 1.0     # sense islands to the resistor footprint
 RESISTOR_DROP  = 2.4     # lower source track to the resistor footprint's foot
-RESISTOR_CLEARANCE = 0.6   # poly.9 keeps the resistor 0.48 um from the ring's tap
+RESISTOR_CLEARANCE = 0.6 # poly.9 keeps the resistor 0.48 um from the ring's tap
+VIA_PAD_GROWTH = 0.03    # met1 pad of a via1 beyond a stripe
+VIA_TRACK_GROWTH = 0.09  # met2 under a via1 along its track
 LABELLED     = ("OUTP", "OUTN", "VCM", "IBIAS", "VDDA", "VSSA")
 
 
@@ -189,9 +191,6 @@ def _centre(rows):
     left = min(row.x for row in rows)
     right = max(row.x + row.width for row in rows)
     return snap((left + right) / 2)
-
-
-VIA_PAD_GROWTH = 0.03     # met1 pad of a via1 beyond a stripe
 
 
 class SenseBlock(Block):
@@ -202,7 +201,7 @@ class SenseBlock(Block):
     def draw(self, script):
         first = len(script.rects)
         super().draw(script)
-        width, height = DEGENERATE.footprint
+        width, _ = DEGENERATE.footprint
         half = STRIPE / 2
         for lower, upper, side in (("sa1", "sa2", "left"), ("sb1", "sb2", "right")):
             # outside the gate pads, at equal distances from the axis
@@ -236,9 +235,10 @@ class SenseBlock(Block):
         """A via1 at (x, y) on a track that runs out past it."""
         half = STRIPE / 2
         script.rect("via1", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
-        script.rect("met1", snap(x - half - VIA_PAD_GROWTH), snap(y - half - R["met1.5"]), snap(x + half + VIA_PAD_GROWTH),
-                    snap(y + half + R["met1.5"]), net)
-        script.rect("met2", snap(x - half - 0.09), snap(y - half), snap(x + half + 0.09), snap(y + half), net)
+        script.rect("met1", snap(x - half - VIA_PAD_GROWTH), snap(y - half - R["met1.5"]),
+                    snap(x + half + VIA_PAD_GROWTH), snap(y + half + R["met1.5"]), net)
+        script.rect("met2", snap(x - half - VIA_TRACK_GROWTH), snap(y - half), snap(x + half + VIA_TRACK_GROWTH),
+                    snap(y + half), net)
 
 
 class OtaLayout:
