@@ -87,6 +87,25 @@ class CascodeMirror:
 
 ISLAND_SPACE = 0.40      # diff to diff between cascode islands
 
+
+def mirror_row(mirror, units, rail, gate, x, y, dummies):
+    """Two-finger units in the given order on the rail, each unit's drain
+    named <branch>_mid, with dummies tied to the rail at both ends."""
+    from drover.primitives.mos import Gate, MosRow
+
+    regions, gates = [rail], []
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    for unit in units:
+        finger = Gate(gate, "m_" + unit, "bottom")
+        gates += [finger, finger]
+        regions += [unit + "_mid", rail]
+    for _ in range(dummies):
+        gates.append(Gate(rail, "", "bottom", 1))
+        regions.append(rail)
+    return MosRow(mirror.device, mirror.w, mirror.l, regions, gates, x, y)
+
 def mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dummies=1):
     """The mirror fingers in one row on the rail, two-finger units sharing a
     drain and placed about a common centroid, and above it one island of
@@ -102,19 +121,7 @@ def mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dummies=1):
         cascodes[branch.name] = branch.cascode_fingers // 2
     units = centroid_units(counts)
 
-    # mirror row
-    regions, gates = [rail], []
-    for _ in range(dummies):
-        gates.append(Gate(rail, "", "bottom", 1))
-        regions.append(rail)
-    for unit in units:
-        finger = Gate(gate, "m_" + unit, "bottom")
-        gates += [finger, finger]
-        regions += [unit + "_mid", rail]
-    for _ in range(dummies):
-        gates.append(Gate(rail, "", "bottom", 1))
-        regions.append(rail)
-    lower = MosRow(mirror.device, mirror.w, mirror.l, regions, gates, x, y)
+    lower = mirror_row(mirror, units, rail, gate, x, y, dummies)
 
     # cascode islands in their own common-centroid order, centred over the row
     order = centroid_units(cascodes)
@@ -170,18 +177,7 @@ def aligned_mirror_rows(mirror, rail, gate, cascode, x=0.0, y=0.0, gap=4.0, dumm
         cascodes[branch.name] = branch.cascode_fingers // CASCODE_ISLAND
     units = centroid_units(counts)
 
-    regions, gates = [rail], []
-    for _ in range(dummies):
-        gates.append(Gate(rail, "", "bottom", 1))
-        regions.append(rail)
-    for unit in units:
-        finger = Gate(gate, "m_" + unit, "bottom")
-        gates += [finger, finger]
-        regions += [unit + "_mid", rail]
-    for _ in range(dummies):
-        gates.append(Gate(rail, "", "bottom", 1))
-        regions.append(rail)
-    lower = MosRow(mirror.device, mirror.w, mirror.l, regions, gates, x, y)
+    lower = mirror_row(mirror, units, rail, gate, x, y, dummies)
     drains = [lower.region_center(index) for index, net in enumerate(lower.regions) if net != rail]
 
     # islands every few units, as close as the island width allows
