@@ -6,7 +6,7 @@ caparray DAC element weights
 .param vcm = 0.9
 
 * device under test
-xdut bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 sump sumn outp outn vssa caparray
+xdut bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 topp topn sump sumn outp outn vssa caparray
 
 * bottom plates, one driven at a time
 vbp0   bp0   0  dc {vcm} ac 0
@@ -40,9 +40,13 @@ vbn12  bn12  0  dc {vcm} ac 0
 vbn13  bn13  0  dc {vcm} ac 0
 vbn14  bn14  0  dc {vcm} ac 0
 
-* summing buses and feedback plates held
-vsump  sump  0  dc {vcm}
-vsumn  sumn  0  dc {vcm}
+* summing buses and feedback plates held; the top-plate buses join the
+* summing nodes as the PH2 top-plate switches join them, so a weight counts
+* the charge that reaches the summing node either way
+vsump  sump  0     dc {vcm}
+vsumn  sumn  0     dc {vcm}
+vtopp  topp  sump  dc 0
+vtopn  topn  sumn  dc 0
 voutp  outp  0  dc {vcm}
 voutn  outn  0  dc {vcm}
 vvssa  vssa  0  dc 0

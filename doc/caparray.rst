@@ -24,9 +24,12 @@ The pins are given in the next table. Every pin is a label on metal in the top c
    * - BN0 to BN14
      - met2, bottom edge
      - Bottom plate of N-side DAC element i
+   * - TOPP, TOPN
+     - met4, lines in the gaps
+     - Top plates of the DAC units of each side, joined to the summing node by the PH2 top-plate switch
    * - SUMP, SUMN
      - met5, left and right straps
-     - Top plates of each side (the OTA summing nodes)
+     - Top plates of the Cf units of each side (the OTA summing nodes)
    * - OUTP, OUTN
      - met3, bottom buses
      - Bottom plates of the Cf units of each side (the OTA outputs)
@@ -56,12 +59,12 @@ The P-side and N-side DAC units share one centroid on the centre unit, and so do
 
 The unit is a 10 um square capm (206 fF at tt from the kit's MIM parameters), on a pitch of 11.6 um by 12.0 um. The pitch is set by the 1.34 um that Magic keeps between a capm and any foreign metal3, which is capm.2b measured from the plate plus capm.3. The bottom plate extends 0.6 um below the capm to carry a via2 down to its track, and the top plate lands on a metal4 square through a mimcc array.
 
-Every column carries five metal2 tracks of one length, from the bottom edge of the cell to the top of the dummy ring, under the bottom plates of its own units. Tracks 0 to 2 carry the DAC units of the three middle rows, track 3 collects the P-side Cf units and track 4 the N-side ones. A track that no unit uses is tied to VSSA. Each row carries a SUMP and a SUMN bus in metal5 over the units, so every DAC track crosses the same seven SUMP and seven SUMN buses with the same overlap, and under the bottom plates it is shielded from them.
+Every column carries five metal2 tracks of one length, from the bottom edge of the cell to the top of the dummy ring, under the bottom plates of its own units. Tracks 0 to 2 carry the DAC units of the three middle rows, track 3 collects the P-side Cf units and track 4 the N-side ones. A track that no unit uses is tied to VSSA. Each row carries a P-side and an N-side bus in metal5 over the units. The DAC units' top plates (TOPP, TOPN) and the Cf units' top plates (SUMP, SUMN) are separate nets, because the top-plate switches sit between them, so each bus is cut in the gap before the first unit of another net, and every column still carries exactly one bus of each side in every row. Every DAC track therefore crosses seven P-side and seven N-side buses with the same overlap, and under the bottom plates it is shielded from them. SUMP and SUMN reach their straps in the dummy columns; the two Cf runs at the far end of rows 2 and 4 reach the full Cf row next to them through a metal4 jumper in the outer gap. The TOPP and TOPN buses of the three middle rows are joined by metal4 lines, one in every gap beside a DAC unit, TOPN in the even gaps and TOPP in the odd ones. Each DAC unit then has one line of each side beside it, so its bottom plate couples to its own side's top net as every other unit's does, and the track of a row-2 unit (track 0, nearest its left gap) runs beside a line of the other side.
 
 4 Characteristics
 -----------------
 
-The figures below come from the sign-off run of this caparray (``signoff run signoff/integrator.toml``) and from ``signoff sim signoff/integrator.toml cap`` at each corner, both on the extracted layout with parasitic capacitance. The cap bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V, drives one bottom plate at a time with AC 1 at 1 MHz and reads the current into the summing bus of the same side.
+The figures below come from the sign-off run of this caparray (``signoff run signoff/integrator.toml``) and from ``signoff sim signoff/integrator.toml cap`` at each corner, both on the extracted layout with parasitic capacitance. The cap bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V and joins TOPP to SUMP and TOPN to SUMN through 0 V sources, as the PH2 top-plate switches join them. It drives one bottom plate at a time with AC 1 at 1 MHz and reads the current into the summing node of the same side, so a weight counts the charge that reaches it through either top net.
 
 .. list-table::
    :header-rows: 1
@@ -72,31 +75,31 @@ The figures below come from the sign-off run of this caparray (``signoff run sig
      - ff
      - Limit
    * - Unit weight (fF)
-     - 214.98
-     - 243.0
-     - 188.9
+     - 215.57
+     - 243.59
+     - 189.49
      -
    * - P-side weight spread (%)
-     - 0.0116
-     - 0.0103
-     - 0.0132
+     - 0.0075
+     - 0.0067
+     - 0.0086
      - 0.1 (stretch 0.03)
    * - N-side weight spread (%)
-     - 0.0185
-     - 0.0164
-     - 0.0210
+     - 0.0283
+     - 0.0250
+     - 0.0322
      - 0.1 (stretch 0.03)
    * - P to N total weight (%)
-     - +0.0031
-     - +0.0028
-     - +0.0035
+     - +0.00003
+     - +0.00002
+     - +0.00003
      -
 
-Over 40 mismatch samples at tt the worse side reached 0.0670 % (sample 31, where the P side read 0.0535 % and the N side 0.0670 %). The P side ranged from 0.0270 % to 0.0649 % and the N side from 0.0358 % to 0.0670 %, against the 0.1 % limit of caparray_spread_mc.
+Over 40 mismatch samples at tt the worse side reached 0.0761 % (sample 31). The P side ranged from 0.0227 % to 0.0630 % and the N side from 0.0350 % to 0.0761 %, against the 0.1 % limit of caparray_spread_mc.
 
-The extracted unit is 8.9 fF above the 206.0 fF of the kit's model at tt. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
+The extracted unit is 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
 
-The systematic spread comes mostly from the elements at the ends of the middle row. Element 4 reads 0.027 % (P) and 0.046 % (N) above the mean, and N5 0.030 % below it, because their neighbours are Cf units of either side instead of DAC units.
+The systematic spread of the N side comes from one element. N4 sits at column 10 of row 2, where the row breaks its P-N alternation (N3 and N4 stand side by side), so the line in its left gap is TOPN and its track 0 runs 1.8 um from a line of its own side. It reads 0.10 % above the mean at tt, and every other element of either side lies within 0.021 %. The stretch row caparray_systematic (0.03 %) is therefore missed at ff by 0.0022 %, while the binding rows keep a margin of 3 at the corners and 1.3 over mismatch. Before the top plates were split (one SUMP and one SUMN net over both the DAC and the Cf units) the N side read 0.0210 % at ff.
 
 The array measures 19 364 um2 (the caparray.area_um2 figure of the sign-off run), against about 25 000 um2 in the area budget.
 

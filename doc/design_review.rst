@@ -156,3 +156,25 @@ The four findings of the review of the revised OTA plan (telescopic OTA at VCM, 
      - Medium
      - The PH1 path is at most 650 Ohm per side at ss, and the PH1 twin follows a zero step (-VREF with y = 0) and samples +VREF, so all 15 units swing by 1 V.
      - Not built yet: step 3 of the order of work (the switch tests at 0.4, 0.9 and 1.4 V and settle_edges' sample_error_pct at the three corners). The 650 Ohm rule is in the pending reason of cells:integrator.
+
+4 Findings while building the integrator
+----------------------------------------
+
+The findings made while the integrator was being assembled are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The caparray joined the DAC units' top plates and Cf's top plates in one net per side.
+     - The top-plate switches (to VCM in PH1, to the summing node in PH2) need the DAC top plates on a node of their own. With the top plates on the summing node, as the caparray drew them, the PH1 switch resets the summing node and the integrator keeps no state: a behavioural clocked integrator with ideal switches and amplifier gave the same output after two cycles as after one (ratio 1.000), where switched top plates gave 2.000.
+     - High
+     - The caparray has separate top nets, TOPP and TOPN for the DAC units and SUMP and SUMN for the Cf units. Each metal5 row bus is cut where its net changes, and every column keeps one bus of each side a row, so the tracks' crossings stay equal. The TOPP and TOPN buses are joined by metal4 lines in the gaps, one of each side beside every DAC unit, and the cap bench joins each top net to its summing node as PH2 does.
+     - ``tests/test_review_cases.py::test_top_plates_on_the_summing_node_lose_the_state`` and ``::test_switched_top_plates_integrate`` (behavioural decks). ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_every_column_has_one_bus_of_each_side_a_row``, ``::test_every_dac_unit_has_one_line_of_each_side_beside_it`` and ``::test_met4_links_short_nothing``. The caparray passes DRC and LVS with the new ports, and ``signoff sim signoff/integrator.toml cap`` gave a worse-side spread of 0.032 % at ff and 0.076 % over 40 samples (the caparray datasheet, Section 4). Not built yet: the integrator that wires the top-plate switches (step 3 of the order of work).

@@ -31,7 +31,7 @@ p   n   p   n   p   n   p   n   p   n   p   n   p
 """
 
 PORTS = tuple([f"BP{i}" for i in range(ELEMENTS)] + [f"BN{i}" for i in range(ELEMENTS)]
-              + ["SUMP", "SUMN", "OUTP", "OUTN", "VSSA"])
+              + ["TOPP", "TOPN", "SUMP", "SUMN", "OUTP", "OUTN", "VSSA"])
 
 
 def parse_placement(text=PLACEMENT):
@@ -49,19 +49,20 @@ def site_of(token, row):
     """Site for one placement token; row picks the DAC track."""
     side = token[0].upper()
     summing = {"P": "SUMP", "N": "SUMN"}
+    tops = {"P": "TOPP", "N": "TOPN"}
     if token == "X":
         return Site("VSSA", "VSSA", 1, "dummy")
     if token in ("p", "n"):
         return Site(summing[side], "OUT" + side, 3 if side == "P" else 4, "cf")
     if token[0] in "PN" and token[1:].isdigit() and int(token[1:]) < ELEMENTS:
-        return Site(summing[side], f"B{side}{int(token[1:])}", row - 2, "dac")
+        return Site(tops[side], f"B{side}{int(token[1:])}", row - 2, "dac")
     raise LayoutError(f"placement token {token!r} is not P0..P14, N0..N14, p, n or X")
 
 
 def build_array(text=PLACEMENT, unit=10.0):
     grid, columns, rows = parse_placement(text)
     sites = {place: site_of(token, place[1]) for place, token in grid.items()}
-    return MimArray("caparray", columns, rows, sites, unit=unit, ports=PORTS)
+    return MimArray("caparray", columns, rows, sites, unit=unit, tops=("TOPP", "TOPN"), ports=PORTS)
 
 
 def write_views(build, unit=10.0):

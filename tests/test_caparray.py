@@ -35,8 +35,8 @@ def test_unit_counts(array):
     kinds = defaultdict(int)
     for site in array.sites.values():
         kinds[(site.kind, site.top)] += 1
-    assert kinds[("dac", "SUMP")] == ELEMENTS
-    assert kinds[("dac", "SUMN")] == ELEMENTS
+    assert kinds[("dac", "TOPP")] == ELEMENTS
+    assert kinds[("dac", "TOPN")] == ELEMENTS
     assert kinds[("cf", "SUMP")] == CF_UNITS
     assert kinds[("cf", "SUMN")] == CF_UNITS
 
@@ -46,7 +46,7 @@ def test_centroids_coincide(array):
     groups = defaultdict(list)
     for place, site in array.sites.items():
         groups[(site.kind, site.top)].append(place)
-    for key in (("dac", "SUMP"), ("dac", "SUMN"), ("cf", "SUMP"), ("cf", "SUMN")):
+    for key in (("dac", "TOPP"), ("dac", "TOPN"), ("cf", "SUMP"), ("cf", "SUMN")):
         assert centroid(groups[key]) == pytest.approx(centre, abs=1e-12), key
 
 
@@ -89,22 +89,78 @@ def test_tracks_equal_length(script):
     assert len(element_tracks(script)) == 2 * ELEMENTS
 
 
+# In PH2 each side's top-plate bus joins its summing node, so a track's
+# coupling to either counts in its weight: the two are taken together.
+SIDE = {"TOPP": "P", "SUMP": "P", "TOPN": "N", "SUMN": "N"}
+
+
 def test_tracks_equal_overlap_and_crossings(script):
-    buses = [r for r in script.rects if r.layer == "met5" and r.net in ("SUMP", "SUMN")]
+    buses = [r for r in script.rects if r.layer == "met5" and r.net in SIDE]
     seen = set()
     for net, track in element_tracks(script).items():
-        crossings = {"SUMP": 0, "SUMN": 0}
-        area = {"SUMP": 0.0, "SUMN": 0.0}
+        crossings = {"P": 0, "N": 0}
+        area = {"P": 0.0, "N": 0.0}
         for bus in buses:
             overlap = track.overlap(bus)
             if overlap > 0:
-                crossings[bus.net] += 1
-                area[bus.net] += overlap
-        seen.add((crossings["SUMP"], crossings["SUMN"],
-                  round(area["SUMP"], 4), round(area["SUMN"], 4)))
+                crossings[SIDE[bus.net]] += 1
+                area[SIDE[bus.net]] += overlap
+        seen.add((crossings["P"], crossings["N"], round(area["P"], 4), round(area["N"], 4)))
     assert len(seen) == 1, seen
-    (sump, sumn, _, _), = seen
-    assert sump == sumn > 0
+    (p_side, n_side, _, _), = seen
+    assert p_side == n_side > 0
+
+
+def test_every_column_has_one_bus_of_each_side_a_row(array):
+    segments = array.bus_segments()
+    for (row, index), pieces in segments.items():
+        for column in range(array.columns):
+            x, _ = array.origin(column + 1, 0)
+            covering = [net for net, x1, x2 in pieces if x1 <= x and x + array.unit <= x2]
+            assert len(covering) == 1, (row, index, column, covering)
+        for (_, a1, a2), (_, b1, _) in zip(pieces, pieces[1:]):
+            assert b1 - a2 >= tech.RULES["met5.2"] - 1e-9
+
+
+def test_top_plates_and_feedback_plates_are_apart(array, script):
+    top_nets = {r.net for r in script.rects if r.layer == "capm"}
+    assert {"TOPP", "TOPN", "SUMP", "SUMN"} <= top_nets
+    links = array.bus_links(array.bus_segments())
+    jumpers = [net for net, _, _, _, _, _ in links if net in ("SUMP", "SUMN")]
+    assert sorted(jumpers) == ["SUMN", "SUMN", "SUMP", "SUMP"]
+
+
+def test_every_dac_unit_has_one_line_of_each_side_beside_it(array):
+    links = array.bus_links(array.bus_segments())
+    lines = {round(x, 3): (net, y1, y2) for net, x, y1, y2, _, _ in links if net in ("TOPP", "TOPN")}
+    for (c, r), site in array.sites.items():
+        if site.kind != "dac":
+            continue
+        x, y = array.origin(c + 1, r + 1)
+        beside = []
+        for gap in (c, c + 1):
+            net, y1, y2 = lines[round(array.gap_x(gap), 3)]
+            assert y1 <= y - 1.0 + 1e-9 and y + array.unit + 1.0 <= y2 + 1e-9, (c, r, gap)
+            beside.append(net)
+        assert sorted(beside) == ["TOPN", "TOPP"], (c, r)
+
+
+def test_met4_links_short_nothing(script):
+    from drover.primitives.floor import find_shorts
+    assert find_shorts(script, layers=("met4", "met5")) == []
+
+
+def test_cut_off_summing_run_with_nowhere_to_go_fails():
+    sites = {(0, 0): Site("TOPP", "BP0", 0, "dac"), (1, 0): Site("TOPN", "BN0", 0, "dac"),
+             (2, 0): Site("SUMP", "OUTP", 0, "cf")}
+    array = MimArray("a", 3, 1, sites, tops=("TOPP", "TOPN"))
+    with pytest.raises(LayoutError, match="reaches neither"):
+        array.bus_links(array.bus_segments())
+
+
+def test_top_buses_come_in_pairs():
+    with pytest.raises(LayoutError, match="tops names"):
+        MimArray("a", 1, 1, small_sites(), tops=("TOPP",))
 
 
 def test_each_element_on_its_own_track(array, script):
@@ -117,7 +173,7 @@ def test_each_element_on_its_own_track(array, script):
 
 def test_ports_labelled_once(script):
     names = [label.text for label in script.labels]
-    assert len(names) == len(set(names)) == 2 * ELEMENTS + 5
+    assert len(names) == len(set(names)) == 2 * ELEMENTS + 7
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_review_cases.py: integrator polarity and PH1 sampling cases
+# test_review_cases.py: integrator polarity, top plates and PH1 sampling
 # ============================================================================
 import math
 import os
@@ -75,3 +75,23 @@ def test_one_kilohm_input_path_misses_ph1_sampling(tmp_path):
     assert figure(figures, "residual_1000_pct", log) > 0.05
     assert figure(figures, "residual_740_pct", log) <= 0.01
     assert figure(figures, "residual_mim_1000_pct", log) > 0.05
+
+
+def test_top_plates_on_the_summing_node_lose_the_state(tmp_path):
+    figures, log = run_deck("topplate_shared.sp", tmp_path)
+    expected = figure(figures, "expected", log)
+    first    = figure(figures, "first", log)
+    second   = figure(figures, "second", log)
+
+    assert abs(first / expected - 1) < 0.02
+    assert abs(second / first - 1) < 0.02
+
+
+def test_switched_top_plates_integrate(tmp_path):
+    figures, log = run_deck("topplate_switched.sp", tmp_path)
+    expected = figure(figures, "expected", log)
+    first    = figure(figures, "first", log)
+    second   = figure(figures, "second", log)
+
+    assert abs(first / expected - 1) < 0.02
+    assert abs(second / first - 2) < 0.02

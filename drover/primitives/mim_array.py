@@ -32,6 +32,7 @@ STRAP_WIDTH  = 6.00
 BUS_FIRST    = 1.00    # met3 buses under the array, from the bottom edge
 BUS_PITCH    = 1.60
 BUS_WIDTH    = 1.00
+LINE_REACH   = 1.00    # met4 top-bus line past the plates it runs beside
 
 
 def _ceil_to(value, step):
@@ -55,6 +56,7 @@ class MimArray:
     tracks: int = 5
     ground: str = "VSSA"
     summing: tuple = ("SUMP", "SUMN")
+    tops: tuple = ()
     bottom_buses: tuple = ("OUTN", "OUTP")
     ports: tuple = ()
     pitch_x: float = field(init=False)
@@ -78,8 +80,10 @@ class MimArray:
         for place, site in self.sites.items():
             if not (isinstance(site.track, int) and 0 <= site.track < self.tracks):
                 raise LayoutError(f"site {place} track {site.track!r} is not in 0..{self.tracks - 1}")
-            if site.top not in self.summing + (self.ground,):
-                raise LayoutError(f"site {place} top plate {site.top!r} is not a summing bus or ground")
+            if site.top not in self.summing + self.tops + (self.ground,):
+                raise LayoutError(f"site {place} top plate {site.top!r} is not a summing bus, a top bus or ground")
+        if len(self.tops) not in (0, 2):
+            raise LayoutError(f"tops names a P and an N top-plate bus or none, not {self.tops!r}")
         self._check_tracks()
 
         plate = self.unit + 2 * tech.RULES["capm.3"]
@@ -101,6 +105,13 @@ class MimArray:
                 if len(nets) > 1:
                     raise LayoutError(
                         f"column {column} track {track} is shared by nets {sorted(nets)}")
+
+    def bus_index(self, net):
+        """Met5 bus of a top-plate net: 0 for the P side, 1 for the N side."""
+        for names in (self.summing, self.tops):
+            if net in names:
+                return names.index(net)
+        return None
 
     def track_net(self, column, track):
         """Net of one met2 track; active columns only."""
@@ -137,6 +148,90 @@ class MimArray:
     def bottom_bus(self, index):
         y = BUS_FIRST + BUS_PITCH * index
         return round(y, 3), round(y + BUS_WIDTH, 3)
+
+    def gap_x(self, column):
+        """Centre of the gap left of active column (column may be columns)."""
+        x, _ = self.origin(column + 1, 0)
+        return round(x - (self.pitch_x - self.unit) / 2, 3)
+
+    def bus_segments(self):
+        """(row, index) -> [(net, x1, x2)] of the met5 bus over an active row.
+        Every column carries one net on each bus, so each bottom-plate track
+        crosses one P-side and one N-side bus a row. A net runs from one of
+        its units up to the gap before the next net's first unit; summing
+        runs at the array edge go on to their strap, and the others stop
+        half a gap into the outer gap, where a jumper or strap may land."""
+        found = {}
+        via_half = tech.CONTACT["via4"] / 2 + 0.12
+        left_strap = self.origin(0, 0)[0] + (self.unit + STRAP_WIDTH) / 2
+        right_strap = self.origin(self.ring_columns - 1, 0)[0] + (self.unit - STRAP_WIDTH) / 2
+        for r in range(self.rows):
+            for index in (0, 1):
+                owners = [(c, self.sites[(c, r)].top) for c in range(self.columns)
+                          if self.bus_index(self.sites[(c, r)].top) == index]
+                if not owners:
+                    continue
+                runs = []
+                for c, net in owners:
+                    if runs and runs[-1][0] == net:
+                        runs[-1][2] = c
+                    else:
+                        runs.append([net, c, c])
+                pieces = []
+                for number, (net, first, last) in enumerate(runs):
+                    stop = self.columns - 1 if number == len(runs) - 1 else runs[number + 1][1] - 1
+                    # the cut lies in the gap just before the next owner
+                    x1 = self.origin(first + 1, 0)[0] if number else self.gap_x(0) - via_half
+                    x2 = self.origin(stop + 1, 0)[0] + self.unit if number < len(runs) - 1 \
+                        else self.gap_x(self.columns) + via_half
+                    if number == 0 and index == 0 and net == self.summing[0]:
+                        x1 = left_strap - STRAP_WIDTH
+                    if number == len(runs) - 1 and index == 1 and net == self.summing[1]:
+                        x2 = right_strap + STRAP_WIDTH
+                    pieces.append((net, round(x1, 3), round(x2, 3)))
+                found[(r, index)] = pieces
+        return found
+
+    def bus_links(self, segments):
+        """(net, x, y1, y2, via rows, index) of each met4 link. Every gap
+        beside a unit on a top bus holds one line, TOPP and TOPN in turn, so
+        each such unit has one line of each side next to it and its bottom
+        plate couples to its own side's top bus as every other unit's does.
+        A summing run that cannot reach its strap takes a jumper to the same
+        bus of the next row toward the array edge."""
+        links = []
+        for gap in range(self.columns + 1) if self.tops else ():
+            net = self.tops[(gap + 1) % 2]
+            index = self.bus_index(net)
+            neighbours = [r for r in range(self.rows) for c in (gap - 1, gap)
+                          if 0 <= c < self.columns and self.sites[(c, r)].top in self.tops]
+            if not neighbours:
+                continue
+            x = self.gap_x(gap)
+            low = self.origin(0, min(neighbours) + 1)[1] - LINE_REACH
+            high = self.origin(0, max(neighbours) + 1)[1] + self.unit + LINE_REACH
+            rows = [r for r in sorted(set(neighbours))
+                    if any(name == net and x1 < x < x2 for name, x1, x2 in segments.get((r, index), []))]
+            if not rows:
+                raise LayoutError(f"gap {gap}: the {net} line crosses no {net} bus")
+            links.append((net, x, round(low, 3), round(high, 3), rows, index))
+        for (r, index), pieces in segments.items():
+            net = self.summing[index]
+            for number, (name, x1, x2) in enumerate(pieces):
+                strapped = (index == 0 and number == 0) or (index == 1 and number == len(pieces) - 1)
+                if name != net or strapped:
+                    continue
+                toward = r - 1 if r < self.rows / 2 else r + 1
+                x = self.gap_x(0) if index == 1 else self.gap_x(self.columns)
+                if not x1 < x < x2:
+                    x = self.gap_x(self.columns) if x == self.gap_x(0) else self.gap_x(0)
+                target = segments.get((toward, index), [])
+                if not (x1 < x < x2 and any(n == net and a < x < b for n, a, b in target)):
+                    raise LayoutError(f"row {r}: a {net} run reaches neither its strap nor the next row's bus")
+                ys = [self.origin(0, row + 1)[1] + (2.5 if index == 0 else 7.5) for row in (r, toward)]
+                half = tech.CONTACT["via4"] / 2
+                links.append((net, x, round(min(ys) - half, 3), round(max(ys) + half, 3), sorted((r, toward)), index))
+        return links
 
     @property
     def ring_columns(self):
@@ -183,9 +278,9 @@ class MimArray:
                 tx = self.track_x(c, site.track)
                 script.rect("via2", tx - via2 / 2, y - 0.46, tx + via2 / 2, y - 0.46 + via2, net_bottom)
 
-                # top plate up to its summing bus, or down to the bottom plate
-                if site.top in self.summing:
-                    centre = y + (2.5 if site.top == self.summing[0] else 7.5)
+                # top plate up to its bus, or down to the bottom plate
+                if self.bus_index(site.top) is not None:
+                    centre = y + (2.5 if self.bus_index(site.top) == 0 else 7.5)
                     script.rect("via4", x + unit / 2 - via4 / 2, centre - via4 / 2,
                                 x + unit / 2 + via4 / 2, centre + via4 / 2, net_top)
                 else:
@@ -242,25 +337,30 @@ class MimArray:
                 centre = (band[0] + band[1]) / 2
                 script.rect("via2", tx - via2 / 2, centre - via2 / 2, tx + via2 / 2, centre + via2 / 2, net)
 
-        # met5 summing buses and their straps
+        # met5 buses, two a row, cut where the top-plate net changes
         strap = {}
         for index, net in enumerate(self.summing):
             column = 0 if index == 0 else last_column
             x, _ = self.origin(column, 0)
             strap[net] = (x + (unit - STRAP_WIDTH) / 2, x + (unit + STRAP_WIDTH) / 2)
-        for r in range(1, last_row):
-            _, y = self.origin(0, r)
-            for index, net in enumerate(self.summing):
-                bottom = y + (1.5 if index == 0 else 6.5)
-                if index == 0:
-                    x1, x2 = strap[net][0], last_active
-                else:
-                    x1, x2 = first_active, strap[net][1]
+        segments = self.bus_segments()
+        for (r, index), runs in segments.items():
+            _, y = self.origin(0, r + 1)
+            bottom = y + (1.5 if index == 0 else 6.5)
+            for net, x1, x2 in runs:
                 script.rect("met5", x1, bottom, x2, bottom + BUS_HEIGHT, net)
         for index, net in enumerate(self.summing):
             low = self.origin(0, 1)[1] + (1.5 if index == 0 else 6.5)
             high = self.origin(0, last_row - 1)[1] + (1.5 if index == 0 else 6.5) + BUS_HEIGHT
             script.rect("met5", strap[net][0], low, strap[net][1], high, net)
+
+        # met4 lines of the top buses and jumpers of cut-off summing runs
+        links = self.bus_links(segments)
+        for net, x, y1, y2, rows, index in links:
+            script.rect("met4", x - via4 / 2, y1, x + via4 / 2, y2, net)
+            for r in rows:
+                centre = self.origin(0, r + 1)[1] + (2.5 if index == 0 else 7.5)
+                script.rect("via4", x - via4 / 2, centre - via4 / 2, x + via4 / 2, centre + via4 / 2, net)
 
         # ports
         for c in range(1, last_column):
@@ -275,6 +375,10 @@ class MimArray:
             x1, x2 = strap[net]
             y = self.origin(0, self.ring_rows // 2)[1] + (1.5 if index == 0 else 6.5)
             script.label(net, "met5", x1, y, x2, y + BUS_HEIGHT)
+        for net in self.tops:
+            _, x, _, _, rows, index = next(link for link in links if link[0] == net)
+            y = self.origin(0, rows[0] + 1)[1] + (2.5 if index == 0 else 7.5)
+            script.label(net, "met4", x - via4 / 2, y - via4 / 2, x + via4 / 2, y + via4 / 2)
         for net, (y1, y2) in bus_y.items():
             script.label(net, "met3", first_active, y1, first_active + 1.0, y2)
         script.label(self.ground, "met3", left, ground_band[0], left + 1.0, ground_band[1])
