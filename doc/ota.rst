@@ -512,7 +512,7 @@ The ota bench was run on three netlists with one runner, ``python -m drover.prel
      - 194.6
      - 84.78
 
-The wiring adds about 0.11 pF to each output against the 3.12 pF load, so the estimate lowers the UGB by 3.3 % at both corners and leaves the gain as it was. The extracted UGB lies between the two, 1.2 % and 0.4 % under the schematic at tt and ss, and the phase margin moves by less than 0.3 degree. The gain of the extracted OTA equals the schematic's at tt but reads 0.36 dB higher at ss and 0.77 dB lower at ff (65.16 dB on the schematic). In the extracted netlist at balance the tail node sits 3.9 mV higher at ss and 2.7 mV lower at ff than on the schematic (an .op of both netlists), and the least gain, taken at the range edges where the pair's VDS is least, follows that node. The extracted devices carry their drawn source and drain areas and perimeters, which the schematic leaves out; the difference was not traced further.
+The wiring adds about 0.11 pF to each output against the 3.12 pF load, so the estimate lowers the UGB by 3.3 % at both corners and leaves the gain as it was. The extracted UGB lies between the two, 1.2 % and 0.4 % under the schematic at tt and ss, and the phase margin moves by less than 0.3 degree. The gain of the extracted OTA equals the schematic's at tt but reads 0.36 dB higher at ss and 0.77 dB lower at ff (65.16 dB on the schematic). In the extracted netlist at balance the tail node sits 3.9 mV higher at ss and 2.7 mV lower at ff than on the schematic (an .op of both netlists), and the least gain, taken at the range edges where the pair's VDS is least, follows that node. The two netlists describe the same devices differently: the schematic's carry sky130-hdl21's estimates of source and drain areas, perimeters and diffusion squares (nrd, nrs) for a lone finger, and the extracted ones the drawn, shared areas and perimeters with no diffusion squares. The difference was not traced further.
 
 One point of the ota bench takes 14.6 to 16.7 s of wall time on the extracted netlist (``signoff sim signoff/integrator.toml ota --corner CORNER --samples 0`` at each corner, the tool's start-up included), against 3.4 s on the schematic, and ngspice alone took 10.7 to 14.1 s of it at ss. The extraction holds 573 kit-model instances, one per finger, and each of the bench's four operating points (three for DC and common mode, and the one that each AC sweep repeats) takes about 0.9 s. The bench changes its offsets with ``alter`` instead of ``alterparam``, because a reset expands the netlist again, which took 8 s a time on the first layout. The spec check of ``signoff run``, with the cap bench, took 98 s on eight cores.
 
