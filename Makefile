@@ -6,8 +6,8 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 BUILD       := build
-CELLS       := caparray ota nmos_test pmos_test pair_test mirror_test res_test
-TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test
+CELLS       := caparray ota nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test
+TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 

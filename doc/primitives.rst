@@ -191,3 +191,303 @@ Each primitive's Hdl21 method takes an optional map of wiring capacitance per po
      - 0.86
 
 The test allows 20 %. Two 10 um metal1 wires 0.14 um apart were extracted by Magic at 1.128 fF of coupling and 0.526 fF each to the substrate, and the estimate gives 1.128 fF and 0.51 fF, which is the hand check of the sidewall and fringe terms. Metal3 is estimated with the same terms since the OTA's trunks use it; the OTA datasheet compares the estimate with Magic on the OTA's nets. The rails (VDDA and VSSA) are left out, because their extraction carries the well junction, which is the device model's, not the wiring's.
+
+6 CMOS switches
+---------------
+
+``drover/primitives/cmos_switch.py`` describes a switch as a transmission gate (an n and a p device between a and b) or as a single device. The n device conducts while on is high and the p device while on_b is low, with the bulks on VSSA and VDDA. Its Hdl21 module has the ports a, b, on, on_b, VDDA and VSSA for a gate, a, b, on and VSSA for an n switch, and a, b, on_b and VDDA for a p switch. The layout places the n row in a p+ ring on VSSA and the p row to its right in an n+ ring on VDDA, 0.6 um apart. The fingers alternate between a and b, with no dummies, and the gate bars run below the rows with their pads on the outer sides. The a and b tracks lie at one height in both rings and cross from one ring into the other in metal2.
+
+The switches of the integrator are given in the next table. Every length and finger width is in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Use
+     - n device
+     - p device
+   * - TOP_PLATE
+     - top plate to VCM (PH1) and to the summing node (PH2)
+     - nfet_01v8_lvt, 16 x 5 / 0.15
+     - pfet_01v8_lvt, 16 x 5 / 0.35
+   * - INPUT
+     - bottom plate to INP or INN (PH1D), one per unit
+     - nfet_01v8_lvt, 1 x 1 / 0.15
+     - pfet_01v8_lvt, 3 x 1 / 0.35
+   * - REF_N
+     - bottom plate to VREFN (0.4 V), one per unit
+     - nfet_01v8, 3 x 2 / 0.15
+     - none
+   * - REF_P
+     - bottom plate to VREFP (1.4 V), one per unit
+     - none
+     - pfet_01v8, 7 x 2.5 / 0.15
+
+The limits hold at ss. The top-plate gate must be 150 Ohm or less at VCM (0.9 V). Each of the 15 units of a side has its own input switch, and all 15 charge Cs through the one top-plate gate, so the sampling path is R_input / 15 + R_top, with R_top taken at VCM. It must be 650 Ohm or less at the worst of 0.4, 0.9 and 1.4 V. Each reference switch must be 400 Ohm or less at its own reference. The plan's top-plate gate of 14 + 14 fingers reads 159.6 Ohm at ss, because the n device at 0.9 V is barely on there, so two fingers were added to each side. At mid-rail the p device of the input switch carries most of its current. With 1 um fingers, 1 + 3 fingers reads 526.1 Ohm on the path where 2 + 2 reads 619 Ohm and 1 + 2 fails, so 1 + 3 was taken as the least width that passes with margin.
+
+The on-resistance is read by ngspice at an operating point, one deck per corner, with the gates fully on and 1 mV across each switch, centred on the voltage under test. The channel current is taken as half the difference of the currents in the two sources, which cancels the junction leakage to the bulks. Readings over 10 MOhm are shown as open. The results are given in the next table (``tests/test_switch.py``, and ``python -m drover.primitives.cmos_switch`` for the figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Corner
+     - 0.4 V (Ohm)
+     - 0.9 V (Ohm)
+     - 1.4 V (Ohm)
+   * - TOP_PLATE
+     - tt / ss / ff
+     - 13.6 / 21.6 / 9.3
+     - 34.3 / 139.6 / 14.1
+     - 75.8 / 90.6 / 60.1
+   * - INPUT
+     - tt / ss / ff
+     - 1203 / 2026 / 788
+     - 2355 / 5797 / 1048
+     - 2221 / 2681 / 1775
+   * - REF_N
+     - tt / ss / ff
+     - 215.9 / 363.6 / 137.2
+     - 1669 / 37844 / 331.9
+     - open
+   * - REF_P
+     - tt / ss / ff
+     - open / 3.76 M / open
+     - 4687 / 2379 / 21833
+     - 343.8 / 358.1 / 329.6
+   * - Sampling path
+     - tt / ss / ff
+     - 114.5 / 274.7 / 66.7
+     - 191.3 / 526.1 / 84.0
+     - 182.3 / 318.4 / 132.4
+
+The sampling path is worst at 0.9 V at ss, at 526.1 Ohm. In PH2 each unit settles through its own reference switch and the shared top-plate gate, which gives 163.8 Ohm (VREFN) and 163.5 Ohm (VREFP) at ss by the same rule.
+
+The test also runs each limit just past its edge through the same check, and exactly that limit must fail. The cases and their readings at ss are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Reading (Ohm)
+     - Limit (Ohm)
+   * - TOP_PLATE at 14 + 15 fingers, at 0.9 V
+     - 152.8
+     - 150
+   * - INPUT at 1 + 2 fingers, sampling path at 0.9 V
+     - 690.3
+     - 650
+   * - REF_N at 2 fingers, at 0.4 V
+     - 545.3
+     - 400
+   * - REF_P at 6 fingers, at 1.4 V
+     - 417.8
+     - 400
+
+A missing, short or unreadable output file and a current that flows against the applied voltage each raise an error. The reading is cross-checked by a second method, in which a 10 mV step on a charges a capacitor on b (20 pF for TOP_PLATE at tt, 1 pF for INPUT at ss), and the time to 1 - 1/e of the step, divided by the capacitance, agrees with the operating-point reading to 1.7 % and 0.2 %. The test allows 5 %.
+
+The gate capacitance that each clock driver sees is given in the next table. It is read from the AC current into each gate at 1 MHz at tt, with a and b at 0.9 V and the switch on or off. The test holds the on-state value of TOP_PLATE between 0.7 and 1.5 times Cox W L, with the models' oxide of 4.148 nm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Gate
+     - On (fF)
+     - Off (fF)
+   * - TOP_PLATE
+     - on (n)
+     - 110.0
+     - 63.2
+   * - TOP_PLATE
+     - on_b (p)
+     - 210.6
+     - 62.9
+   * - INPUT
+     - on (n)
+     - 1.3
+     - 0.8
+   * - INPUT
+     - on_b (p)
+     - 8.1
+     - 2.3
+   * - REF_N
+     - on (n)
+     - 8.0
+     - 5.2
+   * - REF_P
+     - on_b (p)
+     - 18.2
+     - 11.5
+
+The test cell switch_test holds TOP_PLATE with the ports A, B, ON, ON_B, VDDA and VSSA, labelled on metal1 and metal2. Its results are given in the next table (``signoff run signoff/integrator.toml --only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+   * - switch_test
+     - 210.4
+     - clean
+     - 2 devices, 6 ports
+
+The other three switches and a gate of odd finger counts were drawn into cells of their own outside the library and came out clean in DRC and LVS as well. ``make check-rings`` passes on switch_test, with the n row in the VSSA ring and the p row in the VDDA ring.
+
+7 Inverter and clock buffers
+----------------------------
+
+``drover/primitives/inverter.py`` draws a CMOS inverter, ``Inverter(n_fingers, p_fingers, w, l, n_device, p_device)``, with the ports IN, OUT, VDDA and VSSA and one finger width and length for both devices. The NMOS row lies in a p+ ring on VSSA and the PMOS row above it in an n+ ring on VDDA, 0.6 um apart at their outer edges. The fingers alternate between the rail and OUT with the rail at the left end, and there are no dummies. The gate bars face the other row and are padded at the left. IN and OUT have a metal2 track in each ring, and the two tracks of each net are joined by a metal2 strap across both rings. Each rail track runs onto its own ring.
+
+``drover/clocks.py`` holds ``ClockBuffers``, which makes both senses of the four phases with inverter chains. Its ports are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - PH1, PH1D, PH2, PH2D
+     - input
+     - Phases at VDDA levels, 20 MHz
+   * - ph1_n, ph1d_n, ph2_n, ph2d_n
+     - output
+     - The phase, for the NMOS gates
+   * - ph1_p, ph1d_p, ph2_p, ph2d_p
+     - output
+     - Its complement, for the PMOS gates
+   * - VDDA, VSSA
+     - supply
+     - 1.8 V and ground
+
+Every _n line is driven by a chain of two inverters and every _p line by a chain of three, all of 1 um fingers at L = 0.15 um in nfet_01v8 and pfet_01v8. The chains are skewed for the falling phase, which turns the switches off, so the turn-off edges are fast and the turn-on edges slow. Each phase pin drives 9 um of gate, and the buffers hold 295 um of gate in all. The stages (n fingers / p fingers, from the pin) are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Stage 1
+     - Stage 2
+     - Stage 3
+   * - ph1_n, ph2_n
+     - 1 / 3
+     - 12 / 6
+     -
+   * - ph1_p, ph2_p, ph1d_p
+     - 1 / 4
+     - 6 / 2
+     - 12 / 32
+   * - ph1d_n
+     - 1 / 3
+     - 16 / 8
+     -
+   * - ph2d_n
+     - 1 / 3
+     - 10 / 5
+     -
+   * - ph2d_p
+     - 1 / 4
+     - 4 / 2
+     - 6 / 16
+
+The bench (``tests/test_clocks.py``, and ``python -m drover.clocks`` for the figures) drives the four pins with ideal phases of 0.1 ns edges, 23.5 ns wide, the delayed phases falling 0.5 ns after theirs and 1 ns of non-overlap. The lines are loaded with the switches themselves, as kit devices in 5 um fingers with their channels on 0.9 V and their bulks on the rails, and with 50 fF per line as an allowance for the run across the block. The loads are arguments of the bench, and the estimates used are given in the next table (gate width of both halves together).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Switch gates
+   * - ph1_n, ph2_n
+     - nfet_01v8_lvt, 140 um at L = 0.15 um
+   * - ph1_p, ph2_p
+     - pfet_01v8_lvt, 140 um at L = 0.35 um
+   * - ph1d_n / ph1d_p
+     - nfet_01v8 / pfet_01v8, 300 um each at L = 0.15 um
+   * - ph2d_n / ph2d_p
+     - nfet_01v8 / pfet_01v8, 150 um each at L = 0.15 um
+
+A top-plate gate counts as off when its current, with 50 mV across the channel centred on 0.9 V, has fallen to 1 % of its fully-on value. That level is found by a DC sweep of the load device at each corner. Both halves of each top-plate switch must pass it before PH1D (or PH2D) falls at the pins, that is within 0.5 ns of the phase's own falling edge, and the test fails otherwise. The off levels, the delays from the falling edge at the pins to the off level, and the margin left to the delayed phase's edge are given in the next table. PH1 and PH2 have the same chains and loads and the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N off level (V)
+     - P off level (V)
+     - N gate off (ps)
+     - P gate off (ps)
+     - Margin, PH1 and PH2 (ps)
+   * - tt (1.8 V, 27 C)
+     - 1.480
+     - 0.516
+     - 115
+     - 130
+     - 370
+   * - ss (1.62 V, 85 C)
+     - 1.382
+     - 0.557
+     - 141
+     - 179
+     - 321
+   * - ff (1.98 V, -40 C)
+     - 1.521
+     - 0.453
+     - 103
+     - 103
+     - 397
+
+The delays from the pin to each line's 50 % point are given in the next table, for the falling and for the rising phase (fall / rise, in ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss
+     - ff
+   * - ph1_n, ph2_n
+     - 145 / 292
+     - 188 / 382
+     - 123 / 252
+   * - ph1_p, ph2_p
+     - 144 / 383
+     - 192 / 522
+     - 119 / 314
+   * - ph1d_n
+     - 179 / 382
+     - 232 / 499
+     - 152 / 333
+   * - ph1d_p
+     - 150 / 410
+     - 199 / 555
+     - 125 / 338
+   * - ph2d_n
+     - 142 / 330
+     - 183 / 427
+     - 120 / 291
+   * - ph2d_p
+     - 146 / 287
+     - 193 / 390
+     - 124 / 233
+
+Because every turn-on edge is slower than every turn-off edge, the lines keep at least 1.10 ns of non-overlap between a delayed phase and the next phase at their 50 % points (ff), against 1 ns at the pins. The buffers draw 78.9 uA from VDDA at tt averaged over a period (3.95 pC per period), which is 2.19 pF switched once per period at 1.8 V. At ss and ff the figure is 70.9 uA and 87.6 uA.
+
+The test also runs the bench at ss with the last stage of ph1_p cut from 12 / 32 fingers. At 1 / 4 fingers the switch opens 62 ps before PH1D falls and the check passes, and at 1 / 3 it opens 53 ps after and the check must fail. Doubling the ph1_p load moves its gate off from 179 to 215 ps and leaves 285 ps of margin. A measure that ngspice cannot take, a missing, repeated or unreadable measure, and an unreadable line of the off-level sweep each fail the test.
+
+The test cell inverter_test holds the last stage of the _p chains (12 / 32 fingers of 1 / 0.15 um). Its results are given in the next table (``signoff run signoff/integrator.toml --only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+   * - inverter_test
+     - 196.4
+     - clean
+     - 2 devices, 4 ports
+
+``make check-rings`` passes on inverter_test, with the n row in the VSSA ring and the p row in the VDDA ring. A 3 / 6 inverter, with an odd NMOS count, was also clean in DRC and LVS as the first version of the cell.

@@ -13,8 +13,10 @@ from drover.magic import LayoutError, MagicScript, run_magic
 from drover.netlist import NetlistError, check_models
 from drover.primitives.block import BAR_GAP_BELOW, TRACK_GAP, Block, tracks_above, tracks_below
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
+from drover.primitives.cmos_switch import TOP_PLATE
 from drover.primitives.diff_pair import DiffPair, pair_row
 from drover.primitives.guard_ring import GuardRing
+from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Gate, Mos, MosRow, model_name, snap
 from drover.primitives.resistor import PolyResistor
 
@@ -212,6 +214,54 @@ class ResistorCell:
 
 
 # ---------------------------------------------------------------------------
+# Inverter
+# ---------------------------------------------------------------------------
+
+class InverterCell:
+    ports = ["IN", "OUT", "VDDA", "VSSA"]
+
+    def __init__(self, name, inverter):
+        self.name = name
+        self.inverter = inverter
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.inverter = self.inverter.schematic()(IN=module.IN, OUT=module.OUT, VDDA=module.VDDA,
+                                                    VSSA=module.VSSA)
+        return module
+
+    def layout(self):
+        drawn = self.inverter.layout(self.name)
+        return drawn.script, drawn, {"nmos": "VSSA", "pmos": "VDDA"}
+
+
+# ---------------------------------------------------------------------------
+# CMOS switch
+# ---------------------------------------------------------------------------
+
+class SwitchCell:
+    NETS = {"a": "A", "b": "B", "on": "ON", "on_b": "ON_B", "VDDA": "VDDA", "VSSA": "VSSA"}
+
+    def __init__(self, name, switch):
+        self.name = name
+        self.switch = switch
+        self.nets = {port: self.NETS[port] for port in switch.ports}
+        self.ports = list(self.nets.values())
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.switch = self.switch.schematic()(**{port: getattr(module, net) for port, net in self.nets.items()})
+        return module
+
+    def layout(self):
+        return self.switch.layout(self.name, nets=self.nets)
+
+
+# ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
@@ -221,6 +271,8 @@ CELLS = {
     "pair_test":   lambda: PairCell("pair_test", "nfet_01v8_lvt", 2.0, 0.5, 4),
     "mirror_test": lambda: MirrorCell("mirror_test", "pfet_01v8", 2.0, 0.5, 0.5),
     "res_test":    lambda: ResistorCell("res_test", 0.35, 5.0),
+    "switch_test": lambda: SwitchCell("switch_test", TOP_PLATE),
+    "inverter_test": lambda: InverterCell("inverter_test", Inverter(12, 32, 1.0, 0.15)),
 }
 
 MODELS = {model_name(device) for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}

@@ -105,14 +105,14 @@ def test_block_track_rules():
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_groups_lie_inside_the_first_ring(name, tmp_path):
+def test_groups_lie_inside_a_ring_of_their_net(name, tmp_path):
     script, block, rings = CELLS[name]().layout()
     path = tmp_path / f"{name}.groups.json"
     block.write_groups(path, f"build/gds/{name}.gds", rings)
     data = json.loads(path.read_text())
     assert data["cell"] == name and data["groups"]
-    ring = block.rings[0]
     for group in data["groups"]:
-        assert group["net"] == ring.net
-        for x1, y1, x2, y2 in group["boxes"]:
-            assert ring.x1 < x1 < x2 < ring.x2 and ring.y1 < y1 < y2 < ring.y2
+        holding = [ring for ring in block.rings if ring.net == group["net"]
+                   and all(ring.x1 < x1 < x2 < ring.x2 and ring.y1 < y1 < y2 < ring.y2
+                           for x1, y1, x2, y2 in group["boxes"])]
+        assert holding, group["name"]

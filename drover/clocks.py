@@ -1,0 +1,429 @@
+# ============================================================================
+# clocks.py: true and complement phases for the transmission gates
+# ============================================================================
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import hdl21 as h
+
+from drover.gmid import SweepError, corners, model_header, run_ngspice
+from drover.netlist import NetlistError, check_models
+from drover.primitives.inverter import Inverter
+from drover.primitives.mos import DeviceError, Mos, model_name
+
+PHASES   = ("PH1", "PH1D", "PH2", "PH2D")
+TIMED    = {"PH1": "PH1D", "PH2": "PH2D"}     # top-plate phase -> its delayed phase
+SUPPLIES = ("VDDA", "VSSA")
+
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+
+FINGER_W = 1.0
+FINGER_L = 0.15
+
+# (n fingers, p fingers) of each stage from the pin. An _n output is the
+# phase itself for NMOS gates and takes an even chain; a _p output is its
+# complement for PMOS gates and takes an odd one. Each chain is skewed for
+# the falling phase, which turns its switches off.
+#    output    stage 1  stage 2   stage 3
+STAGES = {
+    "ph1_n":  ((1, 3),  (12, 6)),
+    "ph1_p":  ((1, 4),  (6, 2),   (12, 32)),
+    "ph1d_n": ((1, 3),  (16, 8)),
+    "ph1d_p": ((1, 4),  (6, 2),   (12, 32)),
+    "ph2_n":  ((1, 3),  (12, 6)),
+    "ph2_p":  ((1, 4),  (6, 2),   (12, 32)),
+    "ph2d_n": ((1, 3),  (10, 5)),
+    "ph2d_p": ((1, 4),  (4, 2),   (6, 16)),
+}
+
+# ---------------------------------------------------------------------------
+# Loads
+# ---------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class GateLoad:
+    device: str
+    width: float        # total gate width on the line, um
+    l: float
+
+
+# Gate width that each line drives, both integrator halves together. The
+# switches are still being sized, so these are estimates.
+#    output             device           width   l
+LOADS = {
+    "ph1_n":  GateLoad("nfet_01v8_lvt",  140.0,  0.15),
+    "ph1_p":  GateLoad("pfet_01v8_lvt",  140.0,  0.35),
+    "ph1d_n": GateLoad("nfet_01v8",      300.0,  0.15),
+    "ph1d_p": GateLoad("pfet_01v8",      300.0,  0.15),
+    "ph2_n":  GateLoad("nfet_01v8_lvt",  140.0,  0.15),
+    "ph2_p":  GateLoad("pfet_01v8_lvt",  140.0,  0.35),
+    "ph2d_n": GateLoad("nfet_01v8",      150.0,  0.15),
+    "ph2d_p": GateLoad("pfet_01v8",      150.0,  0.15),
+}
+
+LOAD_FINGER  = 5.0       # um, finger width of the load devices
+WIRING       = 50e-15    # F per line, allowance for the run across the block
+SWITCH_NODE  = 0.9       # V on the switch channels
+OFF_FRACTION = 0.01      # share of the on current at which a switch counts as off
+OFF_STEP     = 0.5       # mV, gate step of the off-level sweep
+
+
+class ClockError(ValueError):
+    pass
+
+
+def outputs(phase):
+    return f"{phase.lower()}_n", f"{phase.lower()}_p"
+
+
+OUTPUTS = tuple(name for phase in PHASES for name in outputs(phase))
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+class ClockBuffers:
+    def __init__(self, stages=None, name="clock_buffers"):
+        self.stages = dict(STAGES if stages is None else stages)
+        self.name = name
+        if set(self.stages) != set(OUTPUTS):
+            raise ClockError(f"stages must name exactly {', '.join(OUTPUTS)}")
+        for output, chain in self.stages.items():
+            even = output.endswith("_n")
+            if not chain or (len(chain) % 2 == 0) != even:
+                kind = "an even" if even else "an odd"
+                raise ClockError(f"{output} needs {kind} number of stages, not {len(chain)}")
+
+    def chain(self, output):
+        return [Inverter(n, p, FINGER_W, FINGER_L) for n, p in self.stages[output]]
+
+    @property
+    def ports(self):
+        return PHASES + OUTPUTS + SUPPLIES
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        for phase in PHASES:
+            for output in outputs(phase):
+                node = getattr(module, phase)
+                chain = self.chain(output)
+                for index, inverter in enumerate(chain, start=1):
+                    if index == len(chain):
+                        drive = getattr(module, output)
+                    else:
+                        drive = module.add(h.Signal(name=f"{output}_{index}"))
+                    stage = inverter.schematic()(IN=node, OUT=drive, VDDA=module.VDDA, VSSA=module.VSSA)
+                    module.add(stage, name=f"{output}_stage{index}")
+                    node = drive
+        return module
+
+    def input_width(self, phase):
+        """Gate width that one phase pin drives, um."""
+        return sum(self.chain(output)[0].gate_width for output in outputs(phase))
+
+
+def load_mos(load):
+    fingers = max(1, round(load.width / LOAD_FINGER))
+    return Mos(load.device, round(load.width / fingers, 3), load.l, fingers)
+
+
+def loads_module(loads):
+    """Every line's switches, with their channels on one node."""
+    module = h.Module(name="clock_loads")
+    for port in OUTPUTS + ("CHANNEL",) + SUPPLIES:
+        setattr(module, port, h.Port())
+    for output in OUTPUTS:
+        mos = load_mos(loads[output])
+        body = module.VSSA if mos.polarity == "n" else module.VDDA
+        instance = mos.instance(d=module.CHANNEL, g=getattr(module, output), s=module.CHANNEL, b=body)
+        module.add(instance, name=f"load_{output}")
+    return module
+
+
+MODELS = {model_name(device) for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}
+
+
+def write_netlist(module, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as stream:
+        h.netlist(module, stream, fmt="spice")
+    check_models(path.read_text(), MODELS, str(path))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Off levels
+# ---------------------------------------------------------------------------
+
+def off_deck(corner, devices):
+    """One switch finger per device, its channel at SWITCH_NODE with 50 mV
+    across it, all gates on one swept source."""
+    lines = [f"* switch off levels at {corner.name}", model_header(corner).rstrip(),
+             f"vdd vdd 0 {corner.vdd:g}", "vg g 0 0", f"vlow low 0 {SWITCH_NODE - 0.025:g}"]
+    currents = []
+    for index, (device, l) in enumerate(devices):
+        mos = Mos(device, LOAD_FINGER, l)
+        body = "0" if mos.polarity == "n" else "vdd"
+        lines.append(f"vhigh{index} high{index} 0 {SWITCH_NODE + 0.025:g}")
+        lines.append(f"xm{index} high{index} g low {body} {model_name(device)} w={LOAD_FINGER:g} l={l:g} nf=1")
+        currents.append(f"i(vhigh{index})")
+    lines += [".control", f"dc vg 0 {corner.vdd:g} {OFF_STEP / 1000:g}",
+              f"wrdata off.txt {' '.join(currents)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, count, source):
+    """Sweep value and count currents per row, from wrdata with one scale."""
+    if not path.is_file():
+        raise ClockError(f"{source}: ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines or len(lines[0].split()) != count + 1:
+        raise ClockError(f"{source}: {path.name} line 1 should name {count + 1} columns")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != count + 1 or not all(map(math.isfinite, values)):
+            raise ClockError(f"{source}: {path.name} line {number} cannot be read: {line.strip()[:80]}")
+        rows.append(values)
+    if len(rows) < 10:
+        raise ClockError(f"{source}: {path.name} holds {len(rows)} rows")
+    return rows
+
+
+def off_level(gates, currents, polarity):
+    """Gate voltage at which the current falls to OFF_FRACTION of the on
+    current, interpolated in log current."""
+    magnitudes = [abs(value) for value in currents]
+    on = magnitudes[-1] if polarity == "n" else magnitudes[0]
+    limit = OFF_FRACTION * on
+    order = range(len(gates) - 1, 0, -1) if polarity == "n" else range(len(gates) - 1)
+    step = -1 if polarity == "n" else 1
+    for index in order:
+        here, there = magnitudes[index], magnitudes[index + step]
+        if here >= limit > there:
+            if there <= 0:
+                return gates[index + step]
+            fraction = math.log(limit / here) / math.log(there / here)
+            return gates[index] + fraction * (gates[index + step] - gates[index])
+    raise ClockError(f"the {polarity}-channel current never falls to {OFF_FRACTION:.0%} of its on value")
+
+
+def off_levels(corner, loads, folder):
+    """Off level of each output line, V."""
+    devices = sorted({(loads[output].device, loads[output].l) for output in OUTPUTS})
+    folder = Path(folder)
+    (folder / "off.txt").unlink(missing_ok=True)
+    run_ngspice(folder, off_deck(corner, devices), f"off levels at {corner.name}")
+    rows = read_columns(folder / "off.txt", len(devices), f"off levels at {corner.name}")
+    gates = [row[0] for row in rows]
+    levels = {}
+    for index, (device, l) in enumerate(devices):
+        polarity = Mos(device, LOAD_FINGER, l).polarity
+        levels[(device, l)] = off_level(gates, [row[index + 1] for row in rows], polarity)
+    return {output: levels[(loads[output].device, loads[output].l)] for output in OUTPUTS}
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+PERIOD = 50e-9
+WIDTH  = 23.5e-9        # phase high, between the 50 % points
+DELAY  = 0.5e-9         # delayed phase falls this much later
+GAP    = 1.0e-9         # non-overlap, delayed phase to the next phase
+EDGE   = 0.1e-9
+START  = 1.0e-9
+STEP   = 5e-12
+WINDOW = PERIOD + START / 2     # the second period, clear of the first one's last edge
+
+# rising edge and width of each phase at the pins
+RISE = {"PH1": START, "PH1D": START, "PH2": START + WIDTH + DELAY + GAP, "PH2D": START + WIDTH + DELAY + GAP}
+HIGH = {"PH1": WIDTH, "PH1D": WIDTH + DELAY, "PH2": WIDTH, "PH2D": WIDTH + DELAY}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def pulse(phase, vdd):
+    return (f"v{phase.lower()} {phase} 0 PULSE(0 {vdd:g} {RISE[phase]:g} {EDGE:g} {EDGE:g} "
+            f"{HIGH[phase] - EDGE:g} {PERIOD:g})")
+
+
+def measures(vdd, levels):
+    """Name and ngspice measure of every figure, in the second period."""
+    half = vdd / 2
+    window = f"td={WINDOW:g}"
+    found = {}
+    for phase in PHASES:
+        low = phase.lower()
+        n, p = outputs(phase)
+        found[f"fall_{low}"] = f"when v({phase})={half:g} fall=1 {window}"
+        found[f"rise_{low}"] = f"when v({phase})={half:g} rise=1 {window}"
+        found[f"fall_{n}"] = f"when v({n})={half:g} fall=1 {window}"
+        found[f"rise_{p}"] = f"when v({p})={half:g} rise=1 {window}"
+        found[f"rise_{n}"] = f"when v({n})={half:g} rise=1 {window}"
+        found[f"fall_{p}"] = f"when v({p})={half:g} fall=1 {window}"
+        if phase in TIMED:
+            found[f"off_{n}"] = f"when v({n})={levels[n]:.4f} fall=1 {window}"
+            found[f"off_{p}"] = f"when v({p})={levels[p]:.4f} rise=1 {window}"
+    found["charge"] = f"integ i(vbuffers) from={WINDOW:g} to={WINDOW + PERIOD:g}"
+    return found
+
+
+def bench_deck(corner, buffers_netlist, loads_netlist, levels, wiring=WIRING):
+    lines = [f"* clock buffers on their switch loads at {corner.name}", model_header(corner).rstrip(),
+             f".include {Path(buffers_netlist).resolve()}", f".include {Path(loads_netlist).resolve()}"]
+
+    # supplies and phases
+    lines += [f"vbuffers vdda 0 {corner.vdd:g}", f"vswitches vdda_switches 0 {corner.vdd:g}",
+              f"vchannel channel 0 {SWITCH_NODE:g}"]
+    lines += [pulse(phase, corner.vdd) for phase in PHASES]
+
+    # buffers, switches and wiring
+    nets = " ".join(PHASES + OUTPUTS)
+    lines.append(f"xbuffers {nets} vdda 0 clock_buffers")
+    lines.append(f"xloads {' '.join(OUTPUTS)} channel vdda_switches 0 clock_loads")
+    lines += [f"cwire_{output} {output} 0 {wiring:g}" for output in OUTPUTS]
+
+    lines += [".control", f"tran {STEP:g} {2 * PERIOD + 2 * START:g} 0 {STEP:g}"]
+    lines += [f"meas tran {name} {text}" for name, text in measures(corner.vdd, levels).items()]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_measures(log, names):
+    """One 'name = value' per measure; a missing, repeated or garbled one fails."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ClockError(f"measure {name} is printed twice")
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise ClockError(f"measure {name} = {value!r} is not a number")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ClockError(f"no value for measure {', '.join(missing)}")
+    return found
+
+
+@dataclass
+class Timing:
+    corner: str
+    vdd: float
+    levels: dict
+    figures: dict
+    wiring: float
+    margins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        for phase, delayed in TIMED.items():
+            n, p = outputs(phase)
+            deadline = self.figures[f"fall_{delayed.lower()}"]
+            opened = max(self.figures[f"off_{n}"], self.figures[f"off_{p}"])
+            self.margins[phase] = deadline - opened
+
+    def off_delay(self, output):
+        """Pin's falling edge to the output's off level, s."""
+        phase = output.rsplit("_", 1)[0]
+        return self.figures[f"off_{output}"] - self.figures[f"fall_{phase}"]
+
+    def delay(self, output, edge="fall"):
+        """Pin's falling or rising edge to the output's 50 % point, s."""
+        phase = output.rsplit("_", 1)[0]
+        sense = edge if output.endswith("_n") else {"fall": "rise", "rise": "fall"}[edge]
+        return self.figures[f"{sense}_{output}"] - self.figures[f"{edge}_{phase}"]
+
+    @property
+    def supply_current(self):
+        """Mean current of the buffers' VDDA over one period, A."""
+        return -self.figures["charge"] / PERIOD
+
+
+def check_opening(timing):
+    """Both halves of every top-plate switch must be off before the delayed
+    phase falls at the pins."""
+    late = [f"{phase} by {-margin * 1e12:.0f} ps" for phase, margin in timing.margins.items() if not margin >= 0]
+    if late:
+        raise ClockError(f"{timing.corner}: top-plate switches open after the delayed phase: {', '.join(late)}")
+    return timing.margins
+
+
+def run_bench(corner, folder, stages=None, loads=None, wiring=WIRING):
+    loads = dict(LOADS if loads is None else loads)
+    if set(loads) != set(OUTPUTS):
+        raise ClockError(f"loads must name exactly {', '.join(OUTPUTS)}")
+    folder = Path(folder)
+    levels = off_levels(corner, loads, folder / "off")
+    buffers = write_netlist(ClockBuffers(stages).schematic(), folder / "clock_buffers.spice")
+    switches = write_netlist(loads_module(loads), folder / "clock_loads.spice")
+    text = bench_deck(corner, buffers, switches, levels, wiring)
+    log = run_ngspice(folder / "tran", text, f"clock buffers at {corner.name}")
+    figures = parse_measures(log, list(measures(corner.vdd, levels)))
+    return Timing(corner.name, corner.vdd, levels, figures, wiring)
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def report(timings):
+    lines = [f"{'corner':6s} {'output':7s} {'off (V)':>8s} {'fall (ps)':>10s} {'rise (ps)':>10s} {'off (ps)':>9s}"]
+    for timing in timings:
+        for output in OUTPUTS:
+            off = f"{timing.off_delay(output) * 1e12:9.0f}" if f"off_{output}" in timing.figures else f"{'':9s}"
+            level = f"{timing.levels[output]:8.3f}" if f"off_{output}" in timing.figures else f"{'':8s}"
+            lines.append(f"{timing.corner:6s} {output:7s} {level} {timing.delay(output) * 1e12:10.0f} "
+                         f"{timing.delay(output, 'rise') * 1e12:10.0f} {off}")
+    lines.append("")
+    lines.append(f"{'corner':6s} " + " ".join(f"{phase + ' margin (ps)':>17s}" for phase in TIMED)
+                 + f" {'VDDA (uA)':>10s}")
+    for timing in timings:
+        lines.append(f"{timing.corner:6s} " + " ".join(f"{timing.margins[phase] * 1e12:17.0f}" for phase in TIMED)
+                     + f" {timing.supply_current * 1e6:10.1f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drover.clocks")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    args = parser.parse_args(argv)
+    try:
+        table = corners()
+        timings = [run_bench(table[name], Path(args.build) / "clocks" / name) for name in args.corners]
+    except KeyError as error:
+        print(f"clocks: no corner {error.args[0]}", file=sys.stderr)
+        return 1
+    except (ClockError, SweepError, NetlistError, DeviceError) as error:
+        print(f"clocks: {error}", file=sys.stderr)
+        return 1
+    print(report(timings))
+    for timing in timings:
+        try:
+            check_opening(timing)
+        except ClockError as error:
+            print(f"clocks: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
