@@ -30,7 +30,8 @@ $(VENV)/.done: requirements.txt
 # Views
 # ---------------------------------------------------------------------------
 
-VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(BUILD)/gds/ota.gds $(TESTCELLS:%=$(BUILD)/gds/%.gds)
+VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(BUILD)/gds/ota.gds $(BUILD)/spice/integrator.spice \
+         $(TESTCELLS:%=$(BUILD)/gds/%.gds)
 
 netlist layout: $(VIEWS)
 
@@ -44,6 +45,9 @@ $(BUILD)/spice/ota.spice: $(OTA_SOURCES) | $(VENV)/.done
 
 $(BUILD)/gds/ota.gds: $(OTA_SOURCES) | $(VENV)/.done
 	$(PYTHON) -m drover.ota --layout --build $(BUILD)
+
+$(BUILD)/spice/integrator.spice: drover/integrator.py drover/caparray.py drover/clocks.py $(OTA_SOURCES) | $(VENV)/.done
+	$(PYTHON) -m drover.integrator --build $(BUILD)
 
 $(BUILD)/gds/%_test.gds: drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.testcells $*_test --build $(BUILD)

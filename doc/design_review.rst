@@ -27,7 +27,7 @@ The ten findings of the first review are given in the next table, in the order o
      - An nfet_01v8 of 10/0.15 um with its source at 0.9 V reads about 13.8 kOhm at ss, 85 C and 1.62 V (790 Ohm at tt), because its threshold with body effect (0.84 V) is above its 0.72 V of gate drive. NMOS switches would need about 700 um per side for 200 Ohm, and the settling budget held no switch term.
      - High
      - Both top-plate switches are lvt transmission gates sized at ss (about 70 + 70 um for 150 Ohm), and each switch is sized at its worst voltage at ss. Switch resistance enters the settling budget and switch capacitance enters Cp.
-     - Not built yet: step 3 of the order of work (switch-primitive tests of on-resistance at 0.4, 0.9 and 1.4 V at the three corners, and the settle bench at ss on the extracted integrator).
+     - ``tests/test_switch.py`` reads every switch at 0.4, 0.9 and 1.4 V at the three corners; the top-plate gate of lvt devices (16 x 5 um a side) reads 139.6 Ohm at ss at 0.9 V against 150 Ohm, and one finger fewer a side fails. The settle bench on the integrator's schematic gave 0.0022 % at ss (the integrator datasheet, Section 4). Not built yet: the settle bench on the extracted integrator (its layout).
    * - 2
      - A PMOS input pair cannot be biased at 0.9 V.
      - A pfet_01v8 input device of 100/0.5 um at 225 uA needs its source at 1.97 V at ss, 2.04 V at tt and 2.13 V at ff, above VDDA at each corner. The flicker rule of the plan would still have picked PMOS (4.8 uV against 13.3 uV in band), while the tail node of an NMOS pair sits at only 0.16 to 0.19 V.
@@ -39,13 +39,13 @@ The ten findings of the first review are given in the next table, in the order o
      - When PH2D moves the bottom plates, the summing node jumps by about 0.6 of the 1.07 V step and the output first moves about 0.55 V the wrong way. The OTA then slews about 0.8 V at 0.45 mA into 2.6 pF (4.6 ns against the 2 ns budgeted), which cuts the slack from 9.5 ns to 7 ns before any switch term.
      - High
      - The budget counts the kick, slewing at 0.6 mA, the switch time constant and the switch capacitance. It closes at about 16 ns of the 23.5 ns phase at ss.
-     - Not built yet: step 3 of the order of work (the settle bench at ss on the extracted integrator, run once with the drawn switches and once with the schematic switches).
+     - The settle bench on the integrator's schematic: 0.0022 % at ss and 0.0012 % in the worst of 40 samples against 0.05 %, ``signoff run signoff/integrator.toml`` (the integrator datasheet, Section 4). Not built yet: the settle bench at ss on the extracted integrator, run once with the drawn switches and once with the schematic switches.
    * - 4
      - The settle bench drove the integrator out of its swing.
      - With +VREF held and y = 7, each cycle adds 0.53 V, and the outputs clip by the third cycle. The short and long runs then end at the same clipped level and error_pct reads about 0, a pass. The first PH2 also started from floating summing nodes, and the default reltol of ngspice allows about 1 mV against the 0.27 mV that 0.05 % of a step is.
      - High
      - The bench starts from a defined state through 1 TOhm resistors on SUMP and SUMN, takes a half first step and then alternates full-scale steps (-VREF with y = 8, +VREF with y = 7), each judged PH2 with a long twin from the same start. It prints 100 % when a PH2 end leaves VCM ± 0.3 V and runs with reltol 1e-5 and a maximum step whose halving moves error_pct by less than a tenth of the limit.
-     - Not built yet: step 3 of the order of work (a patched copy with Cf halved that must fail the settling row, and one sample with a 1 mV offset at SUMP).
+     - benches/settle.sp starts from VCM through 1 TOhm and initial conditions, takes the half step and the alternating full-scale steps, and holds each judged PH2 into the next one, which makes it its own long twin. ``tests/test_integrator.py::test_cf_halved_fails_the_settling_row``, ``::test_ota_inputs_swapped_fail_the_sign_check`` and ``::test_offset_at_sump_ramps_the_output_by_a1_per_cycle`` run the patched copies, and halving the 400 ps step ceiling moved error_pct by 7.5e-5 % at most (the integrator datasheet, Section 3).
    * - 5
      - The halved-input-pair faults would not fail a row.
      - With the first budget (flicker 20 uV of 33 uV, gain target 63 dB), halving the pair gives about 39 uV of noise and lowers the gain by about 1.8 dB to 61 dB, so neither row fails. A fault left in the pending list blocks each release.
@@ -103,19 +103,19 @@ The three cases of the second review are given in the next table. They apply to 
      - With Cf between SUMP and OUTN as the plan draws it, a behavioural clocked integrator (ideal switches and amplifier, Cs 3 pF, Cf 6 pF) gave dV(OUTP - OUTN) = -0.1333 V where the integrator equation (the plan, Section 3.1) gives +0.1333 V. With Cf from SUMP to OUTP and from SUMN to OUTN and the amplifier inputs swapped, it gave +0.1333 V (0.015 % low, the finite-gain error).
      - High
      - Cf and the 1 TOhm bench resistors join SUMP to OUTP and SUMN to OUTN, and the OTA inputs are swapped to keep the feedback negative. The settle bench fails unless each step has the sign and size of the integrator equation.
-     - ``tests/test_review_cases.py::test_plan_wiring_integrates_with_the_wrong_sign`` and ``::test_fixed_wiring_follows_the_integrator_equation`` (behavioural ngspice decks). Not built yet: step 3 of the order of work (the integrator with the fixed wiring and the sign and size check of the settle bench). The rule is carried in the pending list until then.
+     - ``tests/test_review_cases.py::test_plan_wiring_integrates_with_the_wrong_sign`` and ``::test_fixed_wiring_follows_the_integrator_equation`` (behavioural ngspice decks). The integrator's schematic has Cf from SUMP to OUTP with SUMP on the OTA input that lowers OUTP (``tests/test_integrator.py::test_cf_joins_each_summing_node_to_its_own_output``), its judged steps read -0.5329 and +0.5329 V against +-0.5333 V from the equation, and the settle bench's sign check fails the patched copy with the OTA inputs swapped (``::test_ota_inputs_swapped_fail_the_sign_check``).
    * - S2
      - No bench took the outputs to the range that the OTA must hold.
      - The settle bench stays within 0.14 V of VCM per side and the gain and noise benches sit at balance, so an OTA whose PMOS cascode or CMFB gives out near the edges of its range at ss passes every row. The first reading of this case took VCM +-0.3 V per side, which a telescopic OTA on 1.62 V cannot hold.
      - High
      - The range held is VCM +-0.2 V per side at ss, three times the loop's first state. The ota bench takes dc_gain_db as the least gain at balance and at VCM +-0.2 V per side, and the settle benches add steps that start and end there and fail when the output common mode at a PH2 end is more than 20 mV from VCM or a PH2 end leaves VCM +-0.25 V.
-     - The ota bench's dc_gain_db over the range at every corner and sample on the extracted OTA (62.37 dB at ss, 63.75 dB in the worst sample, ``signoff run signoff/integrator.toml``, the ota_gain and ota_gain_mc rows of ``signoff run``), ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the edge sequences of settle_edges at ss on the schematic and the extracted integrator).
+     - The ota bench's dc_gain_db over the range at every corner and sample on the extracted OTA (62.37 dB at ss, 63.75 dB in the worst sample, ``signoff run signoff/integrator.toml``, the ota_gain and ota_gain_mc rows of ``signoff run``), ``tests/test_ota.py::test_least_gain_is_the_least_of_three`` and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. benches/settle_edges.sp on the integrator's schematic: steps that start and end at VCM +-0.2 V per side read 0.0026 % at worst (ss) against 0.05 % (the integrator datasheet, Section 4). Not built yet: settle_edges on the extracted integrator.
    * - S3
      - A 1 kOhm input path does not sample to 0.01 % in PH1.
      - A 1 kOhm PH1 path into Cs of 3.35 pF leaves 0.090 % after 23.5 ns (RC deck), and 740 Ohm leaves 0.0076 %. With the kit's MIM at ss and high C, Cs is 3.51 pF (234 fF per 10 um unit), and then 1 kOhm leaves 0.124 % and 740 Ohm leaves 0.0118 %. The limit is about 727 Ohm per side at ss, at the worst input voltage.
      - Medium
      - The input transmission gates are sized for 720 Ohm or less over the whole PH1 path at ss, in place of the 1 kOhm of the plan (Section 3.2), tightened to 650 Ohm by R4 below. A settle twin with a longer PH1 is judged against 0.01 %.
-     - ``tests/test_review_cases.py::test_one_kilohm_input_path_misses_ph1_sampling`` (RC deck at ss, ideal Cs at 1000, 760 and 740 Ohm against the closed form, and the kit's MIM at 1 kOhm). Not built yet: step 3 of the order of work (the input gates sized at ss and the settle twin with a longer PH1).
+     - ``tests/test_review_cases.py::test_one_kilohm_input_path_misses_ph1_sampling`` (RC deck at ss, ideal Cs at 1000, 760 and 740 Ohm against the closed form, and the kit's MIM at 1 kOhm). The input gates are sized at ss for a PH1 path of 526 Ohm at its worst voltage (``tests/test_switch.py``), and settle_edges' long-PH1 twin reads the sampling error under its 2e-5 % resolution at the three corners, while a copy with the input switches' p devices cut to one finger reads 0.0128 % and fails (``tests/test_integrator.py::test_weak_input_switch_fails_the_sampling_row``).
 
 3 Review of the OTA revision
 ----------------------------
@@ -143,19 +143,19 @@ The four findings of the review of the revised OTA plan (telescopic OTA at VCM, 
      - Five judged steps with twins of ten phase widths and a long-PH1 twin come to about 2.5 to 3.3 us of simulated time a point. A stand-in with 216 switch transistors and a behavioural OTA took 1.3 s per 100 ns at ss with reltol 1e-5, so 33 to 125 s a point against a 40 s ceiling.
      - Medium
      - The edge sequences and the PH1 twin move to a settle_edges bench run at the three corners only, under own rows, and the twins last three phase widths. The budget counts 3 x 120 s for it.
-     - Not built yet: step 3 of the order of work (CI's stage times and the measured time a point against each ceiling). The ota bench on the extracted OTA takes 14.6 to 16.7 s a point against its 12 s ceiling; its 573 kit-model instances make each operating point take about 0.9 s, and the bench changes its offsets with alter so the netlist is expanded once a point (the OTA datasheet, Section 7).
+     - The settle bench holds each judged PH2 into the next phase in one run, and settle_edges runs one twin. One settle point took 38.6 to 42.3 s of ngspice against its 40 s ceiling and one settle_edges point about 55 s against 120 s (the integrator datasheet, Section 7). Not built yet: CI's budget table redrawn on the extracted integrator. The ota bench on the extracted OTA takes 14.6 to 16.7 s a point against its 12 s ceiling; its 573 kit-model instances make each operating point take about 0.9 s, and the bench changes its offsets with alter so the netlist is expanded once a point (the OTA datasheet, Section 7).
    * - R3
      - The differential-difference CMFB loses its gain at the edges.
      - An nfet_01v8_lvt sense pair at ss with a 25 uA tail keeps 15 % of its balance slope at 0.2 V of offset at gm/ID 15, 52 % at gm/ID 10 and 79 % at gm/ID 7, and under 1 % at the 0.44 to 0.5 V that a kick reaches, so the common-mode loop opens while the OTA slews.
      - Medium
      - The sense pairs have split sources, a tail under each device and a 5.9 kOhm poly resistor between the sources, so they run near gm/ID 17 for headroom and keep most of their slope. The own row ota_cm_error holds the common mode to 20 mV at the three corners, and the headroom test runs at the edge points.
-     - ``tests/test_ota.py::test_cmfb_keeps_its_slope_at_the_edges`` (77 %, 82 % and 67 % of the balance slope kept at tt, ss and ff, failing under 50 %), ``::test_common_mode_held_on_the_schematic`` and the ota_cm_error row on the extracted OTA (4.12 mV at worst, at ss), and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. Not built yet: step 3 of the order of work (the settle benches' 20 mV check at each PH2 end).
+     - ``tests/test_ota.py::test_cmfb_keeps_its_slope_at_the_edges`` (77 %, 82 % and 67 % of the balance slope kept at tt, ss and ff, failing under 50 %), ``::test_common_mode_held_on_the_schematic`` and the ota_cm_error row on the extracted OTA (4.12 mV at worst, at ss), and ``tests/test_headroom.py::test_ota_keeps_headroom_everywhere``. The settle benches fail any PH2 end whose output common mode lies more than 20 mV from VCM; on the integrator's schematic the worst was 8.0 mV at ss in settle_edges, and no sample of the settle bench tripped it.
    * - R4
      - The 720 Ohm PH1 path misses 0.01 %, and the PH1 twin could not see it.
      - With delayed edges the input tracks for 23.0 ns, and the extracted unit at ss is about 243 fF, so Cs is about 3.65 pF and 720 Ohm leaves 0.016 %. The twin's step followed a PH2 with y = 7 or 8, so only about half the units swung and it read about 7/16 of the worst case.
      - Medium
      - The PH1 path is at most 650 Ohm per side at ss, and the PH1 twin follows a zero step (-VREF with y = 0) and samples +VREF, so all 15 units swing by 1 V.
-     - Not built yet: step 3 of the order of work (the switch tests at 0.4, 0.9 and 1.4 V and settle_edges' sample_error_pct at the three corners). The 650 Ohm rule is in the pending reason of cells:integrator.
+     - ``tests/test_switch.py`` holds the PH1 path to 650 Ohm at ss at the worst of 0.4, 0.9 and 1.4 V (526.1 Ohm at 0.9 V; 1 + 2 fingers reads 690.3 Ohm and fails). settle_edges' twin follows a zero step and samples +VREF, and reads under 2e-5 % at the three corners (the own row sampling_error).
 
 4 Findings while building the integrator
 ----------------------------------------

@@ -392,7 +392,7 @@ Every _n line is driven by a chain of two inverters and every _p line by a chain
      - 4 / 2
      - 6 / 16
 
-The bench (``tests/test_clocks.py``, and ``python -m drover.clocks`` for the figures) drives the four pins with ideal phases of 0.1 ns edges, 23.5 ns wide, the delayed phases falling 0.5 ns after theirs and 1 ns of non-overlap. The lines are loaded with the switches themselves, as kit devices in 5 um fingers with their channels on 0.9 V and their bulks on the rails, and with 50 fF per line as an allowance for the run across the block. The loads are arguments of the bench, and the estimates used are given in the next table (gate width of both halves together).
+The bench (``tests/test_clocks.py``, and ``python -m drover.clocks`` for the figures) drives the four pins with ideal phases of 0.1 ns edges, 23.5 ns wide, the delayed phases falling 0.5 ns after theirs and 1 ns of non-overlap. The lines are loaded with the switches themselves, as kit devices in 5 um fingers with their channels on 0.9 V and their bulks on the rails, and with 50 fF per line as an allowance for the run across the block. The loads are arguments of the bench, and the integrator's are given in the next table (gate width of both halves together).
 
 .. list-table::
    :header-rows: 1
@@ -400,13 +400,13 @@ The bench (``tests/test_clocks.py``, and ``python -m drover.clocks`` for the fig
    * - Lines
      - Switch gates
    * - ph1_n, ph2_n
-     - nfet_01v8_lvt, 140 um at L = 0.15 um
+     - nfet_01v8_lvt, 160 um at L = 0.15 um (two top-plate gates)
    * - ph1_p, ph2_p
-     - pfet_01v8_lvt, 140 um at L = 0.35 um
+     - pfet_01v8_lvt, 160 um at L = 0.35 um
    * - ph1d_n / ph1d_p
-     - nfet_01v8 / pfet_01v8, 300 um each at L = 0.15 um
+     - nfet_01v8_lvt 30 um at L = 0.15 um / pfet_01v8_lvt 90 um at L = 0.35 um (thirty input gates)
    * - ph2d_n / ph2d_p
-     - nfet_01v8 / pfet_01v8, 150 um each at L = 0.15 um
+     - nfet_01v8 60 um / pfet_01v8 75 um at L = 0.15 um (the NAND and NOR inputs of the reference select)
 
 A top-plate gate counts as off when its current, with 50 mV across the channel centred on 0.9 V, has fallen to 1 % of its fully-on value. That level is found by a DC sweep of the load device at each corner. Both halves of each top-plate switch must pass it before PH1D (or PH2D) falls at the pins, that is within 0.5 ns of the phase's own falling edge, and the test fails otherwise. The off levels, the delays from the falling edge at the pins to the off level, and the margin left to the delayed phase's edge are given in the next table. PH1 and PH2 have the same chains and loads and the same figures.
 
@@ -422,21 +422,21 @@ A top-plate gate counts as off when its current, with 50 mV across the channel c
    * - tt (1.8 V, 27 C)
      - 1.480
      - 0.516
-     - 115
-     - 130
-     - 370
+     - 117
+     - 133
+     - 367
    * - ss (1.62 V, 85 C)
      - 1.382
      - 0.557
-     - 141
-     - 179
-     - 321
+     - 144
+     - 184
+     - 316
    * - ff (1.98 V, -40 C)
      - 1.521
      - 0.453
-     - 103
-     - 103
-     - 397
+     - 106
+     - 106
+     - 394
 
 The delays from the pin to each line's 50 % point are given in the next table, for the falling and for the rising phase (fall / rise, in ps).
 
@@ -448,33 +448,33 @@ The delays from the pin to each line's 50 % point are given in the next table, f
      - ss
      - ff
    * - ph1_n, ph2_n
-     - 145 / 292
-     - 188 / 382
-     - 123 / 252
+     - 149 / 307
+     - 193 / 401
+     - 126 / 266
    * - ph1_p, ph2_p
-     - 144 / 383
-     - 192 / 522
-     - 119 / 314
+     - 148 / 388
+     - 199 / 528
+     - 122 / 318
    * - ph1d_n
-     - 179 / 382
-     - 232 / 499
-     - 152 / 333
+     - 132 / 215
+     - 172 / 291
+     - 111 / 174
    * - ph1d_p
-     - 150 / 410
-     - 199 / 555
-     - 125 / 338
+     - 133 / 371
+     - 177 / 505
+     - 110 / 304
    * - ph2d_n
-     - 142 / 330
-     - 183 / 427
-     - 120 / 291
+     - 121 / 242
+     - 157 / 318
+     - 102 / 207
    * - ph2d_p
-     - 146 / 287
-     - 193 / 390
-     - 124 / 233
+     - 128 / 267
+     - 168 / 362
+     - 108 / 216
 
-Because every turn-on edge is slower than every turn-off edge, the lines keep at least 1.10 ns of non-overlap between a delayed phase and the next phase at their 50 % points (ff), against 1 ns at the pins. The buffers draw 78.9 uA from VDDA at tt averaged over a period (3.95 pC per period), which is 2.19 pF switched once per period at 1.8 V. At ss and ff the figure is 70.9 uA and 87.6 uA.
+Every turn-on edge is slower than every turn-off edge at each corner, so the buffered lines keep more non-overlap than the 1 ns at the pins. The buffers draw 64.8 uA from VDDA at tt averaged over a period, with their loads, and 58.9 uA and 71.0 uA at ss and ff.
 
-The test also runs the bench at ss with the last stage of ph1_p cut from 12 / 32 fingers. At 1 / 4 fingers the switch opens 62 ps before PH1D falls and the check passes, and at 1 / 3 it opens 53 ps after and the check must fail. Doubling the ph1_p load moves its gate off from 179 to 215 ps and leaves 285 ps of margin. A measure that ngspice cannot take, a missing, repeated or unreadable measure, and an unreadable line of the off-level sweep each fail the test.
+The test also runs the bench at ss with the last stage of ph1_p cut from 12 / 32 fingers. At 1 / 4 fingers the switch opens 22 ps before PH1D falls and the check passes, and at 1 / 3, one finger fewer, it opens 106 ps after and the check must fail. Doubling the ph1_p load moves its gate off from 184 to 225 ps and leaves 275 ps of margin. A measure that ngspice cannot take, a missing, repeated or unreadable measure, and an unreadable line of the off-level sweep each fail the test.
 
 The test cell inverter_test holds the last stage of the _p chains (12 / 32 fingers of 1 / 0.15 um). Its results are given in the next table (``signoff run signoff/integrator.toml --only drc,lvs``).
 

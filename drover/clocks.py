@@ -55,18 +55,21 @@ class GateLoad:
     l: float
 
 
-# Gate width that each line drives, both integrator halves together. The
-# switches are still being sized, so these are estimates.
+# Gate width that each line drives in the integrator, both halves together:
+# two top-plate gates of 16 x 5 um a side on each top-plate phase, thirty
+# input gates of 1 + 3 um on PH1D, and on PH2D the fifteen NAND and fifteen
+# NOR inputs of the reference select (each NAND input 2 + 2 um, each NOR
+# input 1 + 4 um, taken as one device type each).
 #    output             device           width   l
 LOADS = {
-    "ph1_n":  GateLoad("nfet_01v8_lvt",  140.0,  0.15),
-    "ph1_p":  GateLoad("pfet_01v8_lvt",  140.0,  0.35),
-    "ph1d_n": GateLoad("nfet_01v8",      300.0,  0.15),
-    "ph1d_p": GateLoad("pfet_01v8",      300.0,  0.15),
-    "ph2_n":  GateLoad("nfet_01v8_lvt",  140.0,  0.15),
-    "ph2_p":  GateLoad("pfet_01v8_lvt",  140.0,  0.35),
-    "ph2d_n": GateLoad("nfet_01v8",      150.0,  0.15),
-    "ph2d_p": GateLoad("pfet_01v8",      150.0,  0.15),
+    "ph1_n":  GateLoad("nfet_01v8_lvt",  160.0,  0.15),
+    "ph1_p":  GateLoad("pfet_01v8_lvt",  160.0,  0.35),
+    "ph1d_n": GateLoad("nfet_01v8_lvt",   30.0,  0.15),
+    "ph1d_p": GateLoad("pfet_01v8_lvt",   90.0,  0.35),
+    "ph2_n":  GateLoad("nfet_01v8_lvt",  160.0,  0.15),
+    "ph2_p":  GateLoad("pfet_01v8_lvt",  160.0,  0.35),
+    "ph2d_n": GateLoad("nfet_01v8",       60.0,  0.15),
+    "ph2d_p": GateLoad("pfet_01v8",       75.0,  0.15),
 }
 
 LOAD_FINGER  = 5.0       # um, finger width of the load devices

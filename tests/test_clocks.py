@@ -184,7 +184,9 @@ def test_stage_just_past_the_limit_fails(tmp_path):
     print(f"ph1_p last stage {PAST[-1]}: PH1 margin {timing.margins['PH1'] * 1e12:.0f} ps at ss")
     with pytest.raises(ClockError, match=r"ss: .*PH1 by \d+ ps"):
         check_opening(timing)
-    assert -0.2 * DELAY < timing.margins["PH1"] < 0
+    # one finger fewer than the case just inside, the nearest drawn size
+    assert timing.margins["PH1"] < 0
+    assert PAST[-1][1] == INSIDE[-1][1] - 1
     assert timing.margins["PH2"] >= 0
 
 

@@ -1,0 +1,150 @@
+integrator settling of full-scale steps, supply and reference charge
+* ============================================================================
+* settle.sp: full-scale steps of the integrator against their held twins
+* ============================================================================
+
+.param vcm   = 0.9
+.param vrefp = 1.4
+.param vrefn = 0.4
+.param ibias = 10u
+.param T     = 50n
+.param tr    = 0.1n
+
+* Cycle k samples in PH1 from k T and integrates in PH2 from k T + 25 ns.
+* Cycles 1 to 4 are full-scale steps in turn and set the supply figures.
+* Cycles 5 and 7 are the judged steps: each PH2 is held into the PH2 of
+* the next cycle, whose PH1 is dropped, so it lasts 73.5 ns, more than
+* three phase widths. Up to the normal end of the phase the held run is
+* the run that a normal phase would be, so each held phase is its own twin.
+
+* device under test, SUMP lowers OUTP
+xdut vdda vssa inp inn vrefp vrefn vcm ibias ph1 ph1d ph2 ph2d
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 outp outn sump sumn integrator
+
+* supplies, references through 10 Ohm, bias from its own source
+vdda  vdda  0  {vdd}
+vssa  vssa  0  0
+vcmr  vcm   0  {vcm}
+vrp   vrp   0  {vrefp}
+vrn   vrn   0  {vrefn}
+rrp   vrp   vrefp  10
+rrn   vrn   vrefn  10
+vbias vbias 0  {vdd}
+iref  vbias ibias  {ibias}
+
+* defined start: the summing nodes see the outputs through 1 TOhm, and the
+* starting point holds them and the outputs at VCM. At 85 C the junction
+* leakage of the off PH2 switches outweighs 1 TOhm, and an operating point
+* on the resistors alone put SUMP at 0.17 V and both outputs at VDDA.
+rfp   sump  outp  1T  noisy=0
+rfn   sumn  outn  1T  noisy=0
+.ic v(outp)={vcm} v(outn)={vcm} v(sump)={vcm} v(sumn)={vcm}
+
+* next stage
+clp   outp  0  0.5p
+cln   outn  0  0.5p
+
+* clock: base phases, and the windows that hold PH2 of cycles 5 and 7
+vb1   b1    0  pulse({vdd} 0 {23.5n} {tr} {tr} {T - 23.5n - tr} {T})
+vb1d  b1d   0  pulse({vdd} 0 {24.0n} {tr} {tr} {T - 24.0n - tr} {T})
+vb2   b2    0  pulse(0 {vdd} {25.0n} {tr} {tr} {23.5n} {T})
+vb2d  b2d   0  pulse(0 {vdd} {25.5n} {tr} {tr} {23.5n} {T})
+vhw   hw    0  pulse(0 {vdd} {5 * T + 48.0n} {tr} {tr} {T - 22n} {2 * T})
+vhwd  hwd   0  pulse(0 {vdd} {5 * T + 48.5n} {tr} {tr} {T - 22n} {2 * T})
+bph1  ph1   0  v = min(v(b1), {vdd} - v(hw))
+bph1d ph1d  0  v = min(v(b1d), {vdd} - v(hw))
+bph2  ph2   0  v = max(v(b2), v(hw))
+bph2d ph2d  0  v = max(v(b2d), v(hwd))
+
+* inputs: +VREF/2 in cycle 0, then -VREF and +VREF in turn, changed in PH2
+vinp  inp   0  pwl(0 {vcm + 0.25} {T - 20n} {vcm + 0.25} {T - 20n + tr} {vrefn}
++                  {2 * T - 20n} {vrefn} {2 * T - 20n + tr} {vrefp}
++                  {3 * T - 20n} {vrefp} {3 * T - 20n + tr} {vrefn}
++                  {4 * T - 20n} {vrefn} {4 * T - 20n + tr} {vrefp}
++                  {5 * T - 20n} {vrefp} {5 * T - 20n + tr} {vrefn}
++                  {7 * T - 20n} {vrefn} {7 * T - 20n + tr} {vrefp})
+vinn  inn   0  pwl(0 {vcm - 0.25} {T - 20n} {vcm - 0.25} {T - 20n + tr} {vrefp}
++                  {2 * T - 20n} {vrefp} {2 * T - 20n + tr} {vrefn}
++                  {3 * T - 20n} {vrefn} {3 * T - 20n + tr} {vrefp}
++                  {4 * T - 20n} {vrefp} {4 * T - 20n + tr} {vrefn}
++                  {5 * T - 20n} {vrefn} {5 * T - 20n + tr} {vrefp}
++                  {7 * T - 20n} {vrefp} {7 * T - 20n + tr} {vrefn})
+
+* DWA bits: y = 7 (D0 to D6) with +VREF, y = 8 (D7 too) with -VREF
+vd0   d0    0  {vdd}
+vd1   d1    0  {vdd}
+vd2   d2    0  {vdd}
+vd3   d3    0  {vdd}
+vd4   d4    0  {vdd}
+vd5   d5    0  {vdd}
+vd6   d6    0  {vdd}
+vd7   d7    0  pwl(0 0 {T + 10n} 0 {T + 10n + tr} {vdd} {2 * T + 10n} {vdd} {2 * T + 10n + tr} 0
++                  {3 * T + 10n} 0 {3 * T + 10n + tr} {vdd} {4 * T + 10n} {vdd} {4 * T + 10n + tr} 0
++                  {5 * T + 10n} 0 {5 * T + 10n + tr} {vdd} {7 * T + 10n} {vdd} {7 * T + 10n + tr} 0)
+vd8   d8    0  0
+vd9   d9    0  0
+vd10  d10   0  0
+vd11  d11   0  0
+vd12  d12   0  0
+vd13  d13   0  0
+vd14  d14   0  0
+
+* A 400 ps ceiling on the step: halving it moved error_pct by 7.5e-5 % at
+* ss and supply_ma by 5e-5 mA, a hundredth of a tenth of their limits,
+* because the clock edges and the settling set the step below it.
+.options reltol=1e-5
+
+.control
+set num_threads=1
+tran 10p 449n 0 400p
+let vout = v(outp) - v(outn)
+let vcmo = (v(outp) + v(outn)) / 2
+
+* every PH2 end: normal ends of cycles 0 to 5 and 7, held ends of 5 and 7
+let bad = 0
+foreach tend 48.5n 98.5n 148.5n 198.5n 248.5n 298.5n 348.5n 398.5n 448.5n
+  meas tran pend find v(outp) at=$tend
+  meas tran nend find v(outn) at=$tend
+  meas tran cend find vcmo at=$tend
+  if abs(pend - 0.9) > 0.25 or abs(nend - 0.9) > 0.25 or abs(cend - 0.9) > 0.02
+    let bad = 1
+  end
+end
+
+* judged steps: start, normal end and held end
+meas tran start5 find vout at=248.5n
+meas tran end5   find vout at=298.5n
+meas tran long5  find vout at=348.5n
+meas tran end7   find vout at=398.5n
+meas tran long7  find vout at=448.5n
+let step5 = long5 - start5
+let step7 = long7 - long5
+let error5 = 100 * abs(end5 - long5) / abs(step5)
+let error7 = 100 * abs(end7 - long7) / abs(step7)
+
+* sign and size against a1 (Vin - (2 y - 15) / 15 VREF), a1 = 0.5
+let expect5 = 0.5 * (-1 - 1 / 15)
+let expect7 = 0.5 * (1 + 1 / 15)
+if step5 / expect5 < 0.9 or step5 / expect5 > 1.1
+  let error5 = 100
+end
+if step7 / expect7 < 0.9 or step7 / expect7 > 1.1
+  let error7 = 100
+end
+let error_pct = error5
+if error7 > error5
+  let error_pct = error7
+end
+if bad > 0
+  let error_pct = 100
+end
+
+* supply and reference charge over the four full-scale cycles 1 to 4
+let ivdd = -i(vdda)
+meas tran qvdd integ ivdd from=50n to=250n
+meas tran qref integ i(vrp) from=50n to=250n
+let supply_ma = 1000 * (qvdd / 200n + 10u)
+let vref_charge_pc = 1e12 * abs(qref) / 4
+print error_pct supply_ma vref_charge_pc step5 step7 error5 error7
+.endc
+.end

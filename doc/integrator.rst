@@ -1,0 +1,204 @@
+.. ============================================================================
+.. integrator.rst: datasheet of the first integrator
+.. ============================================================================
+
+integrator: first integrator of the modulator
+=============================================
+
+The first integrator is a fully differential switched-capacitor stage with one set of capacitors for the input and the DAC (Broadband Sigma-Delta A/D Converters, Section 5.3). On each side 15 unit capacitors sample the input in PH1 and are switched one by one to VREFP or VREFN in PH2 as the DWA bits D0 to D14 say. Cf (30 units a side) joins SUMP to OUTP and SUMN to OUTN, and SUMP drives the OTA input that lowers OUTP, so each PH2 moves the differential output by
+
+    dVout = a1 (Vin - (2 y - 15) / 15 VREF),   a1 = 15 Cu / Cf = 0.5,
+
+where y is the number of asserted D bits and VREF = VREFP - VREFN = 1 V. The cell is written by ``drover.integrator`` from the caparray, the OTA, the CMOS switches, the clock buffers and a reference select of the project's own gates. It exists as a schematic so far, and every figure below is a schematic figure.
+
+1 Pins
+------
+
+The pins are given in the next table, in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - 1.8 V supply and ground
+   * - INP, INN
+     - analog in
+     - Differential input, common mode 0.9 V, full scale +-VREF
+   * - VREFP, VREFN
+     - analog in
+     - DAC references, 1.4 V and 0.4 V
+   * - VCM
+     - analog in
+     - 0.9 V, the top-plate reset level and the OTA's common mode
+   * - IBIAS
+     - analog in
+     - 10 uA sunk by the OTA's bias
+   * - PH1, PH1D, PH2, PH2D
+     - digital in
+     - Non-overlapping phases at VDDA levels, 20 MHz
+   * - D0 to D14
+     - digital in
+     - DWA-selected bits, valid before PH2 rises
+   * - OUTP, OUTN
+     - analog out
+     - Integrator outputs
+   * - SUMP, SUMN
+     - analog test
+     - OTA summing nodes, open in the modulator
+
+2 Design
+--------
+
+The bottom plate of each unit takes the input through its own switch in PH1D and its reference through its own switch in PH2D. An asserted D puts the P-side unit on VREFP and the N-side unit on VREFN. The top plates of the DAC units of a side form one net (TOPP, TOPN), which a top-plate switch resets to VCM in PH1 and joins to the summing node in PH2. Cf's top plates sit on the summing node itself, so the charge that Cf holds is never reset. The top-plate switches open on PH1 and PH2, 0.5 ns before the bottom-plate switches on PH1D and PH2D, so the sampled charge does not depend on the signal.
+
+The switches are those of the switch primitive (the primitives datasheet, Section 6), and their sizes and resistances are given in the next table at ss, the corner they are sized at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Devices
+     - Count
+     - On-resistance at ss
+   * - Top plate (PH1 to VCM, PH2 to the summing node)
+     - lvt gate, 16 x 5 / 0.15 um n and 16 x 5 / 0.35 um p
+     - 4
+     - 139.6 Ohm at 0.9 V
+   * - Input (PH1D)
+     - lvt gate, 1 x 1 / 0.15 um n and 3 x 1 / 0.35 um p
+     - 30
+     - 5797 Ohm at 0.9 V, 2681 Ohm at 1.4 V
+   * - Reference to VREFN
+     - nfet_01v8, 3 x 2 / 0.15 um
+     - 30
+     - 363.6 Ohm at 0.4 V
+   * - Reference to VREFP
+     - pfet_01v8, 7 x 2.5 / 0.15 um
+     - 30
+     - 358.1 Ohm at 1.4 V
+
+The whole PH1 path of a side, the 15 input switches in parallel and the top-plate switch as the sampling time constant with Cs sees them, reads 526.1 Ohm at ss at its worst input voltage (0.9 V), under the 650 Ohm rule that keeps the sampling error under 0.01 % with the extracted Cs at high C.
+
+The clock buffers (the primitives datasheet, Section 7) make each phase in both senses from the project's own inverters: an even chain for the n gates and an odd one for the p gates, skewed so that the turn-off edge is the fast one. With the integrator's gate loads both halves of each top-plate switch are off 0.32 ns before the delayed phase falls at ss (``tests/test_clocks.py``). Each element's reference switches are driven by a NAND of PH2D and D, which turns on the asserted reference, and by a NOR of the inverted PH2D and D, which turns on the other one, each with an inverter for the switch of the other polarity (all of 1 um fingers at 0.15 um).
+
+3 Benches
+---------
+
+The settle bench (``benches/settle.sp``) loads each output with 0.5 pF for the next stage, feeds VREFP and VREFN through 10 Ohm and holds SUMP and SUMN through 1 TOhm resistors across Cf, with the transient starting from the outputs and summing nodes at VCM. At 85 C the junction leakage of the off PH2 switches outweighs 1 TOhm, and an operating point on the resistors alone left SUMP at 0.17 V with both outputs at VDDA, so the start is set by initial conditions. Cycle 0 takes a half step (+VREF/2 with y = 7). Cycles 1 to 4 alternate -VREF with y = 8 and +VREF with y = 7, so every step is full scale (about 0.53 V differential) and the outputs stay within 0.14 V of VCM per side. They set supply_ma, the mean VDDA current over the four cycles plus the 10 uA of IBIAS, and vref_charge_pc, the charge drawn from VREFP per cycle. Cycles 5 and 7 are the judged full-scale steps. The PH2 of each is held into the PH2 of the next cycle, whose PH1 is dropped, so it lasts 73.5 ns, more than three phase widths. Up to the normal end of the phase the held run is the same run that a normal phase would be, so each held phase is its own twin and error_pct = 100 |V(end) - V(held end)| / |V(held end) - V(start)| on the differential output, worst of the two.
+
+The settle_edges bench (``benches/settle_edges.sp``) walks the outputs to VCM +0.2 V per side and takes a full-scale step that starts there and one that ends there, and does the same at VCM -0.2 V, each held as above (edge_error_pct). It starts with a zero step (-VREF with y = 0), which leaves every P unit on VREFN, and then samples +VREF, so all 15 units of each side swing by 1 V. A twin holds that PH1 into the next one and takes the step one cycle later. The change it makes to the step, against the 0.5 V that the sampled charge gives at the output, is sample_error_pct. cm_error_mv is the largest output common-mode error at a PH2 end.
+
+Both benches print 100 % when a step's size or sign differs from the equation by more than 10 %, when an output at a PH2 end lies outside VCM +-0.25 V, or when the output common mode at a PH2 end is more than 20 mV from VCM. They run with reltol 1e-5 and a 400 ps ceiling on the step. Halving the ceiling to 200 ps moved error_pct by 1e-10 % at tt and 7.5e-5 % at ss, and supply_ma by 5e-5 mA, against a tenth of the limits of 0.005 % and 0.15 mA (the settle bench at both ceilings, run by ngspice on the deck that ``signoff sim`` wrote). A measure keeps seven digits, so the benches resolve 0.1 uV, 2e-5 % of a sampled volt.
+
+4 Figures on the schematic
+--------------------------
+
+The figures per corner are given in the next table (``signoff run signoff/integrator.toml``, whose benches ran on the integrator's schematic because it has no layout yet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - error_pct, judged full-scale steps (%)
+     - 0.00066
+     - 0.0022
+     - 0.00004
+     - 0.05
+   * - supply_ma, IBIAS included (mA)
+     - 0.789
+     - 0.784
+     - 0.790
+     - 1.5
+   * - vref_charge_pc, from VREFP a cycle (pC)
+     - 1.88
+     - 2.11
+     - 1.65
+     -
+   * - Judged steps, -VREF and +VREF (V)
+     - -0.5329, +0.5329
+     - -0.5329, +0.5329
+     - -0.5329, +0.5329
+     - +-0.5333 by the equation
+   * - edge_error_pct, steps from and to VCM +-0.2 V (%)
+     - 0.0017
+     - 0.0026
+     - 0.0006
+     - 0.05
+   * - sample_error_pct (%)
+     - under 2e-5
+     - under 2e-5
+     - under 2e-5
+     - 0.01
+   * - cm_error_mv, at the PH2 ends of settle_edges (mV)
+     - 3.3
+     - 8.0
+     - 3.3
+     - 20
+
+The steps read 0.07 % under the equation at every corner, the loss of the finite OTA gain and of the parasitic capacitance at the summing node. Over 40 mismatch samples at tt from the same run, error_pct spans 0.00039 % (sample 31) to 0.0012 % (sample 3), supply_ma 0.761 to 0.817 mA and vref_charge_pc 1.867 to 1.885 pC, and no sample tripped the common-mode, range or step checks. The steps spread from 0.5304 to 0.5356 V over the samples, the unit mismatch of Cs against Cf.
+
+The sampling error lies under the benches' resolution at every corner. The PH1 path at 1.4 V, where the swing ends, reads 318 Ohm at ss, so 23 ns of tracking with the 3.65 pF of Cs is about 20 time constants. The weak-input case of Section 6 shows that the reading moves when the path is too slow.
+
+One settle point took 39 to 42 s and one settle_edges point 52 to 67 s (Section 7).
+
+5 Cross-checks
+--------------
+
+The cross-checks are tests in ``tests/test_integrator.py``, each a run of its own. Their figures are given in the next table, all at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Compared with
+     - Allowed
+   * - Time constant of the linear settling, from two points 8 and 12 ns into the held PH2 of cycle 5
+     - 1.10 ns
+     - 1 / (2 pi beta UGB) = 1.20 ns, with beta = 0.593 and 223 MHz from the ota bench
+     - 30 %
+   * - supply_ma
+     - 0.789 mA
+     - 0.838 mA: 0.701 mA from VDDA at the bench's operating point, 0.127 mA of C V f and the 10 uA of IBIAS
+     - 10 %
+
+The C of C V f is the gate capacitance that switches once a cycle, at 8.3 fF/um2 of gate and 0.5 fF/um of gate edge: every gate on a clock line, and of the reference select the gates on PH2D and one of each element's two select paths. The full-swing gate capacitance overstates the charge of a gate that spends part of the swing in cutoff, and the estimate reads 6 % high. supply_ma exceeds the static current and IBIAS by 78 uA, of which the buffers with their gate loads drew 65 uA at tt in their own bench (the primitives datasheet, Section 7).
+
+6 Planted cases
+---------------
+
+Each planted case is a patch under ``tests/cases/integrator`` that ``tests/test_integrator.py`` applies to a copy of the project before it builds the integrator's netlist and runs a bench on it at tt (ss for the weak input). The cases are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Must
+   * - cf_halved.patch
+     - Every Cf unit at half its area
+     - fail the settling row (error_pct 100 %, the outputs leave VCM +-0.25 V)
+   * - ota_inputs_swapped.patch
+     - SUMP and SUMN swapped at the OTA
+     - fail the settling row through the sign check
+   * - sump_offset.patch
+     - 1 mV in series with the OTA input on SUMP
+     - ramp the output by a1 x 1 mV a cycle, within 20 %, over five zero steps
+   * - input_switch_weak.patch
+     - The input switches' p devices cut from 3 fingers to 1
+     - fail the sampling-error row at ss
+
+The halved Cf and the swapped inputs read 100 %. The weak input switches read 0.0128 % of sampling error at ss, just past the 0.01 % row, which shows that the reading moves where the drawn switches leave it under the benches' resolution. With the 1 mV offset the output moved by -0.572 mV a cycle over five zero steps, and by -0.021 mV a cycle without it, so the offset accounts for 0.551 mV a cycle against the 0.5 mV of a1 x 1 mV. The excess is about the top plates' own capacitance: the charge lost each cycle is (Cs + Cp) times the offset, and 10 % means Cp of about 0.32 pF on each top-plate net.
+
+7 Run times
+-----------
+
+The plan budgets 40 s a point for settle and 120 s for settle_edges. One settle point took 42.3 s of ngspice at tt and 38.6 s at ss, up to 6 % over, and one settle_edges point with its twin took 52 to 67 s of wall time in ``signoff sim`` at tt and ss, about half of its ceiling. The integrator's schematic holds about 350 kit-model instances, and a nanosecond of transient takes about 0.1 s of them at reltol 1e-5. The whole ``signoff run`` took 487 s on eight cores, 399 s of it the spec check with the 43 points of each of the cap, ota and settle benches and the three of settle_edges.
