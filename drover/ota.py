@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from drover import sizing, tech
 from drover.magic import LayoutError, MagicScript, run_magic
 from drover.netlist import NetlistError, check_models
 from drover.primitives.block import (BAR_GAP_BELOW, PAD, RING_CLEARANCE, TRACK_GAP, Block, tracks_above,
-                                     tracks_below)
+                                     tracks_below, write_groups)
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, aligned_mirror_rows
 from drover.primitives.diff_pair import DiffPair, pair_row
 from drover.primitives.floor import Floor, find_shorts
@@ -553,10 +552,10 @@ def write_layout(build, design=None):
     run_magic(tcl, build / "logs" / "ota.magic.log")
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"magic wrote no GDS at {gds}")
-    groups = [{"name": name, "net": entry["net"], "layer": "diff", "boxes": entry["boxes"]}
-              for name, entry in layout.groups().items()]
-    path = build / "layout" / "ota.groups.json"
-    path.write_text(json.dumps({"cell": "ota", "gds": str(gds), "groups": groups}, indent=2) + "\n")
+    groups = layout.groups()
+    write_groups(build / "layout" / "ota.groups.json", "ota", gds,
+                 {name: entry["boxes"] for name, entry in groups.items()},
+                 {name: entry["net"] for name, entry in groups.items()})
     return script
 
 

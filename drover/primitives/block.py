@@ -205,8 +205,13 @@ class Block:
         return found
 
     def write_groups(self, path, gds, ring_of):
-        """ring_of maps a group name to the net of the ring that holds it."""
-        groups = [{"name": name, "net": ring_of[name], "layer": "diff", "boxes": boxes}
-                  for name, boxes in self.group_boxes().items()]
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(json.dumps({"cell": self.cell, "gds": str(gds), "groups": groups}, indent=2) + "\n")
+        write_groups(path, self.cell, gds, self.group_boxes(), ring_of)
+
+
+def write_groups(path, cell, gds, boxes, ring_of):
+    """The groups file of the guard-ring check. boxes maps a group name to
+    its diffusion boxes, ring_of to the net of the ring that holds it."""
+    groups = [{"name": name, "net": ring_of[name], "layer": "diff", "boxes": found}
+              for name, found in boxes.items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps({"cell": cell, "gds": str(gds), "groups": groups}, indent=2) + "\n")

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -15,7 +14,7 @@ import hdl21 as h
 
 from drover.gmid import SweepError, corners, model_header, run_ngspice
 from drover.magic import MagicScript
-from drover.primitives.block import RING_CLEARANCE, Block, tracks_above
+from drover.primitives.block import RING_CLEARANCE, Block, tracks_above, write_groups
 from drover.primitives.floor import find_shorts
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.mos import STRIPE, DeviceError, Gate, Mos, MosRow, snap
@@ -165,10 +164,7 @@ class SwitchLayout:
         return found
 
     def write_groups(self, path, gds, ring_of):
-        groups = [{"name": name, "net": ring_of[name], "layer": "diff", "boxes": boxes}
-                  for name, boxes in self.group_boxes().items()]
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(json.dumps({"cell": self.cell, "gds": str(gds), "groups": groups}, indent=2) + "\n")
+        write_groups(path, self.cell, gds, self.group_boxes(), ring_of)
 
 
 # ---------------------------------------------------------------------------
