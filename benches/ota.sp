@@ -79,7 +79,8 @@ alter vofn dc = 0
 op
 let cm = abs((v(outp) + v(outn)) / 2 - 0.9)
 set cm_zero = "$&cm"
-let supply = -i(vdda) + 10u
+* the IBIAS source hangs on vdda, so its 10 uA is already in i(vdda)
+let supply = -i(vdda)
 set supply = "$&supply"
 ac dec 20 10 2G
 let a_db = db(v(outp) - v(outn))

@@ -178,3 +178,9 @@ The findings made while the integrator was being assembled are given in the next
      - High
      - The caparray has separate top nets, TOPP and TOPN for the DAC units and SUMP and SUMN for the Cf units. Each metal5 row bus is cut where its net changes, and every column keeps one bus of each side a row, so the tracks' crossings stay equal. The TOPP and TOPN buses are joined by metal4 lines in the gaps, one of each side beside every DAC unit, and the cap bench joins each top net to its summing node as PH2 does.
      - ``tests/test_review_cases.py::test_top_plates_on_the_summing_node_lose_the_state`` and ``::test_switched_top_plates_integrate`` (behavioural decks). ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_every_column_has_one_bus_of_each_side_a_row``, ``::test_every_dac_unit_has_one_line_of_each_side_beside_it`` and ``::test_met4_links_short_nothing``. The caparray passes DRC and LVS with the new ports, and ``signoff sim signoff/integrator.toml cap`` gave a worse-side spread of 0.032 % at ff and 0.076 % over 40 samples (the caparray datasheet, Section 4). Not built yet: the integrator that wires the top-plate switches (step 3 of the order of work).
+   * - I2
+     - The ota bench counted the IBIAS current twice.
+     - The bench hangs its 10 uA IBIAS source on VDDA and then added 10 uA to the VDDA current, so supply_ma read 0.721 mA at tt where the OTA draws 0.711 mA with IBIAS once. No row judges it, but the datasheet's supply figures and the integrator's supply cross-check lean on it.
+     - Low
+     - supply_ma is the VDDA current alone, which holds IBIAS once. The settle benches feed IBIAS from a source of their own and add it.
+     - ``tests/test_ota.py::test_supply_counts_ibias_once`` (an operating point with IBIAS on its own source, plus 10 uA, against supply_ma within 0.5 %; the double count was 1.4 % over).

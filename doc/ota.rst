@@ -41,7 +41,7 @@ The input pair runs near gm/ID 15.5 at ss, in moderate inversion, so its tail no
 
 Every NMOS current source is a finger of 5 um by 1 um mirrored from the IBIAS diode, which runs near gm/ID 15, so the tail and the CMFB tails keep their saturation at the edges and share one reference. The CMFB compares each output with VCM in its own pair. Each pair has split sources, a tail under each device and a 5.9 kOhm res_high_po_0p35 resistor between the sources. The devices on VCM feed a cascoded replica of the load (one sixth of it), whose gate is the load gate. A triode MOS in place of the resistor kept the slope but moved the common mode by 11 to 15 mV at the range edges, because its resistance follows the lower source.
 
-The tail is 600 uA nominal and 568 uA as mirrored at ss, where it sits at a lower VDS than the IBIAS diode. The CMFB takes 96 uA and the bias branches about 40 uA, so the OTA draws 0.72 mA with IBIAS included. The load mirror is built as two equal halves, each with half of every branch and its own cascode nodes, because the layout draws it as two arrays (Section 6), and the schematic holds the same two.
+The tail is 600 uA nominal and 568 uA as mirrored at ss, where it sits at a lower VDS than the IBIAS diode. The CMFB takes 96 uA and the bias branches about 40 uA, so the OTA draws 0.71 mA with IBIAS included. The load mirror is built as two equal halves, each with half of every branch and its own cascode nodes, because the layout draws it as two arrays (Section 6), and the schematic holds the same two.
 
 3 Sizing
 --------
@@ -252,7 +252,7 @@ The least VDS - VDSAT of any device over the range held is given in the next tab
 
 The ota bench (``benches/ota.sp``) closes a DC loop through 1 GH inductors, with DC sources in that loop that put the outputs at VCM +-0.2 V per side while the inputs stay at VCM, and drives the inputs through 1 F. Each output carries the integrator's PH2 load, Cf (Cs + Cp) / (Cf + Cs + Cp) + Cnext = 3.124 pF, with the extracted unit at tt (214.98 fF) giving Cs = 3.225 pF and Cf = 6.449 pF, Cp = 1.2 pF and Cnext = 0.5 pF. The phase margin is read where the loop gain at the feedback factor Cf / (Cf + Cs + Cp) = 0.593 crosses unity. The noise figures are input-referred: the in-band total from fs/32768 to 625 kHz, the density at 20 MHz and the flicker part of the in-band total. They bind nothing here.
 
-The figures per corner are given in the next table (``signoff sim signoff/integrator.toml ota --schematic`` on the sizes of Section 3).
+The figures per corner are given in the next table (``signoff sim signoff/integrator.toml ota --schematic`` on the sizes of Section 3). The supply figures are those runs' less 10 uA: the bench then added the IBIAS current to a VDDA current that already held it, and now counts it once (0.711 mA at tt in a rerun with the mended bench).
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +282,9 @@ The figures per corner are given in the next table (``signoff sim signoff/integr
      - 4.42
      - 2.60
    * - supply_ma, IBIAS included (mA)
-     - 0.721
-     - 0.723
-     - 0.715
+     - 0.711
+     - 0.713
+     - 0.705
    * - noise_inband_uv (uV)
      - 4.95
      - 5.72
@@ -298,7 +298,7 @@ The figures per corner are given in the next table (``signoff sim signoff/integr
      - 4.39
      - 3.30
 
-The least gain falls at ss with the outputs at VCM +-0.2 V, where the NMOS side's pair and cascode both sit near 0.23 V of VDS. Over 40 mismatch samples at tt from the same run, dc_gain_db spans 63.67 dB (sample 15) to 64.46 dB, gain_balance_db 65.02 to 66.51 dB, ugb_mhz 215 to 230 MHz and supply_ma 0.687 to 0.750 mA. cm_error_mv spans 1.4 to 15.1 mV (sigma 3.5 mV).
+The least gain falls at ss with the outputs at VCM +-0.2 V, where the NMOS side's pair and cascode both sit near 0.23 V of VDS. Over 40 mismatch samples at tt from the same run, dc_gain_db spans 63.67 dB (sample 15) to 64.46 dB, gain_balance_db 65.02 to 66.51 dB, ugb_mhz 215 to 230 MHz and supply_ma 0.677 to 0.740 mA. cm_error_mv spans 1.4 to 15.1 mV (sigma 3.5 mV).
 
 The CMFB slope, dV(vcmfb)/dVcm with the outputs forced, is given in the next table (``tests/test_ota.py::test_cmfb_keeps_its_slope_at_the_edges``, which fails under half the balance slope).
 
@@ -416,7 +416,7 @@ The estimate is compared with Magic's extraction of the same layout on twelve ne
 7 Figures after extraction
 --------------------------
 
-The figures of the extracted OTA per corner are given in the next table (the ota bench runs of ``signoff run signoff/integrator.toml`` on the layout of Section 6).
+The figures of the extracted OTA per corner are given in the next table (the ota bench runs of ``signoff run signoff/integrator.toml`` on the layout of Section 6, supply figures corrected by 10 uA as in Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -446,9 +446,9 @@ The figures of the extracted OTA per corner are given in the next table (the ota
      - 4.12
      - 2.75
    * - supply_ma, IBIAS included (mA)
-     - 0.721
-     - 0.724
+     - 0.711
      - 0.714
+     - 0.704
    * - noise_inband_uv (uV)
      - 4.94
      - 5.71
@@ -462,7 +462,7 @@ The figures of the extracted OTA per corner are given in the next table (the ota
      - 4.37
      - 3.32
 
-The rows ota_gain (60 dB or more at every corner) and ota_gain_mc (in every one of 40 samples) are met, with the least gain 62.37 dB at ss with the outputs at VCM +-0.2 V per side. Over 40 mismatch samples at tt, dc_gain_db spans 63.75 dB (sample 1) to 64.38 dB, gain_balance_db 65.15 to 66.28 dB, ugb_mhz 213 to 227 MHz and supply_ma 0.688 to 0.747 mA. cm_error_mv spans 1.1 to 18.8 mV (sample 7); the own row ota_cm_error holds it to 20 mV at the three corners (4.12 mV at worst), and the settle benches must hold the common mode at every PH2 end in every sample.
+The rows ota_gain (60 dB or more at every corner) and ota_gain_mc (in every one of 40 samples) are met, with the least gain 62.37 dB at ss with the outputs at VCM +-0.2 V per side. Over 40 mismatch samples at tt, dc_gain_db spans 63.75 dB (sample 1) to 64.38 dB, gain_balance_db 65.15 to 66.28 dB, ugb_mhz 213 to 227 MHz and supply_ma 0.678 to 0.737 mA. cm_error_mv spans 1.1 to 18.8 mV (sample 7); the own row ota_cm_error holds it to 20 mV at the three corners (4.12 mV at worst), and the settle benches must hold the common mode at every PH2 end in every sample.
 
 The ota bench was run on three netlists with one runner, ``python -m drover.prelayout``: the schematic, the schematic with the estimated wiring of every top-level net as a capacitor to VSSA (the load mirrors' cascode nodes and the supplies left out), and Magic's extraction. The figures are given in the next table.
 

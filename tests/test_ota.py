@@ -182,3 +182,39 @@ def test_cmfb_keeps_its_slope_at_the_edges(netlist, name, tmp_path):
     balance, edge = cmfb_slopes(corners()[name], tmp_path)
     assert balance > 0.1
     assert edge / balance >= 0.5
+
+
+# ---------------------------------------------------------------------------
+# Supply current against a second reading
+# ---------------------------------------------------------------------------
+
+SUPPLY_DECK = """* OTA supply at balance, the bench's DC loop, IBIAS from its own source
+{header}
+.include {netlist}
+xdut sump sumn outp outn vcm ibias vdda 0 ota
+vdda vdda 0 {vdd}
+vbias vbias 0 {vdd}
+vcmr vcm 0 0.9
+iref vbias ibias 10u
+lfbp outp sump 1G
+lfbn outn sumn 1G
+.control
+op
+let pins_ma = -1000 * i(vdda)
+echo "pins_ma = $&pins_ma"
+.endc
+.end
+"""
+
+
+def test_supply_counts_ibias_once(bench, tmp_path):
+    """The bench draws IBIAS from VDDA; here it comes from a source of its
+    own, so the OTA's VDDA pin current plus 10 uA must equal supply_ma.
+    Counting IBIAS twice is 1.4 % too much, over the 0.5 % allowed."""
+    from drover.gmid import model_header, run_ngspice
+    corner = corners()["tt"]
+    text = SUPPLY_DECK.format(header=model_header(corner).rstrip(), netlist=NETLIST.resolve(), vdd=corner.vdd)
+    log = run_ngspice(tmp_path, text, "ota supply")
+    found = re.findall(r"^pins_ma = (\S+)$", log, re.M)
+    assert len(found) == 1, log[-2000:]
+    assert bench["tt"]["supply_ma"] == pytest.approx(float(found[0]) + 0.010, rel=0.005)
