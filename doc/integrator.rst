@@ -201,4 +201,4 @@ The halved Cf and the swapped inputs read 100 %. The weak input switches read 0.
 7 Run times
 -----------
 
-The plan budgets 40 s a point for settle and 120 s for settle_edges. One settle point took 42.3 s of ngspice at tt and 38.6 s at ss, up to 6 % over, and one settle_edges point with its twin took 52 to 67 s of wall time in ``signoff sim`` at tt and ss, about half of its ceiling. The integrator's schematic holds about 350 kit-model instances, and a nanosecond of transient takes about 0.1 s of them at reltol 1e-5. The whole ``signoff run`` took 487 s on eight cores, 399 s of it the spec check with the 43 points of each of the cap, ota and settle benches and the three of settle_edges.
+The plan budgets 40 s a point for settle and 120 s for settle_edges. One settle point took 42.3 s of ngspice at tt and 38.6 s at ss, up to 6 % over, and one settle_edges point with its twin took 52 to 67 s of wall time in ``signoff sim`` at tt and ss, about half of its ceiling. The integrator's schematic holds about 350 kit-model instances, and a nanosecond of transient takes about 0.1 s of them at reltol 1e-5. In ``.ci/run`` on a clean clone of 4363a40 the sign-off stage took 530 s on eight cores, 434 s of it the spec check with the 43 points of each of the cap, ota and settle benches and the three of settle_edges, and the whole job 879 s.

@@ -561,6 +561,6 @@ The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt i
 10 Runs and open items
 ----------------------
 
-The layout figures of Sections 6 to 8 come from the tree of this datasheet's commit: ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN in 158 s on eight cores, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``.
+The layout figures of Sections 6 to 8 come from the tree of the commit that finished the OTA's layout (4363a40 and later draw the same cell): ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN in 158 s on eight cores, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``. The same gains came out of ``.ci/run`` on a clean clone of 4363a40.
 
 The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench takes 14.6 to 16.7 s a point on the extracted netlist, above the 12 s that the plan budgets.
