@@ -39,6 +39,10 @@ The primitives and their parameters are given in the next table.
      - drover/primitives/resistor.py
      - w (0.35, 0.69 or 1.41 um), l
      - One upright res_high_po body with a slotted head at each end and metal1 over the heads, in a keep-out footprint of 1.40 by 10.21 um for 0.35 by 5 um. The body is drawn 0.16 um shorter than l, because Magic extracts l as the body plus 0.16 um
+   * - gates
+     - drover/primitives/gates.py
+     - kind (nand or nor), finger w and l
+     - Schematic only so far: the NAND2 and NOR2 of the integrator's reference select, series devices doubled and p devices twice the n width
    * - floor
      - drover/primitives/floor.py
      - blocks, trunk order on each side
