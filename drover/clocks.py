@@ -4,14 +4,13 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import hdl21 as h
 
-from drover.gmid import SweepError, corners, model_header, run_ngspice
+from drover.gmid import SweepError, corners, model_header, printed_values, run_ngspice
 from drover.netlist import NetlistError, check_models
 from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Mos, model_name
@@ -258,7 +257,6 @@ WINDOW = PERIOD + START / 2     # the second period, clear of the first one's la
 RISE = {"PH1": START, "PH1D": START, "PH2": START + WIDTH + DELAY + GAP, "PH2D": START + WIDTH + DELAY + GAP}
 HIGH = {"PH1": WIDTH, "PH1D": WIDTH + DELAY, "PH2": WIDTH, "PH2D": WIDTH + DELAY}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def pulse(phase, vdd):
@@ -310,21 +308,7 @@ def bench_deck(corner, buffers_netlist, loads_netlist, levels, wiring=WIRING):
 
 def parse_measures(log, names):
     """One 'name = value' per measure; a missing, repeated or garbled one fails."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise ClockError(f"measure {name} is printed twice")
-        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-            raise ClockError(f"measure {name} = {value!r} is not a number")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ClockError(f"no value for measure {', '.join(missing)}")
-    return found
+    return printed_values(log, names, ClockError, kind="measure ", trailing=True)
 
 
 @dataclass

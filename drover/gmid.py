@@ -226,6 +226,34 @@ def run_ngspice(folder, text, name):
     return log
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed_values(text, names, error, where="", kind="", trailing=False):
+    """The 'name = value' lines of an ngspice log for the given names; a
+    missing, repeated, garbled or infinite value raises error. where and
+    kind lead its messages. With trailing, words after the value are let
+    be, as an integ measure prints its from= and to=."""
+    found = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = (part.strip() for part in line.partition("="))
+        if name not in names:
+            continue
+        if trailing:
+            value = value.split()[0] if value else value
+        if name in found:
+            raise error(f"{where}{kind}{name} is printed twice")
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise error(f"{where}{kind}{name} = {value!r} is not a number")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{where}no value for {kind}{', '.join(missing)}")
+    return found
+
+
 def read_sweep(path, device, name):
     if not path.is_file():
         raise SweepError(f"{name}: ngspice wrote no {path.name}")

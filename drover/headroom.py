@@ -3,13 +3,12 @@
 # ============================================================================
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from drover.gmid import SweepError, corners, model_header, run_ngspice
+from drover.gmid import SweepError, corners, model_header, printed_values, run_ngspice
 from drover.netlist import NetlistError, subcircuits
 
 LIMIT_V   = 0.050
@@ -83,30 +82,9 @@ def deck(netlist, paths, corner, offset):
     return "\n".join(lines) + "\n"
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 def parse_values(text, names, source):
     """'name = value' lines into a dict; a missing, repeated or garbled name fails."""
-    found = {}
-    for line in text.splitlines():
-        if "=" not in line:
-            continue
-        name, _, value = (part.strip() for part in line.partition("="))
-        if name not in names:
-            continue
-        if name in found:
-            raise HeadroomError(f"{source}: {name} is printed twice")
-        if not re.fullmatch(NUMBER, value):
-            raise HeadroomError(f"{source}: {name} = {value!r} is not a number")
-        number = float(value)
-        if not math.isfinite(number):
-            raise HeadroomError(f"{source}: {name} is not finite")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise HeadroomError(f"{source}: no value for {', '.join(missing)}")
-    return found
+    return printed_values(text, names, HeadroomError, where=f"{source}: ")
 
 
 @dataclass

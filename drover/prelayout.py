@@ -9,7 +9,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from drover.gmid import SweepError, corners, model_header, run_ngspice
+from drover.gmid import NUMBER, SweepError, corners, model_header, run_ngspice
 from drover.netlist import NetlistError, check_models
 from drover.ota import MODELS, PORTS, Ota, OtaLayout
 from drover.primitives.mos import DeviceError
@@ -18,7 +18,6 @@ from drover.primitives.wiring import WiringError, add_wiring, estimate
 BENCH   = Path("benches/ota.sp")
 FIGURES = ("dc_gain_db", "gain_balance_db", "ugb_mhz", "phase_margin_deg", "cm_error_mv", "supply_ma")
 SUPPLIES = ("VDDA", "VSSA")
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CompareError(ValueError):

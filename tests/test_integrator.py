@@ -13,7 +13,7 @@ import pytest
 
 from drover import caparray
 from drover.clocks import ClockBuffers
-from drover.gmid import corners, model_header, run_ngspice
+from drover.gmid import NUMBER, corners, model_header, run_ngspice
 from drover.integrator import PORTS, SELECT_INVERTER, Integrator
 from drover.netlist import subcircuits
 from drover.primitives.cmos_switch import INPUT, REF_N, REF_P, TOP_PLATE
@@ -23,7 +23,6 @@ ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).parent / "cases" / "integrator"
 NETLIST = ROOT / "build" / "spice" / "integrator.spice"
 CONFIG  = "signoff/integrator.toml"
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 A1       = 0.5
 BETA     = 0.593           # the ota bench's feedback factor
