@@ -281,7 +281,6 @@ class OtaLayout:
             for block, _ in group:
                 if net in block.tracks:
                     block.tie_to_ring(self.script, net, ring)
-                self.floor.add(block)
             self.bands.append(([block for block, _ in group], ring))
             self.top = snap(ring.outer[3] + BAND_GAP)
 

@@ -22,20 +22,14 @@ SHORT_LAYERS = ("poly", "li", "met1", "met2", "met3")
 
 
 class Floor:
-    """Bands of blocks stacked in y, every track that leaves its band runs
-    out in met2 to a met3 trunk in the left or right channel."""
+    """The trunks of blocks stacked in y: every track that leaves its block
+    runs out in met2 to a met3 trunk in the left or right channel."""
 
     def __init__(self, script):
         self.script = script
-        self.blocks = []
-        self.rings = []
         self.sides = {}          # net -> "left" or "right"
         self.trunks = {}         # net -> x of the trunk centre
         self.points = defaultdict(list)   # net -> y of each via2 on its trunk
-
-    def add(self, block):
-        self.blocks.append(block)
-        return block
 
     def assign(self, left, right):
         """Trunk order from the inside out on each side."""
