@@ -8,7 +8,11 @@ from pathlib import Path
 
 import hdl21 as h
 
-from drover import caparray
+from drover import caparray, tech
+from drover.magic import LayoutError, MagicScript, Rect, run_magic
+from drover.ota import OtaLayout
+from drover.primitives import route
+from drover.primitives.mos import snap
 from drover.clocks import ClockBuffers
 from drover.netlist import NetlistError, check_models
 from drover.ota import MODELS as OTA_MODELS
@@ -127,3 +131,347 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+# The array keeps its own frame; everything else is placed around it.
+# TOPP and TOPN leave the array upward on the met4 lines of two inner
+# gaps, carried to met5 above the last Cf row, so both top-plate nets
+# cross the same two SUMP and two SUMN buses on the way out.
+TOP_EXIT     = {"topn": 10, "topp": 11}           # array gap of each riser
+OTA_GAP      = 7.0                                 # array right edge to the OTA's left edge
+SWITCH_X     = 125.3                               # left of the top-plate switch stack, local 0
+SWITCH_Y     = 118.5
+SWITCH_PITCH = 10.6                                # n-wells 1.49 um apart
+STACK        = ("top_n2", "top_p2", "top_n1", "top_p1")   # bottom to top
+CLOCK_WIDTH  = 0.5
+CLOCK_PITCH  = 0.8
+BAND_Y       = 113.8                               # lowest clock line over the array
+CLOCK_TOP    = -5.0                                # top edge of the clock buffers
+CLOCK_CLEARANCE = 1.5
+JOG_FIRST    = 0.6
+
+# Top-plate phase lines: the left ones drive the n gates, the right ones
+# the p gates. Each line of the band ends further left the lower it runs,
+# so no line crosses another.
+BAND  = ("ph1_n", "ph2_n", "ph2_p", "ph1_p")
+LEFT  = {"ph1_n": -3.5, "ph2_n": -2.5}              # vertical x, switch local
+RIGHT = {"ph2_p": 22.3, "ph1_p": 23.3}
+PAD_RISE = tech.RULES["licon.1"] / 2                 # gate-bar contact to its pad centre
+LANDING = {"topn": 2.0, "topp": 13.6, "SUMP": 7.8, "SUMN": 18.8, "VCM": 18.8}   # switch local x
+
+
+class IntegratorLayout:
+    """The integrator in one flat cell. Shapes of each block are copied
+    into one script at their place; wires and vias join them."""
+
+    def __init__(self, integrator, row=None, clocks=None):
+        self.integrator = integrator
+        self.script = MagicScript(integrator.name)
+        self.row = row
+        self.clocks = clocks
+        self.groups = {}
+        self.names = {}
+
+    # blocks ---------------------------------------------------------------
+
+    def place_array(self):
+        array = self.integrator.caps
+        drawn = array.layout()
+        nets = {f"B{side}{i}": f"b{side.lower()}{i}" for side in "PN" for i in range(ELEMENTS)}
+        nets.update({"TOPP": "topp", "TOPN": "topn"})
+        self.script.place(drawn, nets=nets)
+        self.array = array
+        self.array_labels = {label.text: label.rect for label in drawn.labels}
+        self.array_box = drawn.bbox()
+
+    def place_ota(self):
+        layout = OtaLayout(self.integrator.ota)
+        drawn = layout.build()
+        x1, _, _, _ = drawn.bbox()
+        self.ota_dx = snap(self.array_box[2] + OTA_GAP - x1)
+        self.ota_dy = 0.0
+        self.script.place(drawn, self.ota_dx, self.ota_dy)
+        self.ota_pins = {label.text: label.rect for label in drawn.labels}
+        self.ota_trunks = {}
+        for shape in drawn.rects:
+            if shape.layer == "met3" and shape.net in layout.floor.trunks:
+                self.ota_trunks[shape.net] = (snap(shape.x1 + self.ota_dx), snap(shape.y1 + self.ota_dy),
+                                              snap(shape.x2 + self.ota_dx), snap(shape.y2 + self.ota_dy))
+        for name, entry in layout.groups().items():
+            boxes = [[snap(b[0] + self.ota_dx), snap(b[1] + self.ota_dy), snap(b[2] + self.ota_dx),
+                      snap(b[3] + self.ota_dy)] for b in entry["boxes"]]
+            self.groups[f"ota_{name}"] = {"net": entry["net"], "boxes": boxes}
+
+    def ota_pin(self, name):
+        box = self.ota_pins[name]
+        return snap((box.x1 + box.x2) / 2 + self.ota_dx), snap((box.y1 + box.y2) / 2 + self.ota_dy)
+
+    def place_switches(self):
+        """The four top-plate switches stacked over the array."""
+        self.switches = {}
+        nets = {
+            "top_p1": {"a": "topp", "b": "VCM", "on": "ph1_n", "on_b": "ph1_p"},
+            "top_p2": {"a": "topp", "b": "SUMP", "on": "ph2_n", "on_b": "ph2_p"},
+            "top_n1": {"a": "topn", "b": "VCM", "on": "ph1_n", "on_b": "ph1_p"},
+            "top_n2": {"a": "topn", "b": "SUMN", "on": "ph2_n", "on_b": "ph2_p"},
+        }
+        for level, name in enumerate(STACK):
+            mapping = nets[name] | {"VDDA": "VDDA", "VSSA": "VSSA"}
+            drawn, layout, ring_of = TOP_PLATE.layout(name, nets=mapping, labelled=())
+            dx, dy = SWITCH_X, snap(SWITCH_Y + level * SWITCH_PITCH)
+            self.script.place(drawn, dx, dy)
+            first, second = layout.blocks
+            self.switches[name] = {
+                "x": dx, "y": dy,
+                "a": snap(first.tracks[mapping["a"]] + dy), "b": snap(first.tracks[mapping["b"]] + dy),
+                "on": [(snap(x + dx), snap(y + PAD_RISE + dy)) for _, x, y in first.pads][0],
+                "on_b": [(snap(x + dx), snap(y + PAD_RISE + dy)) for _, x, y in second.pads][0],
+                "rings": [tuple(snap(v + (dx if i % 2 == 0 else dy)) for i, v in enumerate(ring.outer))
+                          for ring in layout.rings],
+            }
+            for group, boxes in layout.group_boxes().items():
+                moved = [[snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy)] for b in boxes]
+                self.groups[f"{name}_{group}"] = {"net": ring_of[group], "boxes": moved}
+
+    # nets over the array ----------------------------------------------------
+
+    def risers(self):
+        """topp and topn up out of the array and onto their switches."""
+        array = self.array
+        top_bus = array.origin(0, array.ring_rows - 2)[1] + 6.5 + 2.0     # top of the last Cf row's N bus
+        via_y = snap(top_bus + 1.6 + route.PAD["met5"] / 2)
+        half = tech.CONTACT["via4"] / 2
+        self.riser_x = {}
+        for net, gap in TOP_EXIT.items():
+            x = array.gap_x(gap)
+            line = next(link for link in array.bus_links(array.bus_segments())
+                        if link[0] == net.upper() and abs(link[1] - x) < 1e-6)
+            self.script.rect("met4", snap(x - half), snap(line[3] - half), snap(x + half), snap(via_y + half), net)
+            route.stack(self.script, x, via_y, "met4", "met5", net)
+            if abs(x - (SWITCH_X + LANDING[net])) > 1e-6:
+                raise DeviceError(f"{net} riser at {x} misses its landing on the switches")
+            lands = [self.switches[name]["a"] for name in STACK if self.switch_net(name, "a") == net]
+            for y in lands:
+                route.stack(self.script, x, y, "met2", "met5", net)
+            route.wire(self.script, "met5", x, via_y, x, max(lands), route.WIDTH["met5"], net)
+            self.riser_x[net] = x
+
+    def switch_net(self, name, port):
+        side = "topp" if "_p" in name else "topn"
+        if port == "a":
+            return side
+        phase = name[-1]
+        if phase == "1":
+            return "VCM"
+        return "SUMP" if side == "topp" else "SUMN"
+
+    def summing(self):
+        """SUMP over the top to its switch and the OTA, SUMN straight across."""
+        array = self.array
+        width = route.WIDTH["met5"]
+        straps = {}
+        for index, net in enumerate(array.summing):
+            column = 0 if index == 0 else array.ring_columns - 1
+            x, _ = array.origin(column, 0)
+            top = array.origin(0, array.ring_rows - 2)[1] + (1.5 if index == 0 else 6.5) + 2.0
+            straps[net] = (snap(x + (array.unit - 6.0) / 2), snap(x + (array.unit + 6.0) / 2), top)
+
+        # SUMP: up the left strap, over the switches, down onto the OTA
+        x1, x2, top = straps["SUMP"]
+        stack_top = self.switches[STACK[-1]]["rings"][1][3]
+        over = snap(stack_top + 3.0)
+        pad_x, pad_y = self.ota_pin("SUMP")
+        self.script.rect("met5", x1, snap(top - 1.0), x2, snap(over + width / 2), "SUMP")
+        route.path(self.script, "met5", [(snap((x1 + x2) / 2), over), (pad_x, over), (pad_x, pad_y)], width, "SUMP")
+        route.stack(self.script, pad_x, pad_y, "met1", "met5", "SUMP")
+        drop = snap(SWITCH_X + LANDING["SUMP"])
+        land = self.switches["top_p2"]["b"]
+        route.stack(self.script, drop, land, "met2", "met5", "SUMP")
+        route.wire(self.script, "met5", drop, land, drop, over, width, "SUMP")
+        self.over = over
+
+        # SUMN: across to the OTA, and up its strap to its switch
+        x1, x2, top = straps["SUMN"]
+        pad_x, pad_y = self.ota_pin("SUMN")
+        centre = snap((x1 + x2) / 2)
+        route.wire(self.script, "met5", centre, pad_y, pad_x, pad_y, width, "SUMN")
+        route.stack(self.script, pad_x, pad_y, "met1", "met5", "SUMN")
+        land = self.switches["top_n2"]["b"]
+        x = snap(SWITCH_X + LANDING["SUMN"])
+        self.script.rect("met5", x1, snap(top - 1.0), x2, snap(land + width / 2), "SUMN")
+        route.wire(self.script, "met5", x, land, centre, land, width, "SUMN")
+        route.stack(self.script, x, land, "met2", "met5", "SUMN")
+        self.sumn_y = pad_y
+
+    def common_mode(self):
+        """VCM from the OTA's VCM stub to both PH1 switches."""
+        x = snap(SWITCH_X + LANDING["VCM"])
+        lands = [self.switches[name]["b"] for name in ("top_n1", "top_p1")]
+        for y in lands:
+            route.stack(self.script, x, y, "met2", "met4", "VCM")
+        route.wire(self.script, "met4", x, min(lands), x, max(lands), 0.5, "VCM")
+        stub_x, stub_y = self.ota_pin("VCM")
+        route.path(self.script, "met4", [(x, max(lands)), (stub_x, max(lands)), (stub_x, stub_y)], 0.5, "VCM")
+        route.stack(self.script, stub_x, stub_y, "met3", "met4", "VCM")
+
+    def outputs(self):
+        """OUTP and OUTN from the array's bottom buses over to the OTA's
+        output trunks, in met5."""
+        width = route.WIDTH["met5"]
+        buses = {net: self.array.bottom_bus(index) for index, net in enumerate(self.array.bottom_buses)}
+        last_active = self.array.origin(self.array.ring_columns - 2, 0)[0] + self.array.unit
+        for net, x, level in (("OUTP", snap(last_active - 13.0), 8.0), ("OUTN", snap(last_active - 3.0), None)):
+            y1, y2 = buses[net]
+            y = snap((y1 + y2) / 2)
+            route.stack(self.script, x, y, "met3", "met5", net)
+            trunk = self.ota_trunks[net]
+            tx, ty = snap((trunk[0] + trunk[2]) / 2), snap(trunk[1] + 0.7)
+            run = y if level is None else level
+            route.path(self.script, "met5", [(x, y), (x, run), (tx, run), (tx, ty)], width, net)
+            route.stack(self.script, tx, ty, "met3", "met5", net)
+
+    def phase_lines(self, sources):
+        """The four top-plate phase lines: up the channel beside the array
+        from sources (net -> (x, y) where each leaves the buffers), left
+        along the band over the array, and up beside the switches to their
+        gate pads. A grounded met4 ribbon covers the band, where the risers
+        and the SUMN strap pass over it in met5, and the right-hand lines
+        where SUMN crosses them."""
+        width, pitch = CLOCK_WIDTH, CLOCK_PITCH
+        channel = self.channel_x(0)
+        for index, net in enumerate(BAND):
+            x = self.channel_x(index)
+            y = snap(BAND_Y + index * pitch)
+            local = LEFT.get(net, RIGHT.get(net))
+            column = snap(SWITCH_X + local)
+            start = sources[net]
+            pads = [self.switches[name]["on" if net.endswith("_n") else "on_b"] for name in STACK
+                    if self.switch_phase(name, net)]
+            route.path(self.script, "met3", [(x, start), (x, y), (column, y),
+                                              (column, max(py for _, py in pads))], width, net)
+            for pad_x, pad_y in pads:
+                route.wire(self.script, "met3", column, pad_y, pad_x, pad_y, width, net)
+                route.stack(self.script, pad_x, pad_y, "met1", "met3", net)
+            self.script.label(net, "met3", snap(x - width / 2), snap(y - width / 2), snap(x + width / 2),
+                              snap(y + width / 2), port=False)
+
+        # ribbon over the band, tied to the array's top ring
+        low = snap(BAND_Y - width / 2 - 0.2)
+        high = snap(BAND_Y + (len(BAND) - 1) * pitch + width / 2 + 0.2)
+        left = snap(SWITCH_X + min(LEFT.values()) - 0.6)
+        right = snap(channel + (len(BAND) - 1) * pitch + width / 2 + 0.3)
+        self.script.rect("met4", left, low, right, high, "VSSA")
+        ring_top = self.array.origin(0, self.array.ring_rows - 1)[1] + self.array.unit - 0.3
+        tie = snap(self.array.gap_x(12) + 6.0)
+        self.script.rect("met4", tie, snap(ring_top - 1.0), snap(tie + 1.0), low, "VSSA")
+
+        # guard under SUMN where it crosses the right-hand lines
+        land = self.switches["top_n2"]["b"]
+        xs = [snap(SWITCH_X + x) for x in RIGHT.values()]
+        self.script.rect("met4", snap(min(xs) - 0.6), low, snap(max(xs) + 0.6), snap(land + 1.4), "VSSA")
+
+        # guard under SUMN where it crosses the channel
+        ring_x = self.array.origin(self.array.ring_columns - 1, 0)[0] + self.array.unit - 0.3
+        self.script.rect("met4", snap(ring_x - 1.0), snap(self.sumn_y - 1.6), right, snap(self.sumn_y + 1.6), "VSSA")
+
+    def channel_x(self, index):
+        first = snap(self.array_box[2] + tech.MIM_FOREIGN_MET3 + 0.2 + CLOCK_WIDTH / 2)
+        return snap(first + index * CLOCK_PITCH)
+
+    def switch_phase(self, name, net):
+        phase = "ph" + name[-1]
+        return net.startswith(phase)
+
+    def place_clocks(self):
+        """The clock buffers right of the phase-line channel, under the OTA."""
+        drawn, layout, ring_of = self.integrator.clocks.layout()
+        x1, _, _, y2 = drawn.bbox()
+        self.clock_dx = snap(self.channel_x(len(BAND) - 1) + CLOCK_WIDTH / 2 + CLOCK_CLEARANCE - x1)
+        self.clock_dy = snap(CLOCK_TOP - y2)
+        self.script.place(drawn, self.clock_dx, self.clock_dy)
+        self.clock_pins = {net: Rect(box.layer, snap(box.x1 + self.clock_dx), snap(box.y1 + self.clock_dy),
+                                     snap(box.x2 + self.clock_dx), snap(box.y2 + self.clock_dy), net)
+                           for net, box in layout.pins.items()}
+        for group, boxes in layout.group_boxes().items():
+            moved = [[snap(b[0] + self.clock_dx), snap(b[1] + self.clock_dy), snap(b[2] + self.clock_dx),
+                      snap(b[3] + self.clock_dy)] for b in boxes]
+            self.groups[f"clocks_{group}"] = {"net": ring_of[group], "boxes": moved}
+
+    def clock_jogs(self):
+        """Each top-edge output up to its own height, across in met4 to its
+        channel line, which starts there."""
+        starts = {}
+        for index, net in enumerate(BAND):
+            pin = self.clock_pins[net]
+            x = snap((pin.x1 + pin.x2) / 2)
+            y = snap(CLOCK_TOP + JOG_FIRST + index * CLOCK_PITCH)
+            channel = self.channel_x(index)
+            route.wire(self.script, "met3", x, pin.y2 - 0.3, x, y, CLOCK_WIDTH, net)
+            route.stack(self.script, x, y, "met3", "met4", net)
+            route.wire(self.script, "met4", x, y, channel, y, CLOCK_WIDTH, net)
+            route.stack(self.script, channel, y, "met3", "met4", net)
+            starts[net] = y
+        return starts
+
+    def switch_supplies(self):
+        """VSSA down the switches' p rings to the ribbon, VDDA down their
+        n rings and over to the OTA's VDDA trunk."""
+        half = tech.CONTACT["via1"] / 2
+        for net, ring_index in (("VSSA", 0), ("VDDA", 1)):
+            xs = []
+            ys = []
+            for name in STACK:
+                ring = self.switches[name]["rings"][ring_index]
+                x = snap(ring[0] + 0.145) if net == "VSSA" else snap(ring[2] - 0.145)
+                y = snap((ring[1] + ring[3]) / 2)
+                self.script.rect("via1", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+                self.script.rect("met1", snap(x - 0.145), snap(y - 0.16), snap(x + 0.145), snap(y + 0.16), net)
+                xs.append(x)
+                ys.append(y)
+            x = xs[0]
+            if net == "VSSA":
+                end = snap(BAND_Y + 2 * CLOCK_PITCH + 0.2)
+                route.wire(self.script, "met2", x, end, x, snap(max(ys) + 0.05), 0.26, net)
+                route.stack(self.script, x, end, "met2", "met4", net)
+            else:
+                end = snap(self.switches[STACK[-1]]["rings"][1][3] + 1.2)
+                route.wire(self.script, "met2", x, snap(min(ys) - 0.05), x, end, 0.26, net)
+                route.stack(self.script, x, end, "met2", "met3", net)
+                trunk = self.ota_trunks["VDDA"]
+                tx = snap((trunk[0] + trunk[2]) / 2)
+                route.path(self.script, "met3", [(x, end), (tx, end), (tx, trunk[3] - 0.3)], 0.42, net)
+
+    # whole cell -------------------------------------------------------------
+
+    def build(self):
+        self.place_array()
+        self.place_ota()
+        self.place_switches()
+        self.risers()
+        self.summing()
+        self.common_mode()
+        self.outputs()
+        self.place_clocks()
+        self.phase_lines(self.clock_jogs())
+        self.switch_supplies()
+        return self.script
+
+
+def write_layout(build, integrator=None):
+    build = Path(build)
+    for folder in ("mag", "gds", "tcl", "logs", "layout"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    layout = IntegratorLayout(integrator or Integrator())
+    script = layout.build()
+    gds = build / "gds" / "integrator.gds"
+    gds.unlink(missing_ok=True)
+    tcl = build / "tcl" / "integrator.tcl"
+    tcl.write_text(script.tcl(build / "mag", gds))
+    run_magic(tcl, build / "logs" / "integrator.magic.log")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise LayoutError(f"magic wrote no GDS at {gds}")
+    return layout

@@ -71,12 +71,30 @@ class MagicScript:
         self.rects.append(shape)
         return shape
 
-    def label(self, text, layer, x1, y1, x2, y2):
+    def label(self, text, layer, x1, y1, x2, y2, port=True):
+        """A port label, or with port=False a label that only names the net."""
         shape = Rect(layer, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3), text)
         if any(existing.text == text for existing in self.labels):
-            raise LayoutError(f"port {text} is labelled twice")
-        self.labels.append(Label(text, layer, shape, len(self.labels) + 1))
+            raise LayoutError(f"net {text} is labelled twice")
+        number = sum(1 for existing in self.labels if existing.port) + 1 if port else 0
+        self.labels.append(Label(text, layer, shape, number))
         return shape
+
+    @property
+    def ports(self):
+        return [label.text for label in self.labels if label.port]
+
+    def place(self, other, dx=0.0, dy=0.0, flip_x=False, nets=None):
+        """Copy another script's shapes, mirrored about x = 0 first when
+        flip_x is set, then moved by (dx, dy). nets renames the shapes' net
+        tags; its labels are not copied."""
+        nets = nets or {}
+        placed = []
+        for shape in other.rects:
+            x1, x2 = (-shape.x2, -shape.x1) if flip_x else (shape.x1, shape.x2)
+            placed.append(self.rect(shape.layer, x1 + dx, shape.y1 + dy, x2 + dx, shape.y2 + dy,
+                                    nets.get(shape.net, shape.net)))
+        return placed
 
     def bbox(self):
         if not self.rects:
@@ -104,13 +122,14 @@ class MagicScript:
             coords = " ".join(_number(v) for v in (shape.x1, shape.y1, shape.x2, shape.y2))
             lines.append(f"r {tech.LAYER[shape.layer]} {coords}")
 
-        lines += ["", "# ports"]
+        lines += ["", "# ports and net names"]
         for label in self.labels:
             box = label.rect
             coords = " ".join(_number(v) + "um" for v in (box.x1, box.y1, box.x2, box.y2))
             lines.append(f"box {coords}")
             lines.append(f"label {label.text} FreeSans 0.3 0 0 0 c {tech.LAYER[label.layer]}")
-            lines.append(f"port make {label.port}")
+            if label.port:
+                lines.append(f"port make {label.port}")
 
         lines += [
             "",
