@@ -6,12 +6,14 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 BUILD       := build
-CELLS       := caparray ota nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test
-TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test
+CELLS       := caparray ota nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test clock_buffers nand_test nor_test \
+               select_column select_row_test
+TESTCELLS   := nmos_test pmos_test pair_test mirror_test res_test inverter_test switch_test clock_buffers nand_test nor_test \
+               select_column select_row_test
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all venv netlist layout lef extract signoff test gmid check-headroom check-rings prelayout plots clean
+.PHONY: all venv netlist layout lef lef-ota extract sim signoff test gmid check-headroom check-rings prelayout plots clean
 
 all: venv layout signoff
 
@@ -52,11 +54,40 @@ $(BUILD)/spice/integrator.spice: drover/integrator.py drover/caparray.py drover/
 $(BUILD)/gds/%_test.gds: drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.testcells $*_test --build $(BUILD)
 
-lef:
-	@echo "lef: no LEF view until the integrator is laid out (caparray has none)"
+$(BUILD)/gds/select_column.gds $(BUILD)/gds/select_row_test.gds: drover/switch_column.py drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
+	$(PYTHON) -m drover.testcells $(basename $(notdir $@)) --build $(BUILD)
+
+$(BUILD)/gds/clock_buffers.gds: drover/clocks.py drover/clock_layout.py drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
+	$(PYTHON) -m drover.testcells clock_buffers --build $(BUILD)
+
+lef: $(BUILD)/lef/integrator.lef
+
+lef-ota: $(BUILD)/lef/ota.lef
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds drover/lef.py drover/magic.py | $(VENV)/.done
+	$(PYTHON) -m drover.lef $* --gds $< --out $@
 
 extract: layout
 	signoff extract signoff/integrator.toml $(CELLS)
+
+# ---------------------------------------------------------------------------
+# Simulation netlist
+# ---------------------------------------------------------------------------
+
+COMMA      := ,
+SPACE      := $(empty) $(empty)
+PHASES     := ph1_n ph1_p ph1d_n ph1d_p ph2_n ph2_p ph2d_n ph2d_p
+BITS       := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+NETWORKED  := $(PHASES) VREFP VREFN
+SIM_NAMES  := topp topn $(BITS:%=bp%) $(BITS:%=bn%) $(PHASES)
+SIM_LUMPED ?=
+
+sim: $(BUILD)/sim/integrator.spice
+
+$(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integrator.spice drover/simnet.py | $(VENV)/.done
+	$(PYTHON) -m drover.simnet integrator --gds $< --schematic $(BUILD)/spice/integrator.spice --out $@ \
+	    --networked $(subst $(SPACE),$(COMMA),$(NETWORKED)) --names $(subst $(SPACE),$(COMMA),$(SIM_NAMES)) \
+	    $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED))
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

@@ -42,7 +42,11 @@ The primitives and their parameters are given in the next table.
    * - gates
      - drover/primitives/gates.py
      - kind (nand or nor), finger w and l
-     - Schematic only so far: the NAND2 and NOR2 of the integrator's reference select, series devices doubled and p devices twice the n width
+     - The NAND2 and NOR2 of the integrator's reference select, series devices doubled and p devices twice the n width. The n devices lie in a p+ ring on VSSA below the p devices in an n+ ring on VDDA, with the A bars above the rows and the B bars below, and A, B and Y join the two rings through metal3 risers (section 9)
+   * - stack
+     - drover/primitives/stack.py
+     - units (a block, its ring kind and net), taps, risers
+     - Places blocks in rings of their own, one above the other or side by side, and joins tracks, rings, buses and pins through 0.42 um metal3 risers at least 0.72 um apart. A search gives every riser a lane, taking first the riser with the fewest free lanes, and fails when one is left without
    * - floor
      - drover/primitives/floor.py
      - blocks, trunk order on each side
@@ -495,3 +499,264 @@ The test cell inverter_test holds the last stage of the _p chains (12 / 32 finge
      - 2 devices, 4 ports
 
 ``make check-rings`` passes on inverter_test, with the n row in the VSSA ring and the p row in the VDDA ring. A 3 / 6 inverter, with an odd NMOS count, was also clean in DRC and LVS as the first version of the cell.
+
+8 Clock-buffer cell
+-------------------
+
+``ClockBuffers.layout()`` (``drover/clock_layout.py``) draws the eight chains of section 7 as one flat cell, clock_buffers, of 44.525 by 47.545 um. Every stage is the inverter of section 7, mirrored so that IN lies on the right and OUT on the left, in its own p+ ring on VSSA and n+ ring on VDDA. The cell holds four bands, one per phase, which are PH2D, PH1D, PH2 and PH1 from the bottom up, 0.6 um apart ring to ring. In each band the _n chain lies on the left and the _p chain on the right, each with its stages side by side from the pin end on the right to the line end on the left, 0.3 um apart ring to ring. One n-well runs under all the n rings of a band, because a stage whose NMOS row is the wider one would leave its neighbours' wells closer than nwell.2a allows. A stage drives the next through its PMOS OUT track, which runs left in metal2 onto the next stage's IN strap.
+
+The 12 / 32 stages are drawn as one inverter each. Every inverter is 11.54 um tall whatever its size, so splitting one into two 6 / 16 inverters side by side would take 20.2 um of band in place of 16.8 um.
+
+The OUT tracks and strap of every last stage are widened to 0.6 um in metal2, and every output line runs in metal3, 0.6 um wide. The _n line starts from a pad over its last stage's PMOS OUT track, and the _p line rises 1 um above that pad and crosses over the _n chain. The delayed lines run straight to the left edge. The PH1 lines rise over their own last stages to the top edge, and the PH2 lines run left to a channel beside the PH1 _n line and rise there. Each phase enters from the right edge on a 0.42 um metal3 wire, with a via2 onto the IN strap of both first stages. The ring sides along the bottom and top of each band are joined in metal1 and carried to two 1 um metal2 trunks at the right, which end in metal3 pins on the bottom edge.
+
+The pins are given in the next table, in um from the lower-left corner. Every pin is on metal3, and the outline holds every layer, the select implants that Magic writes around the taps included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - x1
+     - y1
+     - x2
+     - y2
+   * - ph2d_n
+     - left
+     - 0
+     - 7.355
+     - 0.6
+     - 7.955
+   * - ph2d_p
+     - left
+     - 0
+     - 8.955
+     - 0.6
+     - 9.555
+   * - ph1d_n
+     - left
+     - 0
+     - 19.315
+     - 0.6
+     - 19.915
+   * - ph1d_p
+     - left
+     - 0
+     - 20.915
+     - 0.6
+     - 21.515
+   * - ph2_n
+     - top
+     - 1.825
+     - 46.945
+     - 2.425
+     - 47.545
+   * - ph2_p
+     - top
+     - 2.825
+     - 46.945
+     - 3.425
+     - 47.545
+   * - ph1_n
+     - top
+     - 3.825
+     - 46.945
+     - 4.425
+     - 47.545
+   * - ph1_p
+     - top
+     - 13.735
+     - 46.945
+     - 14.335
+     - 47.545
+   * - PH2D
+     - right
+     - 43.925
+     - 5.595
+     - 44.525
+     - 6.015
+   * - PH1D
+     - right
+     - 43.925
+     - 17.555
+     - 44.525
+     - 17.975
+   * - PH2
+     - right
+     - 43.925
+     - 29.515
+     - 44.525
+     - 29.935
+   * - PH1
+     - right
+     - 43.925
+     - 41.475
+     - 44.525
+     - 41.895
+   * - VSSA
+     - bottom
+     - 41.525
+     - 0
+     - 42.525
+     - 0.6
+   * - VDDA
+     - bottom
+     - 43.025
+     - 0
+     - 44.025
+     - 0.6
+
+The generator fails on a pin off its own edge, a missing or extra pin, a metal3 output line under 0.5 um wide, a shape outside the outline, and two shapes of different nets that touch. The cell's results are given in the next table (``signoff run`` with a configuration that lists clock_buffers alone, ``--only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+   * - clock_buffers
+     - 2116.9
+     - clean
+     - 40 devices, 14 ports
+
+The ring check of ``drover/rings.py`` passes on the cell's 40 row groups, each in its own ring.
+
+The bench of section 7 was also run with the cell as Magic extracts it (``signoff extract``, wiring capacitance only) in place of the schematic's buffers, with the same loads and the same 50 fF per line for the run outside the cell (``python -m drover.clocks --netlist``, and ``tests/test_clocks.py`` at ss). The results are given in the next table, with the schematic's figures of section 7 in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N gate off (ps)
+     - P gate off (ps)
+     - Margin, PH1 and PH2 (ps)
+     - VDDA (uA)
+   * - tt
+     - 128 (117)
+     - 145 (133)
+     - 355 (367)
+     - 69.9 (64.8)
+   * - ss
+     - 161 (144)
+     - 202 (184)
+     - 298 (316)
+     - 63.3 (58.9)
+   * - ff
+     - 112 (106)
+     - 113 (106)
+     - 387 (394)
+     - 77.0 (71.0)
+
+The figures are those of the PH1 lines, and the PH2 lines lie within 1 ps of them. The cell's own wiring costs 18 ps of the opening margin at ss, which leaves 298 ps before the delayed phase falls.
+
+9 Reference-select gates and element column
+-------------------------------------------
+
+``Gate2.layout()`` draws the NAND2 and NOR2 of the reference select with 1 / 0.15 um fingers. The n devices lie in a p+ ring on VSSA, and the p devices in an n+ ring on VDDA above it, 0.6 um apart at their outer edges. The A bars run above the rows and the B bars below, so the two inputs never cross, and every gate, source and drain net has a metal2 track in each ring. The NOR's eight p fingers are drawn as two rows of four, mpa below and mpb above, with the series node on a track between them, which keeps the p ring as narrow as the NAND's. A, B and Y join the two rings through metal3 risers. The test cells nand_test and nor_test carry the ports A, B, Y, VDDA and VSSA, the first three labelled on their risers and the rails on their rings. Their results are given in the next table (``signoff run`` with a configuration that lists the four cells of this section, ``--only drc,lvs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+   * - nand_test
+     - 71.1
+     - clean
+     - 4 devices, 5 ports
+   * - nor_test
+     - 78.7
+     - clean
+     - 4 devices, 5 ports
+
+``drover/switch_column.py`` holds ``ElementColumn``, the devices of one DAC element: the input switch of each side, the NAND and the NOR, the two select inverters and the four reference switches. ``add_element`` adds them to a module, and both ``Integrator.schematic()`` and ``ElementColumn.schematic()`` call it, so an element is described in one place. The integrator's netlist holds the same lines as before the change, in another order (``sort build/spice/integrator.spice``). The column's module is element_column, with the ports INP, INN, VREFP, VREFN, BP, BN, D, ph1d_n, ph1d_p, ph2d_n, ph2d_p, VDDA and VSSA.
+
+The layout is one cell of 11.6 by 72.79 um, to be abutted fifteen times at ``COLUMN_PITCH``. Its rows are, from the bottom up: the input switches of BP and BN side by side, each with its n device below its p device; the NAND beside the inverter of lo; the inverter of hi_b beside the NOR; the reference switches of BP (ref_p_hi and ref_p_lo); and those of BN (ref_n_hi and ref_n_lo). Each of the 16 device groups lies in its own ring, named after the integrator's instance, and rings of one net side by side are joined in metal1. Rows lie 0.6 um apart ring to ring, or 1.7 um where two n rings face each other, so their wells keep nwell.2a. The local nets, the buses and the rings are joined by 24 metal3 risers. Every ring is tapped on its bottom side at least 0.45 um from a corner, and every metal3 piece is at least 0.6 um long. The cell uses no metal4 or metal5.
+
+``COLUMN_PITCH`` is 11.6 um, the column pitch of the capacitor array, so the fifteen columns make a row of 174.0 um under the array's 172.7 um. The widest row, the NAND beside an inverter, needs 11.42 um with its n-wells 0.64 um from the edges. The NAND beside the NOR would need 12.02 um, which is why each gate shares its row with an inverter. A wider pitch would only lower the cell, and would move the pins away from the array's bottom-plate tracks.
+
+The buses run across the whole width in metal3, so abutted columns join them. Their extents are given in the next table, in um from the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus
+     - y1
+     - y2
+   * - ph2d_p
+     - 0.3
+     - 0.8
+   * - ph2d_n
+     - 1.1
+     - 1.6
+   * - ph1d_p
+     - 1.9
+     - 2.4
+   * - ph1d_n
+     - 2.7
+     - 3.2
+   * - VSSA
+     - 3.5
+     - 4.5
+   * - VDDA
+     - 4.8
+     - 5.8
+   * - INN
+     - 6.1
+     - 7.1
+   * - INP
+     - 7.4
+     - 8.4
+   * - VREFN
+     - 70.19
+     - 71.19
+   * - VREFP
+     - 71.49
+     - 72.49
+
+BP and BN leave the top edge, toward the array, and D leaves the bottom edge under the clock buses. The pins are metal2, and their boxes are given in the next table, in um from the lower-left corner. The layout returns the same figures in ``buses`` and ``pins``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - x1
+     - y1
+     - x2
+     - y2
+   * - D
+     - 4.78
+     - 0
+     - 5.06
+     - 9.45
+   * - BP
+     - 3.34
+     - 69.64
+     - 3.62
+     - 72.79
+   * - BN
+     - 6.22
+     - 69.64
+     - 6.5
+     - 72.79
+
+No shape other than a bus comes within 0.2 um of the left or right edge, and no n-well within 0.64 um, so two columns at the pitch keep every spacing. The generator fails on a shape inside those margins and on two shapes of different nets that touch. The test cells select_column (one column, every port labelled) and select_row_test (two columns at the pitch, with BP0, BN0, D0, BP1, BN1 and D1) give the results in the next table (the same run as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - DRC
+     - LVS
+   * - select_column
+     - 844.4
+     - clean
+     - 20 devices, 13 ports
+   * - select_row_test
+     - 1688.7
+     - clean
+     - 40 devices, 16 ports
+
+The ring check of ``drover/rings.py`` passes on the groups of all four cells. ``tests/test_switch_column.py`` compares the column's devices and subcircuits with elements 0, 7 and 14 of the integrator and finds a changed gate connection and a missing inverter. It also holds the buses to both edges and their widths, the pins to their edges, the riser lanes to their limits and two abutted columns to their spacing.

@@ -11,7 +11,7 @@ from pathlib import Path
 import hdl21 as h
 
 from drover.gmid import SweepError, corners, model_header, printed_values, run_ngspice
-from drover.netlist import NetlistError, check_models
+from drover.netlist import NetlistError, check_models, subcircuits
 from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Mos, model_name
 
@@ -129,6 +129,11 @@ class ClockBuffers:
                     module.add(stage, name=f"{output}_stage{index}")
                     node = drive
         return module
+
+    def layout(self):
+        """(script, drawn, ring of each row group) of the flat cell."""
+        from drover.clock_layout import ClockLayout   # it imports this module
+        return ClockLayout(self).build()
 
     def input_width(self, phase):
         """Gate width that one phase pin drives, um."""
@@ -353,13 +358,37 @@ def check_opening(timing):
     return timing.margins
 
 
-def run_bench(corner, folder, stages=None, loads=None, wiring=WIRING):
+def read_buffers(path):
+    """A clock_buffers netlist from elsewhere (an extraction), which must
+    define the cell with the schematic's ports in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ClockError(f"no buffer netlist at {path}")
+    cells = subcircuits(path.read_text())
+    if "clock_buffers" not in cells:
+        raise ClockError(f"{path} defines no clock_buffers")
+    ports = cells["clock_buffers"]["ports"]
+    expected = [port.lower() for port in ClockBuffers().ports]
+    if ports != expected:
+        raise ClockError(f"{path}: clock_buffers ports {' '.join(ports)} are not {' '.join(expected)}")
+    check_models(path.read_text(), MODELS, str(path))
+    return path
+
+
+def run_bench(corner, folder, stages=None, loads=None, wiring=WIRING, netlist=None):
+    """netlist replaces the schematic's buffers, for example by the
+    extracted cell; stages then cannot be given."""
     loads = dict(LOADS if loads is None else loads)
     if set(loads) != set(OUTPUTS):
         raise ClockError(f"loads must name exactly {', '.join(OUTPUTS)}")
+    if netlist is not None and stages is not None:
+        raise ClockError("a buffer netlist comes with its own stages")
     folder = Path(folder)
     levels = off_levels(corner, loads, folder / "off")
-    buffers = write_netlist(ClockBuffers(stages).schematic(), folder / "clock_buffers.spice")
+    if netlist is None:
+        buffers = write_netlist(ClockBuffers(stages).schematic(), folder / "clock_buffers.spice")
+    else:
+        buffers = read_buffers(netlist)
     switches = write_netlist(loads_module(loads), folder / "clock_loads.spice")
     text = bench_deck(corner, buffers, switches, levels, wiring)
     log = run_ngspice(folder / "tran", text, f"clock buffers at {corner.name}")
@@ -392,10 +421,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drover.clocks")
     parser.add_argument("--build", default="build")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--netlist", help="buffers from this netlist, such as the extracted cell")
     args = parser.parse_args(argv)
     try:
         table = corners()
-        timings = [run_bench(table[name], Path(args.build) / "clocks" / name) for name in args.corners]
+        timings = [run_bench(table[name], Path(args.build) / "clocks" / name, netlist=args.netlist)
+                   for name in args.corners]
     except KeyError as error:
         print(f"clocks: no corner {error.args[0]}", file=sys.stderr)
         return 1

@@ -11,15 +11,19 @@ import hdl21 as h
 from drover import caparray, tech
 from drover.magic import LayoutError, MagicScript, Rect, run_magic
 from drover.ota import OtaLayout
+from drover.primitives.block import write_groups
+from drover.primitives.floor import find_shorts
 from drover.primitives import route
 from drover.primitives.mos import snap
+from drover.switch_column import COLUMN_PITCH, ElementColumn
 from drover.clocks import ClockBuffers
 from drover.netlist import NetlistError, check_models
 from drover.ota import MODELS as OTA_MODELS
 from drover.ota import Ota
-from drover.primitives.cmos_switch import INPUT, REF_N, REF_P, TOP_PLATE
+from drover.primitives.cmos_switch import TOP_PLATE
 from drover.primitives.gates import Gate2
-from drover.primitives.inverter import Inverter
+from drover.switch_column import PORTS as ELEMENT_PORTS
+from drover.switch_column import SELECT_GATE, SELECT_INVERTER, add_element, element_devices
 from drover.primitives.mos import DeviceError, model_name
 
 ELEMENTS = caparray.ELEMENTS
@@ -28,14 +32,6 @@ PORTS = (("VDDA", "VSSA", "INP", "INN", "VREFP", "VREFN", "VCM", "IBIAS", "PH1",
 
 MODELS = OTA_MODELS | caparray.MODELS | {model_name(device) for device in ("nfet_01v8", "pfet_01v8",
                                                                              "nfet_01v8_lvt", "pfet_01v8_lvt")}
-
-# Reference select of one element: a NAND of PH2D and D (low while an
-# asserted unit goes to its side's asserted reference) and a NOR of the
-# inverted PH2D and D (high while an idle unit goes to the other one), each
-# with an inverter for the switch of the other polarity.
-SELECT_GATE     = (1.0, 0.15)          # finger w, l of the NAND and NOR
-SELECT_INVERTER = Inverter(2, 4, 1.0, 0.15)
-
 
 class Integrator:
     def __init__(self, name="integrator"):
@@ -72,33 +68,21 @@ class Integrator:
                                           VCM=p["VCM"], IBIAS=p["IBIAS"], VDDA=p["VDDA"], VSSA=p["VSSA"])
 
         # switches
-        top_plate, inputs = TOP_PLATE.schematic(), INPUT.schematic()
-        ref_n, ref_p = REF_N.schematic(), REF_P.schematic()
+        top_plate = TOP_PLATE.schematic()
         rails = {"VDDA": p["VDDA"], "VSSA": p["VSSA"]}
-        for side, summing, source in (("P", p["SUMP"], p["INP"]), ("N", p["SUMN"], p["INN"])):
+        for side, summing in (("P", p["SUMP"]), ("N", p["SUMN"])):
             s = side.lower()
             module.add(top_plate(a=top[side], b=p["VCM"], on=ph["ph1_n"], on_b=ph["ph1_p"], **rails),
                        name=f"top_{s}1")
             module.add(top_plate(a=top[side], b=summing, on=ph["ph2_n"], on_b=ph["ph2_p"], **rails),
                        name=f"top_{s}2")
-            for i in range(ELEMENTS):
-                module.add(inputs(a=source, b=bottom[side][i], on=ph["ph1d_n"], on_b=ph["ph1d_p"], **rails),
-                           name=f"in_{s}{i}")
 
-        # reference select and switches; an asserted D puts the P unit on
-        # VREFP and the N unit on VREFN
-        nand, nor, inverter = self.nand.schematic(), self.nor.schematic(), SELECT_INVERTER.schematic()
+        # one element column per DAC element
+        devices = element_devices(self.nand, self.nor)
         for i in range(ELEMENTS):
-            hi_b, lo = signal(f"hi_b{i}"), signal(f"lo{i}")
-            hi, lo_b = signal(f"hi{i}"), signal(f"lo_b{i}")
-            module.add(nand(A=ph["ph2d_n"], B=p[f"D{i}"], Y=hi_b, **rails), name=f"nand{i}")
-            module.add(nor(A=ph["ph2d_p"], B=p[f"D{i}"], Y=lo, **rails), name=f"nor{i}")
-            module.add(inverter(IN=hi_b, OUT=hi, **rails), name=f"inv_hi{i}")
-            module.add(inverter(IN=lo, OUT=lo_b, **rails), name=f"inv_lo{i}")
-            module.add(ref_p(a=p["VREFP"], b=bottom["P"][i], on_b=hi_b, VDDA=p["VDDA"]), name=f"ref_p_hi{i}")
-            module.add(ref_n(a=p["VREFN"], b=bottom["P"][i], on=lo, VSSA=p["VSSA"]), name=f"ref_p_lo{i}")
-            module.add(ref_n(a=p["VREFN"], b=bottom["N"][i], on=hi, VSSA=p["VSSA"]), name=f"ref_n_hi{i}")
-            module.add(ref_p(a=p["VREFP"], b=bottom["N"][i], on_b=lo_b, VDDA=p["VDDA"]), name=f"ref_n_lo{i}")
+            nets = {port: p[port] if port in p else ph.get(port) for port in ELEMENT_PORTS}
+            nets.update({"BP": bottom["P"][i], "BN": bottom["N"][i], "D": p[f"D{i}"]})
+            add_element(module, nets, devices, i)
         return module
 
 
@@ -119,13 +103,18 @@ def write_netlist(build):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drover.integrator")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--layout", action="store_true", help="draw the layout too")
     args = parser.parse_args(argv)
     try:
         path = write_netlist(args.build)
-    except (NetlistError, DeviceError, ValueError) as error:
+        print(f"integrator: wrote {path}")
+        if args.layout:
+            layout = write_layout(args.build)
+            x1, y1, x2, y2 = layout.script.bbox()
+            print(f"integrator: drew {x2 - x1:.2f} x {y2 - y1:.2f} um")
+    except (NetlistError, LayoutError, DeviceError, ValueError) as error:
         print(f"integrator: {error}", file=sys.stderr)
         return 1
-    print(f"integrator: wrote {path}")
     return 0
 
 
@@ -153,6 +142,15 @@ BAND_Y       = 113.8                               # lowest clock line over the 
 CLOCK_TOP    = -5.0                                # top edge of the clock buffers
 CLOCK_CLEARANCE = 1.5
 JOG_FIRST    = 0.6
+FANOUT_FIRST = 1.0                                 # array bottom to the first bottom-plate track
+FANOUT_PITCH = 0.8
+FANOUT_WIDTH = 0.5
+LANE_FIRST   = 1.2                                 # row end to the first met4 lane
+LANE_PITCH   = 1.4
+SUPPLY_DROP  = 2.0                                 # buffers' bottom to the supply runs
+SUPPLY_PITCH = 1.6
+ROW_CLOCKS   = ("ph1d_n", "ph1d_p", "ph2d_n", "ph2d_p")
+FANOUT_DEPTH = FANOUT_FIRST + 2 * ELEMENTS * FANOUT_PITCH + 1.2   # array bottom to the row top
 
 # Top-plate phase lines: the left ones drive the n gates, the right ones
 # the p gates. Each line of the band ends further left the lower it runs,
@@ -195,6 +193,9 @@ class IntegratorLayout:
         self.ota_dx = snap(self.array_box[2] + OTA_GAP - x1)
         self.ota_dy = 0.0
         self.script.place(drawn, self.ota_dx, self.ota_dy)
+        box = drawn.bbox()
+        self.ota_box = (snap(box[0] + self.ota_dx), snap(box[1] + self.ota_dy), snap(box[2] + self.ota_dx),
+                        snap(box[3] + self.ota_dy))
         self.ota_pins = {label.text: label.rect for label in drawn.labels}
         self.ota_trunks = {}
         for shape in drawn.rects:
@@ -246,6 +247,7 @@ class IntegratorLayout:
         via_y = snap(top_bus + 1.6 + route.PAD["met5"] / 2)
         half = tech.CONTACT["via4"] / 2
         self.riser_x = {}
+        self.riser_top = {}
         for net, gap in TOP_EXIT.items():
             x = array.gap_x(gap)
             line = next(link for link in array.bus_links(array.bus_segments())
@@ -259,6 +261,7 @@ class IntegratorLayout:
                 route.stack(self.script, x, y, "met2", "met5", net)
             route.wire(self.script, "met5", x, via_y, x, max(lands), route.WIDTH["met5"], net)
             self.riser_x[net] = x
+            self.riser_top[net] = max(lands)
 
     def switch_net(self, name, port):
         side = "topp" if "_p" in name else "topn"
@@ -390,7 +393,9 @@ class IntegratorLayout:
         """The clock buffers right of the phase-line channel, under the OTA."""
         drawn, layout, ring_of = self.integrator.clocks.layout()
         x1, _, _, y2 = drawn.bbox()
-        self.clock_dx = snap(self.channel_x(len(BAND) - 1) + CLOCK_WIDTH / 2 + CLOCK_CLEARANCE - x1)
+        left = max(self.channel_x(len(BAND) - 1) + CLOCK_WIDTH / 2 + CLOCK_CLEARANCE,
+                   self.row_right + LANE_FIRST + 5 * LANE_PITCH + CLOCK_CLEARANCE)
+        self.clock_dx = snap(left - x1)
         self.clock_dy = snap(CLOCK_TOP - y2)
         self.script.place(drawn, self.clock_dx, self.clock_dy)
         self.clock_pins = {net: Rect(box.layer, snap(box.x1 + self.clock_dx), snap(box.y1 + self.clock_dy),
@@ -444,6 +449,153 @@ class IntegratorLayout:
                 trunk = self.ota_trunks["VDDA"]
                 tx = snap((trunk[0] + trunk[2]) / 2)
                 route.path(self.script, "met3", [(x, end), (tx, end), (tx, trunk[3] - 0.3)], 0.42, net)
+                self.vdda_corner = (tx, end)
+
+    # switch row -------------------------------------------------------------
+
+    def place_row(self):
+        """Fifteen element columns abutted under the array, the row's top
+        edge FANOUT_DEPTH below it, centred on the array."""
+        drawn, layout, ring_of = ElementColumn().layout("element_column")
+        x1, y1, x2, y2 = drawn.bbox()
+        pitch = COLUMN_PITCH
+        width = pitch * ELEMENTS
+        centre = (self.array_box[0] + self.array_box[2]) / 2
+        left = snap(centre - width / 2)
+        self.row_dy = snap(-FANOUT_DEPTH - y2)
+        self.row_left = left
+        self.row_pins = {}
+        self.row_buses = {net: (snap(a + self.row_dy), snap(b + self.row_dy)) for net, (a, b) in layout.buses.items()}
+        for i in range(ELEMENTS):
+            dx = snap(left + i * pitch)
+            nets = {"BP": f"bp{i}", "BN": f"bn{i}", "D": f"D{i}"}
+            nets.update({net: f"{net}{i}" for net in ("hi_b", "lo", "hi", "lo_b")})
+            self.script.place(drawn, dx, self.row_dy, nets=nets)
+            for net, box in layout.pins.items():
+                name = nets.get(net, net)
+                if name in nets.values():
+                    self.row_pins[name] = Rect(box.layer, snap(box.x1 + dx), snap(box.y1 + self.row_dy),
+                                               snap(box.x2 + dx), snap(box.y2 + self.row_dy), name)
+            for group, boxes in layout.group_boxes().items():
+                moved = [[snap(b[0] + dx), snap(b[1] + self.row_dy), snap(b[2] + dx), snap(b[3] + self.row_dy)]
+                         for b in boxes]
+                self.groups[f"column{i}_{group}"] = {"net": ring_of[group], "boxes": moved}
+        self.row_right = snap(left + width)
+
+    def fanout(self):
+        """Each bottom plate down from the array in met2, across in met3
+        on a track of its own and down onto its column in met4."""
+        order = sorted((label.x1, net) for net, label in self.array_labels.items() if net[:2] in ("BP", "BN"))
+        for index, (_, port) in enumerate(order):
+            net = port.lower()
+            top = self.array_labels[port]
+            pin = self.row_pins[net]
+            x_top = snap((top.x1 + top.x2) / 2)
+            x_row = snap((pin.x1 + pin.x2) / 2)
+            y = snap(-FANOUT_FIRST - index * FANOUT_PITCH)
+            route.wire(self.script, "met2", x_top, top.y1 + 0.2, x_top, y, 0.4, net)
+            route.stack(self.script, x_top, y, "met2", "met3", net)
+            route.wire(self.script, "met3", x_top, y, x_row, y, FANOUT_WIDTH, net)
+            route.stack(self.script, x_row, y, "met3", "met4", net)
+            land = snap(pin.y2 + 0.6)
+            route.wire(self.script, "met4", x_row, y, x_row, land, FANOUT_WIDTH, net)
+            route.stack(self.script, x_row, land, "met2", "met4", net)
+            route.wire(self.script, "met2", x_row, snap(pin.y2 - 0.2), x_row, land, 0.28, net)
+            self.script.label(net, "met2", snap(x_top - 0.2), snap(top.y1 - 0.6), snap(x_top + 0.2),
+                              snap(top.y1 - 0.2), port=False)
+
+    def row_clocks(self):
+        """The delayed phase lines from the buffers' left edge onto the
+        row's clock buses, each down a met4 lane of its own."""
+        lanes = {}
+        for index, net in enumerate(ROW_CLOCKS + ("VSSA", "VDDA")):
+            lanes[net] = snap(self.row_right + LANE_FIRST + index * LANE_PITCH)
+        for net in ROW_CLOCKS:
+            y1, y2 = self.row_buses[net]
+            bus_y = snap((y1 + y2) / 2)
+            pin = self.clock_pins[net]
+            pin_y = snap((pin.y1 + pin.y2) / 2)
+            x = lanes[net]
+            route.wire(self.script, "met3", snap(self.row_right - 0.3), bus_y, x, bus_y, CLOCK_WIDTH, net)
+            route.stack(self.script, x, bus_y, "met3", "met4", net)
+            route.wire(self.script, "met4", x, bus_y, x, pin_y, CLOCK_WIDTH, net)
+            route.stack(self.script, x, pin_y, "met3", "met4", net)
+            route.wire(self.script, "met3", x, pin_y, snap(pin.x1 + 0.3), pin_y, CLOCK_WIDTH, net)
+            self.script.label(net, "met4", snap(x - 0.25), snap(min(bus_y, pin_y) + 0.3), snap(x + 0.25),
+                              snap(min(bus_y, pin_y) + 0.8), port=False)
+        self.lanes = lanes
+
+    def supplies(self):
+        """Row, buffers, OTA, array and switches on one VSSA and one VDDA."""
+        bottom = min(box.y1 for box in self.clock_pins.values()) - SUPPLY_DROP
+        for index, net in enumerate(("VSSA", "VDDA")):
+            y1, y2 = self.row_buses[net]
+            bus_y = snap((y1 + y2) / 2)
+            pin = self.clock_pins[net]
+            pin_x = snap((pin.x1 + pin.x2) / 2)
+            pin_y = snap((pin.y1 + pin.y2) / 2)
+            low = snap(bottom - index * SUPPLY_PITCH)
+            x = self.lanes[net]
+            route.wire(self.script, "met3", snap(self.row_right - 0.3), bus_y, x, bus_y, 0.8, net)
+            route.stack(self.script, x, bus_y, "met3", "met4", net)
+            route.path(self.script, "met4", [(x, bus_y), (x, low), (pin_x, low), (pin_x, pin_y)], 0.8, net)
+            route.stack(self.script, pin_x, pin_y, "met3", "met4", net)
+
+        # OTA VSSA trunk down to the buffers
+        trunk = self.ota_trunks["VSSA"]
+        pin = self.clock_pins["VSSA"]
+        pin_x = snap((pin.x1 + pin.x2) / 2)
+        tx = snap((trunk[0] + trunk[2]) / 2)
+        low = snap(bottom - 2 * SUPPLY_PITCH)
+        route.path(self.script, "met3", [(tx, snap(trunk[1] + 0.3)), (tx, low), (pin_x, low),
+                                          (pin_x, snap(pin.y1 + 0.2))], 0.8, "VSSA")
+
+        # buffers' VDDA round the OTA's right side to the switches' VDDA
+        pin = self.clock_pins["VDDA"]
+        pin_x = snap((pin.x1 + pin.x2) / 2)
+        far = snap(self.ota_box[2] + 3.0)
+        low = snap(bottom - SUPPLY_PITCH)
+        x, y = self.vdda_corner
+        route.path(self.script, "met4", [(pin_x, low), (far, low), (far, y), (x, y)], 0.8, "VDDA")
+        route.stack(self.script, x, y, "met3", "met4", "VDDA")
+
+        # array's VSSA down its left side to the row's VSSA bus
+        band = self.array_labels["VSSA"]
+        y = snap((band.y1 + band.y2) / 2)
+        x = snap(min(self.row_left, self.array_box[0]) - 2.5)
+        y1, y2 = self.row_buses["VSSA"]
+        bus_y = snap((y1 + y2) / 2)
+        route.wire(self.script, "met3", x, y, snap(band.x1 + 0.3), y, 0.8, "VSSA")
+        route.stack(self.script, x, y, "met3", "met4", "VSSA")
+        route.wire(self.script, "met4", x, y, x, bus_y, 0.8, "VSSA")
+        route.stack(self.script, x, bus_y, "met3", "met4", "VSSA")
+        route.wire(self.script, "met3", x, bus_y, snap(self.row_left + 0.3), bus_y, 0.8, "VSSA")
+
+    def ports(self):
+        """Every port labelled on metal in the top cell, in the schematic's
+        order, and the inner names that benches probe."""
+        def moved(box, dx, dy):
+            return snap(box.x1 + dx), snap(box.y1 + dy), snap(box.x2 + dx), snap(box.y2 + dy)
+
+        for port in PORTS:
+            if port in ("VDDA", "VSSA", "VCM", "IBIAS", "OUTP", "OUTN"):
+                box = self.ota_pins[port]
+                self.script.label(port, box.layer, *moved(box, self.ota_dx, self.ota_dy))
+            elif port in ("SUMP", "SUMN"):
+                box = self.array_labels[port]
+                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
+            elif port in ("INP", "INN", "VREFP", "VREFN"):
+                y1, y2 = self.row_buses[port]
+                self.script.label(port, "met3", self.row_left, y1, snap(self.row_left + 1.0), y2)
+            elif port in ("PH1", "PH1D", "PH2", "PH2D"):
+                box = self.clock_pins[port]
+                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
+            else:
+                box = self.row_pins[port]
+                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
+        for net, x in self.riser_x.items():
+            y = snap(self.riser_top[net] - 1.0)
+            self.script.label(net, "met5", snap(x - 0.8), y, snap(x + 0.8), snap(y + 0.8), port=False)
 
     # whole cell -------------------------------------------------------------
 
@@ -455,10 +607,24 @@ class IntegratorLayout:
         self.summing()
         self.common_mode()
         self.outputs()
+        self.place_row()
+        self.fanout()
         self.place_clocks()
         self.phase_lines(self.clock_jogs())
+        self.row_clocks()
         self.switch_supplies()
+        self.supplies()
+        self.ports()
+        shorts = find_shorts(self.script)
+        if shorts:
+            text = "; ".join(f"{layer} {a.net}/{b.net} at ({a.x1}, {a.y1})" for layer, a, b in shorts[:6])
+            raise DeviceError(f"integrator: generator shorts: {text}")
         return self.script
+
+    def write_groups(self, path, gds):
+        write_groups(path, self.integrator.name, gds,
+                     {name: entry["boxes"] for name, entry in self.groups.items()},
+                     {name: entry["net"] for name, entry in self.groups.items()})
 
 
 def write_layout(build, integrator=None):
@@ -474,4 +640,5 @@ def write_layout(build, integrator=None):
     run_magic(tcl, build / "logs" / "integrator.magic.log")
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"magic wrote no GDS at {gds}")
+    layout.write_groups(build / "layout" / "integrator.groups.json", gds)
     return layout

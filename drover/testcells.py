@@ -9,16 +9,21 @@ from pathlib import Path
 
 import hdl21 as h
 
+from drover.clocks import ClockBuffers
 from drover.magic import LayoutError, MagicScript, run_magic
 from drover.netlist import NetlistError, check_models
 from drover.primitives.block import BAR_GAP_BELOW, TRACK_GAP, Block, tracks_above, tracks_below
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
 from drover.primitives.cmos_switch import TOP_PLATE
 from drover.primitives.diff_pair import DiffPair, pair_row
+from drover.primitives.gates import Gate2
 from drover.primitives.guard_ring import GuardRing
 from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Gate, Mos, MosRow, model_name, snap
 from drover.primitives.resistor import PolyResistor
+from drover.switch_column import LOCAL as COLUMN_LOCAL
+from drover.switch_column import PORTS as COLUMN_PORTS
+from drover.switch_column import ColumnRow, ElementColumn
 
 # ---------------------------------------------------------------------------
 # MOS arrays
@@ -262,6 +267,69 @@ class SwitchCell:
 
 
 # ---------------------------------------------------------------------------
+# Reference-select gates
+# ---------------------------------------------------------------------------
+
+class GateCell:
+    ports = ["A", "B", "Y", "VDDA", "VSSA"]
+
+    def __init__(self, name, gate):
+        self.name = name
+        self.gate = gate
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        module.gate = self.gate.schematic()(**{port: getattr(module, port) for port in self.ports})
+        return module
+
+    def layout(self):
+        return self.gate.layout(self.name)
+
+
+# ---------------------------------------------------------------------------
+# Element columns of the switch row
+# ---------------------------------------------------------------------------
+
+class ColumnCell:
+    """Element columns abutted at COLUMN_PITCH. One column keeps the
+    column's own port names; with more, each column's BP, BN and D take
+    its index."""
+
+    def __init__(self, name, count=1):
+        self.name = name
+        self.count = count
+        self.column = ElementColumn()
+        shared = [port for port in COLUMN_PORTS if port not in ("BP", "BN", "D")]
+        if count == 1:
+            self.ports = list(COLUMN_PORTS)
+        else:
+            self.ports = shared + [f"{port}{i}" for i in range(count) for port in ("BP", "BN", "D")]
+
+    def nets(self, index):
+        if self.count == 1:
+            return {}
+        own = {port: f"{port}{index}" for port in ("BP", "BN", "D")}
+        return own | {net: f"{net}{index}" for net in COLUMN_LOCAL}
+
+    def schematic(self):
+        module = h.Module(name=self.name)
+        for port in self.ports:
+            setattr(module, port, h.Port())
+        column = self.column.schematic()
+        for index in range(self.count):
+            nets = {port: port for port in COLUMN_PORTS} | self.nets(index)
+            module.add(column(**{port: getattr(module, nets[port]) for port in COLUMN_PORTS}), name=f"column{index}")
+        return module
+
+    def layout(self):
+        if self.count == 1:
+            return self.column.layout(self.name)
+        return ColumnRow(self.column, self.name, self.count, [self.nets(i) for i in range(self.count)]).draw()
+
+
+# ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
@@ -273,6 +341,11 @@ CELLS = {
     "res_test":    lambda: ResistorCell("res_test", 0.35, 5.0),
     "switch_test": lambda: SwitchCell("switch_test", TOP_PLATE),
     "inverter_test": lambda: InverterCell("inverter_test", Inverter(12, 32, 1.0, 0.15)),
+    "nand_test":   lambda: GateCell("nand_test", Gate2("select_nand", "nand", 1.0, 0.15)),
+    "nor_test":    lambda: GateCell("nor_test", Gate2("select_nor", "nor", 1.0, 0.15)),
+    "select_column": lambda: ColumnCell("select_column"),
+    "select_row_test": lambda: ColumnCell("select_row_test", 2),
+    "clock_buffers": lambda: ClockBuffers(),
 }
 
 MODELS = {model_name(device) for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}

@@ -6,19 +6,23 @@ import dataclasses
 import math
 import re
 from io import StringIO
+from pathlib import Path
 
 import hdl21 as h
 import pytest
 
-from drover import clocks
+from drover import clocks, integrator
 from drover.clocks import (DELAY, LOADS, OUTPUTS, PHASES, STAGES, ClockBuffers, ClockError, bench_deck,
                            check_opening, measures, off_level, parse_measures, read_columns, run_bench)
 from drover.gmid import SweepError, corners, run_ngspice
-from drover.netlist import check_models, subcircuits
+from drover.netlist import check_models, statements, subcircuits
 from drover.primitives.inverter import RING_GAP, Inverter
 from drover.primitives.mos import DeviceError
 
+ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
+PREFIX  = "sky130_fd_pr__"
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
 
 # The last stage of the ph1_p chain cut from 12/32 fingers to 1/4 still
 # opens the switch in time at ss; at 1/3 it is just too late.
@@ -200,6 +204,51 @@ def test_doubled_load_costs_margin(tmp_path, timings):
     assert timing.margins["PH2"] == pytest.approx(timings["ss"].margins["PH2"], abs=2e-12)
 
 
+def cells_with_parameters(text):
+    """Each .subckt with its ports and its x instances as (nets, callee, parameters)."""
+    found, current = {}, None
+    for statement in statements(text):
+        parameters = {name.lower(): value.strip("'") for name, value in PARAMETER.findall(statement)}
+        words = PARAMETER.sub(" ", statement).lower().split()
+        if words[0] == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "instances": []})
+        elif words[0] == ".ends":
+            current = None
+        elif words[0].startswith("x") and current is not None:
+            current["instances"].append((words[1:-1], words[-1], parameters))
+    return found
+
+
+def gate_loads(cells, cell, net, found):
+    """(width, l) of every transistor gate on net inside cell, by device."""
+    for nets, callee, parameters in cells[cell]["instances"]:
+        if callee.startswith(PREFIX):
+            if nets[1] == net:
+                width = float(parameters["w"]) * int(parameters.get("m", "1"))
+                found.setdefault(callee[len(PREFIX):], []).append((width, float(parameters["l"])))
+        else:
+            assert callee in cells, f"{cell} calls {callee}, which the netlist does not define"
+            for port, outer in zip(cells[callee]["ports"], nets):
+                if outer == net:
+                    gate_loads(cells, callee, port, found)
+    return found
+
+
+def test_loads_are_the_gates_of_the_integrator(tmp_path, monkeypatch):
+    # A line that drives both device types is taken as its own polarity's
+    # device with the total width (the reference select's NAND and NOR).
+    monkeypatch.chdir(ROOT)
+    cells = cells_with_parameters(integrator.write_netlist(tmp_path).read_text())
+    for output in OUTPUTS:
+        load = LOADS[output]
+        found = gate_loads(cells, "integrator", output, {})
+        own = {device for device in found if device.startswith(output[-1] + "fet")}
+        gates = [gate for device in found for gate in found[device]]
+        assert own == {load.device}, output
+        assert sum(width for width, _ in gates) == pytest.approx(load.width, abs=1e-6), output
+        assert {l for _, l in gates} == {load.l}, output
+
+
 def test_loads_must_name_every_line(tmp_path):
     with pytest.raises(ClockError, match="loads must name"):
         run_bench(corners()["ss"], tmp_path, loads={"ph1_n": LOADS["ph1_n"]})
@@ -265,3 +314,203 @@ def test_delayed_phase_buffers_and_supply(timings):
     assert math.isfinite(tt.supply_current) and tt.supply_current > least
     print(f"tt: buffers draw {tt.supply_current * 1e6:.1f} uA from VDDA at 20 MHz "
           f"({-tt.figures['charge'] * 1e12:.2f} pC per period)")
+
+
+# ---------------------------------------------------------------------------
+# Layout of the clock_buffers cell
+# ---------------------------------------------------------------------------
+
+import subprocess  # noqa: E402
+from collections import Counter  # noqa: E402
+
+from drover import clock_layout  # noqa: E402
+from drover.clock_layout import EDGES, LINE_LEAST, check_lines, check_pins  # noqa: E402
+from drover.clocks import read_buffers  # noqa: E402
+from drover.magic import LayoutError, MagicScript, Rect  # noqa: E402
+from drover.primitives.floor import find_shorts  # noqa: E402
+from drover.testcells import CELLS, write_views  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def drawn_buffers():
+    return ClockBuffers().layout()
+
+
+def layout_fingers(script):
+    """Fingers per (device type, gate net): each gate box and the poly
+    finger that carries it."""
+    poly = [rect for rect in script.rects if rect.layer == "poly" and rect.net]
+    found = Counter()
+    for gate in (rect for rect in script.rects if rect.layer in ("nfet", "pfet")):
+        nets = {rect.net for rect in poly if (rect.x1, rect.x2) == (gate.x1, gate.x2)
+                and rect.y1 <= gate.y1 and gate.y2 <= rect.y2}
+        assert len(nets) == 1, (gate, nets)
+        assert (round(gate.width, 3), round(gate.height, 3)) == (clocks.FINGER_L, clocks.FINGER_W)
+        found[(gate.layer, nets.pop())] += 1
+    return found
+
+
+def schematic_fingers():
+    """The same count from the written netlist: m of each inverter's
+    devices, on the net that the instance ties to its IN."""
+    stream = StringIO()
+    h.netlist(ClockBuffers().schematic(), stream, fmt="spice")
+    devices, current, found = {}, None, Counter()
+    for statement in statements(stream.getvalue()):
+        words = statement.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            devices[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current != "clock_buffers" and words[0].lower().startswith("x"):
+            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            fingers = int(re.search(r"\bm='?(\d+)", statement).group(1))
+            devices[current].append((model.split("__")[1][:4], fingers))
+        elif current == "clock_buffers" and words[0].lower().startswith("x"):
+            net_in, callee = words[1], words[-1]
+            for kind, fingers in devices[callee]:
+                found[(kind, net_in.lower())] += fingers
+    return found
+
+
+def test_layout_fingers_match_the_schematic(drawn_buffers):
+    script, _, _ = drawn_buffers
+    drawn = Counter({(kind, net.lower()): count for (kind, net), count in layout_fingers(script).items()})
+    expected = schematic_fingers()
+    assert drawn == expected
+    assert expected[("pfet", "ph1_p_2")] == 32 and expected[("nfet", "ph1_p_2")] == 12
+    assert sum(expected.values()) == sum(n + p for chain in STAGES.values() for n, p in chain)
+
+
+def test_layout_pins_lie_on_their_edges(drawn_buffers):
+    script, drawn, _ = drawn_buffers
+    x1, y1, x2, y2 = drawn.bbox
+    assert drawn.size == (round(x2 - x1, 3), round(y2 - y1, 3))
+    assert set(drawn.pins) == set(ClockBuffers().ports) == set(script.ports)
+    for net in EDGES["left"]:
+        assert drawn.pins[net].x1 == x1, net
+    for net in EDGES["top"]:
+        assert drawn.pins[net].y2 == y2, net
+    for net in EDGES["right"]:
+        assert drawn.pins[net].x2 == x2, net
+    for net in EDGES["bottom"]:
+        assert drawn.pins[net].y1 == y1, net
+    assert {pin.layer for pin in drawn.pins.values()} == {"met3"}
+    print(f"clock_buffers: {drawn.size[0]:g} x {drawn.size[1]:g} um")
+    for net, pin in drawn.pins.items():
+        print(f"  {net:7s} ({pin.x1:g}, {pin.y1:g}) ({pin.x2:g}, {pin.y2:g})")
+
+
+def test_pin_one_grid_step_off_its_edge_fails(drawn_buffers):
+    _, drawn, _ = drawn_buffers
+    check_pins(drawn.pins, drawn.bbox)
+    for net, shift in (("ph1d_n", (0.005, 0, 0.005, 0)), ("ph2_p", (0, -0.005, 0, -0.005)),
+                       ("PH2D", (-0.005, 0, -0.005, 0)), ("VSSA", (0, 0.005, 0, 0.005))):
+        pin = drawn.pins[net]
+        moved = Rect(pin.layer, *(round(a + b, 3) for a, b in zip((pin.x1, pin.y1, pin.x2, pin.y2), shift)), net)
+        with pytest.raises(LayoutError, match=f"{net} is not on the"):
+            check_pins({**drawn.pins, net: moved}, drawn.bbox)
+    with pytest.raises(LayoutError, match="ph1_n has no pin"):
+        check_pins({net: pin for net, pin in drawn.pins.items() if net != "ph1_n"}, drawn.bbox)
+    with pytest.raises(LayoutError, match="nokit is no port"):
+        check_pins({**drawn.pins, "nokit": drawn.pins["VDDA"]}, drawn.bbox)
+
+
+def test_output_lines_are_wide(drawn_buffers):
+    script, _, _ = drawn_buffers
+    widths = [min(rect.width, rect.height) for rect in script.rects if rect.layer == "met3" and rect.net in OUTPUTS]
+    assert min(widths) >= LINE_LEAST
+    check_lines(script)
+
+
+def lines_of(widths):
+    script = MagicScript("lines")
+    for index, output in enumerate(OUTPUTS):
+        script.rect("met3", 0, 2 * index, 5, round(2 * index + 0.6, 3), output)
+    for index, width in enumerate(widths):
+        script.rect("met3", 10 + 2 * index, 0, round(10 + 2 * index + width, 3), 5, "ph1_p")
+    return script
+
+
+def test_line_just_under_the_least_width_fails():
+    check_lines(lines_of([0.5]))
+    with pytest.raises(LayoutError, match=r"ph1_p is 0.495 um wide"):
+        check_lines(lines_of([0.495]))
+    for widths in ([0.45, 0.48], [0.48, 0.45]):
+        with pytest.raises(LayoutError, match=r"0.45 um wide"):
+            check_lines(lines_of(widths))
+    bare = MagicScript("lines")
+    bare.rect("met3", 0, 0, 5, 0.6, "ph1_n")
+    with pytest.raises(LayoutError, match="no met3 line for ph1_p"):
+        check_lines(bare)
+
+
+def test_layout_has_no_generator_shorts(drawn_buffers, monkeypatch):
+    script, drawn, _ = drawn_buffers
+    assert find_shorts(script) == []
+
+    # the ph2d_p line laid straight on top of the ph2d_n pad must be caught
+    monkeypatch.setattr(clock_layout, "CROSSING", 0.0)
+    with pytest.raises(DeviceError, match="generator shorts: met3 ph2d_"):
+        ClockBuffers().layout()
+
+
+def test_layout_groups_have_their_own_rings(drawn_buffers):
+    _, drawn, ring_of = drawn_buffers
+    groups = drawn.group_boxes()
+    assert len(groups) == 2 * sum(len(chain) for chain in STAGES.values()) == len(drawn.rings)
+    assert set(ring_of) == set(groups)
+    for name, boxes in groups.items():
+        holding = [ring for ring in drawn.rings if ring.net == ring_of[name]
+                   and all(ring.x1 < x1 < x2 < ring.x2 and ring.y1 < y1 < y2 < ring.y2 for x1, y1, x2, y2 in boxes)]
+        assert len(holding) == 1, name
+        assert ring_of[name] == ("VSSA" if name.endswith("nmos") else "VDDA")
+
+
+def test_buffer_netlist_must_match_the_ports(tmp_path):
+    with pytest.raises(ClockError, match="no buffer netlist"):
+        read_buffers(tmp_path / "none.spice")
+    ports = " ".join(ClockBuffers().ports)
+    body = "m1 ph1_n PH1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    swapped = ports.replace("PH1 PH1D", "PH1D PH1")
+    for text, message in ((f".subckt other {ports}\n{body}.ends\n", "defines no clock_buffers"),
+                          (f".subckt clock_buffers {swapped}\n{body}.ends\n", "are not")):
+        path = tmp_path / "buffers.spice"
+        path.write_text(text)
+        with pytest.raises(ClockError, match=message):
+            read_buffers(path)
+    path.write_text(f".subckt clock_buffers {ports}\n{body}.ends\n")
+    assert read_buffers(path) == path
+    with pytest.raises(ClockError, match="its own stages"):
+        run_bench(corners()["ss"], tmp_path, stages=STAGES, netlist=path)
+
+
+@pytest.fixture(scope="module")
+def extracted_buffers(tmp_path_factory):
+    """The cell written to its own folder and extracted by signoff, which
+    writes under build/extracted, so the netlist is copied out at once."""
+    folder = tmp_path_factory.mktemp("clock_cell")
+    write_views("clock_buffers", folder)
+    config = folder / "clocks.toml"
+    config.write_text(f'include = "{ROOT / "signoff" / "integrator.limits.toml"}"\nname = "clock_cell"\n'
+                      f'[library]\ncells = ["clock_buffers"]\nlayout = "{folder}/gds/{{cell}}.gds"\n'
+                      f'schematic = "{folder}/spice/{{cell}}.spice"\nparasitics = "c"\n')
+    done = subprocess.run(["signoff", "extract", str(config), "clock_buffers"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = folder / "clock_buffers.extracted.spice"
+    netlist.write_text((ROOT / "build" / "extracted" / "clock_buffers.spice").read_text())
+    return netlist
+
+
+def test_extracted_buffers_open_the_switches_in_time_at_ss(extracted_buffers, timings, tmp_path):
+    assert "clock_buffers" in CELLS
+    timing = run_bench(corners()["ss"], tmp_path, netlist=extracted_buffers)
+    for phase in clocks.TIMED:
+        print(f"extracted at ss: {phase} margin {timing.margins[phase] * 1e12:.0f} ps "
+              f"(schematic {timings['ss'].margins[phase] * 1e12:.0f} ps)")
+    check_opening(timing)
+    for phase in clocks.TIMED:
+        # the cell's own wiring only adds load
+        assert timing.margins[phase] < timings["ss"].margins[phase]

@@ -305,3 +305,53 @@ def sweep_file(tmp_path, case):
 def test_unreadable_sweep_output_fails(tmp_path, case):
     with pytest.raises(SweepError, match="nfet_01v8_tt_0.5"):
         gmid.read_sweep(sweep_file(tmp_path, case), "nfet_01v8", "nfet_01v8_tt_0.5")
+
+
+def write_sweeps(folder, spoiled=None):
+    """Sweep files of plausible values; spoiled is (quantity, value) at VDS 0.3 V, VGS 0.8 V."""
+    point = {"id": 1e-5, "gm": 1e-4, "gds": 1e-6, "cgg": 1e-14, "cgso": 1e-15, "cgdo": 1e-15, "cgbo": 1e-16,
+             "vdsat": 0.1}
+    names = " ".join(gmid.probe("nfet_01v8", quantity) for quantity in gmid.OPERATING_POINT)
+    for index, drain in enumerate(gmid.DRAIN_VOLTAGES):
+        lines = [f"v-sweep {names}"]
+        for gate in gmid.GATE_VOLTAGES:
+            values = dict(point)
+            if spoiled and drain == 0.3 and gate == 0.8:
+                values[spoiled[0]] = spoiled[1]
+            lines.append(" ".join(f"{value:g}" for value in [gate, *values.values()]))
+        (folder / f"sweep{index}.txt").write_text("\n".join(lines) + "\n")
+
+
+def fake_ngspice(monkeypatch, spoiled=None):
+    def run(folder, text, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        write_sweeps(folder, spoiled)
+        return ""
+    monkeypatch.setattr(gmid, "deck", lambda device, corner, length: "* no deck\n")
+    monkeypatch.setattr(gmid, "run_ngspice", run)
+
+
+def test_sweep_of_physical_points_gives_every_row(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch)
+    rows = gmid.sweep("nfet_01v8", gmid.corners()["tt"], 0.5, tmp_path)
+    assert len(rows) == len(gmid.DRAIN_VOLTAGES) * len(gmid.GATE_VOLTAGES)
+    assert rows[0][4] == pytest.approx(10.0)
+    assert rows[0][5] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("spoiled", [("gds", 0.0), ("gm", -1e-4), ("id", 0.0), ("cgg", -1e-13)])
+def test_sweep_point_with_one_non_physical_quantity_fails(tmp_path, monkeypatch, spoiled):
+    fake_ngspice(monkeypatch, spoiled)
+    with pytest.raises(SweepError, match="non-physical operating point at VDS 0.3 V, VGS 0.8 V"):
+        gmid.sweep("nfet_01v8", gmid.corners()["tt"], 0.5, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Printed values
+# ---------------------------------------------------------------------------
+
+def test_words_after_a_value_fail_unless_asked_for():
+    text = "charge              =  -1.25e-12 from=  5.05e-08 to=  1.005e-07\n"
+    with pytest.raises(GmidError, match="charge = .* is not a number"):
+        gmid.printed_values(text, ["charge"], GmidError)
+    assert gmid.printed_values(text, ["charge"], GmidError, trailing=True) == {"charge": -1.25e-12}

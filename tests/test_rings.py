@@ -15,6 +15,8 @@ BUILDER = ROOT / "tests" / "cases" / "rings" / "build_rings.py"
 
 INSIDE  = [0.0, 0.0, 2.0, 1.0]
 OUTSIDE = [5.0, 0.0, 6.0, 1.0]
+ACROSS  = [1.0, 0.0, 4.0, 1.0]    # over the hole edge and the ring
+PITCH   = 10.0                    # second ring of the two_rings cell
 
 
 def klayout_python():
@@ -83,6 +85,31 @@ def test_group_not_inside_fails(python, cells, tmp_path, boxes, reason):
     code, output = check(python, cells, groups_file(tmp_path, "closed", boxes=boxes))
     assert code == 1
     assert reason in output, output
+
+
+def shifted(box):
+    return [box[0] + PITCH, box[1], box[2] + PITCH, box[3]]
+
+
+def test_group_partly_inside_either_of_two_rings_fails(python, cells, tmp_path):
+    # Whichever order the rings are taken in, one of the partial groups meets
+    # its own ring first and the other ring, clear of it, after.
+    groups = [
+        {"name": "left",  "boxes": [INSIDE, OUTSIDE]},
+        {"name": "right", "boxes": [shifted(INSIDE), shifted(OUTSIDE)]},
+        {"name": "across", "boxes": [ACROSS]},
+        {"name": "whole", "boxes": [shifted(INSIDE)]},
+    ]
+    path = tmp_path / "two_rings.groups.json"
+    path.write_text(json.dumps({"cell": "two_rings", "gds": "two_rings.gds",
+                                "groups": [{**group, "net": "VSSA", "layer": "diff"} for group in groups]}))
+    code, output = check(python, cells, path)
+    assert code == 1
+    rows = {line.split()[1]: line for line in output.splitlines() if line.startswith("two_rings")}
+    assert set(rows) == {"left", "right", "across", "whole"}, output
+    for name in ("left", "right", "across"):
+        assert "FAIL  only part of the group" in rows[name], name
+    assert "pass  p+ ring" in rows["whole"]
 
 
 # ---------------------------------------------------------------------------

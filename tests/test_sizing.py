@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from drover.gmid import GmidError
-from drover.sizing import (ROLES, SizingError, Tables, Targets, choose, evaluate, failures,
+from drover.ota import Ota
+from drover.sizing import (ROLES, SizingError, Tables, Targets, choose, evaluate, failures, judge,
                            worst_corner)
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -26,6 +27,16 @@ FIGURES = {
     "gm_ms":       lambda design: min(figures.gm_ms for figures in design.figures.values()),
 }
 STEPS = {"gain_db": 0.1, "headroom_mv": 1.0, "gm_ms": 0.01}
+
+# sizes of the datasheet table in doc/ota.rst
+#           device           L (um)  fingers of 5 um
+SIZES = {
+    "pair": ("nfet_01v8_lvt", 0.25,   16),
+    "ncas": ("nfet_01v8",     0.5,    36),
+    "pcas": ("pfet_01v8",     0.5,    48),
+    "load": ("pfet_01v8",     0.5,    72),
+    "tail": ("nfet_01v8",     1.0,   120),
+}
 
 
 @pytest.fixture(scope="module")
@@ -149,3 +160,55 @@ def test_default_targets_choose_the_known_lengths(tables):
     # lower VDS margin at the edges of the swing costs gain
     slow = design.figures["ss"]
     assert slow.least_gain_db < slow.gains_db["balance"]
+
+
+def sizes(design):
+    assert all(device.w == 5.0 for device in design.devices.values())
+    return {role: (device.device, device.l, device.fingers) for role, device in design.devices.items()}
+
+
+def test_default_targets_give_the_committed_sizes(tables, monkeypatch):
+    assert sizes(choose(Targets(), tables)) == SIZES
+
+    # default tables, as the OTA takes them
+    monkeypatch.chdir(ROOT)
+    assert sizes(choose()) == SIZES
+    assert sizes(Ota().design) == SIZES
+
+
+def with_least_margin(design, margin):
+    """The design with every margin moved so that each corner's least is margin (V)."""
+    figures = {}
+    for name, corner in design.figures.items():
+        shift = margin - corner.least_margin_mv / 1000
+        points = [replace(point, margin={role: value + shift for role, value in point.margin.items()})
+                  for point in corner.points]
+        figures[name] = replace(corner, points=points)
+    return replace(design, figures=figures)
+
+
+@pytest.mark.parametrize("margin, expected", [
+    (0.051, []),
+    (0.049, [f"headroom_mv 49 mV under 50 mV at {name}" for name in ("tt", "ss", "ff")]),
+])
+def test_default_headroom_target_is_50_mv(tables, margin, expected):
+    lengths = {role: SIZES[role][1] for role in ROLES}
+    design = with_least_margin(evaluate(lengths, Targets(), tables), margin)
+    assert failures(design) == expected
+
+
+# ---------------------------------------------------------------------------
+# Tables of judge
+# ---------------------------------------------------------------------------
+
+def test_judge_without_tables_reads_the_committed_tables(tables, monkeypatch):
+    devices = choose(Targets(), tables).devices
+    monkeypatch.chdir(ROOT)
+    assert judge(devices) == judge(devices, Targets(), Tables(TABLES))
+
+
+def test_judge_reads_the_tables_it_is_given(tables):
+    devices = choose(Targets(), tables).devices
+    design = judge(devices, Targets(), Tables(TABLES, corner_names=["ss"]))
+    assert list(design.figures) == ["ss"]
+    assert design.figures["ss"] == judge(devices, Targets(), tables).figures["ss"]

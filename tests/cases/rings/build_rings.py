@@ -21,6 +21,7 @@ TRUNK    = db.DBox(-3.0, 0.35, -1.0, 0.65)
 PAD      = db.DBox(-3.1, 0.2, -2.5, 0.8)
 VIAS     = {"via1": (LABEL, 0.15), "via2": (PAD.center(), 0.2), "via3": (PAD.center(), 0.2)}
 LEVELS   = (("via1", "met2", TRUNK), ("via2", "met3", PAD), ("via3", "met4", PAD))
+PITCH    = 10.0
 
 VARIANTS = {
     "closed":     {},
@@ -104,6 +105,16 @@ def build(folder):
     for name in ("first", "second"):
         layout.create_cell(name).shapes(layout.layer(*LAYERS["diff"])).insert(DIFFS[0])
     layout.write(str(folder / "two_tops.gds"))
+
+    # two rings side by side
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("two_rings")
+    unit = layout.create_cell("two_rings_unit")
+    draw(layout, unit, unit)
+    for shift in (0.0, PITCH):
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(shift, 0))))
+    layout.write(str(folder / "two_rings.gds"))
 
 
 if __name__ == "__main__":

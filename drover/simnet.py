@@ -1,0 +1,823 @@
+# ============================================================================
+# simnet.py: Magic simulation netlist with merged devices
+# ============================================================================
+
+import argparse
+import heapq
+import math
+import re
+import sys
+import time
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from drover.magic import LayoutError, run_magic
+
+COUPLING_LIMIT = 2e-15       # Magic's default cthresh drops couplings up to this
+CAPACITANCE_TOLERANCE = 0.01
+DEVICE_RATIO = 2
+MAGIC_UNITS_PER_UM = 200     # internal grid of the kit's magicrc
+SIZE_DIGITS = 4              # um digits kept when sizes are compared
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
+SUBNODE = re.compile(r"^(.+)\.[nt]\d+$")
+MAGIC_NODE = re.compile(r"^[a-z]+_(n?\d+)_(n?\d+)#$")
+
+
+class SimnetError(ValueError):
+    pass
+
+
+def value_of(text):
+    match = NUMBER.fullmatch(text.strip().strip("'\"{}"))
+    if not match:
+        raise SimnetError(f"{text!r} is not a number")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def _joined(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise SimnetError(f"continuation with nothing to continue: {raw.strip()}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _split(statement):
+    """Positional tokens, then name=value parameters in order."""
+    first = re.search(r"\s\w+\s*=", statement)
+    head = statement[:first.start()] if first else statement
+    tail = statement[first.start():] if first else ""
+    parameters = [(name.lower(), value) for name, value in PARAMETER.findall(tail)]
+    return head.split(), parameters
+
+
+# ---------------------------------------------------------------------------
+# Extracted netlist
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    parameters: list
+
+    def get(self, key, default=None):
+        for name, value in self.parameters:
+            if name == key:
+                return value
+        return default
+
+    def set(self, key, value):
+        for index, (name, _) in enumerate(self.parameters):
+            if name == key:
+                self.parameters[index] = (key, value)
+                return
+        self.parameters.append((key, value))
+
+    @property
+    def is_mos(self):
+        return "fet" in self.model.lower()
+
+    @property
+    def count(self):
+        return int(round(value_of(self.get("m", "1"))))
+
+    def size(self):
+        w = self.get("w")
+        l = self.get("l")
+        return (self.model.lower(), round(value_of(w), SIZE_DIGITS) if w is not None else None,
+                round(value_of(l), SIZE_DIGITS) if l is not None else None)
+
+    def line(self):
+        words = [self.name] + self.nodes + [self.model] + [f"{name}={value}" for name, value in self.parameters]
+        return " ".join(words)
+
+
+@dataclass
+class Flat:
+    cell: str
+    ports: list
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)      # (a, b, ohms)
+    capacitors: list = field(default_factory=list)     # (a, b, farads)
+    title: str = ""
+
+    def nodes(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found.update(device.nodes)
+        for a, b, _ in self.resistors + self.capacitors:
+            found.update((a, b))
+        return found
+
+    def text(self):
+        lines = [self.title or f"* {self.cell}, written by drover.simnet", "",
+                 f".subckt {self.cell} {' '.join(self.ports)}"]
+        lines += [device.line() for device in self.devices]
+        lines += [f"R{index} {a} {b} {ohms:.6g}" for index, (a, b, ohms) in enumerate(self.resistors)]
+        lines += [f"C{index} {a} {b} {farads:.6g}" for index, (a, b, farads) in enumerate(self.capacitors)]
+        lines += [f".ends {self.cell}", ""]
+        return "\n".join(lines)
+
+
+def read_flat(text, source="netlist"):
+    """One flat subcircuit as Magic or signoff writes it."""
+    flat = None
+    for statement in _joined(text):
+        words, parameters = _split(statement)
+        head = words[0].lower()
+        if head == ".subckt":
+            if flat is not None:
+                raise SimnetError(f"{source} holds more than one subcircuit")
+            if len(words) < 2:
+                raise SimnetError(f"{source}: unnamed subcircuit")
+            flat = Flat(words[1], words[2:])
+        elif head == ".ends":
+            continue
+        elif head.startswith("."):
+            continue
+        elif flat is None:
+            raise SimnetError(f"{source}: element outside a subcircuit: {statement[:80]}")
+        elif head.startswith("x"):
+            if len(words) < 3:
+                raise SimnetError(f"{source}: device without a model: {statement[:80]}")
+            flat.devices.append(Device(words[0], words[1:-1], words[-1], parameters))
+        elif head.startswith("c") or head.startswith("r"):
+            if len(words) < 4:
+                raise SimnetError(f"{source}: {words[0]} has no value")
+            target = flat.capacitors if head.startswith("c") else flat.resistors
+            target.append((words[1], words[2], value_of(words[3])))
+        elif head.startswith("m"):
+            raise SimnetError(f"{source}: bare MOS {words[0]}; the kit's devices are subcircuits")
+        else:
+            raise SimnetError(f"{source}: element {words[0]} is not a device, resistor or capacitor")
+    if flat is None:
+        raise SimnetError(f"{source} holds no subcircuit")
+    return flat
+
+
+def read_flat_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SimnetError(f"netlist missing: {path}")
+    return read_flat(path.read_text(), str(path))
+
+
+def group_of(node):
+    """The net a node belongs to: itself, or the net whose subnode it is.
+    Magic drops the trailing # of an unlabelled net in its subnodes' names."""
+    match = SUBNODE.match(node)
+    if not match:
+        return node
+    base = match.group(1)
+    return base + "#" if MAGIC_NODE.match(base + "#") else base
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+def shorted(model, nets):
+    """A dummy: drain, gate and source of a MOS, or both ends of a resistor,
+    on one net. signoff's LVS drops these too."""
+    ends = nets[:3] if "fet" in model.lower() else nets[:2]
+    return len(ends) > 1 and len({net.lower() for net in ends}) == 1
+
+
+def schematic_devices(text, cell, source="schematic"):
+    """Ports of the cell and its leaf instances but the shorted dummies,
+    flattened, as (model, w, l, m) with m multiplied down the hierarchy."""
+    subcircuits, current = {}, None
+    for statement in _joined(text):
+        words, parameters = _split(statement)
+        head = words[0].lower()
+        if head == ".subckt":
+            current = subcircuits.setdefault(words[1].lower(), {"ports": words[2:], "instances": []})
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x") and current is not None:
+            if len(words) < 2:
+                raise SimnetError(f"{source}: instance without a subcircuit: {statement[:80]}")
+            current["instances"].append((words[-1], words[1:-1], dict(parameters)))
+    if cell.lower() not in subcircuits:
+        raise SimnetError(f"{source} has no subcircuit {cell}")
+
+    leaves = []
+
+    def walk(name, factor, depth):
+        if depth > 50:
+            raise SimnetError(f"{source}: subcircuit {name} nests too deep")
+        for callee, nets, parameters in subcircuits[name]["instances"]:
+            count = parameters.get("m", parameters.get("mult", "1"))
+            multiple = factor * int(round(value_of(count)))
+            if callee.lower() in subcircuits:
+                walk(callee.lower(), multiple, depth + 1)
+                continue
+            nf = parameters.get("nf")
+            if nf is not None and value_of(nf) != 1:
+                raise SimnetError(f"{source}: {callee} has nf={nf}")
+            w = parameters.get("w")
+            l = parameters.get("l")
+            if shorted(callee, nets):
+                continue
+            leaves.append((callee.lower(), round(value_of(w), SIZE_DIGITS) if w else None,
+                           round(value_of(l), SIZE_DIGITS) if l else None, multiple))
+
+    walk(cell.lower(), 1, 0)
+    return subcircuits[cell.lower()]["ports"], leaves
+
+
+def schematic_file(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise SimnetError(f"schematic missing: {path}")
+    return schematic_devices(path.read_text(), cell, str(path))
+
+
+# ---------------------------------------------------------------------------
+# Magic run
+# ---------------------------------------------------------------------------
+
+def magic_script(cell, gds, networked):
+    lines = [
+        "crashbackups stop",
+        "drc off",
+        f"gds read {Path(gds).resolve()}",
+        f"if {{[cellname list exists {cell}] eq 0}} {{ error \"no cell {cell} in the GDS\" }}",
+        f"load {cell}",
+        "select top cell",
+        "expand",
+        # a hierarchical layout is flattened into a cell of the same name
+        f"if {{[llength [cellname list children {cell}]] > 0}} {{",
+        f"    flatten {cell}_flat",
+        f"    load {cell}_flat",
+        f"    cellname delete {cell}",
+        f"    cellname rename {cell}_flat {cell}",
+        f"    save {cell}",
+        f"    load {cell}",
+        "    select top cell",
+        "}",
+        "",
+        "# lumped extraction",
+        "extract path .",
+        "extract do local",
+        "extract no resistance",
+        "extract do aliases",
+        "extract all",
+        "ext2spice hierarchy off",
+        "ext2spice subcircuit top on",
+        "ext2spice cthresh 0",
+        "ext2spice merge none",
+        "ext2spice extresist off",
+        f"ext2spice -o {cell}_fingers.spice",
+        "ext2spice merge conservative",
+        f"ext2spice -o {cell}_lumped.spice",
+    ]
+    if networked:
+        lines += [
+            "",
+            "# resistor networks on the listed nets only",
+            "extresist tolerance 1",
+            "extresist threshold 1",
+            "extresist simplify on",
+        ]
+        lines += [f"extresist include {net}" for net in networked]
+        lines += [
+            "extresist all",
+            "ext2spice extresist on",
+            f"ext2spice -o {cell}_networked.spice",
+        ]
+    lines += ["quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def read_rnodes(path):
+    """Capacitance in farads and place in um of each node of the resistor
+    networks."""
+    capacitance, places = {}, {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "rnode":
+            name = words[1].strip('"')
+            capacitance[name] = float(words[3]) * 1e-18
+            places[name] = (float(words[4]) / MAGIC_UNITS_PER_UM, float(words[5]) / MAGIC_UNITS_PER_UM)
+    return capacitance, places
+
+
+# ---------------------------------------------------------------------------
+# Netlist repairs
+# ---------------------------------------------------------------------------
+
+def fix_devices(flat):
+    """nf=1 on every MOS and mult equal to m on every device that Magic merged."""
+    for device in flat.devices:
+        nf = device.get("nf")
+        if nf is not None and value_of(nf) != 1:
+            raise SimnetError(f"{device.name} ({device.model}) has nf={nf}")
+        count = device.get("m")
+        if count is not None:
+            device.parameters = [(name, value) for name, value in device.parameters if name != "m"]
+            device.set("m", str(int(round(value_of(count)))))
+            device.set("mult", str(int(round(value_of(count)))))
+        if device.is_mos:
+            device.set("nf", "1")
+
+
+def merge_across_networks(flat, places, within):
+    """Merge devices that differ only in which subnodes of a networked net
+    they touch, drain and source unordered, as Magic's conservative merge
+    does on lumped nets, where their subnodes lie within `within` um of the
+    group's first finger. The merged device keeps the subnodes and the
+    diffusion areas of that first finger, so a finger moves at most that
+    far along the network. places holds each subnode's (x, y) in um."""
+    groups = defaultdict(list)
+    for device in flat.devices:
+        nodes = [group_of(node) for node in device.nodes]
+        if device.is_mos and len(nodes) >= 4:
+            nets = (nodes[1], nodes[3], frozenset((nodes[0], nodes[2])))
+        else:
+            nets = tuple(nodes)
+        parameters = tuple((name, value) for name, value in device.parameters
+                           if name not in ("m", "mult", "ad", "as", "pd", "ps"))
+        seats = [places[node] for node in device.nodes if node in places]
+        for group in groups[(device.model, nets, parameters)]:
+            first = group[2]
+            if all(math.dist(seat, other) <= within for seat in seats for other in first):
+                group[1] += device.count
+                break
+        else:
+            groups[(device.model, nets, parameters)].append([device, device.count, seats])
+    merged = []
+    for found in groups.values():
+        for device, count, _ in found:
+            if count > 1:
+                device.set("m", str(count))
+            merged.append(device)
+    flat.devices = merged
+
+
+def order_ports(flat, ports):
+    if sorted(flat.ports) != sorted(ports):
+        extra = sorted(set(flat.ports) - set(ports))
+        missing = sorted(set(ports) - set(flat.ports))
+        raise SimnetError(f"layout ports differ from the schematic's: extra {extra or 'none'}, "
+                          f"missing {missing or 'none'}")
+    flat.ports = list(ports)
+
+
+class Budget:
+    """Room left on each node of one net's network, filled largest first."""
+
+    def __init__(self, weights, total):
+        scale = total / sum(weights.values()) if sum(weights.values()) > 0 else 0.0
+        if scale == 0.0:
+            weights = {node: 1.0 for node in weights}
+            scale = total / len(weights)
+        self.heap = [(-weight * scale, node) for node, weight in sorted(weights.items())]
+        heapq.heapify(self.heap)
+
+    def take(self, value):
+        """Pieces (node, farads) that add up to value."""
+        pieces, left = [], value
+        while True:
+            room, node = heapq.heappop(self.heap)
+            room = -room
+            piece = left if room <= left * 1e-9 or room >= left else room
+            pieces.append((node, piece))
+            heapq.heappush(self.heap, (-(room - piece), node))
+            left -= piece
+            if left <= value * 1e-9:
+                return pieces
+
+    def largest(self, value):
+        room, node = heapq.heappop(self.heap)
+        heapq.heappush(self.heap, (room + value, node))
+        return node
+
+
+def spread_capacitance(lumped, networked, rnodes):
+    """Capacitors of the networked netlist: Magic's own are dropped, and every
+    capacitor of the lumped netlist that touches a networked net is spread
+    over that net's nodes in proportion to the node capacitance extresist
+    found. Each coupling stays a coupling, once."""
+    members = defaultdict(dict)
+    for node, farads in rnodes.items():
+        net = group_of(node)
+        if net in networked:
+            members[net][node] = farads
+    totals = Counter()
+    for a, b, farads in lumped.capacitors:
+        for net in {a, b} & set(networked):
+            totals[net] += farads
+    budgets = {net: Budget(members[net], totals[net]) for net in networked}
+
+    spread = []
+    for a, b, farads in lumped.capacitors:
+        if a not in budgets and b not in budgets:
+            spread.append((a, b, farads))
+            continue
+        first, second = (a, b) if a in budgets else (b, a)
+        if farads <= 0:
+            spread.append((budgets[first].largest(0.0),
+                           budgets[second].largest(0.0) if second in budgets else second, farads))
+            continue
+        for node, piece in budgets[first].take(farads):
+            other = budgets[second].largest(-piece) if second in budgets else second
+            spread.append((node, other, piece))
+    return spread
+
+
+def with_networks(lumped, networked_flat, nets, rnodes):
+    """The networked netlist with the lumped one's capacitors spread over
+    the networks. Returns it and the listed nets that got no network."""
+    names = lumped.nodes()
+    resisted = {group_of(node) for a, b, _ in networked_flat.resistors for node in (a, b)}
+    got = [net for net in nets if net in resisted]
+    missed = [net for net in nets if net not in resisted]
+    for node in networked_flat.nodes():
+        if group_of(node) not in names:
+            raise SimnetError(f"networked netlist node {node} belongs to no net of the lumped one")
+    result = Flat(networked_flat.cell, list(networked_flat.ports), networked_flat.devices,
+                  networked_flat.resistors, spread_capacitance(lumped, got, rnodes))
+    return result, missed
+
+
+# ---------------------------------------------------------------------------
+# Generator
+# ---------------------------------------------------------------------------
+
+def lumped_path(out):
+    out = Path(out)
+    return out.with_name(out.stem + "_lumped" + out.suffix)
+
+
+@dataclass
+class Result:
+    out: Path
+    lumped: Path
+    fingers: int
+    devices: int
+    lumped_devices: int
+    resistors: int
+    missed: list
+    seconds: float
+    messages: list
+
+
+def refuse_lumped(missed, allowed_lumped, messages=()):
+    refused = [net for net in missed if net not in allowed_lumped]
+    if refused:
+        raise SimnetError(f"no resistor network on {', '.join(refused)}; list a net in --lumped "
+                          f"to keep it lumped" + (f" (Magic: {messages[0]})" if messages else ""))
+
+
+def magic_names(nets, lumped):
+    """Magic's name of each listed net: the label, or an unlabelled net's own
+    name with its trailing #."""
+    names = lumped.nodes()
+    found = {}
+    for net in nets:
+        if net in names:
+            found[net] = net
+        elif net + "#" in names:
+            found[net] = net + "#"
+        else:
+            raise SimnetError(f"networked net {net} is not in the extracted netlist")
+    return found
+
+
+def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=None, merge_within=None):
+    start = time.monotonic()
+    gds, out = Path(gds), Path(out)
+    if not gds.is_file():
+        raise SimnetError(f"GDS missing: {gds}")
+    ports, _ = schematic_file(schematic, cell)
+    work = out.parent / f"{out.stem}.magic"
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("*"):
+        old.unlink()
+
+    script = work / "simnet.tcl"
+    script.write_text(f"cd {work.resolve()}\n" + magic_script(cell, gds, list(networked)))
+    output = run_magic(script, work / "simnet.log")
+    messages = [line.strip() for line in output.splitlines()
+                if re.search(r"couldn't find|not found|warning: .*resist", line, re.IGNORECASE)]
+
+    fingers = read_flat_file(work / f"{cell}_fingers.spice")
+    lumped = read_flat_file(work / f"{cell}_lumped.spice")
+    if networked:
+        named = magic_names(networked, lumped)
+        networked_flat = read_flat_file(work / f"{cell}_networked.spice")
+        res_ext = work / f"{cell}.res.ext"
+        rnodes, places = read_rnodes(res_ext) if res_ext.is_file() else ({}, {})
+        result, missed_magic = with_networks(lumped, networked_flat, list(named.values()), rnodes)
+        missed = [net for net, magic in named.items() if magic in missed_magic]
+        if merge_within is not None:
+            merge_across_networks(result, places, merge_within)
+    else:
+        result, missed = lumped, []
+
+    title = title or f"* {cell}: Magic extraction of {gds.name}, written by drover.simnet"
+    for flat in {id(lumped): lumped, id(result): result}.values():
+        fix_devices(flat)
+        order_ports(flat, ports)
+        flat.title = title
+    refuse_lumped(missed, allowed_lumped, messages)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lumped_path(out).write_text(lumped.text())
+    out.write_text(result.text())
+    return Result(out, lumped_path(out), len(fingers.devices), len(result.devices), len(lumped.devices),
+                  len(result.resistors), missed, time.monotonic() - start, messages)
+
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+def _magic_to_reference(node):
+    """signoff's name of a net that Magic named by its position."""
+    match = MAGIC_NODE.match(node)
+    if not match:
+        return None
+    parts = []
+    for text in match.groups():
+        value = int(text.replace("n", "-")) / MAGIC_UNITS_PER_UM
+        word = f"{abs(value):.3f}".rstrip("0").rstrip(".").replace(".", "_")
+        parts.append(("n" if value < 0 else "") + word)
+    return "net_" + "_".join(parts)
+
+
+def _merged(flat):
+    """Devices summed by model, size and nets, drain and source unordered."""
+    found = Counter()
+    for device in flat.devices:
+        nodes = [group_of(node) for node in device.nodes]
+        if device.is_mos and len(nodes) >= 4:
+            slots = (("g", nodes[1]), ("b", nodes[3]), ("ds", frozenset((nodes[0], nodes[2]))))
+        else:
+            slots = (("ends", frozenset(nodes[:2])),) + tuple((f"n{index}", node) for index, node in
+                                                             enumerate(nodes[2:]))
+        found[(device.size(), slots)] += device.count
+    return [(size, slots, count) for (size, slots), count in found.items()]
+
+
+def _extend(mapped, theirs, ours):
+    """New (reference, own) pairs if the two devices' slots agree with the
+    map, else None."""
+    taken = set(mapped.values())
+    pairs = {}
+    for (kind, their), (_, own) in zip(theirs, ours):
+        if isinstance(their, frozenset):
+            known = {mapped[net] for net in their if net in mapped}
+            if not known <= own or len(their) != len(own):
+                return None
+            left_theirs = [net for net in their if net not in mapped]
+            left_ours = [net for net in own if net not in known]
+            if any(net in taken for net in left_ours):
+                return None
+            if len(left_theirs) == 1 and len(left_ours) == 1:
+                pairs[left_theirs[0]] = left_ours[0]
+        elif their in mapped:
+            if mapped[their] != own:
+                return None
+        elif own in taken or pairs.get(their, own) != own:
+            return None
+        else:
+            pairs[their] = own
+    return pairs
+
+
+def net_map(ours, reference):
+    """Our net of each reference net: the same name, the name signoff gives
+    a net Magic named by position, then nets found through devices that
+    match on model, size, count and nets already mapped."""
+    names = {group_of(node) for node in ours.nodes()}
+    theirs = reference.nodes()
+    mapped = {}
+    for net in sorted(names):
+        if net in theirs:
+            mapped[net] = net
+            continue
+        alias = _magic_to_reference(net)
+        if alias in theirs:
+            mapped[alias] = net
+
+    own_devices = _merged(ours)
+    their_devices = _merged(reference)
+    for _ in range(100):
+        grown = False
+        for size, slots, count in their_devices:
+            if all(net in mapped for _, nets in slots
+                   for net in (nets if isinstance(nets, frozenset) else (nets,))):
+                continue
+            found = [pairs for own_size, own_slots, own_count in own_devices
+                     if (own_size, own_count, [kind for kind, _ in own_slots]) == (size, count, [k for k, _ in slots])
+                     for pairs in [_extend(mapped, slots, own_slots)] if pairs is not None]
+            if len(found) == 1 and found[0]:
+                mapped.update(found[0])
+                grown = True
+        if not grown:
+            break
+    return mapped
+
+
+def _couplings(flat):
+    found = Counter()
+    for a, b, farads in flat.capacitors:
+        first, second = group_of(a), group_of(b)
+        if first != second:
+            found[frozenset((first, second))] += farads
+    return found
+
+
+def check_couplings(ours, reference, limit=COUPLING_LIMIT):
+    """Every coupling under the limit in the reference, between nets whose
+    names map, is in ours too. Returns (compared, missing)."""
+    mapped = net_map(ours, reference)
+    own = _couplings(ours)
+    compared, missing = 0, []
+    for pair, farads in sorted(_couplings(reference).items(), key=lambda item: sorted(item[0])):
+        if farads >= limit or len(pair) != 2 or not all(net in mapped for net in pair):
+            continue
+        compared += 1
+        if frozenset(mapped[net] for net in pair) not in own:
+            missing.append((tuple(sorted(pair)), farads))
+    if compared == 0:
+        raise SimnetError("no coupling under 2 fF between nets named in both netlists; nothing to compare")
+    return compared, missing
+
+
+def net_capacitance(flat, net):
+    """Every capacitor on the net or its subnodes, a coupling inside the net once."""
+    return sum(farads for a, b, farads in flat.capacitors
+               if net in (group_of(a), group_of(b)))
+
+
+def check_networks(ours, reference, nets, allowed_lumped=(), tolerance=CAPACITANCE_TOLERANCE):
+    """Rows (net, ours, reference, error, resistors, verdict) for each networked net."""
+    names = {group_of(node) for node in ours.nodes()}
+    mapped = {value: key for key, value in net_map(ours, reference).items()}
+    resistors = Counter()
+    for a, b, _ in ours.resistors:
+        for net in {group_of(a), group_of(b)}:
+            resistors[net] += 1
+    rows = []
+    for net in nets:
+        own_name = net if net in names else net + "#"
+        if own_name not in names:
+            rows.append((net, None, None, None, 0, "missing from the netlist"))
+            continue
+        their_name = mapped.get(own_name)
+        own = net_capacitance(ours, own_name)
+        theirs = net_capacitance(reference, their_name) if their_name else None
+        faults = []
+        if resistors[own_name] == 0 and net not in allowed_lumped:
+            faults.append("no resistor")
+        error = own / theirs - 1 if theirs else None
+        if error is None:
+            faults.append("not in the reference")
+        elif abs(error) > tolerance:
+            faults.append(f"capacitance off by {100 * error:+.2f} %")
+        rows.append((net, own, theirs, error, resistors[own_name], ", ".join(faults) or "ok"))
+    return rows
+
+
+def check_names(flat, names, schematic_ports):
+    """Problems: names missing from the netlist, and ports unlike the schematic's."""
+    nodes = {group_of(node) for node in flat.nodes()}
+    problems = [f"name {name} missing" for name in names if name not in nodes and name + "#" not in nodes]
+    if list(flat.ports) != list(schematic_ports):
+        problems.append(f"ports {' '.join(flat.ports)} are not the schematic's {' '.join(schematic_ports)}")
+    return problems
+
+
+def device_sizes(devices):
+    sizes = Counter()
+    for model, w, l, count in devices:
+        sizes[(model, w, l)] += count
+    return sizes
+
+
+def check_devices(flat, netlist, gds, leaves):
+    """Problems: a netlist older than its GDS, nf other than 1, a size whose
+    summed m differs from the schematic's."""
+    problems = []
+    netlist, gds = Path(netlist), Path(gds)
+    if not gds.is_file():
+        problems.append(f"GDS missing: {gds}")
+    elif not netlist.is_file() or netlist.stat().st_mtime < gds.stat().st_mtime:
+        problems.append(f"{netlist} is older than {gds}")
+    ours = []
+    for device in flat.devices:
+        if shorted(device.model, [group_of(node) for node in device.nodes]):
+            continue
+        nf = device.get("nf")
+        if device.is_mos and (nf is None or value_of(nf) != 1):
+            problems.append(f"{device.name} has nf={nf}")
+        mult = device.get("mult")
+        if device.count > 1 and (mult is None or int(round(value_of(mult))) != device.count):
+            problems.append(f"{device.name} has m={device.count} and mult={mult}")
+        ours.append(device.size() + (device.count,))
+    own, theirs = device_sizes(ours), device_sizes(leaves)
+    for size in sorted(set(own) | set(theirs), key=str):
+        if own[size] != theirs[size]:
+            model, w, l = size
+            problems.append(f"{model} w={w} l={l}: m {own[size]} in the netlist, {theirs[size]} in the schematic")
+    return problems
+
+
+def check_count(flat, leaves, ratio=DEVICE_RATIO):
+    """(netlist devices, schematic instances, problem or None)."""
+    devices, instances = len(flat.devices), len(leaves)
+    problem = None
+    if instances == 0:
+        problem = "the schematic holds no device"
+    elif devices > ratio * instances:
+        problem = f"{devices} devices, more than {ratio} times the schematic's {instances}"
+    return devices, instances, problem
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def _names(text):
+    return [name for name in (text or "").replace(" ", ",").split(",") if name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drover.simnet")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--networked", default="", help="nets given resistor networks, comma separated")
+    parser.add_argument("--names", default="", help="nets that must be in the netlist, comma separated")
+    parser.add_argument("--lumped", default="", help="networked nets allowed to stay lumped")
+    parser.add_argument("--merge-within", type=float, metavar="UM",
+                        help="merge fingers that differ only in their subnodes on a network within UM um")
+    parser.add_argument("--reference", help="signoff's c netlist of the cell, for the capacitance checks")
+    args = parser.parse_args(argv)
+
+    networked, names, allowed = _names(args.networked), _names(args.names), _names(args.lumped)
+    result, problems = None, []
+    try:
+        result = generate(args.cell, args.gds, args.schematic, args.out, networked, allowed,
+                          merge_within=args.merge_within)
+        ports, leaves = schematic_file(args.schematic, args.cell)
+        flat = read_flat_file(result.out)
+        print(f"simnet: wrote {result.out} and {result.lumped} in {result.seconds:.1f} s")
+        print(f"simnet: {result.fingers} devices before merging, {result.lumped_devices} after, "
+              f"{result.devices} with the networks, {result.resistors} resistors")
+        for net in result.missed:
+            print(f"simnet: no network on {net} (allowed lumped)")
+        for message in result.messages:
+            print(f"simnet: magic: {message}")
+
+        problems = check_names(flat, names + networked, ports)
+        problems += check_devices(flat, result.out, args.gds, leaves)
+        devices, instances, problem = check_count(flat, leaves)
+        print(f"simnet: {devices} devices against {instances} schematic instances")
+        problems += [problem] if problem else []
+        if args.reference:
+            reference = read_flat_file(args.reference)
+            compared, missing = check_couplings(flat, reference)
+            print(f"simnet: {compared} couplings under 2 fF compared, {len(missing)} missing")
+            problems += [f"coupling {a}-{b} ({farads * 1e15:.4f} fF) missing" for (a, b), farads in missing]
+            for net, own, theirs, error, count, verdict in check_networks(flat, reference, networked, allowed):
+                figures = f"{own * 1e15:.3f} fF" if own is not None else "-"
+                if theirs is not None:
+                    figures += f" against {theirs * 1e15:.3f} fF"
+                print(f"simnet: {net}: {figures}, {count} resistors, {verdict}")
+                if verdict != "ok":
+                    problems.append(f"{net}: {verdict}")
+    except (SimnetError, LayoutError) as error:
+        problems.append(str(error))
+    for problem in problems:
+        print(f"simnet: FAIL {problem}", file=sys.stderr)
+    if problems and result is not None:
+        # a netlist that fails stays for inspection under another name, so make runs again
+        for path in (result.out, result.lumped):
+            path.replace(path.with_name(path.name + ".failed"))
+        print(f"simnet: moved the netlists to {result.out.name}.failed and {result.lumped.name}.failed",
+              file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

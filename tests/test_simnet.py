@@ -1,0 +1,457 @@
+# ============================================================================
+# test_simnet.py: simulation netlist generator and its checks
+# ============================================================================
+
+import importlib.util
+import os
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from drover import simnet
+from drover.simnet import Device, Flat, SimnetError
+
+CASES = ROOT / "tests" / "cases" / "simnet"
+NETWORKED = ["mid", "OUT"]
+
+
+def load_fixture():
+    spec = importlib.util.spec_from_file_location("simnet_fixture", CASES / "fixture.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reference_of(folder, gds, schematic, cell):
+    """signoff's c netlist of the cell, copied out of the shared build folder."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    config = folder / "simnet.toml"
+    config.write_text(
+        f'include = "{ROOT / "signoff" / "integrator.limits.toml"}"\n'
+        f'name = "{cell}"\n\n[library]\n'
+        f'cells = ["{cell}"]\n'
+        f'layout = "{gds.parent.resolve()}/{{cell}}.gds"\n'
+        f'schematic = "{schematic.parent.resolve()}/{{cell}}.spice"\n'
+        f'parasitics = "c"\n')
+    done = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300)
+    written = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert done.returncode == 0, done.stdout + done.stderr
+    copy = folder / "reference.spice"
+    shutil.copy(written, copy)
+    written.unlink()
+    return copy
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("simnet")
+    fixture = load_fixture()
+    gds, schematic = fixture.write(folder)
+    result = simnet.generate(fixture.CELL, gds, schematic, folder / "sim" / f"{fixture.CELL}.spice",
+                             NETWORKED, merge_within=10.0)
+    reference = reference_of(folder, gds, schematic, fixture.CELL)
+    return {"cell": fixture.CELL, "gds": gds, "schematic": schematic, "result": result,
+            "reference": reference, "folder": folder}
+
+
+@pytest.fixture()
+def ours(views):
+    return simnet.read_flat_file(views["result"].out)
+
+
+@pytest.fixture()
+def reference(views):
+    return simnet.read_flat_file(views["reference"])
+
+
+def small_flat(capacitors, resistors=(), devices=()):
+    return Flat("cell", ["A", "B"], list(devices), list(resistors), list(capacitors))
+
+
+# ---------------------------------------------------------------------------
+# Generator on the fixture
+# ---------------------------------------------------------------------------
+
+def test_generator_writes_networked_and_lumped(views, ours):
+    result = views["result"]
+    lumped = simnet.read_flat_file(result.lumped)
+    assert result.lumped.name == "simnet_fixture_lumped.spice"
+    assert lumped.resistors == []
+    assert result.missed == []
+    groups = {simnet.group_of(node) for a, b, _ in ours.resistors for node in (a, b)}
+    assert {"mid", "OUT"} <= groups
+    assert "IN" not in groups
+
+
+def test_fingers_merged(views, ours):
+    result = views["result"]
+    assert result.fingers == 14
+    assert result.lumped_devices == 4
+    assert len(ours.devices) == 4
+
+
+def test_devices_carry_nf_and_mult(ours):
+    for device in ours.devices:
+        assert device.get("nf") == "1"
+        assert device.get("mult") == device.get("m")
+    assert sorted(device.count for device in ours.devices) == [3, 3, 4, 4]
+
+
+def test_name_only_label_is_no_port(views, ours):
+    ports, _ = simnet.schematic_file(views["schematic"], views["cell"])
+    assert ours.ports == ports == ["IN", "OUT", "VDDA", "VSSA"]
+    assert simnet.check_names(ours, ["mid", "OUT"], ports) == []
+
+
+def test_generator_refuses_a_net_it_cannot_find(views):
+    folder = views["folder"]
+    with pytest.raises(SimnetError, match="nosuchnet"):
+        simnet.generate(views["cell"], views["gds"], views["schematic"], folder / "bad" / "x.spice",
+                        ["mid", "nosuchnet"])
+
+
+def test_generator_fails_on_missing_gds(views):
+    with pytest.raises(SimnetError, match="GDS missing"):
+        simnet.generate(views["cell"], views["folder"] / "none.gds", views["schematic"],
+                        views["folder"] / "bad" / "x.spice")
+
+
+def test_command_line_passes_on_the_fixture(views, capsys):
+    out = views["folder"] / "cli" / f"{views['cell']}.spice"
+    code = simnet.main([views["cell"], "--gds", str(views["gds"]), "--schematic", str(views["schematic"]),
+                        "--out", str(out), "--networked", "mid,OUT", "--names", "mid",
+                        "--merge-within", "10", "--reference", str(views["reference"])])
+    printed = capsys.readouterr()
+    assert code == 0, printed.err
+    assert "mid:" in printed.out and "ok" in printed.out
+
+
+def test_command_line_fails_on_a_missing_name(views, capsys):
+    out = views["folder"] / "cli_names" / f"{views['cell']}.spice"
+    code = simnet.main([views["cell"], "--gds", str(views["gds"]), "--schematic", str(views["schematic"]),
+                        "--out", str(out), "--names", "mid,topp"])
+    assert code == 1
+    assert "name topp missing" in capsys.readouterr().err
+    assert not out.exists()
+    assert out.with_name(out.name + ".failed").is_file()
+
+
+# ---------------------------------------------------------------------------
+# Unnetworked nets
+# ---------------------------------------------------------------------------
+
+def test_unnetworked_net_refused_unless_allowed():
+    with pytest.raises(SimnetError, match="ph1_n"):
+        simnet.refuse_lumped(["ph1_n"], [])
+    with pytest.raises(SimnetError, match="VREFP"):
+        simnet.refuse_lumped(["ph1_n", "VREFP"], ["ph1_n"])
+    simnet.refuse_lumped(["ph1_n"], ["ph1_n"])
+
+
+def test_with_networks_names_the_net_left_lumped():
+    lumped = small_flat([("A", "B", 1e-15), ("A", "C", 2e-15)])
+    networked = small_flat([], resistors=[("A", "A.n1", 5.0)])
+    result, missed = simnet.with_networks(lumped, networked, ["A", "B"], {"A": 1e-18, "A.n1": 2e-18})
+    assert missed == ["B"]
+    assert sum(farads for _, _, farads in result.capacitors) == pytest.approx(3e-15)
+
+
+# ---------------------------------------------------------------------------
+# (a) every coupling kept
+# ---------------------------------------------------------------------------
+
+def test_small_couplings_all_present(ours, reference):
+    compared, missing = simnet.check_couplings(ours, reference)
+    assert compared >= 3
+    assert missing == []
+
+
+def test_dropped_coupling_fails(ours, reference):
+    pair = {"IN", "mid"}
+    kept = [(a, b, f) for a, b, f in ours.capacitors
+            if {simnet.group_of(a), simnet.group_of(b)} != pair]
+    assert len(kept) < len(ours.capacitors)
+    _, missing = simnet.check_couplings(replace(ours, capacitors=kept), reference)
+    assert [names for names, _ in missing] == [("IN", "mid")]
+
+
+def test_coupling_check_cannot_run_without_small_couplings(ours, reference):
+    large = [(a, b, 5e-15) for a, b, _ in reference.capacitors]
+    with pytest.raises(SimnetError, match="nothing to compare"):
+        simnet.check_couplings(ours, replace(reference, capacitors=large))
+
+
+def test_coupling_at_the_limit_is_not_compared():
+    ours = small_flat([("A", "B", 2e-15), ("B", "C", 1e-16)])
+    theirs = small_flat([("A", "B", 2e-15), ("A", "C", 1.999e-15)])
+    compared, missing = simnet.check_couplings(ours, theirs)
+    assert compared == 1
+    assert missing == [(("A", "C"), 1.999e-15)]
+
+
+# ---------------------------------------------------------------------------
+# (b) networked capacitance and resistors
+# ---------------------------------------------------------------------------
+
+def test_networked_capacitance_matches_signoff(ours, reference):
+    rows = simnet.check_networks(ours, reference, NETWORKED)
+    assert [row[5] for row in rows] == ["ok", "ok"]
+    for net, own, theirs, error, resistors, _ in rows:
+        assert abs(error) < 1e-3
+        assert resistors > 0
+
+
+def test_duplicated_capacitance_fails(views, ours, reference):
+    """Magic's own networked netlist keeps the lumped capacitance of a
+    labelled net beside the capacitance it spreads over the subnodes."""
+    lumped = simnet.read_flat_file(views["result"].lumped)
+    duplicate = [(a, b, f) for a, b, f in lumped.capacitors if "mid" in (a, b)]
+    doubled = replace(ours, capacitors=ours.capacitors + duplicate)
+    rows = {row[0]: row for row in simnet.check_networks(doubled, reference, NETWORKED)}
+    assert rows["mid"][5].startswith("capacitance off by +")
+    assert rows["OUT"][5].startswith("capacitance off by +")
+    assert rows["mid"][3] == pytest.approx(1.0, abs=0.01)
+
+
+def test_networked_net_without_resistor_fails(ours, reference):
+    cut = [(a, b, r) for a, b, r in ours.resistors if simnet.group_of(a) != "mid"]
+    rows = {row[0]: row[5] for row in simnet.check_networks(replace(ours, resistors=cut), reference, NETWORKED)}
+    assert rows == {"mid": "no resistor", "OUT": "ok"}
+    allowed = simnet.check_networks(replace(ours, resistors=cut), reference, NETWORKED, allowed_lumped=["mid"])
+    assert [row[5] for row in allowed] == ["ok", "ok"]
+
+
+@pytest.mark.parametrize("scale, verdict", [(1.0099, "ok"), (1.0101, "capacitance off by +1.01 %"),
+                                            (0.9901, "ok"), (0.9899, "capacitance off by -1.01 %")])
+def test_capacitance_limit_both_sides(scale, verdict):
+    theirs = small_flat([("A", "B", 1e-15), ("A", "C", 3e-15)])
+    ours = small_flat([("A.n1", "B", scale * 1e-15), ("A.n2", "C", scale * 3e-15)],
+                      resistors=[("A", "A.n1", 1.0), ("A.n1", "A.n2", 1.0)])
+    rows = simnet.check_networks(ours, theirs, ["A"])
+    assert rows[0][5] == verdict
+
+
+def test_networked_net_missing_from_either_netlist_fails():
+    theirs = small_flat([("A", "B", 1e-15)])
+    ours = small_flat([("C.n1", "B", 1e-15)], resistors=[("C", "C.n1", 1.0)])
+    rows = {row[0]: row[5] for row in simnet.check_networks(ours, theirs, ["C", "D"])}
+    assert rows == {"C": "not in the reference", "D": "missing from the netlist"}
+
+
+# ---------------------------------------------------------------------------
+# (c) names and ports
+# ---------------------------------------------------------------------------
+
+def test_missing_name_fails(views, ours):
+    ports, _ = simnet.schematic_file(views["schematic"], views["cell"])
+    assert simnet.check_names(ours, ["mid", "bp0"], ports) == ["name bp0 missing"]
+
+
+def test_extra_port_fails(views, ours):
+    ports, _ = simnet.schematic_file(views["schematic"], views["cell"])
+    problems = simnet.check_names(replace(ours, ports=ours.ports + ["mid"]), [], ports)
+    assert len(problems) == 1 and problems[0].startswith("ports ")
+
+
+def test_ports_reordered_to_the_schematic():
+    flat = small_flat([])
+    flat.ports = ["B", "A"]
+    simnet.order_ports(flat, ["A", "B"])
+    assert flat.ports == ["A", "B"]
+    with pytest.raises(SimnetError, match="extra none, missing \\['C'\\]"):
+        simnet.order_ports(flat, ["A", "B", "C"])
+
+
+# ---------------------------------------------------------------------------
+# (d) age and device sizes
+# ---------------------------------------------------------------------------
+
+def test_current_netlist_passes(views, ours):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    assert simnet.check_devices(ours, views["result"].out, views["gds"], leaves) == []
+
+
+def test_stale_netlist_fails(views, ours, tmp_path):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    gds = tmp_path / "fixture.gds"
+    shutil.copy(views["gds"], gds)
+    later = views["result"].out.stat().st_mtime + 10
+    os.utime(gds, (later, later))
+    problems = simnet.check_devices(ours, views["result"].out, gds, leaves)
+    assert problems == [f"{views['result'].out} is older than {gds}"]
+
+
+def test_changed_device_size_fails(views, ours):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    device = ours.devices[0]
+    device.set("w", "1.05")
+    problems = simnet.check_devices(ours, views["result"].out, views["gds"], leaves)
+    assert len(problems) == 2
+    assert all(device.model in problem for problem in problems)
+
+
+def test_changed_finger_count_fails(views, ours):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    ours.devices[0].set("m", "2")
+    ours.devices[0].set("mult", "2")
+    problems = simnet.check_devices(ours, views["result"].out, views["gds"], leaves)
+    assert len(problems) == 1 and "m 5 in the netlist, 6 in the schematic" in problems[0]
+
+
+def test_mult_unlike_m_and_nf_fail(views, ours):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    ours.devices[0].set("mult", "1")
+    ours.devices[1].set("nf", "2")
+    problems = simnet.check_devices(ours, views["result"].out, views["gds"], leaves)
+    assert any("mult=1" in problem for problem in problems)
+    assert any("nf=2" in problem for problem in problems)
+
+
+def test_shorted_dummies_left_out():
+    assert simnet.shorted("sky130_fd_pr__nfet_01v8", ["VSSA", "VSSA", "VSSA", "VSSA"])
+    assert not simnet.shorted("sky130_fd_pr__nfet_01v8", ["VSSA", "VSSA", "x", "VSSA"])
+    assert simnet.shorted("sky130_fd_pr__res_high_po_0p35", ["a", "a", "VSSA"])
+
+
+def test_schematic_flattened_with_counts():
+    text = """
+.SUBCKT leaf a b
+xm1
++ a b a b
++ sky130_fd_pr__nfet_01v8
++ w='2' l='0.15' nf='1' mult='3' m='3'
+.ENDS
+.SUBCKT top a b c
+xone
++ a b
++ leaf
+xtwo
++ b c
++ leaf m='2'
+.ENDS
+"""
+    ports, leaves = simnet.schematic_devices(text, "top")
+    assert ports == ["a", "b", "c"]
+    assert simnet.device_sizes(leaves) == {("sky130_fd_pr__nfet_01v8", 2.0, 0.15): 9}
+    with pytest.raises(SimnetError, match="nf='2'"):
+        simnet.schematic_devices(text.replace("nf='1'", "nf='2'"), "top")
+    with pytest.raises(SimnetError, match="no subcircuit other"):
+        simnet.schematic_devices(text, "other")
+
+
+# ---------------------------------------------------------------------------
+# (e) device count
+# ---------------------------------------------------------------------------
+
+def device(index):
+    return Device(f"X{index}", ["d", "g", "s", "b"], "sky130_fd_pr__nfet_01v8", [("w", "1"), ("l", "0.15")])
+
+
+@pytest.mark.parametrize("devices, problem", [(4, None), (5, "5 devices, more than 2 times the schematic's 2")])
+def test_device_count_limit(devices, problem):
+    flat = small_flat([], devices=[device(index) for index in range(devices)])
+    leaves = [("sky130_fd_pr__nfet_01v8", 1.0, 0.15, 1)] * 2
+    assert simnet.check_count(flat, leaves) == (devices, 2, problem)
+
+
+def test_device_count_of_empty_schematic_fails():
+    assert simnet.check_count(small_flat([]), [])[2] == "the schematic holds no device"
+
+
+def test_fixture_count_within_limit(views, ours):
+    _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
+    assert simnet.check_count(ours, leaves) == (4, 4, None)
+
+
+# ---------------------------------------------------------------------------
+# Merging across networks
+# ---------------------------------------------------------------------------
+
+def finger(name, gate):
+    return Device(name, ["OUT", gate, "VSSA", "VSSA"], "sky130_fd_pr__nfet_01v8",
+                  [("ad", "0.14"), ("w", "1"), ("l", "0.15")])
+
+
+PLACES = {"G.n1": (0.0, 0.0), "G.n2": (6.0, 8.0), "G.n3": (6.0, 8.01)}
+
+
+@pytest.mark.parametrize("gates", [["G.n1", "G.n2"], ["G.n2", "G.n1"]])
+def test_fingers_within_reach_merged(gates):
+    flat = small_flat([], devices=[finger(f"X{index}", gate) for index, gate in enumerate(gates)])
+    simnet.merge_across_networks(flat, PLACES, 10.0)
+    assert [(device.nodes[1], device.count) for device in flat.devices] == [(gates[0], 2)]
+
+
+@pytest.mark.parametrize("gates", [["G.n1", "G.n3"], ["G.n3", "G.n1"]])
+def test_fingers_just_out_of_reach_kept(gates):
+    flat = small_flat([], devices=[finger(f"X{index}", gate) for index, gate in enumerate(gates)])
+    simnet.merge_across_networks(flat, PLACES, 10.0)
+    assert [(device.nodes[1], device.count) for device in flat.devices] == [(gates[0], 1), (gates[1], 1)]
+
+
+def test_fingers_on_other_nets_kept():
+    flat = small_flat([], devices=[finger("X0", "G.n1"), finger("X1", "H.n1")])
+    simnet.merge_across_networks(flat, {"G.n1": (0.0, 0.0), "H.n1": (0.0, 0.0)}, 10.0)
+    assert len(flat.devices) == 2
+
+
+# ---------------------------------------------------------------------------
+# Parsing and spreading
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("2meg", 2e6), ("'5'", 5.0), ("0.7", 0.7),
+                                         ("1.01759k", 1017.59), ("3e-18", 3e-18)])
+def test_values(text, value):
+    assert simnet.value_of(text) == pytest.approx(value)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(SimnetError):
+        simnet.value_of("w5")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(SimnetError, match="holds no subcircuit"):
+        simnet.read_flat("* nothing here\n")
+    with pytest.raises(SimnetError, match="not a device"):
+        simnet.read_flat(".subckt a x\nQ1 x x x npn\n.ends\n")
+    with pytest.raises(SimnetError, match="missing"):
+        simnet.read_flat_file("/nonexistent/netlist.spice")
+
+
+def test_subnodes_grouped():
+    assert simnet.group_of("ph1_n.n12") == "ph1_n"
+    assert simnet.group_of("a_n4380_6342.t3") == "a_n4380_6342#"
+    assert simnet.group_of("a_n4380_6342#") == "a_n4380_6342#"
+    assert simnet.group_of("bp0") == "bp0"
+
+
+def test_position_names_translated():
+    assert simnet._magic_to_reference("a_n6112_21471#") == "net_n30_56_107_355"
+    assert simnet._magic_to_reference("w_400_n200#") == "net_2_n1"
+    assert simnet._magic_to_reference("OUTP") is None
+
+
+@pytest.mark.parametrize("weights", [{"A.n1": 1.0, "A.n2": 3.0}, {"A.n1": 3.0, "A.n2": 1.0}])
+def test_budget_fills_the_largest_room_first(weights):
+    budget = simnet.Budget(weights, 4.0)
+    largest = max(weights, key=weights.get)
+    smallest = min(weights, key=weights.get)
+    assert budget.take(1.5) == [(largest, 1.5)]
+    assert budget.take(2.5) == [(largest, 1.5), (smallest, 1.0)]
+
+
+def test_spread_keeps_every_coupling_once():
+    lumped = small_flat([("A", "B", 3e-15), ("A", "C", 1e-15), ("B", "C", 2e-15)])
+    spread = simnet.spread_capacitance(lumped, ["A"], {"A": 0.0, "A.n1": 1e-18, "A.n2": 1e-18})
+    by_pair = {}
+    for a, b, farads in spread:
+        key = frozenset((simnet.group_of(a), simnet.group_of(b)))
+        by_pair[key] = by_pair.get(key, 0.0) + farads
+    assert by_pair == pytest.approx({frozenset("AB"): 3e-15, frozenset("AC"): 1e-15, frozenset("BC"): 2e-15})
+    assert {a for a, b, _ in spread if "B" != a != "C"} <= {"A.n1", "A.n2"}
