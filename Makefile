@@ -15,7 +15,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all venv netlist layout lef lef-ota extract sim signoff test gmid check-headroom check-rings prelayout plots clean
 
-all: venv layout signoff
+all: venv layout sim lef signoff
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -33,7 +33,7 @@ $(VENV)/.done: requirements.txt
 # ---------------------------------------------------------------------------
 
 VIEWS := $(BUILD)/gds/caparray.gds $(BUILD)/spice/ota.spice $(BUILD)/gds/ota.gds $(BUILD)/spice/integrator.spice \
-         $(TESTCELLS:%=$(BUILD)/gds/%.gds)
+         $(BUILD)/gds/integrator.gds $(TESTCELLS:%=$(BUILD)/gds/%.gds)
 
 netlist layout: $(VIEWS)
 
@@ -48,8 +48,14 @@ $(BUILD)/spice/ota.spice: $(OTA_SOURCES) | $(VENV)/.done
 $(BUILD)/gds/ota.gds: $(OTA_SOURCES) | $(VENV)/.done
 	$(PYTHON) -m drover.ota --layout --build $(BUILD)
 
-$(BUILD)/spice/integrator.spice: drover/integrator.py drover/caparray.py drover/clocks.py $(OTA_SOURCES) | $(VENV)/.done
+INTEGRATOR_SOURCES := drover/integrator.py drover/caparray.py drover/clocks.py drover/clock_layout.py drover/switch_column.py \
+                      $(OTA_SOURCES)
+
+$(BUILD)/spice/integrator.spice: $(INTEGRATOR_SOURCES) | $(VENV)/.done
 	$(PYTHON) -m drover.integrator --build $(BUILD)
+
+$(BUILD)/gds/integrator.gds: $(INTEGRATOR_SOURCES) | $(VENV)/.done
+	$(PYTHON) -m drover.integrator --layout --build $(BUILD)
 
 $(BUILD)/gds/%_test.gds: drover/testcells.py drover/primitives/*.py drover/magic.py drover/tech.py drover/netlist.py | $(VENV)/.done
 	$(PYTHON) -m drover.testcells $*_test --build $(BUILD)
@@ -81,19 +87,22 @@ BITS       := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 NETWORKED  := $(PHASES) VREFP VREFN
 SIM_NAMES  := topp topn $(BITS:%=bp%) $(BITS:%=bn%) $(PHASES)
 SIM_LUMPED ?=
+SIM_MERGE  := 2
+SIM_REFERENCE ?=
 
 sim: $(BUILD)/sim/integrator.spice
 
 $(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integrator.spice drover/simnet.py | $(VENV)/.done
 	$(PYTHON) -m drover.simnet integrator --gds $< --schematic $(BUILD)/spice/integrator.spice --out $@ \
 	    --networked $(subst $(SPACE),$(COMMA),$(NETWORKED)) --names $(subst $(SPACE),$(COMMA),$(SIM_NAMES)) \
-	    $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED))
+	    --merge-within $(SIM_MERGE) $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED)) \
+	    $(if $(SIM_REFERENCE),--reference $(SIM_REFERENCE))
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: layout
+signoff: layout sim lef
 	signoff run signoff/integrator.toml
 
 test: layout
@@ -111,6 +120,7 @@ prelayout: layout
 
 plots: layout
 	$(KLAYOUT_PYTHON) -m drover.plot $(BUILD)/gds/ota.gds doc/ota_layout.png --size 560 880
+	$(KLAYOUT_PYTHON) -m drover.plot $(BUILD)/gds/integrator.gds doc/integrator_layout.png --size 800 720
 
 gmid: | $(VENV)/.done
 	$(PYTHON) -m drover.gmid --out data/gmid

@@ -5,7 +5,7 @@
 Design review of the first integrator
 =====================================
 
-The plan of the first integrator was examined in a review that gave ten findings, a second review of the plan added three failing cases, and a review of the OTA revision added four more. This document holds all three, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
+The plan of the first integrator was examined in a review that gave ten findings, a second review of the plan added three failing cases, a review of the OTA revision added four more and a review of the integrator layout plan five. This document holds all four, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
 
 1 Review table
 --------------
@@ -184,3 +184,49 @@ The findings made while the integrator was being assembled are given in the next
      - Low
      - supply_ma is the VDDA current alone, which holds IBIAS once. The settle benches feed IBIAS from a source of their own and add it.
      - ``tests/test_ota.py::test_supply_counts_ibias_once`` (an operating point with IBIAS on its own source, plus 10 uA, against supply_ma within 0.5 %; the double count was 1.4 % over).
+
+5 Review of the integrator layout plan
+--------------------------------------
+
+The review of the revised plan (the simulation netlist, the floorplan rules and the redrawn CI budget) gave five failing cases, L1 to L5. They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CI budget did not close on the plan's own figures.
+     - The table priced settle at 40 s a point while the merged netlist read 72 s beside other jobs, priced pytest at 3 minutes while it ran 333 s, and left the netlist cross-check's settle runs out. Re-totalled, the job came to about 130 core-minutes, 65 minutes on two cores.
+     - High
+     - Per-point ceilings measured alone on one core on the merged integrator at ss, a settle bench of about 300 ns, pytest on two workers, the netlist cross-check on a short deck of one step, and the table redrawn from those runs.
+     - Not met yet. On the networked simulation netlist one settle point at ss took 385 s and one settle_edges point 515 s, each on a core of its own beside other jobs (``signoff sim ... --samples 0``), against ceilings of 40 s and 120 s; the same settle point without the resistor networks took 71 s. The stage times of ``.ci/run`` are in the closing note of the run that landed the layout. The short-deck cross-check and the redrawn table come with the extraction cross-checks (step 4 of the order of work).
+   * - L2
+     - Magic's default capacitance threshold hides the systematic weight spread.
+     - ext2spice drops every capacitor of 2 fF or less unless told otherwise, and one track crossing is about 0.07 fF, so a track that picks up 1.9 fF beside SUMP would make a true spread of about 0.25 % while the netlist reads only the equal units.
+     - High
+     - ``ext2spice cthresh 0`` in ``drover.simnet``, and every coupling under 2 fF of signoff's c netlist present in the simulation netlist.
+     - ``tests/test_simnet.py::test_small_couplings_all_present`` and ``::test_dropped_coupling_fails`` on the fixture, ``::test_ota_every_net_mapped_and_coupling_kept`` on the OTA, and ``tests/test_integrator_layout.py::test_small_couplings_kept`` on the integrator. Not built yet: the 30 element weights on the two netlists within 0.005 % (the loop bench), and dac_unit_shrunk.
+   * - L3
+     - extresist doubles a labelled net's capacitance, or writes no network.
+     - Magic adds every coupling of a networked net to its ground capacitance and keeps the lumped capacitance of a labelled net, and without ``extresist all`` a net of a few ohms behind a 140 Ohm switch gets no network.
+     - Medium
+     - Networks forced on the eight buffered phase lines and the two reference buses only. The generator takes none of Magic's networked capacitors: it spreads the lumped ones over each net's subnodes, so every coupling is counted once, and it refuses a listed net that comes out with no resistor.
+     - ``tests/test_simnet.py::test_networked_capacitance_matches_signoff``, ``::test_duplicated_capacitance_fails``, ``::test_networked_net_without_resistor_fails`` and ``::test_capacitance_limit_both_sides`` on the fixture, ``::test_ota_networks_keep_their_capacitance`` on the OTA, and ``tests/test_integrator_layout.py::test_networked_capacitance_within_one_percent`` and ``::test_every_networked_net_has_resistors`` on the integrator.
+   * - L4
+     - The nets that benches probe had no names in the simulation netlist.
+     - The phase lines, topp, topn and the bottom plates are inner nets, named only by labels, and the layout writer made every label a port, which would have given about 70 pins against the schematic's 31.
+     - Medium
+     - Name-only labels (no port) on topp, topn, bp0 to bp14, bn0 to bn14 and the eight phase lines, and a check that every such name is in the simulation netlist and the ports are the schematic's.
+     - ``tests/test_simnet.py::test_name_only_label_is_no_port``, ``::test_missing_name_fails`` and ``::test_extra_port_fails``, and ``tests/test_integrator_layout.py::test_ports_are_the_schematics_in_order``, ``::test_probed_and_networked_names_are_labels_not_ports`` and ``::test_simulation_netlist_keeps_names_and_ports``. ``make sim`` fails on a missing name.
+   * - L5
+     - Faults on the integrator would be judged on the clean simulation netlist.
+     - signoff builds nothing and copies the clean build folder, so a fault that builds with ``make layout`` alone would be judged on the clean netlist.
+     - Medium
+     - Every fault entry that touches the caparray, the OTA or the integrator builds with ``make layout sim``, ``make sim`` depends on the GDS, and the netlist fails when it is older than the GDS or a device size differs from the schematic.
+     - ``tests/test_simnet.py::test_stale_netlist_fails``, ``::test_changed_device_size_fails`` and ``::test_changed_finger_count_fails``, ``tests/test_integrator_layout.py::test_a_netlist_older_than_its_gds_fails``, and the faults check of ``signoff run`` (plate_short fails the integrator's and the caparray's LVS).

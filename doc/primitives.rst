@@ -672,7 +672,7 @@ The figures are those of the PH1 lines, and the PH2 lines lie within 1 ps of the
 
 ``drover/switch_column.py`` holds ``ElementColumn``, the devices of one DAC element: the input switch of each side, the NAND and the NOR, the two select inverters and the four reference switches. ``add_element`` adds them to a module, and both ``Integrator.schematic()`` and ``ElementColumn.schematic()`` call it, so an element is described in one place. The integrator's netlist holds the same lines as before the change, in another order (``sort build/spice/integrator.spice``). The column's module is element_column, with the ports INP, INN, VREFP, VREFN, BP, BN, D, ph1d_n, ph1d_p, ph2d_n, ph2d_p, VDDA and VSSA.
 
-The layout is one cell of 11.6 by 72.79 um, to be abutted fifteen times at ``COLUMN_PITCH``. Its rows are, from the bottom up: the input switches of BP and BN side by side, each with its n device below its p device; the NAND beside the inverter of lo; the inverter of hi_b beside the NOR; the reference switches of BP (ref_p_hi and ref_p_lo); and those of BN (ref_n_hi and ref_n_lo). Each of the 16 device groups lies in its own ring, named after the integrator's instance, and rings of one net side by side are joined in metal1. Rows lie 0.6 um apart ring to ring, or 1.7 um where two n rings face each other, so their wells keep nwell.2a. The local nets, the buses and the rings are joined by 24 metal3 risers. Every ring is tapped on its bottom side at least 0.45 um from a corner, and every metal3 piece is at least 0.6 um long. The cell uses no metal4 or metal5.
+The layout is one cell of 11.6 by 72.79 um, to be abutted fifteen times at ``COLUMN_PITCH``. Its rows are, from the bottom up: the input switches of BP and BN side by side, each with its n device below its p device; the NAND beside the inverter of lo; the inverter of hi_b beside the NOR; the reference switches of BP (ref_p_hi and ref_p_lo); and those of BN (ref_n_hi and ref_n_lo). Each of the 16 device groups lies in its own ring, named after the integrator's instance, and rings of one net side by side are joined in metal1. Rows lie 0.6 um apart ring to ring, or 1.7 um where two n rings face each other, so their wells keep nwell.2a. The local nets, the buses and the rings are joined by 24 metal3 risers. A ring reaches its supply bus through a via stack on its own bottom side, or on the metal1 that joins it to its neighbour, at least 0.45 um from a corner, and every metal3 piece is at least 0.6 um long. The cell uses no metal4 or metal5.
 
 ``COLUMN_PITCH`` is 11.6 um, the column pitch of the capacitor array, so the fifteen columns make a row of 174.0 um under the array's 172.7 um. The widest row, the NAND beside an inverter, needs 11.42 um with its n-wells 0.64 um from the edges. The NAND beside the NOR would need 12.02 um, which is why each gate shares its row with an inverter. A wider pitch would only lower the cell, and would move the pins away from the array's bottom-plate tracks.
 

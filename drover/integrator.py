@@ -87,42 +87,6 @@ class Integrator:
 
 
 # ---------------------------------------------------------------------------
-# Views
-# ---------------------------------------------------------------------------
-
-def write_netlist(build):
-    folder = Path(build) / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "integrator.spice"
-    with open(path, "w") as stream:
-        h.netlist(Integrator().schematic(), stream, fmt="spice")
-    check_models(path.read_text(), MODELS, str(path))
-    return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m drover.integrator")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--layout", action="store_true", help="draw the layout too")
-    args = parser.parse_args(argv)
-    try:
-        path = write_netlist(args.build)
-        print(f"integrator: wrote {path}")
-        if args.layout:
-            layout = write_layout(args.build)
-            x1, y1, x2, y2 = layout.script.bbox()
-            print(f"integrator: drew {x2 - x1:.2f} x {y2 - y1:.2f} um")
-    except (NetlistError, LayoutError, DeviceError, ValueError) as error:
-        print(f"integrator: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
-# ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
 
@@ -642,3 +606,39 @@ def write_layout(build, integrator=None):
         raise LayoutError(f"magic wrote no GDS at {gds}")
     layout.write_groups(build / "layout" / "integrator.groups.json", gds)
     return layout
+
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+def write_netlist(build):
+    folder = Path(build) / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "integrator.spice"
+    with open(path, "w") as stream:
+        h.netlist(Integrator().schematic(), stream, fmt="spice")
+    check_models(path.read_text(), MODELS, str(path))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drover.integrator")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--layout", action="store_true", help="draw the layout too")
+    args = parser.parse_args(argv)
+    try:
+        path = write_netlist(args.build)
+        print(f"integrator: wrote {path}")
+        if args.layout:
+            layout = write_layout(args.build)
+            x1, y1, x2, y2 = layout.script.bbox()
+            print(f"integrator: drew {x2 - x1:.2f} x {y2 - y1:.2f} um")
+    except (NetlistError, LayoutError, DeviceError, ValueError) as error:
+        print(f"integrator: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

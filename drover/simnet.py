@@ -146,10 +146,11 @@ def read_flat(text, source="netlist"):
             if len(words) < 2:
                 raise SimnetError(f"{source}: unnamed subcircuit")
             flat = Flat(words[1], words[2:])
-        elif head == ".ends":
+        elif head in (".ends", ".end"):
             continue
         elif head.startswith("."):
-            continue
+            # an .option scale or a parameter would change what the values mean
+            raise SimnetError(f"{source}: {words[0]} is not read here")
         elif flat is None:
             raise SimnetError(f"{source}: element outside a subcircuit: {statement[:80]}")
         elif head.startswith("x"):
@@ -338,14 +339,17 @@ def fix_devices(flat):
 
 
 def merge_across_networks(flat, places, within):
-    """Merge devices that differ only in which subnodes of a networked net
+    """Merge devices on a network that differ only in which of its subnodes
     they touch, drain and source unordered, as Magic's conservative merge
     does on lumped nets, where their subnodes lie within `within` um of the
-    group's first finger. The merged device keeps the subnodes and the
+    group's first finger. Devices on no network stay as Magic wrote them. The merged device keeps the subnodes and the
     diffusion areas of that first finger, so a finger moves at most that
     far along the network. places holds each subnode's (x, y) in um."""
     groups = defaultdict(list)
     for device in flat.devices:
+        if not any(SUBNODE.match(node) for node in device.nodes):
+            groups[device.name].append([device, device.count, []])
+            continue
         nodes = [group_of(node) for node in device.nodes]
         if device.is_mos and len(nodes) >= 4:
             nets = (nodes[1], nodes[3], frozenset((nodes[0], nodes[2])))
@@ -409,21 +413,17 @@ class Budget:
         return node
 
 
-def spread_capacitance(lumped, networked, rnodes):
+def spread_capacitance(lumped, weights):
     """Capacitors of the networked netlist: Magic's own are dropped, and every
     capacitor of the lumped netlist that touches a networked net is spread
-    over that net's nodes in proportion to the node capacitance extresist
-    found. Each coupling stays a coupling, once."""
-    members = defaultdict(dict)
-    for node, farads in rnodes.items():
-        net = group_of(node)
-        if net in networked:
-            members[net][node] = farads
+    over that net's nodes in proportion to their weights, the node
+    capacitance extresist found. Each coupling stays a coupling, once.
+    weights maps each networked net to {node: farads}."""
     totals = Counter()
     for a, b, farads in lumped.capacitors:
-        for net in {a, b} & set(networked):
+        for net in {a, b} & set(weights):
             totals[net] += farads
-    budgets = {net: Budget(members[net], totals[net]) for net in networked}
+    budgets = {net: Budget(nodes, totals[net]) for net, nodes in weights.items()}
 
     spread = []
     for a, b, farads in lumped.capacitors:
@@ -451,8 +451,14 @@ def with_networks(lumped, networked_flat, nets, rnodes):
     for node in networked_flat.nodes():
         if group_of(node) not in names:
             raise SimnetError(f"networked netlist node {node} belongs to no net of the lumped one")
+    # only nodes that the resistors join, so no capacitor is left floating
+    weights = defaultdict(dict)
+    for a, b, _ in networked_flat.resistors:
+        for node in (a, b):
+            if group_of(node) in got:
+                weights[group_of(node)][node] = rnodes.get(node, 0.0)
     result = Flat(networked_flat.cell, list(networked_flat.ports), networked_flat.devices,
-                  networked_flat.resistors, spread_capacitance(lumped, got, rnodes))
+                  networked_flat.resistors, spread_capacitance(lumped, weights))
     return result, missed
 
 
@@ -617,22 +623,24 @@ def net_map(ours, reference):
         if alias in theirs:
             mapped[alias] = net
 
-    own_devices = _merged(ours)
-    their_devices = _merged(reference)
-    for _ in range(100):
-        grown = False
-        for size, slots, count in their_devices:
-            if all(net in mapped for _, nets in slots
-                   for net in (nets if isinstance(nets, frozenset) else (nets,))):
-                continue
-            found = [pairs for own_size, own_slots, own_count in own_devices
-                     if (own_size, own_count, [kind for kind, _ in own_slots]) == (size, count, [k for k, _ in slots])
+    own_devices = defaultdict(list)
+    for size, slots, count in _merged(ours):
+        own_devices[(size, count, tuple(kind for kind, _ in slots))].append(slots)
+    open_devices = _merged(reference)
+    while open_devices:
+        known = len(mapped)
+        left = []
+        for size, slots, count in open_devices:
+            found = [pairs for own_slots in own_devices[(size, count, tuple(kind for kind, _ in slots))]
                      for pairs in [_extend(mapped, slots, own_slots)] if pairs is not None]
-            if len(found) == 1 and found[0]:
+            if len(found) == 1:
                 mapped.update(found[0])
-                grown = True
-        if not grown:
+            if not all(net in mapped for _, nets in slots
+                       for net in (nets if isinstance(nets, frozenset) else (nets,))):
+                left.append((size, slots, count))
+        if len(mapped) == known:
             break
+        open_devices = left
     return mapped
 
 

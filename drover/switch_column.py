@@ -15,7 +15,7 @@ from drover.primitives.gates import Gate2, gate_units
 from drover.primitives.guard_ring import NWELL_MARGIN
 from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Gate, MosRow, snap
-from drover.primitives.stack import (COLUMN, MERGE_GAP, OUTER, RISER, STACK_GAP, WELL_GAP, Riser, Tap, Unit,
+from drover.primitives.stack import (COLUMN, MERGE_GAP, RISER, STACK_GAP, WELL_GAP, Riser, Tap, Unit,
                                      bridge, column, draw_risers, place_risers, ring_tap, span_of, stack,
                                      strap_tap, track_tap, via)
 
@@ -236,19 +236,19 @@ class ColumnLayout:
 
     def arrange(self, rows, bottom):
         """Place the parts of each row side by side, each row above the
-        last, and centre each row between the margins it needs."""
+        last with its lowest ring at bottom for the first, and centre each
+        row between the margins it needs. A part of an nmos and a pmos
+        unit is stacked, any other pair lies side by side."""
         below = None
         for parts in rows:
             # parts side by side
             left = None
             for part in parts:
-                if len(part) == 2 and part[0].kind == "p" and part[1].kind == "n" and part[0].group.endswith("nmos"):
-                    stack(*part)
+                first, second = part
+                if first.group.endswith("nmos"):
+                    stack(first, second)
                 else:
-                    first, second = part
-                    fx1, fy1, fx2, _ = first.outer()
-                    sx1, sy1, _, _ = second.outer()
-                    second.move(fx2 + STACK_GAP - sx1, 0.0)
+                    second.move(first.outer()[2] + STACK_GAP - second.outer()[0], 0.0)
                 if left is not None:
                     x1 = span_of(part)[0]
                     for unit in part:
@@ -277,7 +277,7 @@ class ColumnLayout:
             dx = snap((low + high) / 2)
 
             # row in y: wells that would face each other keep nwell.2a
-            gap = ROW_GAP if below is None else STACK_GAP
+            gap = STACK_GAP
             if below is not None:
                 for unit in units:
                     for other in below:
@@ -286,8 +286,8 @@ class ColumnLayout:
                             ox1, _, ox2, _ = other.outer()
                             if ux1 + dx < ox2 + WELL_GAP and ox1 < ux2 + dx + WELL_GAP:
                                 gap = WELL_GAP
-            base = bottom if below is None else max(unit.outer()[3] for unit in below)
-            dy = snap(base + gap - min(unit.outer()[1] for unit in units))
+            base = bottom if below is None else snap(max(unit.outer()[3] for unit in below) + gap)
+            dy = snap(base - min(unit.outer()[1] for unit in units))
             for unit in units:
                 unit.move(dx, dy)
             below = units
@@ -312,7 +312,7 @@ class ColumnLayout:
         # rows
         units = self.units = self.make_units()
         rows = self.rows(units)
-        rows_top = self.arrange(rows, snap(line + ROW_GAP - STACK_GAP))
+        rows_top = self.arrange(rows, snap(line + ROW_GAP))
         for unit in units.values():
             ring = unit.draw(script)
             self.rings.append(ring)

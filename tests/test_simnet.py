@@ -7,7 +7,6 @@ import os
 import shutil
 import subprocess
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
@@ -142,6 +141,56 @@ def test_command_line_fails_on_a_missing_name(views, capsys):
 
 
 # ---------------------------------------------------------------------------
+# The OTA
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ota(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("simnet_ota")
+    subprocess.run(["make", "-s", "build/gds/ota.gds", "build/spice/ota.spice"], cwd=ROOT, check=True,
+                   capture_output=True)
+    gds = folder / "ota.gds"
+    schematic = folder / "ota.spice"
+    shutil.copy(ROOT / "build" / "gds" / "ota.gds", gds)
+    shutil.copy(ROOT / "build" / "spice" / "ota.spice", schematic)
+    done = subprocess.run(["signoff", "extract", "signoff/integrator.toml", "ota"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    reference = folder / "reference.spice"
+    shutil.copy(ROOT / "build" / "extracted" / "ota.spice", reference)
+    lumped = simnet.generate("ota", gds, schematic, folder / "lumped" / "ota.spice")
+    networked = simnet.generate("ota", gds, schematic, folder / "networked" / "ota.spice", ["OUTP", "VCM"])
+    return {"gds": gds, "schematic": schematic, "reference": simnet.read_flat_file(reference),
+            "lumped": lumped, "networked": networked}
+
+
+def test_ota_fingers_merged_within_the_count(ota):
+    result = ota["lumped"]
+    flat = simnet.read_flat_file(result.out)
+    ports, leaves = simnet.schematic_file(ota["schematic"], "ota")
+    assert result.devices < result.fingers
+    assert simnet.check_count(flat, leaves)[2] is None
+    assert simnet.check_devices(flat, result.out, ota["gds"], leaves) == []
+    assert simnet.check_names(flat, ["OUTP", "SUMP"], ports) == []
+
+
+def test_ota_every_net_mapped_and_coupling_kept(ota):
+    flat = simnet.read_flat_file(ota["lumped"].out)
+    mapped = simnet.net_map(flat, ota["reference"])
+    assert set(ota["reference"].nodes()) <= set(mapped)
+    compared, missing = simnet.check_couplings(flat, ota["reference"])
+    assert compared > 20
+    assert missing == []
+
+
+def test_ota_networks_keep_their_capacitance(ota):
+    flat = simnet.read_flat_file(ota["networked"].out)
+    rows = simnet.check_networks(flat, ota["reference"], ["OUTP", "VCM"])
+    assert [row[5] for row in rows] == ["ok", "ok"]
+    assert all(row[4] > 0 for row in rows)
+
+
+# ---------------------------------------------------------------------------
 # Unnetworked nets
 # ---------------------------------------------------------------------------
 
@@ -156,9 +205,24 @@ def test_unnetworked_net_refused_unless_allowed():
 def test_with_networks_names_the_net_left_lumped():
     lumped = small_flat([("A", "B", 1e-15), ("A", "C", 2e-15)])
     networked = small_flat([], resistors=[("A", "A.n1", 5.0)])
-    result, missed = simnet.with_networks(lumped, networked, ["A", "B"], {"A": 1e-18, "A.n1": 2e-18})
+    result, missed = simnet.with_networks(lumped, networked, ["A", "B"], {"A": 1e-18, "A.n1": 2e-18, "A.n9": 5e-18})
     assert missed == ["B"]
     assert sum(farads for _, _, farads in result.capacitors) == pytest.approx(3e-15)
+    assert {a for a, _, _ in result.capacitors} == {"A", "A.n1"}
+
+
+def test_network_without_node_capacitance_spread_evenly():
+    lumped = small_flat([("A", "B", 2e-15)])
+    networked = small_flat([], resistors=[("A", "A.n1", 5.0)])
+    result, _ = simnet.with_networks(lumped, networked, ["A"], {})
+    assert sorted(result.capacitors) == [("A", "B", 1e-15), ("A.n1", "B", 1e-15)]
+
+
+def test_networked_node_outside_the_lumped_nets_fails():
+    lumped = small_flat([("A", "B", 2e-15)])
+    networked = small_flat([], resistors=[("A", "Z.n1", 5.0)])
+    with pytest.raises(SimnetError, match="Z.n1"):
+        simnet.with_networks(lumped, networked, ["A"], {})
 
 
 # ---------------------------------------------------------------------------
@@ -394,6 +458,12 @@ def test_fingers_just_out_of_reach_kept(gates):
     assert [(device.nodes[1], device.count) for device in flat.devices] == [(gates[0], 1), (gates[1], 1)]
 
 
+def test_devices_off_the_networks_left_to_magic():
+    flat = small_flat([], devices=[finger("X0", "G"), finger("X1", "G")])
+    simnet.merge_across_networks(flat, {}, 10.0)
+    assert [device.name for device in flat.devices] == ["X0", "X1"]
+
+
 def test_fingers_on_other_nets_kept():
     flat = small_flat([], devices=[finger("X0", "G.n1"), finger("X1", "H.n1")])
     simnet.merge_across_networks(flat, {"G.n1": (0.0, 0.0), "H.n1": (0.0, 0.0)}, 10.0)
@@ -422,6 +492,8 @@ def test_garbled_netlist_fails():
         simnet.read_flat(".subckt a x\nQ1 x x x npn\n.ends\n")
     with pytest.raises(SimnetError, match="missing"):
         simnet.read_flat_file("/nonexistent/netlist.spice")
+    with pytest.raises(SimnetError, match=".option is not read"):
+        simnet.read_flat(".option scale=1e-6\n.subckt a x\nC1 x 0 1f\n.ends\n")
 
 
 def test_subnodes_grouped():
@@ -429,6 +501,18 @@ def test_subnodes_grouped():
     assert simnet.group_of("a_n4380_6342.t3") == "a_n4380_6342#"
     assert simnet.group_of("a_n4380_6342#") == "a_n4380_6342#"
     assert simnet.group_of("bp0") == "bp0"
+
+
+def test_nets_mapped_through_devices():
+    def nfet(name, drain, gate):
+        return Device(name, [drain, gate, "VSSA", "VSSA"], "sky130_fd_pr__nfet_01v8", [("w", "1"), ("l", "0.15")])
+
+    ours = small_flat([], devices=[nfet("X0", "a_10_10#", "g1"), nfet("X1", "a_20_20#", "g2")])
+    theirs = small_flat([], devices=[nfet("X0", "d2", "g2"), nfet("X1", "d1", "g1")])
+    assert simnet.net_map(ours, theirs) == {"g1": "g1", "g2": "g2", "VSSA": "VSSA", "A": "A", "B": "B",
+                                            "d1": "a_10_10#", "d2": "a_20_20#"}
+    alike = small_flat([], devices=[nfet("X0", "d2", "g1"), nfet("X1", "d1", "g1")])
+    assert "d1" not in simnet.net_map(ours, alike)
 
 
 def test_position_names_translated():
@@ -448,7 +532,7 @@ def test_budget_fills_the_largest_room_first(weights):
 
 def test_spread_keeps_every_coupling_once():
     lumped = small_flat([("A", "B", 3e-15), ("A", "C", 1e-15), ("B", "C", 2e-15)])
-    spread = simnet.spread_capacitance(lumped, ["A"], {"A": 0.0, "A.n1": 1e-18, "A.n2": 1e-18})
+    spread = simnet.spread_capacitance(lumped, {"A": {"A": 0.0, "A.n1": 1e-18, "A.n2": 1e-18}})
     by_pair = {}
     for a, b, farads in spread:
         key = frozenset((simnet.group_of(a), simnet.group_of(b)))

@@ -8,15 +8,17 @@ from io import StringIO
 import hdl21 as h
 import pytest
 
-from drover import tech
+from drover import switch_column, tech
 from drover.integrator import Integrator
 from drover.magic import MagicScript
 from drover.primitives.floor import find_shorts
 from drover.primitives.gates import Gate2
+from drover.primitives.guard_ring import WIDTH as RING_WIDTH
+from drover.primitives.guard_ring import GuardRing
 from drover.primitives.mos import DeviceError
-from drover.primitives.stack import RISER_GAP, RISER_PITCH, Riser, Tap, place_risers
+from drover.primitives.stack import RISER_GAP, RISER_PITCH, Riser, Tap, bridge, place_risers
 from drover.switch_column import (BOTTOM_BUSES, COLUMN_PITCH, EDGE, LOCAL, PORTS, TOP_BUSES, WELL_EDGE,
-                                  ElementColumn)
+                                  ColumnLayout, ElementColumn)
 from drover.testcells import CELLS
 
 ELEMENT = ("in_p", "in_n", "nand", "nor", "inv_hi", "inv_lo", "ref_p_hi", "ref_p_lo", "ref_n_hi", "ref_n_lo")
@@ -302,3 +304,28 @@ def test_overlapping_columns_show_shorts():
     script.place(first)
     script.place(second, dx=COLUMN_PITCH / 2)
     assert find_shorts(script)
+
+
+@pytest.mark.parametrize("pitch, fits", [(11.42, True), (11.415, False)])
+def test_the_widest_row_sets_the_least_pitch(monkeypatch, pitch, fits):
+    monkeypatch.setattr(switch_column, "COLUMN_PITCH", pitch)
+    drawn = ColumnLayout(ElementColumn(), "narrow", {net: net for net in PORTS + LOCAL}, set())
+    rows = drawn.rows(drawn.make_units())
+    if fits:
+        drawn.arrange(rows, 10.0)
+    else:
+        with pytest.raises(DeviceError, match="0.005 um too wide"):
+            drawn.arrange(rows, 10.0)
+
+
+def test_bridges_join_only_facing_rings_of_one_net():
+    script = MagicScript("bridges")
+    left, right = GuardRing("p", "VSSA", 0, 0, 2, 2), GuardRing("p", "VSSA", 3, 0, 5, 2)
+    bridge(script, left, right)
+    assert script.rects[-1].x1 == left.outer[2] - RING_WIDTH and script.rects[-1].x2 == right.outer[0] + RING_WIDTH
+    with pytest.raises(DeviceError, match="rings of VSSA and VDDA"):
+        bridge(script, left, GuardRing("n", "VDDA", 3, 0, 5, 2))
+    with pytest.raises(DeviceError, match="do not face"):
+        bridge(script, right, left)
+    with pytest.raises(DeviceError, match="do not face"):
+        bridge(script, left, GuardRing("p", "VSSA", 3, 5, 5, 7))

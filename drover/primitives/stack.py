@@ -2,7 +2,7 @@
 # stack.py: ringed blocks joined by metal3 risers
 # ============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from drover import tech
 from drover.magic import MagicScript

@@ -1,0 +1,261 @@
+.. ============================================================================
+.. simnet.rst: datasheet of the simulation netlist generator
+.. ============================================================================
+
+simnet: simulation netlist of a laid-out block
+==============================================
+
+The integrator is simulated on a netlist that the project extracts itself, because signoff's own netlists of a block that size do not simulate within the CI budget. ``drover.simnet`` runs Magic on the GDS, flat and in the default extraction style (the one signoff uses), with every coupling capacitor kept and the parallel fingers of each device merged into one instance. Resistor networks are added on the listed nets only. signoff reads the result through ``extracted = "build/sim/integrator.spice"`` and holds it to the schematic in LVS and to at least half of its own capacitance. The same run writes a variant without the networks, with ``_lumped`` before ``.spice``.
+
+1 Use
+-----
+
+``make sim`` writes ``build/sim/integrator.spice`` from ``build/gds/integrator.gds`` and the Hdl21 schematic ``build/spice/integrator.spice``. The rule is::
+
+    python -m drover.simnet integrator --gds build/gds/integrator.gds \
+        --schematic build/spice/integrator.spice --out build/sim/integrator.spice \
+        --networked ph1_n,ph1_p,ph1d_n,ph1d_p,ph2_n,ph2_p,ph2d_n,ph2d_p,VREFP,VREFN \
+        --names topp,topn,bp0,...,bp14,bn0,...,bn14,ph1_n,...,ph2d_p \
+        --merge-within 2
+
+The options are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--networked NET,...``
+     - Nets that get a resistor network. An unlabelled net is named as Magic names it (``a_n4380_6342#``).
+   * - ``--names NAME,...``
+     - Nets that must be in the netlist, such as the nets a bench probes
+   * - ``--lumped NET,...``
+     - Networked nets that may stay lumped when Magic writes no network for them. ``make sim SIM_LUMPED=...`` passes it.
+   * - ``--merge-within UM``
+     - Also merge fingers that differ only in their subnodes on a network, within UM um of each other (Section 3.3)
+   * - ``--reference FILE``
+     - signoff's c netlist of the cell, for checks (a) and (b) of Section 4
+
+The reference is written by ``signoff extract CONFIG CELL`` to ``build/extracted/CELL.spice``, a folder that every engineer shares, so it must be copied elsewhere at once. ``make sim SIM_REFERENCE=FILE`` passes it to the rule. The generator prints the device counts before and after merging, the resistor count and every check. When a check fails it exits with 1 and renames both netlists with ``.failed`` appended, so make runs it again. Magic's script, log and intermediate netlists stay in ``OUT.magic/`` beside the output.
+
+2 Extraction
+------------
+
+Magic runs in batch with the kit's ``sky130A.magicrc`` through ``drover.magic.run_magic``. A GDS whose top cell has subcells is flattened into a cell of the same name first. The commands are::
+
+    extract path .
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge none
+    ext2spice extresist off
+    ext2spice -o CELL_fingers.spice
+    ext2spice merge conservative
+    ext2spice -o CELL_lumped.spice
+    extresist tolerance 1
+    extresist threshold 1
+    extresist simplify on
+    extresist include NET              (once for each networked net)
+    extresist all
+    ext2spice extresist on
+    ext2spice -o CELL_networked.spice
+
+``ext2spice cthresh 0`` keeps every coupling, because Magic's default drops each capacitor of 2 fF or less and one track crossing is about 0.07 fF. ``merge conservative`` merges fingers whose terminals are equal, drain and source taken as interchangeable, and writes ``M=N`` on the merged device. The kit's mismatch term divides by the square root of l w mult, so the generator writes ``m=N mult=N``. Every MOS gets ``nf=1``, because the kit's model bins fail in ngspice with nf above 1, and a device that Magic writes with another nf stops the run. The subcircuit's ports are put in the schematic's order. A label made with ``label(..., port=False)`` names its net but is no port, so the cell keeps exactly the schematic's pins.
+
+3 Resistor networks
+-------------------
+
+3.1 Networked nets
+~~~~~~~~~~~~~~~~~~
+
+Without ``include`` Magic writes a network only where a net's lumped resistance exceeds that of the strongest device on it, so a net of a few ohms behind a 140 Ohm switch would stay lumped. ``extresist all`` with ``include`` forces a network on exactly the listed nets. In the integrator these are the eight buffered phase lines (ph1_n to ph2d_p), which carry name-only labels, and the VREFP and VREFN buses, which are ports. SUMP, SUMN, TOPP, TOPN, OUTP and OUTN stay lumped.
+
+A listed net with no resistor in Magic's output is named by the generator and stops the run, unless it is given in ``--lumped``. Such a net must then be named in this datasheet together with the reason. On the first integrator layout every listed net got its network, so no net is allowed to stay lumped. The networks are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Resistors
+     - Capacitance
+   * - ph1_n, ph1_p
+     - 162, 214
+     - 55.44 fF, 62.71 fF
+   * - ph1d_n, ph1d_p
+     - 112, 362
+     - 112.63 fF, 160.02 fF
+   * - ph2_n, ph2_p
+     - 162, 214
+     - 64.76 fF, 74.89 fF
+   * - ph2d_n, ph2d_p
+     - 154, 273
+     - 178.35 fF, 230.02 fF
+   * - VREFP, VREFN
+     - 337, 157
+     - 242.65 fF, 144.77 fF
+
+Each capacitance equals that of signoff's c netlist to the last digit printed.
+
+3.2 Capacitance on a networked net
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+extresist spreads the sum of a networked net's couplings over its subnodes as capacitors to the substrate. On an unlabelled net it removes the lumped node, and with it the couplings and the net's own capacitance to the substrate. On a labelled net it keeps the lumped node with all its capacitors, so the net comes out with about twice its capacitance. On the OTA, OUTP came out with 236.7 fF against 121.7 fF lumped, and the unlabelled tail net with 80.3 fF against 137.1 fF.
+
+The generator therefore takes no capacitor from Magic's networked netlist. Every capacitor of the lumped netlist that touches a networked net is placed on that net's subnodes instead, in proportion to the capacitance extresist gave each subnode, the largest free share first. A capacitor is split only where it is larger than the share left on a subnode. Each coupling thus stays a coupling to its own other net, and is counted once, and the net keeps its capacitance to the substrate. On the OTA the networked nets came out within 0.0001 % of signoff's c netlist.
+
+3.3 Devices on a network
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A network gives each finger its own terminal node, so Magic merges no finger that touches a networked net. ``--merge-within UM`` merges such fingers when they have equal model, size and nets and their subnodes lie within UM um of the first finger of the group. The merged device sits on that finger's subnodes. Devices on no network, the MIM units among them, are left as Magic wrote them. The next table gives the OTA at tt with OUTP, OUTN and VCM networked, from ``signoff sim`` with the netlist given as ``extracted``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - dc_gain_db
+     - gain_balance_db
+   * - Lumped, fingers merged
+     - 41
+     - 64.225
+     - 65.816
+   * - Networked, no further merging
+     - 215
+     - 64.085
+     - 65.759
+   * - ``--merge-within 2``
+     - 97
+     - 64.070
+     - 65.752
+   * - ``--merge-within 5``
+     - 70
+     - 64.042
+     - 65.739
+   * - ``--merge-within 10``
+     - 58
+     - 63.992
+     - 65.720
+   * - ``--merge-within 1000``
+     - 41
+     - 63.815
+     - 65.638
+
+The integrator needs this merge to pass check (e). Its networked netlist holds 1232 devices without it, 583 with ``--merge-within 2`` (the value ``make sim`` passes as ``SIM_MERGE``), 538 with 5 and 527 with 10, against a limit of 952.
+
+4 Checks
+--------
+
+The checks are functions of ``drover.simnet``, run by the generator and by ``tests/test_simnet.py``. They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - (a) Couplings
+     - Every coupling under 2 fF in signoff's c netlist, between nets that map onto this netlist, is present in it. At least one coupling must be compared.
+   * - (b) Networks
+     - Each networked net's total capacitance (the net and its subnodes, each coupling once) is within 1 % of signoff's, and the net holds at least one resistor unless it is listed in ``--lumped``
+   * - (c) Names
+     - Every name given (probed and networked nets) is a net of the netlist, and the ports equal the schematic's in order
+   * - (d) Age and sizes
+     - The netlist is not older than the GDS. For each model, w and l the summed m equals the schematic's, with shorted dummies left out on both sides as signoff's LVS does. Every MOS has nf=1 and every merged device mult equal to m.
+   * - (e) Count
+     - The netlist holds at most twice the schematic's device instances
+
+signoff names a net by the schematic where its match finds one, so nets are mapped before (a) and (b). A net of the same name maps to itself. A net Magic names by position (``a_n6112_21471#``) maps to signoff's name for that position (``net_n30_56_107_355``, in um). The rest are found through merged devices of equal model, size and count whose other nets are already mapped. On the OTA every one of the 28 nets was mapped this way.
+
+5 Results
+---------
+
+5.1 Integrator
+~~~~~~~~~~~~~~
+
+On the first integrator layout (build/gds/integrator.gds of 9.9 MB) the generator ran in 11.6 s and 130 MB. Magic merged the 2001 fingers into 524 devices, and the networked netlist holds 583 devices and 2147 resistors against 476 schematic instances. All 193 nets of signoff's c netlist were mapped, and the 1531 couplings under 2 fF among them are all present. signoff's lvs and pex passed with this netlist as ``extracted``.
+
+The next table gives the settle bench at tt (``signoff sim``, ``--samples 0``, two cores shared with other jobs) on both variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Networked
+     - Lumped
+   * - error_pct
+     - 0.0040158
+     - 0.0038282
+   * - step5, step7
+     - -0.5329, 0.5331
+     - -0.53288, 0.53311
+   * - supply_ma
+     - 0.84228
+     - 0.84261
+   * - vref_charge_pc
+     - 2.4837
+     - 2.4753
+   * - Run time
+     - 379 s
+     - 109 s
+
+5.2 OTA
+~~~~~~~
+
+The next table compares the OTA bench (``signoff sim``, ``--samples 0``) on signoff's finger netlist and on this netlist without networks. Times are wall times of the whole ``signoff sim`` run on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - signoff, tt
+     - simnet, tt
+     - signoff, ss
+     - simnet, ss
+   * - Devices
+     - 573
+     - 41
+     - 573
+     - 41
+   * - dc_gain_db
+     - 64.225
+     - 64.225
+     - 62.367
+     - 62.367
+   * - gain_balance_db
+     - 65.816
+     - 65.816
+     - 65.361
+     - 65.361
+   * - ugb_mhz
+     - 220.41
+     - 220.43
+     - 194.62
+     - 194.64
+   * - phase_margin_deg
+     - 84.721
+     - 84.751
+     - 84.796
+     - 84.831
+   * - supply_ma
+     - 0.71112
+     - 0.71112
+     - 0.71356
+     - 0.71356
+   * - Run time
+     - 13.6 s
+     - 5.2 s
+     - 9.4 s
+     - 4.6 s
+
+The generator takes 2 to 3 s on the OTA without networks and 3 to 4 s with five networked nets. signoff's lvs and pex passed on the OTA with this netlist as ``extracted``, both without networks and with OUTP, OUTN and VCM networked.
+
+6 Hazards
+---------
+
+- A flattened cell must be selected again (``select top cell``) before ``extresist all``, or Magic prints "Couldn't find def corresponding to box" and writes no network.
+- A port inside a subcell is lost when the GDS is flattened. The integrator is drawn as one flat cell, so its ports are in the top cell.
+- With Magic 8.3.629, extresist networked every listed net and printed no "Couldn't find wire", on the OTA (OUTP, OUTN, VCM, IBIAS and VDDA, all port labels) and on the integrator (eight name-only labels and two ports). That message is still looked for, and a net without a network is still refused as in Section 3.1.
+- A networked net loses the geometry of its couplings. Each coupling lands on the subnodes with the most free capacitance, which need not be the subnodes nearest the other net.

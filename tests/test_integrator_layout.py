@@ -1,0 +1,132 @@
+# ============================================================================
+# test_integrator_layout.py: integrator floorplan and simulation netlist
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from drover import simnet
+from drover.integrator import (BAND, ELEMENTS, LANDING, PORTS, STACK, SWITCH_X, TOP_EXIT, Integrator,
+                               IntegratorLayout)
+
+BUILD = ROOT / "build"
+GDS = BUILD / "gds" / "integrator.gds"
+SCHEMATIC = BUILD / "spice" / "integrator.spice"
+NETLIST = BUILD / "sim" / "integrator.spice"
+LUMPED = BUILD / "sim" / "integrator_lumped.spice"
+
+PHASES = ("ph1_n", "ph1_p", "ph1d_n", "ph1d_p", "ph2_n", "ph2_p", "ph2d_n", "ph2d_p")
+NETWORKED = PHASES + ("VREFP", "VREFN")
+PROBED = ("topp", "topn") + tuple(f"b{side}{i}" for side in "pn" for i in range(ELEMENTS)) + PHASES
+
+
+@pytest.fixture(scope="module")
+def layout():
+    drawn = IntegratorLayout(Integrator())
+    drawn.build()
+    return drawn
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    for path in (GDS, SCHEMATIC, NETLIST, LUMPED):
+        assert path.is_file(), f"{path} is missing: run make layout sim"
+    return simnet.read_flat_file(NETLIST)
+
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+def test_ports_are_the_schematics_in_order(layout):
+    assert layout.script.ports == list(PORTS)
+
+
+def test_probed_and_networked_names_are_labels_not_ports(layout):
+    names = [label.text for label in layout.script.labels if not label.port]
+    assert sorted(names) == sorted(PROBED)
+
+
+def test_risers_land_on_their_switches(layout):
+    for net, gap in TOP_EXIT.items():
+        assert layout.array.gap_x(gap) == pytest.approx(SWITCH_X + LANDING[net])
+    assert [layout.switch_net(name, "a") for name in STACK] == ["topn", "topp", "topn", "topp"]
+
+
+def test_band_lines_end_further_left_the_lower_they_run(layout):
+    columns = [layout.channel_x(index) for index in range(len(BAND))]
+    assert columns == sorted(columns)
+
+
+def test_every_transistor_group_has_a_ring_entry(layout):
+    # four switches of two groups, fifteen columns of sixteen, the OTA's
+    # blocks and the clock buffers' stages
+    names = list(layout.groups)
+    assert sum(name.startswith("top_") for name in names) == 8
+    assert sum(name.startswith("column") for name in names) == 16 * ELEMENTS
+    assert any(name.startswith("ota_") for name in names)
+    assert any(name.startswith("clocks_") for name in names)
+
+
+# ---------------------------------------------------------------------------
+# Simulation netlist
+# ---------------------------------------------------------------------------
+
+def test_simulation_netlist_keeps_names_and_ports(netlist):
+    ports, _ = simnet.schematic_file(SCHEMATIC, "integrator")
+    assert ports == list(PORTS)
+    assert simnet.check_names(netlist, PROBED + NETWORKED, ports) == []
+
+
+def test_simulation_netlist_sizes_equal_the_schematic(netlist):
+    _, leaves = simnet.schematic_file(SCHEMATIC, "integrator")
+    assert simnet.check_devices(netlist, NETLIST, GDS, leaves) == []
+    devices, instances, problem = simnet.check_count(netlist, leaves)
+    assert problem is None, problem
+    assert devices <= 2 * instances
+
+
+def test_every_networked_net_has_resistors(netlist):
+    networked = {simnet.group_of(node) for a, b, _ in netlist.resistors for node in (a, b)}
+    assert set(NETWORKED) <= networked
+
+
+def test_a_netlist_older_than_its_gds_fails(netlist, tmp_path):
+    _, leaves = simnet.schematic_file(SCHEMATIC, "integrator")
+    gds = tmp_path / "integrator.gds"
+    stale = tmp_path / "integrator.spice"
+    shutil.copy(NETLIST, stale)
+    shutil.copy(GDS, gds)
+    os.utime(stale, (1_000_000_000, 1_000_000_000))
+    problems = simnet.check_devices(netlist, stale, gds, leaves)
+    assert any("older" in problem for problem in problems), problems
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    """signoff's c netlist of the integrator, copied out of the shared build folder."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    done = subprocess.run(["signoff", "extract", "signoff/integrator.toml", "integrator"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    written = BUILD / "extracted" / "integrator.spice"
+    assert done.returncode == 0, done.stdout + done.stderr
+    copy = tmp_path_factory.mktemp("reference") / "integrator.spice"
+    shutil.copy(written, copy)
+    return simnet.read_flat_file(copy)
+
+
+def test_small_couplings_kept(netlist, reference):
+    compared, missing = simnet.check_couplings(netlist, reference)
+    assert compared > 100
+    assert missing == []
+
+
+def test_networked_capacitance_within_one_percent(netlist, reference):
+    rows = simnet.check_networks(netlist, reference, NETWORKED)
+    assert len(rows) == len(NETWORKED)
+    failed = [row for row in rows if row[-1] != "ok"]
+    assert failed == []
