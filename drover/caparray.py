@@ -8,7 +8,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from drover.magic import LayoutError, run_magic
+from drover.magic import LayoutError, write_gds
 from drover.netlist import NetlistError, check_models
 from drover.primitives.mim_array import MimArray, Site
 
@@ -76,13 +76,7 @@ def write_views(build, unit=10.0):
         h.netlist(array.schematic(), stream, fmt="spice")
     check_models(netlist.read_text(), MODELS, str(netlist))
 
-    script = build / "tcl" / "caparray.tcl"
-    gds = build / "gds" / "caparray.gds"
-    gds.unlink(missing_ok=True)
-    script.write_text(array.layout().tcl(build / "mag", gds))
-    run_magic(script, build / "logs" / "caparray.magic.log")
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise LayoutError(f"magic wrote no GDS at {gds}")
+    write_gds(array.layout(), build, "caparray")
     return array
 
 

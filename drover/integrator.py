@@ -1,5 +1,5 @@
 # ============================================================================
-# integrator.py: first integrator of the modulator, schematic
+# integrator.py: first integrator, schematic and flat layout
 # ============================================================================
 
 import argparse
@@ -9,22 +9,20 @@ from pathlib import Path
 import hdl21 as h
 
 from drover import caparray, tech
-from drover.magic import LayoutError, MagicScript, Rect, run_magic
-from drover.ota import OtaLayout
-from drover.primitives.block import write_groups
-from drover.primitives.floor import find_shorts
-from drover.primitives import route
-from drover.primitives.mos import snap
-from drover.switch_column import COLUMN_PITCH, ElementColumn
 from drover.clocks import ClockBuffers
+from drover.magic import LayoutError, MagicScript, Rect, write_gds
 from drover.netlist import NetlistError, check_models
 from drover.ota import MODELS as OTA_MODELS
-from drover.ota import Ota
+from drover.ota import Ota, OtaLayout
+from drover.primitives import route
+from drover.primitives.block import write_groups
 from drover.primitives.cmos_switch import TOP_PLATE
+from drover.primitives.floor import find_shorts
 from drover.primitives.gates import Gate2
+from drover.primitives.mos import DeviceError, model_name, snap
 from drover.switch_column import PORTS as ELEMENT_PORTS
-from drover.switch_column import SELECT_GATE, SELECT_INVERTER, add_element, element_devices
-from drover.primitives.mos import DeviceError, model_name
+from drover.switch_column import (COLUMN_PITCH, SELECT_GATE, SELECT_INVERTER, ElementColumn, add_element,
+                                  element_devices)
 
 ELEMENTS = caparray.ELEMENTS
 PORTS = (("VDDA", "VSSA", "INP", "INN", "VREFP", "VREFN", "VCM", "IBIAS", "PH1", "PH1D", "PH2", "PH2D")
@@ -596,14 +594,7 @@ def write_layout(build, integrator=None):
     for folder in ("mag", "gds", "tcl", "logs", "layout"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     layout = IntegratorLayout(integrator or Integrator())
-    script = layout.build()
-    gds = build / "gds" / "integrator.gds"
-    gds.unlink(missing_ok=True)
-    tcl = build / "tcl" / "integrator.tcl"
-    tcl.write_text(script.tcl(build / "mag", gds))
-    run_magic(tcl, build / "logs" / "integrator.magic.log")
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise LayoutError(f"magic wrote no GDS at {gds}")
+    gds = write_gds(layout.build(), build, "integrator")
     layout.write_groups(build / "layout" / "integrator.groups.json", gds)
     return layout
 

@@ -174,3 +174,20 @@ def run_magic(script, log_path, timeout=600):
         detail = "\n".join(errors[:10]) or f"exit code {done.returncode}"
         raise LayoutError(f"magic failed on {script} (log {log_path}):\n{detail}")
     return output
+
+
+def write_gds(script, build, name=None):
+    """Write the script's cell to build/gds/NAME.gds through Magic, with its
+    Tcl and log beside it, and fail unless a GDS came out."""
+    build = Path(build)
+    name = name or script.cell
+    for folder in ("mag", "gds", "tcl", "logs"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    gds = build / "gds" / f"{name}.gds"
+    gds.unlink(missing_ok=True)
+    tcl = build / "tcl" / f"{name}.tcl"
+    tcl.write_text(script.tcl(build / "mag", gds))
+    run_magic(tcl, build / "logs" / f"{name}.magic.log")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise LayoutError(f"magic wrote no GDS at {gds}")
+    return gds

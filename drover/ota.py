@@ -9,7 +9,7 @@ from pathlib import Path
 import hdl21 as h
 
 from drover import sizing, tech
-from drover.magic import LayoutError, MagicScript, run_magic
+from drover.magic import LayoutError, MagicScript, write_gds
 from drover.netlist import NetlistError, check_models
 from drover.primitives.block import (BAR_GAP_BELOW, PAD, RING_CLEARANCE, TRACK_GAP, Block, tracks_above,
                                      tracks_below, write_groups)
@@ -544,13 +544,7 @@ def write_layout(build, design=None):
         (build / folder).mkdir(parents=True, exist_ok=True)
     layout = OtaLayout(Ota(design))
     script = layout.build()
-    gds = build / "gds" / "ota.gds"
-    gds.unlink(missing_ok=True)
-    tcl = build / "tcl" / "ota.tcl"
-    tcl.write_text(script.tcl(build / "mag", gds))
-    run_magic(tcl, build / "logs" / "ota.magic.log")
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise LayoutError(f"magic wrote no GDS at {gds}")
+    gds = write_gds(script, build, "ota")
     groups = layout.groups()
     write_groups(build / "layout" / "ota.groups.json", "ota", gds,
                  {name: entry["boxes"] for name, entry in groups.items()},

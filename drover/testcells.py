@@ -10,7 +10,7 @@ from pathlib import Path
 import hdl21 as h
 
 from drover.clocks import ClockBuffers
-from drover.magic import LayoutError, MagicScript, run_magic
+from drover.magic import LayoutError, MagicScript, write_gds
 from drover.netlist import NetlistError, check_models
 from drover.primitives.block import BAR_GAP_BELOW, TRACK_GAP, Block, tracks_above, tracks_below
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, mirror_rows
@@ -364,13 +364,7 @@ def write_views(name, build):
     check_models(netlist.read_text(), MODELS, str(netlist))
 
     script, block, rings = cell.layout()
-    gds = build / "gds" / f"{name}.gds"
-    gds.unlink(missing_ok=True)
-    tcl = build / "tcl" / f"{name}.tcl"
-    tcl.write_text(script.tcl(build / "mag", gds))
-    run_magic(tcl, build / "logs" / f"{name}.magic.log")
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise LayoutError(f"magic wrote no GDS at {gds}")
+    gds = write_gds(script, build, name)
     block.write_groups(build / "layout" / f"{name}.groups.json", gds, rings)
     return script
 
