@@ -3,13 +3,11 @@
 # ============================================================================
 
 import json
-import os
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, klayout_python
 
 BUILDER = ROOT / "tests" / "cases" / "rings" / "build_rings.py"
 
@@ -17,14 +15,6 @@ INSIDE  = [0.0, 0.0, 2.0, 1.0]
 OUTSIDE = [5.0, 0.0, 6.0, 1.0]
 ACROSS  = [1.0, 0.0, 4.0, 1.0]    # over the hole edge and the ring
 PITCH   = 10.0                    # second ring of the two_rings cell
-
-
-def klayout_python():
-    for candidate in (os.environ.get("PYTHON_EXE"), shutil.which("python3")):
-        if candidate and subprocess.run([candidate, "-c", "import klayout.db"],
-                                        capture_output=True).returncode == 0:
-            return candidate
-    pytest.fail("neither $PYTHON_EXE nor python3 imports klayout.db")
 
 
 @pytest.fixture(scope="module")
