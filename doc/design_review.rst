@@ -27,7 +27,7 @@ The ten findings of the first review are given in the next table, in the order o
      - An nfet_01v8 of 10/0.15 um with its source at 0.9 V reads about 13.8 kOhm at ss, 85 C and 1.62 V (790 Ohm at tt), because its threshold with body effect (0.84 V) is above its 0.72 V of gate drive. NMOS switches would need about 700 um per side for 200 Ohm, and the settling budget held no switch term.
      - High
      - Both top-plate switches are lvt transmission gates sized at ss (about 70 + 70 um for 150 Ohm), and each switch is sized at its worst voltage at ss. Switch resistance enters the settling budget and switch capacitance enters Cp.
-     - ``tests/test_switch.py`` reads every switch at 0.4, 0.9 and 1.4 V at the three corners; the top-plate gate of lvt devices (16 x 5 um a side) reads 139.6 Ohm at ss at 0.9 V against 150 Ohm, and one finger fewer a side fails. The settle bench on the integrator's schematic gave 0.0022 % at ss (the integrator datasheet, Section 4). Not built yet: the settle bench on the extracted integrator (its layout).
+     - ``tests/test_switch.py`` reads every switch at 0.4, 0.9 and 1.4 V at the three corners; the top-plate gate of lvt devices (16 x 5 um a side) reads 139.6 Ohm at ss at 0.9 V against 150 Ohm, and one finger fewer a side fails. The settle bench on the integrator's schematic gave 0.0022 % at ss (the integrator datasheet, Section 4), and on the extracted integrator 0.0533 % at ss, which misses the row and stays open (the integrator datasheet, Section 5.1).
    * - 2
      - A PMOS input pair cannot be biased at 0.9 V.
      - A pfet_01v8 input device of 100/0.5 um at 225 uA needs its source at 1.97 V at ss, 2.04 V at tt and 2.13 V at ff, above VDDA at each corner. The flicker rule of the plan would still have picked PMOS (4.8 uV against 13.3 uV in band), while the tail node of an NMOS pair sits at only 0.16 to 0.19 V.
@@ -39,7 +39,7 @@ The ten findings of the first review are given in the next table, in the order o
      - When PH2D moves the bottom plates, the summing node jumps by about 0.6 of the 1.07 V step and the output first moves about 0.55 V the wrong way. The OTA then slews about 0.8 V at 0.45 mA into 2.6 pF (4.6 ns against the 2 ns budgeted), which cuts the slack from 9.5 ns to 7 ns before any switch term.
      - High
      - The budget counts the kick, slewing at 0.6 mA, the switch time constant and the switch capacitance. It closes at about 16 ns of the 23.5 ns phase at ss.
-     - The settle bench on the integrator's schematic: 0.0022 % at ss and 0.0012 % in the worst of 40 samples against 0.05 %, ``signoff run signoff/integrator.toml`` (the integrator datasheet, Section 4). Not built yet: the settle bench at ss on the extracted integrator, run once with the drawn switches and once with the schematic switches.
+     - The settle bench on the integrator's schematic: 0.0022 % at ss and 0.0012 % in the worst of 40 samples against 0.05 %, ``signoff run signoff/integrator.toml`` (the integrator datasheet, Section 4). On the extracted integrator the same bench reads 0.0533 % at ss and 0.0071 % in the worst of 40 samples (``signoff run signoff/integrator.toml``, the integrator datasheet, Section 5.1), so the settling row is open at ss. Not built yet: the run with the schematic switches in the extracted integrator, which would split the switches' share from the array's.
    * - 4
      - The settle bench drove the integrator out of its swing.
      - With +VREF held and y = 7, each cycle adds 0.53 V, and the outputs clip by the third cycle. The short and long runs then end at the same clipped level and error_pct reads about 0, a pass. The first PH2 also started from floating summing nodes, and the default reltol of ngspice allows about 1 mV against the 0.27 mV that 0.05 % of a step is.
@@ -81,7 +81,7 @@ The ten findings of the first review are given in the next table, in the order o
      - 129 bench runs at 30 s are 64.5 core-minutes, dwa_disabled reruns 40 loop samples (20 core-minutes), four faults rebuild and re-extract, and a 200-sample ladder Monte Carlo at 10 s of model loading each is 33 core-minutes. The total came to about 70 to 90 minutes against 60 minutes on 2 cores.
      - Medium
      - Each point has a ceiling (loop 15 s, ota 12 s, settle 40 s) and each bench runs one ngspice session. The ladder deck loads only the resistor models of the kit, the trnoise check uses per-cycle variance over a short run, and dwa_disabled is budgeted on a separate line.
-     - CI prints the wall time of each stage. Not built yet: step 3 of the order of work (the budget table redrawn from measured times and the first full run on 2 cores finishing under 55 minutes, once the integrator is extracted).
+     - CI prints the wall time of each stage. On the extracted integrator one settle point takes 385 s at ss against its 40 s ceiling (finding L1), so the job on two cores runs well over 55 minutes; the closing note of the run that landed the layout gives the stage times. Not built yet: the budget table redrawn from those times.
 
 2 Second review
 ---------------
@@ -177,7 +177,7 @@ The findings made while the integrator was being assembled are given in the next
      - The top-plate switches (to VCM in PH1, to the summing node in PH2) need the DAC top plates on a node of their own. With the top plates on the summing node, as the caparray drew them, the PH1 switch resets the summing node and the integrator keeps no state: a behavioural clocked integrator with ideal switches and amplifier gave the same output after two cycles as after one (ratio 1.000), where switched top plates gave 2.000.
      - High
      - The caparray has separate top nets, TOPP and TOPN for the DAC units and SUMP and SUMN for the Cf units. Each metal5 row bus is cut where its net changes, and every column keeps one bus of each side a row, so the tracks' crossings stay equal. The TOPP and TOPN buses are joined by metal4 lines in the gaps, one of each side beside every DAC unit, and the cap bench joins each top net to its summing node as PH2 does.
-     - ``tests/test_review_cases.py::test_top_plates_on_the_summing_node_lose_the_state`` and ``::test_switched_top_plates_integrate`` (behavioural decks). ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_every_column_has_one_bus_of_each_side_a_row``, ``::test_every_dac_unit_has_one_line_of_each_side_beside_it`` and ``::test_met4_links_short_nothing``. The caparray passes DRC and LVS with the new ports, and ``signoff sim signoff/integrator.toml cap`` gave a worse-side spread of 0.032 % at ff and 0.076 % over 40 samples (the caparray datasheet, Section 4). Not built yet: the integrator that wires the top-plate switches (step 3 of the order of work).
+     - ``tests/test_review_cases.py::test_top_plates_on_the_summing_node_lose_the_state`` and ``::test_switched_top_plates_integrate`` (behavioural decks). ``tests/test_caparray.py::test_tracks_equal_overlap_and_crossings``, ``::test_every_column_has_one_bus_of_each_side_a_row``, ``::test_every_dac_unit_has_one_line_of_each_side_beside_it`` and ``::test_met4_links_short_nothing``. The caparray passes DRC and LVS with the new ports, and ``signoff sim signoff/integrator.toml cap`` gave a worse-side spread of 0.032 % at ff and 0.076 % over 40 samples (the caparray datasheet, Section 4). The integrator's layout wires the four top-plate switches between TOPP, TOPN, VCM and the summing nodes, and matches its schematic in LVS (``signoff run signoff/integrator.toml``).
    * - I2
      - The ota bench counted the IBIAS current twice.
      - The bench hangs its 10 uA IBIAS source on VDDA and then added 10 uA to the VDDA current, so supply_ma read 0.721 mA at tt where the OTA draws 0.711 mA with IBIAS once. No row judges it, but the datasheet's supply figures and the integrator's supply cross-check lean on it.

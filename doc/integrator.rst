@@ -9,7 +9,7 @@ The first integrator is a fully differential switched-capacitor stage with one s
 
     dVout = a1 (Vin - (2 y - 15) / 15 VREF),   a1 = 15 Cu / Cf = 0.5,
 
-where y is the number of asserted D bits and VREF = VREFP - VREFN = 1 V. The cell is written by ``drover.integrator`` from the caparray, the OTA, the CMOS switches, the clock buffers and a reference select of the project's own gates. It exists as a schematic so far, and every figure below is a schematic figure.
+where y is the number of asserted D bits and VREF = VREFP - VREFN = 1 V. The cell is written by ``drover.integrator`` from the caparray, the OTA, the CMOS switches, the clock buffers and a reference select of the project's own gates, as a schematic and as one flat layout. Section 4 gives the schematic's figures and Section 5 the layout and its figures after extraction.
 
 1 Pins
 ------
@@ -147,9 +147,136 @@ The steps read 0.07 % under the equation at every corner, the loss of the finite
 
 The sampling error lies under the benches' resolution at every corner. The PH1 path at 1.4 V, where the swing ends, reads 318 Ohm at ss, so 23 ns of tracking with the 3.65 pF of Cs is about 20 time constants. The weak-input case of Section 6 shows that the reading moves when the path is too slow.
 
-One settle point took 39 to 42 s and one settle_edges point 52 to 67 s (Section 7).
+One settle point took 39 to 42 s and one settle_edges point 52 to 67 s on the schematic (Section 8).
 
-5 Cross-checks
+5 Layout
+--------
+
+The integrator is drawn in one flat cell of 271.68 x 260.53 um, 70 781 um2 (``signoff run signoff/integrator.toml``, figure integrator.area_um2), under the 80 000 um2 of the area row. It is clean in DRC (the kit's KLayout deck and Magic) and matches its schematic in LVS, and ``make check-rings`` finds every one of its 298 transistor groups inside a ring of its own net.
+
+.. image:: integrator_layout.png
+   :width: 560
+
+The caparray keeps its own frame at the origin, with the OTA to its right and the switch row below it. The blocks and their sizes are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Place
+   * - caparray
+     - 172.68 x 112.14
+     - Lower left corner at (0.36, 0)
+   * - OTA
+     - 85.04 x 134.07
+     - 7 um right of the array, bottom at -0.76 um
+   * - Top-plate switches
+     - 22.98 x 40.55, four stacked
+     - Over the array's right half, n gates on the left and p gates on the right
+   * - Switch row
+     - 174.0 x 72.79, fifteen element columns of 11.6 um
+     - 26.2 um under the array, centred on it
+   * - Clock buffers
+     - 44.53 x 47.55
+     - Right of the row's end, under the OTA
+
+Each element column holds both input switches, the four reference switches and the element's NAND, NOR and two inverters, every group in its own ring (the primitives datasheet, Section 9). The columns abut, so their buses of INP, INN, VREFP, VREFN, the four delayed phases, VDDA and VSSA run through the row. Each bottom-plate track leaves the array in metal2, turns on a metal3 track of its own in a 25 um channel and drops in metal4 onto its column, so no track crosses another on the same metal.
+
+TOPP and TOPN leave the array upward on the metal4 lines of gaps 11 and 10, which cross the same two SUMP and two SUMN buses of the upper Cf rows, and rise in metal5 onto the top-plate switches. SUMN runs across in metal5 from the array's right strap to the OTA's input pad and up its strap to its PH2 switch. SUMP rises from the array's left strap and runs in metal5 over the switches to its switch and down onto the OTA. OUTP and OUTN leave the array's bottom buses in metal5 for the OTA's output trunks, and VCM runs in metal4 from the OTA to the two PH1 switches.
+
+The four top-plate phase lines rise from the clock buffers in a metal3 channel beside the array and run along a band over it to the switches. A metal4 ribbon on VSSA, tied to the array's dummy ring, covers the band where the TOPP and TOPN risers and the SUMN strap pass over it, and a second one covers the p-gate lines where SUMN crosses them and the channel where SUMN crosses it, so no phase line runs under a summing or top-plate net without a grounded plate between. The delayed phases reach the row's clock buses down metal4 lanes between the row and the buffers.
+
+The pins are labelled on metal in the top cell, in the order of the subcircuit, as given in the next table. The inner nets that the benches probe or that carry resistor networks (topp, topn, bp0 to bp14, bn0 to bn14 and the eight buffered phase lines) carry labels that name the net and are no ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Metal
+     - Where
+   * - VDDA, VCM, OUTP
+     - metal3
+     - The OTA's left trunks
+   * - VSSA, IBIAS, OUTN
+     - metal3
+     - The OTA's right trunks
+   * - INP, INN, VREFP, VREFN
+     - metal3
+     - Left end of the row's buses
+   * - PH1, PH1D, PH2, PH2D
+     - metal3
+     - Right edge of the clock buffers
+   * - D0 to D14
+     - metal2
+     - Bottom edge of each element column
+   * - SUMP, SUMN
+     - metal5
+     - The array's left and right straps
+
+The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`` (Magic's ``lef write``) and passes signoff's lef check. The rebuilt check compares it with the one just built.
+
+5.1 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 583 devices against the schematic's 476 instances and 2147 resistors on the eight buffered phase lines and the two reference buses. The figures are given in the next table beside the schematic's of Section 4 (``signoff run signoff/integrator.toml`` on 2637265, and the run of Section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - error_pct, extracted (%)
+     - 0.0040
+     - 0.0533
+     - 0.0026
+     - 0.05
+   * - error_pct, schematic (%)
+     - 0.00066
+     - 0.0022
+     - 0.00004
+     - 0.05
+   * - supply_ma, extracted (mA)
+     - 0.842
+     - 0.833
+     - 0.847
+     - 1.5
+   * - vref_charge_pc, extracted (pC)
+     - 2.48
+     - 2.71
+     - 2.27
+     -
+   * - Judged steps, extracted (V)
+     - -0.5330, +0.5330
+     - -0.5328, +0.5330
+     - -0.5331, +0.5328
+     - +-0.5333 by the equation
+   * - edge_error_pct, extracted (%)
+     - 0.0068
+     - 0.0535
+     - 0.0026
+     - 0.05
+   * - sample_error_pct, extracted (%)
+     - 2e-5
+     - under 2e-5
+     - 4e-5
+     - 0.01
+   * - cm_error_mv, extracted (mV)
+     - 6.2
+     - 12.2
+     - 2.7
+     - 20
+
+Over the 40 mismatch samples at tt error_pct spans 0.0026 % (sample 19) to 0.0071 % (sample 29), supply_ma 0.804 to 0.866 mA and vref_charge_pc 2.476 to 2.492 pC. The supply, sampling, common-mode and mismatch rows are met after extraction. The settling and settling_edges rows are missed at ss, by 0.0033 % and 0.0035 %, and stay open in ``signoff/pending``. Without the resistor networks the same ss point reads 0.0495 % (``signoff sim`` on ``build/sim/integrator_lumped.spice``).
+
+The output of the settle bench at ss was read every few nanoseconds through the held PH2 of cycle 5, on the netlist without networks and on the schematic. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase. After extraction it falls with about 2.3 ns, and 10 ns into the phase the output still lies 60 mV behind the schematic's (-0.154 V against -0.214 V, out of a step to -0.249 V). The extraction adds the caparray's own couplings between SUMP and SUMN (224 fF) and between TOPP and TOPN (132 fF), which a differential step sees twice, the couplings of TOPP and TOPN to their DAC tracks, and about 0.6 pF on each output from the Cf bottom plates and the output buses, while the schematic's capacitors carry none of these. A stronger OTA or a caparray whose summing buses do not cross the other side's plates is needed to meet the row at ss.
+
+One settle point on the simulation netlist took 385 s at ss and one settle_edges point 515 s, each on a core of its own (``signoff sim ... --samples 0``), against the plan's ceilings of 40 s and 120 s. Without the networks the settle point took 71 s. The 43 settle points took most of the 3101 s of the spec check on six cores in the run above.
+
+6 Cross-checks
 --------------
 
 The cross-checks are tests in ``tests/test_integrator.py``, each a run of its own. Their figures are given in the next table, all at tt.
@@ -172,7 +299,7 @@ The cross-checks are tests in ``tests/test_integrator.py``, each a run of its ow
 
 The C of C V f is the gate capacitance that switches once a cycle, at 8.3 fF/um2 of gate and 0.5 fF/um of gate edge: every gate on a clock line, and of the reference select the gates on PH2D and one of each element's two select paths. The full-swing gate capacitance overstates the charge of a gate that spends part of the swing in cutoff, and the estimate reads 6 % high. supply_ma exceeds the static current and IBIAS by 78 uA, of which the buffers with their gate loads drew 65 uA at tt in their own bench (the primitives datasheet, Section 7).
 
-6 Planted cases
+7 Planted cases
 ---------------
 
 Each planted case is a patch under ``tests/cases/integrator`` that ``tests/test_integrator.py`` applies to a copy of the project before it builds the integrator's netlist and runs a bench on it at tt (ss for the weak input). The cases are given in the next table.
@@ -198,7 +325,7 @@ Each planted case is a patch under ``tests/cases/integrator`` that ``tests/test_
 
 The halved Cf and the swapped inputs read 100 %. The weak input switches read 0.0128 % of sampling error at ss, just past the 0.01 % row, which shows that the reading moves where the drawn switches leave it under the benches' resolution. With the 1 mV offset the output moved by -0.572 mV a cycle over five zero steps, and by -0.021 mV a cycle without it, so the offset accounts for 0.551 mV a cycle against the 0.5 mV of a1 x 1 mV. The excess is about the top plates' own capacitance: the charge lost each cycle is (Cs + Cp) times the offset, and 10 % means Cp of about 0.32 pF on each top-plate net.
 
-7 Run times
+8 Run times
 -----------
 
 The plan budgets 40 s a point for settle and 120 s for settle_edges. One settle point took 42.3 s of ngspice at tt and 38.6 s at ss, up to 6 % over, and one settle_edges point with its twin took 52 to 67 s of wall time in ``signoff sim`` at tt and ss, about half of its ceiling. The integrator's schematic holds about 350 kit-model instances, and a nanosecond of transient takes about 0.1 s of them at reltol 1e-5. In ``.ci/run`` on a clean clone of 4363a40 the sign-off stage took 530 s on eight cores, 434 s of it the spec check with the 43 points of each of the cap, ota and settle benches and the three of settle_edges, and the whole job 879 s.
