@@ -229,4 +229,4 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - signoff builds nothing and copies the clean build folder, so a fault that builds with ``make layout`` alone would be judged on the clean netlist.
      - Medium
      - Every fault entry that touches the caparray, the OTA or the integrator builds with ``make layout sim``, ``make sim`` depends on the GDS, and the netlist fails when it is older than the GDS or a device size differs from the schematic.
-     - ``tests/test_simnet.py::test_stale_netlist_fails``, ``::test_changed_device_size_fails`` and ``::test_changed_finger_count_fails``, ``tests/test_integrator_layout.py::test_a_netlist_older_than_its_gds_fails``, and the faults check of ``signoff run`` (plate_short fails the integrator's and the caparray's LVS).
+     - ``tests/test_simnet.py::test_stale_netlist_fails``, ``::test_changed_device_size_fails`` and ``::test_changed_finger_count_fails``, ``tests/test_integrator_layout.py::test_a_netlist_older_than_its_gds_fails``, and the faults check of ``signoff run``: plate_short fails the integrator's and the caparray's LVS, and with the same patch ``make sim`` refuses the netlist (plate_short_simnet), because the shorted unit takes topp into bp7. That fault builds with ``make layout`` alone for that reason.
