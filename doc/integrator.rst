@@ -214,7 +214,7 @@ The pins are labelled on metal in the top cell, in the order of the subcircuit, 
      - metal5
      - The array's left and right straps
 
-The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`` (Magic's ``lef write``) and passes signoff's lef check. The rebuilt check compares it with the one just built.
+The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`` with Magic's ``lef write -hide``, which gives each pin its labelled metal and covers the rest of every metal layer with an obstruction, so the abstract holds 309 lines instead of about 12 500. It passes signoff's lef check. The rebuilt check compares it with the one just built.
 
 5.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -232,7 +232,7 @@ def magic_script(cell, gds, lef, box):
         "snap internal",
         f"box {corners}",
         "property FIXED_BBOX [box values]",
-        f"lef write {{{Path(lef).resolve()}}}",
+        f"lef write {{{Path(lef).resolve()}}} -hide",
         "quit -noprompt",
         "",
     ])
