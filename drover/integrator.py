@@ -102,7 +102,7 @@ CLOCK_WIDTH  = 0.5
 CLOCK_PITCH  = 0.8
 BAND_Y       = 113.8                               # lowest clock line over the array
 CLOCK_TOP    = -5.0                                # top edge of the clock buffers
-CLOCK_CLEARANCE = 1.5
+CLOCK_CLEARANCE = 1.5                              # phase-line channel or lanes to the buffers
 JOG_FIRST    = 0.6
 FANOUT_FIRST = 1.0                                 # array bottom to the first bottom-plate track
 FANOUT_PITCH = 0.8
@@ -128,13 +128,10 @@ class IntegratorLayout:
     """The integrator in one flat cell. Shapes of each block are copied
     into one script at their place; wires and vias join them."""
 
-    def __init__(self, integrator, row=None, clocks=None):
+    def __init__(self, integrator):
         self.integrator = integrator
         self.script = MagicScript(integrator.name)
-        self.row = row
-        self.clocks = clocks
         self.groups = {}
-        self.names = {}
 
     # blocks ---------------------------------------------------------------
 
