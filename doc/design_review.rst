@@ -39,7 +39,7 @@ The ten findings of the first review are given in the next table, in the order o
      - When PH2D moves the bottom plates, the summing node jumps by about 0.6 of the 1.07 V step and the output first moves about 0.55 V the wrong way. The OTA then slews about 0.8 V at 0.45 mA into 2.6 pF (4.6 ns against the 2 ns budgeted), which cuts the slack from 9.5 ns to 7 ns before any switch term.
      - High
      - The budget counts the kick, slewing at 0.6 mA, the switch time constant and the switch capacitance. It closes at about 16 ns of the 23.5 ns phase at ss.
-     - The settle bench on the integrator's schematic: 0.0022 % at ss and 0.0012 % in the worst of 40 samples against 0.05 %, ``signoff run signoff/integrator.toml`` (the integrator datasheet, Section 4). On the extracted integrator the same bench reads 0.0533 % at ss and 0.0071 % in the worst of 40 samples (``signoff run signoff/integrator.toml``, the integrator datasheet, Section 5.1), so the settling row is open at ss. Not built yet: the run with the schematic switches in the extracted integrator, which would split the switches' share from the array's.
+     - The settle bench on the integrator's schematic: 0.0022 % at ss and 0.0012 % in the worst of 40 samples against 0.05 %, ``signoff run signoff/integrator.toml`` (the integrator datasheet, Section 4). On the extracted integrator the same bench reads 0.0533 % at ss and 0.0062 % in the worst of 40 samples (``.ci/run`` on a clean clone of 548754f, the integrator datasheet, Section 5.1), so the settling row is open at ss. Not built yet: the run with the schematic switches in the extracted integrator, which would split the switches' share from the array's.
    * - 4
      - The settle bench drove the integrator out of its swing.
      - With +VREF held and y = 7, each cycle adds 0.53 V, and the outputs clip by the third cycle. The short and long runs then end at the same clipped level and error_pct reads about 0, a pass. The first PH2 also started from floating summing nodes, and the default reltol of ngspice allows about 1 mV against the 0.27 mV that 0.05 % of a step is.
@@ -81,7 +81,7 @@ The ten findings of the first review are given in the next table, in the order o
      - 129 bench runs at 30 s are 64.5 core-minutes, dwa_disabled reruns 40 loop samples (20 core-minutes), four faults rebuild and re-extract, and a 200-sample ladder Monte Carlo at 10 s of model loading each is 33 core-minutes. The total came to about 70 to 90 minutes against 60 minutes on 2 cores.
      - Medium
      - Each point has a ceiling (loop 15 s, ota 12 s, settle 40 s) and each bench runs one ngspice session. The ladder deck loads only the resistor models of the kit, the trnoise check uses per-cycle variance over a short run, and dwa_disabled is budgeted on a separate line.
-     - CI prints the wall time of each stage. On the extracted integrator one settle point takes 385 s at ss against its 40 s ceiling (finding L1), so the job on two cores runs well over 55 minutes; the closing note of the run that landed the layout gives the stage times. Not built yet: the budget table redrawn from those times.
+     - CI prints the wall time of each stage. On the extracted integrator one settle point takes 385 s at ss against its 40 s ceiling (finding L1), and ``.ci/run`` on a clean clone of 2637265 pinned to two cores took 8730 s (install 57, build 84, test 366, sign-off 8223 s, of which spec 8010 and faults 212), far over 55 minutes. Not built yet: the budget table redrawn from those times.
 
 2 Second review
 ---------------
@@ -205,7 +205,7 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - The table priced settle at 40 s a point while the merged netlist read 72 s beside other jobs, priced pytest at 3 minutes while it ran 333 s, and left the netlist cross-check's settle runs out. Re-totalled, the job came to about 130 core-minutes, 65 minutes on two cores.
      - High
      - Per-point ceilings measured alone on one core on the merged integrator at ss, a settle bench of about 300 ns, pytest on two workers, the netlist cross-check on a short deck of one step, and the table redrawn from those runs.
-     - Not met yet. On the networked simulation netlist one settle point at ss took 385 s and one settle_edges point 515 s, each on a core of its own beside other jobs (``signoff sim ... --samples 0``), against ceilings of 40 s and 120 s; the same settle point without the resistor networks took 71 s. The stage times of ``.ci/run`` are in the closing note of the run that landed the layout. The short-deck cross-check and the redrawn table come with the extraction cross-checks (step 4 of the order of work).
+     - Not met yet. On the networked simulation netlist one settle point at ss took 385 s and one settle_edges point 515 s, each on a core of its own beside other jobs (``signoff sim ... --samples 0``), against ceilings of 40 s and 120 s; the same settle point without the resistor networks took 71 s. ``.ci/run`` on clean clones took 3178 s pinned to six cores (548754f, sign-off 2794 s) and 8730 s pinned to two (2637265, sign-off 8223 s). The short-deck cross-check and the redrawn table come with the extraction cross-checks (step 4 of the order of work).
    * - L2
      - Magic's default capacitance threshold hides the systematic weight spread.
      - ext2spice drops every capacitor of 2 fF or less unless told otherwise, and one track crossing is about 0.07 fF, so a track that picks up 1.9 fF beside SUMP would make a true spread of about 0.25 % while the netlist reads only the equal units.
