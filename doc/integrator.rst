@@ -272,7 +272,7 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
 
 Over the 40 mismatch samples at tt error_pct spans 0.0026 % (sample 36) to 0.0062 % (sample 30), supply_ma 0.807 to 0.868 mA and vref_charge_pc 2.476 to 2.492 pC. The supply, sampling, common-mode and mismatch rows are met after extraction. The settling and settling_edges rows are missed at ss, by 0.0033 % and 0.0035 %, and stay open in ``signoff/pending``. Without the resistor networks the same ss point reads 0.0495 % (``signoff sim`` on ``build/sim/integrator_lumped.spice``).
 
-The output of the settle bench at ss was read every few nanoseconds through the held PH2 of cycle 5, on the netlist without networks and on the schematic. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase. After extraction it falls with about 2.3 ns, and 10 ns into the phase the output still lies 60 mV behind the schematic's (-0.154 V against -0.214 V, out of a step to -0.249 V). The extraction adds the caparray's own couplings between SUMP and SUMN (224 fF) and between TOPP and TOPN (132 fF), which a differential step sees twice, the couplings of TOPP and TOPN to their DAC tracks, and about 0.6 pF on each output from the Cf bottom plates and the output buses, while the schematic's capacitors carry none of these. A stronger OTA or a caparray whose summing buses do not cross the other side's plates is needed to meet the row at ss.
+The output of the settle bench at ss was read every few nanoseconds through the held PH2 of cycle 5, on the netlist without networks and on the schematic. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase. After extraction it falls with about 2.3 ns, and 10 ns into the phase the output still lies 60 mV behind the schematic's (-0.154 V against -0.214 V, out of a step to -0.249 V). The extraction adds the caparray's own couplings between SUMP and SUMN (224 fF) and between TOPP and TOPN (132 fF), which a differential step sees twice, the couplings of TOPP and TOPN to their DAC tracks, and about 0.6 pF on each output from the Cf bottom plates and the output buses, while the schematic's capacitors carry none of these. A faster OTA or less capacitance on the summing and top-plate nets is needed to meet the row at ss.
 
 One settle point on the simulation netlist took 385 s at ss and one settle_edges point 515 s, each on a core of its own (``signoff sim ... --samples 0``), against the plan's ceilings of 40 s and 120 s. Without the networks the settle point took 71 s. The spec check took 2680 s on six cores and 8010 s on two (``.ci/run`` on clean clones of 548754f and 2637265, pinned with taskset), most of it the 43 settle points.
 
