@@ -6,7 +6,7 @@ from drover import tech
 from drover.clocks import FINGER_L, FINGER_W, OUTPUTS, PHASES, SUPPLIES, outputs
 from drover.magic import LayoutError, MagicScript, Rect
 from drover.primitives.block import write_groups
-from drover.primitives.floor import M2_PAD_X, M2_PAD_Y, TRUNK, VIA2, find_shorts
+from drover.primitives.floor import M2_PAD_X, M2_PAD_Y, TRUNK, VIA2, refuse_shorts
 from drover.primitives.guard_ring import NWELL_MARGIN, GuardRing
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.inverter import RING_GAP, Inverter
@@ -342,10 +342,7 @@ class ClockLayout:
             raise LayoutError(f"{self.script.cell}: shapes reach {self.script.bbox()} past the edges {self.bbox}")
         check_pins(self.pins, self.bbox)
         check_lines(self.script)
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:5])
-            raise DeviceError(f"{self.script.cell}: generator shorts: {text}")
+        refuse_shorts(self.script, self.script.cell)
         return self.script, self, dict(self.ring_of)
 
     @property

@@ -17,7 +17,7 @@ from drover.ota import Ota, OtaLayout
 from drover.primitives import route
 from drover.primitives.block import write_groups
 from drover.primitives.cmos_switch import TOP_PLATE
-from drover.primitives.floor import find_shorts
+from drover.primitives.floor import refuse_shorts
 from drover.primitives.gates import Gate2
 from drover.primitives.mos import DeviceError, model_name, snap
 from drover.switch_column import PORTS as ELEMENT_PORTS
@@ -574,10 +574,7 @@ class IntegratorLayout:
         self.switch_supplies()
         self.supplies()
         self.ports()
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {a.net}/{b.net} at ({a.x1}, {a.y1})" for layer, a, b in shorts[:6])
-            raise DeviceError(f"integrator: generator shorts: {text}")
+        refuse_shorts(self.script, "integrator", shown=6)
         return self.script
 
     def write_groups(self, path, gds):

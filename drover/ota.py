@@ -15,7 +15,7 @@ from drover.primitives.block import (BAR_GAP_BELOW, PAD, RING_CLEARANCE, TRACK_G
                                      tracks_below, write_groups)
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, aligned_mirror_rows
 from drover.primitives.diff_pair import DiffPair, pair_row
-from drover.primitives.floor import Floor, find_shorts
+from drover.primitives.floor import Floor, refuse_shorts
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.mos import (STRIPE, DeviceError, Gate, Mos, MosRow, island_rows, model_name, snap,
                                    source_row)
@@ -301,10 +301,7 @@ class OtaLayout:
                         self.floor.run_out(block, net)
             self.floor.tap_ring(ring)
         self.floor.draw_trunks(labels=LABELLED)
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {a.net}/{b.net} at ({a.x1}, {a.y1})" for layer, a, b in shorts[:5])
-            raise DeviceError(f"{ota.name}: generator shorts: {text}")
+        refuse_shorts(self.script, ota.name)
         return self.script
 
     def groups(self):

@@ -10,7 +10,7 @@ from drover import tech
 from drover.magic import MagicScript, Rect
 from drover.primitives.block import Block, tracks_above, tracks_below, write_groups
 from drover.primitives.cmos_switch import INPUT, REF_N, REF_P, switch_row
-from drover.primitives.floor import find_shorts
+from drover.primitives.floor import refuse_shorts
 from drover.primitives.gates import Gate2, gate_units
 from drover.primitives.guard_ring import NWELL_MARGIN
 from drover.primitives.inverter import Inverter
@@ -348,10 +348,7 @@ class ColumnLayout:
 
         self.route(units, straps, hop, line, top_hop)
         self.check_edges()
-        shorts = find_shorts(script)
-        if shorts:
-            text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:5])
-            raise DeviceError(f"{self.cell}: generator shorts: {text}")
+        refuse_shorts(script, self.cell)
         return script, self, dict(self.ring_of)
 
     def bus(self, net, y, size):
@@ -541,10 +538,7 @@ class ColumnRow:
                 low = pin.y1 if pin.y1 == 0.0 else snap(pin.y2 - BUS_FIRST)
                 self.script.label(net, "met2", snap(pin.x1 + dx), low, snap(pin.x2 + dx), snap(low + BUS_FIRST))
 
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:5])
-            raise DeviceError(f"{self.cell}: generator shorts: {text}")
+        refuse_shorts(self.script, self.cell)
         return self.script, self, dict(self.ring_of)
 
     def group_boxes(self):

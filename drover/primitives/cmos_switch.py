@@ -15,7 +15,7 @@ import hdl21 as h
 from drover.gmid import SweepError, corners, model_header, run_ngspice
 from drover.magic import MagicScript
 from drover.primitives.block import RING_CLEARANCE, Block, tracks_above, write_groups
-from drover.primitives.floor import find_shorts
+from drover.primitives.floor import refuse_shorts
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.mos import STRIPE, DeviceError, Gate, Mos, MosRow, snap
 
@@ -150,10 +150,7 @@ class SwitchLayout:
                 self.script.rect("met2", first.spans[net][0], snap(y - STRIPE / 2), second.spans[net][1],
                                  snap(y + STRIPE / 2), net)
 
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:5])
-            raise DeviceError(f"{self.cell}: generator shorts: {text}")
+        refuse_shorts(self.script, self.cell)
         return self.script, self, dict(self.ring_of)
 
     def group_boxes(self):

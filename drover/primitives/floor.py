@@ -141,3 +141,11 @@ def find_shorts(script, layers=SHORT_LAYERS, limit=20):
                         if len(found) >= limit:
                             return found
     return found
+
+
+def refuse_shorts(script, cell, shown=5):
+    """Fail when any two shapes of different nets touch."""
+    shorts = find_shorts(script)
+    if shorts:
+        text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:shown])
+        raise DeviceError(f"{cell}: generator shorts: {text}")

@@ -8,7 +8,7 @@ import hdl21 as h
 
 from drover.magic import MagicScript
 from drover.primitives.block import Block, tracks_above, tracks_below, write_groups
-from drover.primitives.floor import find_shorts
+from drover.primitives.floor import refuse_shorts
 from drover.primitives.guard_ring import WIDTH as RING_WIDTH
 from drover.primitives.mos import DeviceError, Gate, Mos, MosRow, snap
 from drover.primitives.stack import (OUTER, RISER, Riser, Unit, draw_risers, place_risers, span_of, stack,
@@ -177,10 +177,7 @@ class GateLayout:
                 sx1, sy1, _, sy2 = ring.sides()[0]
                 self.script.label(ring.net, "met1", sx1, sy1, snap(sx1 + RING_WIDTH), sy2)
 
-        shorts = find_shorts(self.script)
-        if shorts:
-            text = "; ".join(f"{layer} {one.net}/{two.net} at ({one.x1}, {one.y1})" for layer, one, two in shorts[:5])
-            raise DeviceError(f"{self.cell}: generator shorts: {text}")
+        refuse_shorts(self.script, self.cell)
         return self.script, self, dict(self.ring_of)
 
     def group_boxes(self):
