@@ -407,17 +407,17 @@ class Budget:
             if left <= value * 1e-9:
                 return pieces
 
-    def largest(self, value):
-        room, node = heapq.heappop(self.heap)
-        heapq.heappush(self.heap, (room + value, node))
-        return node
+    def largest(self):
+        """The node with the most room left, which keeps its room."""
+        return self.heap[0][1]
 
 
 def spread_capacitance(lumped, weights):
     """Capacitors of the networked netlist: Magic's own are dropped, and every
     capacitor of the lumped netlist that touches a networked net is spread
     over that net's nodes in proportion to their weights, the node
-    capacitance extresist found. Each coupling stays a coupling, once.
+    capacitance extresist found. Each coupling stays a coupling, once. A
+    coupling between two networked nets takes its share from both budgets.
     weights maps each networked net to {node: farads}."""
     totals = Counter()
     for a, b, farads in lumped.capacitors:
@@ -432,12 +432,15 @@ def spread_capacitance(lumped, weights):
             continue
         first, second = (a, b) if a in budgets else (b, a)
         if farads <= 0:
-            spread.append((budgets[first].largest(0.0),
-                           budgets[second].largest(0.0) if second in budgets else second, farads))
+            spread.append((budgets[first].largest(),
+                           budgets[second].largest() if second in budgets else second, farads))
             continue
         for node, piece in budgets[first].take(farads):
-            other = budgets[second].largest(-piece) if second in budgets else second
-            spread.append((node, other, piece))
+            if second not in budgets:
+                spread.append((node, second, piece))
+                continue
+            for other, share in budgets[second].take(piece):
+                spread.append((node, other, share))
     return spread
 
 

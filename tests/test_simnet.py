@@ -539,3 +539,27 @@ def test_spread_keeps_every_coupling_once():
         by_pair[key] = by_pair.get(key, 0.0) + farads
     assert by_pair == pytest.approx({frozenset("AB"): 3e-15, frozenset("AC"): 1e-15, frozenset("BC"): 2e-15})
     assert {a for a, b, _ in spread if "B" != a != "C"} <= {"A.n1", "A.n2"}
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_coupled_networks_keep_each_nodes_share(order):
+    # two networked nets joined by a coupling: every node ends with its
+    # extresist share of its own net's total, on both nets
+    first, second = order
+    lumped = small_flat([(first, second, 6e-15), ("A", "VSSA", 2e-15), ("B", "VSSA", 4e-15),
+                         ("A", "C", 4e-15)])
+    weights = {"A": {"A": 1e-18, "A.n1": 3e-18, "A.n2": 4e-18},
+               "B": {"B": 3e-18, "B.n1": 1e-18, "B.n2": 1e-18}}
+    totals = {"A": 12e-15, "B": 10e-15}
+    spread = simnet.spread_capacitance(lumped, weights)
+    on_node = {}
+    for a, b, farads in spread:
+        for node in {a, b}:
+            on_node[node] = on_node.get(node, 0.0) + farads
+    for net, nodes in weights.items():
+        share = totals[net] / sum(nodes.values())
+        for node, weight in nodes.items():
+            assert on_node[node] == pytest.approx(weight * share, rel=1e-6), node
+    coupled = sum(farads for a, b, farads in spread
+                  if {simnet.group_of(a), simnet.group_of(b)} == {"A", "B"})
+    assert coupled == pytest.approx(6e-15)
