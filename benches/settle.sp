@@ -51,10 +51,17 @@ vb2   b2    0  pulse(0 {vdd} {25.0n} {tr} {tr} {23.5n} {T})
 vb2d  b2d   0  pulse(0 {vdd} {25.5n} {tr} {tr} {23.5n} {T})
 vhw   hw    0  pulse(0 {vdd} {5 * T + 48.0n} {tr} {tr} {T - 22n} {2 * T})
 vhwd  hwd   0  pulse(0 {vdd} {5 * T + 48.5n} {tr} {tr} {T - 22n} {2 * T})
-bph1  ph1   0  v = min(v(b1), {vdd} - v(hw))
-bph1d ph1d  0  v = min(v(b1d), {vdd} - v(hw))
-bph2  ph2   0  v = max(v(b2), v(hw))
-bph2d ph2d  0  v = max(v(b2d), v(hwd))
+bph1  ph1s  0  v = min(v(b1), {vdd} - v(hw))
+bph1d ph1ds 0  v = min(v(b1d), {vdd} - v(hw))
+bph2  ph2s  0  v = max(v(b2), v(hw))
+bph2d ph2ds 0  v = max(v(b2d), v(hwd))
+
+* KLU stalls on a B-source that sets a net through min() or max() directly,
+* so each phase reaches its pin through 1 Ohm
+rph1  ph1s  ph1   1
+rph1d ph1ds ph1d  1
+rph2  ph2s  ph2   1
+rph2d ph2ds ph2d  1
 
 * inputs: +VREF/2 in cycle 0, then -VREF and +VREF in turn, changed in PH2
 vinp  inp   0  pwl(0 {vcm + 0.25} {T - 20n} {vcm + 0.25} {T - 20n + tr} {vrefn}
@@ -89,13 +96,14 @@ vd12  d12   0  0
 vd13  d13   0  0
 vd14  d14   0  0
 
-* A 400 ps ceiling on the step: halving it moved error_pct by 7.5e-5 % at
-* ss and supply_ma by 5e-5 mA, a hundredth of a tenth of their limits,
-* because the clock edges and the settling set the step below it.
-.options reltol=1e-5
+* A 400 ps ceiling on the step and reltol 1e-4 with KLU. Halving the ceiling
+* and tightening reltol tenfold each moved every figure by less than a tenth
+* of its target at ss and ff (the integrator datasheet, Section 3).
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
+save v(outp) v(outn) i(vdda) i(vrp)
 tran 10p 449n 0 400p
 let vout = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn)) / 2

@@ -68,10 +68,16 @@ vhwd  hwd   0  pwl(0 0 {3 * T + 48.5n} 0 {3 * T + 48.5n + tr} {vdd} {4 * T + 26.
 +                  {10 * T + 48.5n} 0 {10 * T + 48.5n + tr} {vdd} {11 * T + 26.5n} {vdd} {11 * T + 26.5n + tr} 0)
 vtw   tw    0  pulse(0 {vdd} {twin > 0 ? T + 23.0n : 1} {tr} {tr} {T - 22n} 1)
 vtwd  twd   0  pulse(0 {vdd} {twin > 0 ? T + 23.5n : 1} {tr} {tr} {T - 22n} 1)
-bph1  ph1   0  v = max(min(v(b1), {vdd} - v(hw)), v(tw))
-bph1d ph1d  0  v = max(min(v(b1d), {vdd} - v(hw)), v(twd))
-bph2  ph2   0  v = min(max(v(b2), v(hw)), {vdd} - v(tw))
-bph2d ph2d  0  v = min(max(v(b2d), v(hwd)), {vdd} - v(tw))
+bph1  ph1s  0  v = max(min(v(b1), {vdd} - v(hw)), v(tw))
+bph1d ph1ds 0  v = max(min(v(b1d), {vdd} - v(hw)), v(twd))
+bph2  ph2s  0  v = min(max(v(b2), v(hw)), {vdd} - v(tw))
+bph2d ph2ds 0  v = min(max(v(b2d), v(hwd)), {vdd} - v(tw))
+
+* each phase through 1 Ohm, for KLU, as in settle.sp
+rph1  ph1s  ph1   1
+rph1d ph1ds ph1d  1
+rph2  ph2s  ph2   1
+rph2d ph2ds ph2d  1
 
 * inputs, changed in the PH2 before their cycle; the twin keeps cycle 1's
 vinp  inp   0  pwl(0 {vrefn} {T - 20n} {vrefn} {T - 20n + tr} {vrefp}
@@ -122,11 +128,12 @@ vd13  d13   0  pwl(0 0 {later + 7 * T + 10n} 0 {later + 7 * T + 10n + tr} {vdd} 
 vd14  d14   0  pwl(0 0 {later + 7 * T + 10n} 0 {later + 7 * T + 10n + tr} {vdd} {later + 8 * T + 10n} {vdd}
 +                  {later + 8 * T + 10n + tr} 0)
 
-* the ceiling on the step is settle.sp's
-.options reltol=1e-5
+* the ceiling on the step, reltol and solver are settle.sp's
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 tran 10p 599n 0 400p
 let vout = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn)) / 2
@@ -212,6 +219,7 @@ set sample_step = "$&sample_step"
 * ---------------------------------------------------------------------------
 alterparam twin = 1
 reset
+save v(outp) v(outn)
 tran 10p 149n 0 400p
 let vout = v(outp) - v(outn)
 meas tran vtwin find vout at=148.5n
