@@ -103,15 +103,15 @@ def deck_run(folder, body, netlist=NETLIST):
 
 
 def cross_check_deck():
-    """The settle bench with two readings inside the held PH2 of cycle 5,
+    """The settle bench with two readings inside the held PH2 of cycle 4,
     8 and 12 ns after it starts, where the settling is linear."""
     text = (ROOT / "benches" / "settle.sp").read_text()
-    extra = """meas tran va find vout at=283n
-meas tran vb find vout at=287n
-let tau_ns = 4 / ln(abs(va - long5) / abs(vb - long5))
+    extra = """meas tran va find vout at=233n
+meas tran vb find vout at=237n
+let tau_ns = 4 / ln(abs(va - long4) / abs(vb - long4))
 print error_pct supply_ma tau_ns
 """
-    return text.replace("print error_pct supply_ma vref_charge_pc step5 step7 error5 error7\n", extra)
+    return text.replace("print error_pct supply_ma vref_charge_pc step4 step6 error4 error6\n", extra)
 
 
 def static_deck():
