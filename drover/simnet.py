@@ -708,6 +708,60 @@ def check_networks(ours, reference, nets, allowed_lumped=(), tolerance=CAPACITAN
     return rows
 
 
+def check_net_capacitance(ours, reference, tolerance=CAPACITANCE_TOLERANCE):
+    """Rows (reference net, own net, ours, reference, error, verdict) for
+    every net of the reference. A net that maps onto none of ours fails,
+    since its capacitance cannot be compared."""
+    mapped = net_map(ours, reference)
+    theirs_nets = {group_of(node) for node in reference.nodes()}
+    if not theirs_nets:
+        raise SimnetError("the reference holds no net; nothing to compare")
+    rows = []
+    for net in sorted(theirs_nets):
+        own_name = mapped.get(net)
+        theirs = net_capacitance(reference, net)
+        if own_name is None:
+            rows.append((net, None, None, theirs, None, "not mapped"))
+            continue
+        own = net_capacitance(ours, own_name)
+        if theirs > 0:
+            error = own / theirs - 1
+            verdict = "ok" if abs(error) <= tolerance else f"capacitance off by {100 * error:+.2f} %"
+        else:
+            error = None
+            verdict = "ok" if own == 0 else f"{own * 1e15:.4g} fF where the reference has none"
+        rows.append((net, own_name, own, theirs, error, verdict))
+    return rows
+
+
+def check_fingers(ours, reference):
+    """Problems: a model and size whose summed m differs from the reference's
+    count of fingers."""
+    own = device_sizes(device.size() + (device.count,) for device in ours.devices)
+    theirs = device_sizes(device.size() + (device.count,) for device in reference.devices)
+    if not theirs:
+        return ["the reference holds no device"]
+    problems = []
+    for size in sorted(set(own) | set(theirs), key=str):
+        if own[size] != theirs[size]:
+            model, w, l = size
+            problems.append(f"{model} w={w} l={l}: m {own[size]} in the netlist, {theirs[size]} fingers "
+                            f"in the reference")
+    return problems
+
+
+def compare_extraction(ours, reference, tolerance=CAPACITANCE_TOLERANCE):
+    """(capacitance rows, problems) of a merged netlist against signoff's
+    finger netlist of the same GDS."""
+    rows = check_net_capacitance(ours, reference, tolerance)
+    problems = [f"{net}: {verdict}" for net, _, _, _, _, verdict in rows if verdict != "ok"]
+    return rows, problems + check_fingers(ours, reference)
+
+
+def compare_files(netlist, reference, tolerance=CAPACITANCE_TOLERANCE):
+    return compare_extraction(read_flat_file(netlist), read_flat_file(reference), tolerance)
+
+
 def check_names(flat, names, schematic_ports):
     """Problems: names missing from the netlist, and ports unlike the schematic's."""
     nodes = {group_of(node) for node in flat.nodes()}

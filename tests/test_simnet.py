@@ -153,11 +153,8 @@ def ota(tmp_path_factory):
     schematic = folder / "ota.spice"
     shutil.copy(ROOT / "build" / "gds" / "ota.gds", gds)
     shutil.copy(ROOT / "build" / "spice" / "ota.spice", schematic)
-    done = subprocess.run(["signoff", "extract", "signoff/integrator.toml", "ota"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    reference = folder / "reference.spice"
-    shutil.copy(ROOT / "build" / "extracted" / "ota.spice", reference)
+    # integrator.toml names the OTA's own netlist, which signoff extract would hand back
+    reference = reference_of(folder, gds, schematic, "ota")
     lumped = simnet.generate("ota", gds, schematic, folder / "lumped" / "ota.spice")
     networked = simnet.generate("ota", gds, schematic, folder / "networked" / "ota.spice", ["OUTP", "VCM"])
     return {"gds": gds, "schematic": schematic, "reference": simnet.read_flat_file(reference),
@@ -430,6 +427,84 @@ def test_device_count_of_empty_schematic_fails():
 def test_fixture_count_within_limit(views, ours):
     _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
     assert simnet.check_count(ours, leaves) == (4, 4, None)
+
+
+# ---------------------------------------------------------------------------
+# (f) merged netlist against signoff's fingers
+# ---------------------------------------------------------------------------
+
+def mos(name, count, w="1"):
+    parameters = [("w", w), ("l", "0.15")] + ([("m", str(count)), ("mult", str(count))] if count > 1 else [])
+    return Device(name, ["A", "B", "C", "C"], "sky130_fd_pr__nfet_01v8", parameters)
+
+
+def fingers_of(count, w="1"):
+    return [mos(f"X{index}", 1, w) for index in range(count)]
+
+
+@pytest.mark.parametrize("scale, verdict", [(1.0099, "ok"), (1.0101, "capacitance off by +1.01 %"),
+                                            (0.9901, "ok"), (0.9899, "capacitance off by -1.01 %")])
+def test_net_capacitance_limit_both_sides(scale, verdict):
+    theirs = small_flat([("A", "B", 1e-15), ("A", "C", 3e-15)], devices=fingers_of(2))
+    ours = small_flat([("A", "B", scale * 1e-15), ("A", "C", scale * 3e-15)], devices=[mos("X0", 2)])
+    rows = {row[0]: row for row in simnet.check_net_capacitance(ours, theirs)}
+    assert rows["A"][5] == verdict
+    assert rows["A"][1] == "A"
+
+
+@pytest.mark.parametrize("ours_larger", [True, False])
+def test_larger_and_smaller_nets_each_judged(ours_larger):
+    theirs = small_flat([("A", "C", 1e-15), ("B", "C", 2e-15)], devices=fingers_of(2))
+    pair = [("A", "C", 1.05e-15), ("B", "C", 1.9e-15)] if ours_larger else [("A", "C", 0.95e-15), ("B", "C", 2.1e-15)]
+    _, problems = simnet.compare_extraction(small_flat(pair, devices=[mos("X0", 2)]), theirs)
+    signs = ("+5.00", "-5.00") if ours_larger else ("-5.00", "+5.00")
+    assert f"A: capacitance off by {signs[0]} %" in problems
+    assert f"B: capacitance off by {signs[1]} %" in problems
+
+
+def test_capacitance_where_the_reference_has_none_fails():
+    theirs = small_flat([("A", "B", 1e-15)], devices=fingers_of(2))
+    ours = small_flat([("A", "B", 1e-15), ("C", "VSUBS", 1e-16)], devices=[mos("X0", 2)])
+    rows = {row[0]: row[5] for row in simnet.check_net_capacitance(ours, theirs)}
+    assert rows["A"] == "ok"
+    assert rows["C"] == "0.1 fF where the reference has none"
+
+
+def test_unmapped_net_fails():
+    theirs = small_flat([("A", "D", 1e-15)], devices=fingers_of(2))
+    ours = small_flat([("A", "E", 1e-15)], devices=[mos("X0", 2)])
+    rows = {row[0]: row[5] for row in simnet.check_net_capacitance(ours, theirs)}
+    assert rows["D"] == "not mapped"
+
+
+@pytest.mark.parametrize("merged, problem", [
+    ([mos("X0", 3), mos("X1", 1, "2")], None),
+    ([mos("X0", 2), mos("X1", 1, "2")], "w=1.0 l=0.15: m 2 in the netlist, 3 fingers"),
+    ([mos("X0", 4), mos("X1", 1, "2")], "w=1.0 l=0.15: m 4 in the netlist, 3 fingers"),
+    ([mos("X0", 3)], "w=2.0 l=0.15: m 0 in the netlist, 1 fingers"),
+])
+def test_summed_m_equals_the_fingers(merged, problem):
+    theirs = small_flat([], devices=fingers_of(3) + fingers_of(1, "2"))
+    problems = simnet.check_fingers(small_flat([], devices=merged), theirs)
+    assert problems == ([] if problem is None else [f"sky130_fd_pr__nfet_01v8 {problem} in the reference"])
+
+
+def test_reference_without_devices_fails():
+    assert simnet.check_fingers(small_flat([], devices=[mos("X0", 2)]), small_flat([])) == \
+        ["the reference holds no device"]
+
+
+def test_comparison_of_missing_or_garbled_files_fails(tmp_path):
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt cell A B\nC1 A B 1f\n.ends\n")
+    with pytest.raises(SimnetError, match="missing"):
+        simnet.compare_files(tmp_path / "none.spice", good)
+    with pytest.raises(SimnetError, match="missing"):
+        simnet.compare_files(good, tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt cell A B\nC1 A B\n.ends\n")
+    with pytest.raises(SimnetError, match="has no value"):
+        simnet.compare_files(garbled, good)
 
 
 # ---------------------------------------------------------------------------
