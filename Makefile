@@ -90,13 +90,17 @@ SIM_LUMPED ?=
 SIM_MERGE  := 2
 SIM_REFERENCE ?=
 
-sim: $(BUILD)/sim/integrator.spice
+sim: $(BUILD)/sim/integrator.spice $(BUILD)/sim/ota.spice
 
 $(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integrator.spice drover/simnet.py | $(VENV)/.done
 	$(PYTHON) -m drover.simnet integrator --gds $< --schematic $(BUILD)/spice/integrator.spice --out $@ \
 	    --networked $(subst $(SPACE),$(COMMA),$(NETWORKED)) --names $(subst $(SPACE),$(COMMA),$(SIM_NAMES)) \
 	    --merge-within $(SIM_MERGE) $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED)) \
 	    $(if $(SIM_REFERENCE),--reference $(SIM_REFERENCE))
+
+# OTA, lumped with its fingers merged
+$(BUILD)/sim/ota.spice: $(BUILD)/gds/ota.gds $(BUILD)/spice/ota.spice drover/simnet.py | $(VENV)/.done
+	$(PYTHON) -m drover.simnet ota --gds $< --schematic $(BUILD)/spice/ota.spice --out $@
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests
