@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import signoff_extraction
 from drover.magic import MagicScript
 from drover.ota import PORTS, Ota, OtaLayout
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, aligned_mirror_rows
@@ -18,7 +19,6 @@ from drover.primitives.wiring import estimate
 from drover.prelayout import CompareError, bench_deck, parse_figures, run
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/integrator.toml"
 
 
 # ---------------------------------------------------------------------------
@@ -232,11 +232,9 @@ def extracted_wiring(path):
 
 
 @pytest.fixture(scope="module")
-def magic_wiring():
+def magic_wiring(tmp_path_factory):
     subprocess.run(["make", "-s", "build/gds/ota.gds"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", CONFIG, "ota"], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return extracted_wiring(ROOT / "build" / "extracted" / "ota.spice")
+    return extracted_wiring(signoff_extraction("ota", tmp_path_factory.mktemp("ota_wiring")))
 
 
 def test_estimate_follows_magic(ota_wiring, magic_wiring):

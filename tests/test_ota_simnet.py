@@ -2,13 +2,11 @@
 # test_ota_simnet.py: OTA simulation netlist against signoff's extraction
 # ============================================================================
 
-import shutil
-import subprocess
 from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, signoff_extraction
 from drover import simnet
 from drover.ota import PORTS
 
@@ -28,26 +26,7 @@ def netlist():
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
     """signoff's c netlist of the OTA, one device a finger."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("ota_reference")
-
-    # The project's config names build/sim/ota.spice as extracted, and
-    # signoff extract would then hand back that netlist, so a config of the
-    # bare cell is written instead.
-    config = folder / "reference.toml"
-    config.write_text(
-        f'include = "{ROOT / "signoff" / "integrator.limits.toml"}"\n'
-        f'name = "ota_reference"\n\n[library]\n'
-        f'cells = ["ota"]\n'
-        f'layout = "{GDS.parent}/{{cell}}.gds"\n'
-        f'schematic = "{SCHEMATIC.parent}/{{cell}}.spice"\n'
-        f'parasitics = "c"\n')
-    done = subprocess.run(["signoff", "extract", str(config), "ota", "--to", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    written = folder / "ota.spice"
-    assert written.read_text().startswith("* ota, extracted by Magic"), "not signoff's own extraction"
-    return simnet.read_flat(written.read_text(), str(written))
+    return simnet.read_flat_file(signoff_extraction("ota", tmp_path_factory.mktemp("ota_reference")))
 
 
 # ---------------------------------------------------------------------------
