@@ -563,4 +563,95 @@ The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt i
 
 The layout figures of Sections 6 to 8 come from the tree of the commit that finished the OTA's layout (4363a40 and later draw the same cell): ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN in 158 s on eight cores, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``. The same gains came out of ``.ci/run`` on a clean clone of 4363a40.
 
-The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench takes 14.6 to 16.7 s a point on the extracted netlist, above the 12 s that the plan budgets.
+The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench took 14.6 to 16.7 s a point on signoff's finger netlist, which Section 11 replaces with a merged netlist of about 1.1 s a point.
+
+11 Simulation netlist
+---------------------
+
+The OTA is simulated on its own merged netlist, ``build/sim/ota.spice``, which ``make sim`` writes with ``python -m drover.simnet ota`` from ``build/gds/ota.gds`` and ``build/spice/ota.spice``. It carries no resistor network. Magic merges the 573 devices of the extraction (one per finger) into 41, each with mult equal to m and nf=1, and the ports follow the schematic's order. ``signoff/integrator.toml`` names it as the OTA's ``extracted``, so signoff holds it to the schematic in LVS and simulates it in place of its own finger netlist. Any rebuild of the GDS, the input_pair_halved_gain fault's ``make layout sim`` among them, writes it again.
+
+``tests/test_ota_simnet.py`` compares it with signoff's finger netlist of the same GDS. The total capacitance of each of the 28 nets of that netlist must be within 1 % after the nets are mapped (``simnet.net_map``), and for each model and size the summed m must equal the reference's count of fingers. On the current layout every net agrees to the last digit printed and every size to the finger. The same test fails a copy with one merged device short of one finger and a copy with the capacitors of OUTP removed.
+
+The ota bench gave the figures of the next table on both netlists (``signoff sim signoff/integrator.toml ota --corner CORNER --samples 0``, and the same command on a copy of the configuration without the ``extracted`` line). Figures that agree to every printed digit are given once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dc_gain_db, gain_plus_db, gain_minus_db (dB)
+     - 64.2251
+     - 62.3672
+     - 64.3920
+   * - gain_balance_db (dB)
+     - 65.8156
+     - 65.3607
+     - 65.3043
+   * - ugb_mhz, merged (MHz)
+     - 220.432
+     - 194.638
+     - 254.402
+   * - ugb_mhz, fingers (MHz)
+     - 220.410
+     - 194.616
+     - 254.379
+   * - phase_margin_deg, merged (deg)
+     - 84.751
+     - 84.831
+     - 84.657
+   * - phase_margin_deg, fingers (deg)
+     - 84.721
+     - 84.796
+     - 84.632
+   * - cm_error_mv, merged (mV)
+     - 3.3141
+     - 4.1200
+     - 2.7535
+   * - cm_error_mv, fingers (mV)
+     - 3.3141
+     - 4.1201
+     - 2.7535
+   * - supply_ma (mA)
+     - 0.711121
+     - 0.713558
+     - 0.704048
+   * - noise_inband_uv (uV)
+     - 4.94185
+     - 5.71384
+     - 4.13730
+   * - noise_thermal_nv, merged (nV/rtHz)
+     - 3.91723
+     - 4.65122
+     - 3.11970
+   * - noise_thermal_nv, fingers (nV/rtHz)
+     - 3.91723
+     - 4.65122
+     - 3.11971
+   * - noise_flicker_uv (uV)
+     - 3.85238
+     - 4.37493
+     - 3.32270
+
+The merged netlist reads the UGB 0.02 MHz higher and the phase margin 0.03 degree higher at every corner. Every other figure agrees within one unit of its last printed digit.
+
+One bench point at ss was timed with ngspice alone on one core, five runs after one warm-up, on the deck and cell netlist that ``signoff sim`` wrote, with the other cores busy. The medians are given in the next table, beside the cap bench for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Wall time
+     - Ceiling
+   * - ota, merged netlist
+     - 1.08 s
+     - 7.5 s
+   * - ota, finger netlist
+     - 14.1 s
+     - 7.5 s
+   * - cap, on the caparray
+     - 0.49 s
+     - 3 s
+
+The ota bench was left as it was, because the merged point is far below its ceiling.
