@@ -568,7 +568,7 @@ The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) lea
 11 Simulation netlist
 ---------------------
 
-The OTA is simulated on its own merged netlist, ``build/sim/ota.spice``, which ``make sim`` writes with ``python -m drover.simnet ota`` from ``build/gds/ota.gds`` and ``build/spice/ota.spice``. It carries no resistor network. Magic merges the 573 devices of the extraction (571 MOS fingers and two resistors) into 41, each with mult equal to m and nf=1, and the ports follow the schematic's order. ``signoff/integrator.toml`` names it as the OTA's ``extracted``, so signoff holds it to the schematic in LVS and simulates it in place of its own finger netlist. Any rebuild of the GDS, the input_pair_halved_gain fault's ``make layout sim`` among them, writes it again. On a copy with that patch, ``make layout sim`` wrote it from 557 fingers, and the ota bench read a least gain of 61.56 dB at ss on it, as Section 8 gives for the finger netlist.
+The OTA is simulated on its own merged netlist, ``build/sim/ota.spice``, which ``make sim`` writes with ``python -m drover.simnet ota`` from ``build/gds/ota.gds`` and ``build/spice/ota.spice``. It carries no resistor network. Magic merges the 573 devices of the extraction (571 MOS fingers and two resistors) into 41, each merged device with mult equal to m and every MOS with nf=1, and the ports follow the schematic's order. ``signoff/integrator.toml`` names it as the OTA's ``extracted``, so signoff holds it to the schematic in LVS and simulates it in place of its own finger netlist. Any rebuild of the GDS, the input_pair_halved_gain fault's ``make layout sim`` among them, writes it again. On a copy with that patch, ``make layout sim`` wrote it from 557 devices, and the ota bench read a least gain of 61.56 dB at ss on it, as Section 8 gives for the finger netlist.
 
 ``tests/test_ota_simnet.py`` compares it with signoff's finger netlist of the same GDS. The total capacitance of each of the 28 nets of that netlist must be within 1 % after the nets are mapped (``simnet.net_map``), and for each model and size the summed m must equal the reference's count of fingers. On the current layout every net agrees to the last digit printed and every size to the finger. The same test fails a copy with one merged device short of one finger and a copy with the capacitors of OUTP removed.
 
