@@ -239,7 +239,7 @@ def magic_wiring(tmp_path_factory):
 
 def test_estimate_follows_magic(ota_wiring, magic_wiring):
     for net, tolerance in COMPARED.items():
-        assert ota_wiring[net] == pytest.approx(magic_wiring[net], rel=tolerance), net
+        assert ota_wiring[net] == pytest.approx(magic_wiring[net], rel=tolerance, abs=0), net
 
 
 # ---------------------------------------------------------------------------
