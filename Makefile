@@ -93,7 +93,8 @@ SIM_REFERENCE ?=
 sim: $(BUILD)/sim/integrator.spice
 
 $(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integrator.spice drover/simnet.py | $(VENV)/.done
-	$(PYTHON) -m drover.simnet integrator --gds $< --schematic $(BUILD)/spice/integrator.spice --out $@ \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m drover.simnet integrator --gds $< \
+	    --schematic $(BUILD)/spice/integrator.spice --out $@ \
 	    --networked $(subst $(SPACE),$(COMMA),$(NETWORKED)) --names $(subst $(SPACE),$(COMMA),$(SIM_NAMES)) \
 	    --merge-within $(SIM_MERGE) $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED)) \
 	    $(if $(SIM_REFERENCE),--reference $(SIM_REFERENCE))

@@ -9,8 +9,10 @@ import re
 import sys
 import time
 from collections import Counter, defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import numpy as np
 
 from drover.magic import LayoutError, run_magic
 
@@ -338,16 +340,17 @@ def fix_devices(flat):
             device.set("nf", "1")
 
 
-def merge_across_networks(flat, places, within):
+def merge_across_networks(flat, places, within, networked=()):
     """Merge devices on a network that differ only in which of its subnodes
     they touch, drain and source unordered, as Magic's conservative merge
     does on lumped nets, where their subnodes lie within `within` um of the
     group's first finger. Devices on no network stay as Magic wrote them. The merged device keeps the subnodes and the
     diffusion areas of that first finger, so a finger moves at most that
-    far along the network. places holds each subnode's (x, y) in um."""
+    far along the network. places holds each subnode's (x, y) in um, and
+    a device on a net named in networked counts as on a network too."""
     groups = defaultdict(list)
     for device in flat.devices:
-        if not any(SUBNODE.match(node) for node in device.nodes):
+        if not any(SUBNODE.match(node) or node in networked for node in device.nodes):
             groups[device.name].append([device, device.count, []])
             continue
         nodes = [group_of(node) for node in device.nodes]
@@ -384,18 +387,26 @@ def order_ports(flat, ports):
 
 
 class Budget:
-    """Room left on each node of one net's network, filled largest first."""
+    """Room left on each node of one net's network, filled largest first, or
+    one node after another in the given order."""
 
-    def __init__(self, weights, total):
+    def __init__(self, weights, total, order=None):
         scale = total / sum(weights.values()) if sum(weights.values()) > 0 else 0.0
         if scale == 0.0:
             weights = {node: 1.0 for node in weights}
             scale = total / len(weights)
         self.heap = [(-weight * scale, node) for node, weight in sorted(weights.items())]
         heapq.heapify(self.heap)
+        self.room = {node: weight * scale for node, weight in weights.items()}
+        self.order = list(order) if order is not None else None
+        if self.order is not None and sorted(self.order) != sorted(weights):
+            raise SimnetError("the fill order does not name the budget's nodes")
+        self.position = 0
 
     def take(self, value):
         """Pieces (node, farads) that add up to value."""
+        if self.order is not None:
+            return self._take_in_order(value)
         pieces, left = [], value
         while True:
             room, node = heapq.heappop(self.heap)
@@ -407,26 +418,67 @@ class Budget:
             if left <= value * 1e-9:
                 return pieces
 
+    def _take_in_order(self, value):
+        pieces, left = [], value
+        while True:
+            node = self.order[self.position]
+            room = self.room[node]
+            last = self.position == len(self.order) - 1
+            if room <= left * 1e-9 and not last:
+                self.position += 1
+                continue
+            piece = left if last or room >= left else room
+            self.room[node] = room - piece
+            pieces.append((node, piece))
+            left -= piece
+            if left <= value * 1e-9:
+                return pieces
+            self.position += 1
+
     def largest(self):
-        """The node with the most room left, which keeps its room."""
+        """The node with the most room left, or the node being filled, which
+        keeps its room."""
+        if self.order is not None:
+            return self.order[self.position]
         return self.heap[0][1]
 
 
-def spread_capacitance(lumped, weights):
+def fill_order(lumped, networked):
+    """The lumped capacitors with those to the nets of fewest capacitors
+    first, larger before smaller, for a fill one node at a time."""
+    touches = Counter(node for a, b, _ in lumped.capacitors for node in (a, b))
+
+    def key(capacitor):
+        a, b, farads = capacitor
+        others = [node for node in (a, b) if node not in networked]
+        return (min(touches[node] for node in others) if others else max(touches[a], touches[b]), -farads)
+
+    return sorted(lumped.capacitors, key=key)
+
+
+def spread_capacitance(lumped, weights, orders=None):
     """Capacitors of the networked netlist: Magic's own are dropped, and every
     capacitor of the lumped netlist that touches a networked net is spread
     over that net's nodes in proportion to their weights, the node
     capacitance extresist found. Each coupling stays a coupling, once. A
     coupling between two networked nets takes its share from both budgets.
-    weights maps each networked net to {node: farads}."""
+    weights maps each networked net to {node: farads}. With orders, which
+    lists each net's nodes, each net's nodes are filled one after another
+    in that order, and the capacitors are taken as fill_order gives them.
+
+    Spread thinly, the couplings to small signal nets tie many network nodes
+    to them, and the sparse factorization fills in between: on the
+    integrator that tripled the factorization time. Taken first and packed onto the
+    largest nodes, they touch few of them, and the supplies, which touch
+    everything anyway, fill the rest."""
     totals = Counter()
     for a, b, farads in lumped.capacitors:
         for net in {a, b} & set(weights):
             totals[net] += farads
-    budgets = {net: Budget(nodes, totals[net]) for net, nodes in weights.items()}
+    budgets = {net: Budget(nodes, totals[net], orders[net] if orders else None) for net, nodes in weights.items()}
 
     spread = []
-    for a, b, farads in lumped.capacitors:
+    for a, b, farads in fill_order(lumped, budgets) if orders else lumped.capacitors:
         if a not in budgets and b not in budgets:
             spread.append((a, b, farads))
             continue
@@ -466,6 +518,321 @@ def with_networks(lumped, networked_flat, nets, rnodes):
 
 
 # ---------------------------------------------------------------------------
+# Network reduction
+# ---------------------------------------------------------------------------
+
+# A node whose capacitance over its conductance is under a hundredth of the
+# settle bench's 400 ps step ceiling (a 25th of its 100 ps edges) settles
+# within one step, so it may be eliminated or merged.
+QUICK_SECONDS = 4e-12
+
+# The reduction may move a net's capacitance-weighted resistance from its
+# root by half the 1 % that the check allows, to leave room for rounding.
+MOMENT_LIMIT = 0.005
+
+# Eliminating a node of d neighbours puts d (d - 1) / 2 resistors between
+# them. Nodes of more than six stay, because eliminating every quick node
+# filled the networks in and slowed the sparse factorization.
+FILL_DEGREE = 6
+
+
+@dataclass
+class Network:
+    root: str
+    conductance: dict                        # node: {neighbour: siemens}
+    capacitance: dict                        # node: farads
+    fixed: set = field(default_factory=set)  # never eliminated
+    kept: set = field(default_factory=set)   # never merged away
+
+    def total(self):
+        return sum(self.capacitance.values())
+
+
+def _node_capacitance(flat, net, groups):
+    """Every capacitor on the net's nodes, one inside the net half on each end."""
+    found = Counter()
+    for a, b, farads in flat.capacitors:
+        ends = [node for node in (a, b) if groups[node] == net]
+        for node in ends:
+            found[node] += farads / len(ends)
+    return found
+
+
+def network_of(flat, net, groups=None):
+    """The resistors and node capacitance of one net, its root the net's own name."""
+    groups = groups or {node: group_of(node) for node in flat.nodes()}
+    conductance = defaultdict(dict)
+    for a, b, ohms in flat.resistors:
+        if groups[a] != net and groups[b] != net:
+            continue
+        if groups[a] != groups[b]:
+            raise SimnetError(f"resistor {a}-{b} joins two nets")
+        if ohms <= 0:
+            raise SimnetError(f"resistor {a}-{b} of {ohms} Ohm")
+        if a == b:
+            continue
+        conductance[a][b] = conductance[a].get(b, 0.0) + 1 / ohms
+        conductance[b][a] = conductance[b].get(a, 0.0) + 1 / ohms
+    capacitance = _node_capacitance(flat, net, groups)
+    stray = sorted(node for node in capacitance if node not in conductance and node != net)
+    if stray:
+        raise SimnetError(f"{net}: capacitance on {stray[0]}, which no resistor joins")
+    if net not in conductance:
+        raise SimnetError(f"{net}: the root has no resistor")
+    return Network(net, dict(conductance), {node: capacitance.get(node, 0.0) for node in conductance})
+
+
+def _grounded(network, others, index):
+    matrix = np.zeros((len(others), len(others)))
+    for node, neighbours in network.conductance.items():
+        if node == network.root:
+            continue
+        for neighbour, siemens in neighbours.items():
+            matrix[index[node], index[node]] += siemens
+            if neighbour != network.root:
+                matrix[index[node], index[neighbour]] -= siemens
+    return matrix
+
+
+def resistance_from_root(network):
+    """Resistance between the root and every node, from the conductance
+    matrix with the root grounded."""
+    others = sorted(node for node in network.conductance if node != network.root)
+    index = {node: position for position, node in enumerate(others)}
+    matrix = _grounded(network, others, index)
+    try:
+        inverse = np.linalg.inv(matrix) if others else matrix
+    except np.linalg.LinAlgError:
+        raise SimnetError(f"{network.root}: part of the network is not joined to the root") from None
+    found = {node: float(inverse[index[node], index[node]]) for node in others}
+    if any(not math.isfinite(ohms) or ohms <= 0 for ohms in found.values()):
+        raise SimnetError(f"{network.root}: part of the network is not joined to the root")
+    found[network.root] = 0.0
+    return found
+
+
+def moment(network, resistance=None):
+    """Capacitance times resistance from the root, summed over the nodes."""
+    resistance = resistance or resistance_from_root(network)
+    return sum(farads * resistance[node] for node, farads in network.capacitance.items())
+
+
+def time_constant(network, node):
+    return network.capacitance[node] / sum(network.conductance[node].values())
+
+
+def eliminate(network, node):
+    """Gaussian elimination of one node: g_i g_j / G between each pair of its
+    neighbours, and its capacitance shared out in proportion g_i / G."""
+    neighbours = network.conductance.pop(node)
+    farads = network.capacitance.pop(node)
+    siemens = sum(neighbours.values())
+    for neighbour in neighbours:
+        del network.conductance[neighbour][node]
+    pairs = list(neighbours.items())
+    for position, (first, g_first) in enumerate(pairs):
+        network.capacitance[first] += farads * g_first / siemens
+        for second, g_second in pairs[position + 1:]:
+            added = g_first * g_second / siemens
+            network.conductance[first][second] = network.conductance[first].get(second, 0.0) + added
+            network.conductance[second][first] = network.conductance[second].get(first, 0.0) + added
+
+
+def merge_nodes(network, survivor, absorbed):
+    """Short two nodes: the resistors between them go, the rest join in parallel."""
+    for neighbour, siemens in network.conductance.pop(absorbed).items():
+        del network.conductance[neighbour][absorbed]
+        if neighbour == survivor:
+            continue
+        network.conductance[survivor][neighbour] = network.conductance[survivor].get(neighbour, 0.0) + siemens
+        network.conductance[neighbour][survivor] = network.conductance[neighbour].get(survivor, 0.0) + siemens
+    network.capacitance[survivor] += network.capacitance.pop(absorbed)
+    if absorbed in network.fixed:
+        network.fixed.add(survivor)
+
+
+def _copy(network):
+    return Network(network.root, {node: dict(neighbours) for node, neighbours in network.conductance.items()},
+                   dict(network.capacitance), set(network.fixed), set(network.kept))
+
+
+def _eliminate_quick(network, reference, limit, quick):
+    """Quick nodes of few neighbours, the least change of the moment first,
+    while the moment stays within limit of the reference. Returns the count."""
+    resistance = resistance_from_root(network)
+    now = moment(network, resistance)
+
+    def change(node):
+        neighbours = network.conductance[node]
+        siemens = sum(neighbours.values())
+        shared = sum(g * resistance[other] for other, g in neighbours.items()) / siemens
+        return network.capacitance[node] * (shared - resistance[node])
+
+    def eligible(node):
+        return (node in network.conductance and node not in network.fixed
+                and 0 < len(network.conductance[node]) <= FILL_DEGREE and time_constant(network, node) <= quick)
+
+    heap = [(abs(change(node)), node) for node in sorted(network.conductance) if eligible(node)]
+    heapq.heapify(heap)
+    count = 0
+    while heap:
+        cost, node = heapq.heappop(heap)
+        if not eligible(node):
+            continue
+        delta = change(node)
+        if not math.isclose(abs(delta), cost, rel_tol=1e-9, abs_tol=1e-30):
+            heapq.heappush(heap, (abs(delta), node))
+            continue
+        if abs(now + delta - reference) > limit * reference:
+            continue
+        neighbours = list(network.conductance[node])
+        eliminate(network, node)
+        now += delta
+        count += 1
+        for neighbour in neighbours:
+            if eligible(neighbour):
+                heapq.heappush(heap, (abs(change(neighbour)), neighbour))
+    return count
+
+
+def _merge_terminals(network, reference, limit, quick):
+    """Short neighbouring nodes whose resistance times their capacitance is
+    quick, the quickest first, while the moment stays within limit of the
+    reference. Returns {absorbed: survivor}."""
+    others = sorted(node for node in network.conductance if node != network.root)
+    index = {node: position for position, node in enumerate(others)}
+    impedance = np.linalg.inv(_grounded(network, others, index)) if others else np.zeros((0, 0))
+    farads = np.array([network.capacitance[node] for node in others])
+    now = moment(network)
+
+    candidates = []
+    for node, neighbours in network.conductance.items():
+        for other, siemens in neighbours.items():
+            seconds = (network.capacitance[node] + network.capacitance[other]) / siemens
+            if node < other and seconds <= quick:
+                candidates.append((seconds, node, other))
+    renamed = {}
+    for _, first, second in sorted(candidates):
+        while first in renamed:
+            first = renamed[first]
+        while second in renamed:
+            second = renamed[second]
+        if first == second or second not in network.conductance[first]:
+            continue
+        if first in network.kept and second in network.kept:
+            continue
+        if (network.capacitance[first] + network.capacitance[second]) / network.conductance[first][second] > quick:
+            continue
+        survivor, absorbed = (second, first) if second in network.kept else (first, second)
+
+        # shorting the two is a conductance without limit between them
+        column = impedance[:, index[absorbed]].copy()
+        if survivor != network.root:
+            column -= impedance[:, index[survivor]]
+        across = column[index[absorbed]] - (column[index[survivor]] if survivor != network.root else 0.0)
+        change = -float(farads @ (column * column)) / across
+        if abs(now + change - reference) > limit * reference:
+            continue
+        impedance -= np.outer(column, column) / across
+        now += change
+        merge_nodes(network, survivor, absorbed)
+        renamed[absorbed] = survivor
+        if survivor != network.root:
+            farads[index[survivor]] += farads[index[absorbed]]
+        farads[index[absorbed]] = 0.0
+    return renamed
+
+
+def reduce_network(network, reference, limit=MOMENT_LIMIT, quick=QUICK_SECONDS):
+    """Eliminate quick nodes and merge quick neighbours in turn until neither
+    finds more. reference is the full network's moment. Returns
+    {absorbed: survivor} of the merged nodes."""
+    renamed = {}
+    while True:
+        eliminated = _eliminate_quick(network, reference, limit, quick)
+        merged = _merge_terminals(network, reference, limit, quick)
+        for absorbed, survivor in merged.items():
+            renamed[absorbed] = survivor
+        if not eliminated and not merged:
+            break
+    for absorbed in renamed:
+        survivor = renamed[absorbed]
+        while survivor in renamed:
+            survivor = renamed[survivor]
+        renamed[absorbed] = survivor
+    return renamed
+
+
+def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
+                    limit=MOMENT_LIMIT, quick=QUICK_SECONDS):
+    """The networked netlist with its networks reduced. Device terminals,
+    ports and kept names are never eliminated, and the roots and kept names
+    are never merged away. Merged terminals let their fingers merge too,
+    and the lumped netlist's capacitors are spread again over the nodes
+    left, in proportion to the capacitance the reduction gave each."""
+    groups = {node: group_of(node) for node in full.nodes()}
+    networks = {net: network_of(full, net, groups) for net in nets}
+    references = {net: moment(network) for net, network in networks.items()}
+    devices = [replace(device, nodes=list(device.nodes), parameters=list(device.parameters))
+               for device in full.devices]
+    places = dict(places or {})
+    for _ in range(len(full.devices) + 1):
+        terminals = {node for device in devices for node in device.nodes}
+        renamed = {}
+        for net, network in networks.items():
+            nodes = set(network.conductance)
+            network.kept = {network.root} | (set(keep) & nodes) | (set(full.ports) & nodes)
+            network.fixed = network.kept | (terminals & nodes)
+            renamed.update(reduce_network(network, references[net], limit, quick))
+        for device in devices:
+            device.nodes = [renamed.get(node, node) for node in device.nodes]
+        count = len(devices)
+        if merge_within is not None:
+            flat = Flat(full.cell, list(full.ports), devices)
+            merge_across_networks(flat, places, merge_within, networked=set(nets))
+            devices = flat.devices
+        if len(devices) == count:
+            break
+
+    resistors, weights, orders = [], {}, {}
+    for net, network in networks.items():
+        weights[net] = dict(network.capacitance)
+        orders[net] = sorted(network.capacitance, key=lambda node: (-network.capacitance[node], node))
+        for node, neighbours in sorted(network.conductance.items()):
+            resistors += [(node, other, 1 / siemens) for other, siemens in sorted(neighbours.items()) if node < other]
+    return Flat(full.cell, list(full.ports), devices, resistors, spread_capacitance(lumped, weights, orders),
+                full.title)
+
+
+def weighted_resistance(flat, net):
+    """(total capacitance, capacitance-weighted resistance from the root, nodes)."""
+    network = network_of(flat, net)
+    total = network.total()
+    if total <= 0:
+        raise SimnetError(f"{net}: no capacitance")
+    return total, moment(network) / total, len(network.conductance)
+
+
+def check_reduction(full, reduced, nets, tolerance=CAPACITANCE_TOLERANCE):
+    """Rows (net, capacitance, reduced, weighted resistance, reduced, nodes,
+    reduced, verdict) comparing each net of the reduced netlist with the full one."""
+    rows = []
+    for net in nets:
+        try:
+            before = weighted_resistance(full, net)
+            after = weighted_resistance(reduced, net)
+        except SimnetError as error:
+            rows.append((net, None, None, None, None, None, None, str(error)))
+            continue
+        faults = []
+        for name, old, new in (("capacitance", before[0], after[0]), ("weighted resistance", before[1], after[1])):
+            if abs(new / old - 1) > tolerance:
+                faults.append(f"{name} off by {100 * (new / old - 1):+.2f} %")
+        rows.append((net, before[0], after[0], before[1], after[1], before[2], after[2], ", ".join(faults) or "ok"))
+    return rows
+
+
+# ---------------------------------------------------------------------------
 # Generator
 # ---------------------------------------------------------------------------
 
@@ -485,6 +852,9 @@ class Result:
     missed: list
     seconds: float
     messages: list
+    full: Path = None
+    full_devices: int = None
+    full_resistors: int = None
 
 
 def refuse_lumped(missed, allowed_lumped, messages=()):
@@ -509,7 +879,12 @@ def magic_names(nets, lumped):
     return found
 
 
-def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=None, merge_within=None):
+def full_path(out):
+    out = Path(out)
+    return out.with_name(out.stem + "_full" + out.suffix)
+
+
+def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=None, merge_within=None, keep=()):
     start = time.monotonic()
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
@@ -537,11 +912,16 @@ def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=N
         missed = [net for net, magic in named.items() if magic in missed_magic]
         if merge_within is not None:
             merge_across_networks(result, places, merge_within)
+        full = result
+        reduced_nets = [magic for magic in named.values() if magic not in missed_magic]
+        result = reduce_networks(full, lumped, reduced_nets, keep, places, merge_within)
     else:
-        result, missed = lumped, []
+        result, full, missed = lumped, None, []
 
     title = title or f"* {cell}: Magic extraction of {gds.name}, written by drover.simnet"
-    for flat in {id(lumped): lumped, id(result): result}.values():
+    for flat in {id(lumped): lumped, id(result): result, id(full): full}.values():
+        if flat is None:
+            continue
         fix_devices(flat)
         order_ports(flat, ports)
         flat.title = title
@@ -549,9 +929,15 @@ def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=N
 
     out.parent.mkdir(parents=True, exist_ok=True)
     lumped_path(out).write_text(lumped.text())
+    full_path(out).unlink(missing_ok=True)
+    if full is not None:
+        full_path(out).write_text(full.text())
     out.write_text(result.text())
     return Result(out, lumped_path(out), len(fingers.devices), len(result.devices), len(lumped.devices),
-                  len(result.resistors), missed, time.monotonic() - start, messages)
+                  len(result.resistors), missed, time.monotonic() - start, messages,
+                  full_path(out) if full is not None else None,
+                  len(full.devices) if full is not None else None,
+                  len(full.resistors) if full is not None else None)
 
 
 # ---------------------------------------------------------------------------
@@ -789,7 +1175,7 @@ def main(argv=None):
     result, problems = None, []
     try:
         result = generate(args.cell, args.gds, args.schematic, args.out, networked, allowed,
-                          merge_within=args.merge_within)
+                          merge_within=args.merge_within, keep=names)
         ports, leaves = schematic_file(args.schematic, args.cell)
         flat = read_flat_file(result.out)
         print(f"simnet: wrote {result.out} and {result.lumped} in {result.seconds:.1f} s")
@@ -800,7 +1186,27 @@ def main(argv=None):
         for message in result.messages:
             print(f"simnet: magic: {message}")
 
-        problems = check_names(flat, names + networked, ports)
+        # reduced networks against the full ones
+        if result.full is not None:
+            full = read_flat_file(result.full)
+            print(f"simnet: full networks in {result.full}: {result.full_devices} devices, "
+                  f"{result.full_resistors} resistors, {len(full.nodes())} nodes; reduced: {result.devices} "
+                  f"devices, {result.resistors} resistors, {len(read_flat_file(result.out).nodes())} nodes")
+            print(f"simnet: {'net':8} {'C full':>10} {'reduced':>10} {'Rw full':>9} {'reduced':>9} "
+                  f"{'nodes':>5} {'left':>5}  verdict")
+            for net, c_full, c_reduced, r_full, r_reduced, n_full, n_reduced, verdict in \
+                    check_reduction(full, read_flat_file(result.out), [magic_names([net], full)[net]
+                                                                       for net in networked
+                                                                       if net not in result.missed]):
+                if c_full is None:
+                    print(f"simnet: {net:8} {verdict}")
+                else:
+                    print(f"simnet: {net:8} {c_full * 1e15:8.3f}fF {c_reduced * 1e15:8.3f}fF {r_full:7.3f}Ohm "
+                          f"{r_reduced:7.3f}Ohm {n_full:5d} {n_reduced:5d}  {verdict}")
+                if verdict != "ok":
+                    problems.append(f"reduced {net}: {verdict}")
+
+        problems += check_names(flat, names + networked, ports)
         problems += check_devices(flat, result.out, args.gds, leaves)
         devices, instances, problem = check_count(flat, leaves)
         print(f"simnet: {devices} devices against {instances} schematic instances")
@@ -823,8 +1229,9 @@ def main(argv=None):
         print(f"simnet: FAIL {problem}", file=sys.stderr)
     if problems and result is not None:
         # a netlist that fails stays for inspection under another name, so make runs again
-        for path in (result.out, result.lumped):
-            path.replace(path.with_name(path.name + ".failed"))
+        for path in (result.out, result.lumped, result.full):
+            if path is not None and path.exists():
+                path.replace(path.with_name(path.name + ".failed"))
         print(f"simnet: moved the netlists to {result.out.name}.failed and {result.lumped.name}.failed",
               file=sys.stderr)
     return 1 if problems else 0
