@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -18,6 +19,7 @@ GDS = BUILD / "gds" / "integrator.gds"
 SCHEMATIC = BUILD / "spice" / "integrator.spice"
 NETLIST = BUILD / "sim" / "integrator.spice"
 LUMPED = BUILD / "sim" / "integrator_lumped.spice"
+FULL = BUILD / "sim" / "integrator_full.spice"
 
 PHASES = ("ph1_n", "ph1_p", "ph1d_n", "ph1d_p", "ph2_n", "ph2_p", "ph2d_n", "ph2d_p")
 NETWORKED = PHASES + ("VREFP", "VREFN")
@@ -130,3 +132,52 @@ def test_networked_capacitance_within_one_percent(netlist, reference):
     assert len(rows) == len(NETWORKED)
     failed = [row for row in rows if row[-1] != "ok"]
     assert failed == []
+
+
+# ---------------------------------------------------------------------------
+# Reduced networks against the full ones
+# ---------------------------------------------------------------------------
+
+SETTLE_FIGURES = ("error_pct", "supply_ma", "vref_charge_pc", "step5", "step7")
+
+
+def test_reduced_networks_keep_every_net(netlist):
+    assert FULL.is_file(), f"{FULL} is missing: run make sim"
+    full = simnet.read_flat_file(FULL)
+    rows = simnet.check_reduction(full, netlist, NETWORKED)
+    assert [row[-1] for row in rows] == ["ok"] * len(NETWORKED)
+    assert len(netlist.nodes()) < len(full.nodes())
+
+
+def settle_deck(netlist):
+    """The settle bench at ss behind the sign-off header, as signoff sim writes it."""
+    from drover.gmid import corners, model_header
+
+    corner = corners()["ss"]
+    bench = (ROOT / "benches" / "settle.sp").read_text().splitlines()
+    header = [bench[0], model_header(corner).rstrip(), ".option seed=1", f".param vdd={corner.vdd:g}",
+              f".include {netlist.resolve()}"]
+    return "\n".join(header + bench[1:]) + "\n"
+
+
+def settle_figures(folder, netlist):
+    from drover import gmid
+
+    log = gmid.run_ngspice(folder, settle_deck(netlist), f"settle on {netlist.name}")
+    return gmid.printed_values(log, SETTLE_FIGURES, gmid.SweepError, f"{netlist.name}: ")
+
+
+def test_reduced_networks_settle_as_the_full_ones(netlist, tmp_path, monkeypatch):
+    from drover import gmid
+
+    # a networked point takes minutes on a busy machine
+    monkeypatch.setattr(gmid, "TIMEOUT", 1800)
+    assert FULL.is_file(), f"{FULL} is missing: run make sim"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        reduced = pool.submit(settle_figures, tmp_path / "reduced", NETLIST)
+        full = pool.submit(settle_figures, tmp_path / "full", FULL)
+        reduced, full = reduced.result(), full.result()
+    assert abs(reduced["error_pct"] - full["error_pct"]) <= 0.005, (reduced, full)
+    assert abs(reduced["supply_ma"] - full["supply_ma"]) <= 0.15, (reduced, full)
+    for step in ("step5", "step7"):
+        assert abs(reduced[step] / full[step] - 1) <= 0.0005, (step, reduced, full)

@@ -6,6 +6,7 @@ import importlib.util
 import os
 import shutil
 import subprocess
+from collections import Counter
 from dataclasses import replace
 
 import pytest
@@ -563,3 +564,150 @@ def test_coupled_networks_keep_each_nodes_share(order):
     coupled = sum(farads for a, b, farads in spread
                   if {simnet.group_of(a), simnet.group_of(b)} == {"A", "B"})
     assert coupled == pytest.approx(6e-15)
+
+
+# ---------------------------------------------------------------------------
+# Network reduction
+# ---------------------------------------------------------------------------
+
+def ladder(scale_ohms=1.0, scale_farads=1.0):
+    """Net A: a root, a chain of quick nodes with a side leaf, and two
+    device terminals; B couples to it and carries no network."""
+    resistors = [("A", "A.n1", 5.0), ("A.n1", "A.n2", 5.0), ("A.n2", "A.n3", 0.5), ("A.n3", "A.t1", 40.0),
+                 ("A.n2", "A.n4", 30.0), ("A.n3", "A.n5", 10.0), ("A.n5", "A.t2", 2.0)]
+    farads = {"A": 1e-15, "A.n1": 2e-15, "A.n2": 0.5e-15, "A.n3": 0.3e-15, "A.t1": 4e-15,
+              "A.n4": 0.02e-15, "A.n5": 0.2e-15, "A.t2": 3e-15}
+    capacitors = [(node, "VSSA", scale_farads * value * 0.75) for node, value in farads.items()]
+    capacitors += [(node, "B", scale_farads * value * 0.25) for node, value in farads.items()]
+    devices = [finger("X0", "A.t1"), finger("X1", "A.t2")]
+    full = Flat("cell", ["A", "B"], devices, [(a, b, scale_ohms * ohms) for a, b, ohms in resistors], capacitors)
+    lumped = Flat("cell", ["A", "B"], [finger("X0", "A"), finger("X1", "A")], [],
+                  [("A", "VSSA", 0.75 * sum(farads.values())), ("A", "B", 0.25 * sum(farads.values()))])
+    return full, lumped
+
+
+def test_resistance_from_root_by_hand():
+    flat = small_flat([("A.n2", "VSSA", 1e-15)], resistors=[("A", "A.n1", 10.0), ("A.n1", "A.n2", 20.0),
+                                                            ("A", "A.n2", 30.0)])
+    resistance = simnet.resistance_from_root(simnet.network_of(flat, "A"))
+    assert resistance["A.n2"] == pytest.approx(15.0)
+    assert resistance["A.n1"] == pytest.approx(10.0 * 50.0 / 60.0)
+    assert resistance["A"] == 0.0
+
+
+def test_detached_node_fails():
+    flat = small_flat([("A.n2", "VSSA", 1e-15)], resistors=[("A", "A.n1", 10.0), ("A.n2", "A.n3", 20.0)])
+    with pytest.raises(SimnetError, match="not joined to the root"):
+        simnet.resistance_from_root(simnet.network_of(flat, "A"))
+    with pytest.raises(SimnetError, match="no resistor joins"):
+        simnet.network_of(small_flat([("A.n7", "VSSA", 1e-15)], resistors=[("A", "A.n1", 1.0)]), "A")
+
+
+def test_series_node_eliminated_into_one_resistor():
+    network = simnet.Network("A", {"A": {"A.n1": 0.1}, "A.n1": {"A": 0.1, "A.n2": 0.05}, "A.n2": {"A.n1": 0.05}},
+                             {"A": 0.0, "A.n1": 3e-15, "A.n2": 1e-15})
+    simnet.eliminate(network, "A.n1")
+    assert 1 / network.conductance["A"]["A.n2"] == pytest.approx(30.0)
+    assert network.capacitance == pytest.approx({"A": 2e-15, "A.n2": 2e-15})
+
+
+def test_star_node_shares_its_capacitance_by_conductance():
+    network = simnet.Network("A", {"A": {"S": 1.0}, "S": {"A": 1.0, "P": 2.0, "Q": 1.0}, "P": {"S": 2.0},
+                                   "Q": {"S": 1.0}}, {"A": 0.0, "S": 4e-15, "P": 0.0, "Q": 0.0})
+    simnet.eliminate(network, "S")
+    assert network.conductance["A"] == pytest.approx({"P": 0.5, "Q": 0.25})
+    assert network.conductance["P"]["Q"] == pytest.approx(0.5)
+    assert network.capacitance == pytest.approx({"A": 1e-15, "P": 2e-15, "Q": 1e-15})
+
+
+def test_reduction_keeps_capacitance_and_weighted_resistance():
+    full, lumped = ladder()
+    reduced = simnet.reduce_networks(full, lumped, ["A"], keep=["A"])
+    rows = simnet.check_reduction(full, reduced, ["A"])
+    net, c_full, c_reduced, r_full, r_reduced, n_full, n_reduced, verdict = rows[0]
+    assert verdict == "ok"
+    assert c_reduced == pytest.approx(c_full, rel=1e-9)
+    assert abs(r_reduced / r_full - 1) <= simnet.MOMENT_LIMIT + 1e-12
+    assert n_reduced < n_full
+    assert {"A", "A.t1", "A.t2"} <= {node for a, b, _ in reduced.resistors for node in (a, b)}
+    coupled = sum(farads for a, b, farads in reduced.capacitors if "B" in (a, b))
+    assert coupled == pytest.approx(0.25 * c_full)
+
+
+def test_kept_name_is_not_eliminated():
+    full, lumped = ladder()
+    reduced = simnet.reduce_networks(full, lumped, ["A"], keep=["A.n1"])
+    assert "A.n1" in {node for a, b, _ in reduced.resistors for node in (a, b)}
+
+
+def test_merged_terminals_merge_their_fingers():
+    resistors = [("A", "A.t1", 10.0), ("A.t1", "A.t2", 0.01)]
+    capacitors = [("A", "VSSA", 1e-15), ("A.t1", "VSSA", 1e-15), ("A.t2", "VSSA", 1e-15)]
+    full = Flat("cell", ["A"], [finger("X0", "A.t1"), finger("X1", "A.t2")], resistors, capacitors)
+    lumped = Flat("cell", ["A"], [], [], [("A", "VSSA", 3e-15)])
+    places = {"A.t1": (0.0, 0.0), "A.t2": (50.0, 0.0)}
+    reduced = simnet.reduce_networks(full, lumped, ["A"], places=places, merge_within=2.0)
+    assert [(device.nodes[1], device.count) for device in reduced.devices] == [("A.t1", 2)]
+    assert simnet.check_reduction(full, reduced, ["A"])[0][-1] == "ok"
+
+
+@pytest.mark.parametrize("ohms, farads, verdict", [
+    (1.0, 0.9901, "ok"),
+    (1.0, 0.9899, "capacitance off by -1.01 %"),
+    (0.9901, 1.0, "ok"),
+    (0.9899, 1.0, "weighted resistance off by -1.01 %"),
+    (1.0101, 1.0, "weighted resistance off by +1.01 %"),
+])
+def test_reduction_check_limit(ohms, farads, verdict):
+    full, _ = ladder()
+    changed, _ = ladder(ohms, farads)
+    assert simnet.check_reduction(full, changed, ["A"])[0][-1] == verdict
+
+
+def test_reduction_check_fails_on_a_missing_net():
+    full, _ = ladder()
+    cut = replace(full, resistors=[], capacitors=[])
+    rows = simnet.check_reduction(full, cut, ["A"])
+    assert rows[0][1] is None and "root has no resistor" in rows[0][-1]
+
+
+def test_generator_writes_the_full_networks(views, ours):
+    result = views["result"]
+    full = simnet.read_flat_file(result.full)
+    assert result.full.name == "simnet_fixture_full.spice"
+    assert len(full.resistors) == result.full_resistors >= len(ours.resistors)
+    assert [row[-1] for row in simnet.check_reduction(full, ours, NETWORKED)] == ["ok", "ok"]
+
+
+@pytest.mark.parametrize("order", [["A.n1", "A.n2"], ["A.n2", "A.n1"]])
+def test_budget_in_order_fills_one_node_after_another(order):
+    budget = simnet.Budget({"A.n1": 1.0, "A.n2": 3.0}, 4.0, order)
+    rooms = {"A.n1": 1.0, "A.n2": 3.0}
+    first, second = order
+    assert budget.take(0.5) == [(first, 0.5)]
+    assert budget.take(rooms[first]) == [(first, rooms[first] - 0.5), (second, 0.5)]
+    assert budget.largest() == second
+
+
+def test_budget_order_must_name_its_nodes():
+    with pytest.raises(SimnetError, match="fill order"):
+        simnet.Budget({"A.n1": 1.0, "A.n2": 3.0}, 4.0, ["A.n1", "A.n3"])
+
+
+def test_fill_order_puts_the_supply_last():
+    lumped = small_flat([("A", "VSSA", 5e-15), ("A", "S", 1e-15), ("A", "T", 2e-15), ("B", "VSSA", 1e-15),
+                         ("C", "VSSA", 1e-15)])
+    ordered = simnet.fill_order(lumped, {"A"})
+    assert ordered[:2] == [("A", "T", 2e-15), ("A", "S", 1e-15)]
+    assert ordered[-1][1] == "VSSA"
+
+
+def test_ordered_spread_keeps_node_shares_and_packs_signal_couplings():
+    lumped = small_flat([("A", "VSSA", 6e-15), ("A", "S", 1e-15), ("A", "T", 1e-15), ("B", "VSSA", 1e-15)])
+    weights = {"A": {"A": 4e-15, "A.n1": 2e-15, "A.n2": 2e-15}}
+    spread = simnet.spread_capacitance(lumped, weights, {"A": ["A", "A.n1", "A.n2"]})
+    on_node = Counter()
+    for a, b, farads in spread:
+        on_node[a] += farads
+    assert dict(on_node) == pytest.approx({"A": 4e-15, "A.n1": 2e-15, "A.n2": 2e-15, "B": 1e-15})
+    assert {a for a, b, _ in spread if b in ("S", "T")} == {"A"}
