@@ -5,7 +5,7 @@
 simnet: simulation netlist of a laid-out block
 ==============================================
 
-The integrator is simulated on a netlist that the project extracts itself, because signoff's own netlists of a block that size do not simulate within the CI budget. ``drover.simnet`` runs Magic on the GDS, flat and in the default extraction style (the one signoff uses), with every coupling capacitor kept and the parallel fingers of each device merged into one instance. Resistor networks are added on the listed nets only. signoff reads the result through ``extracted = "build/sim/integrator.spice"`` and holds it to the schematic in LVS and to at least half of its own capacitance. The same run writes a variant without the networks, with ``_lumped`` before ``.spice``.
+The integrator is simulated on a netlist that the project extracts itself, because signoff's own netlists of a block that size do not simulate within the CI budget. ``drover.simnet`` runs Magic on the GDS, flat and in the default extraction style (the one signoff uses), with every coupling capacitor kept and the parallel fingers of each device merged into one instance. Resistor networks are added on the listed nets only. signoff reads the result through ``extracted = "build/sim/integrator.spice"`` and holds it to the schematic in LVS and to at least half of its own capacitance. The networks are reduced before they are written (Section 3.4). The same run writes a variant without the networks, with ``_lumped`` before ``.spice``, and one with the networks as extresist wrote them, with ``_full`` before ``.spice``.
 
 1 Use
 -----
@@ -36,7 +36,7 @@ The options are given in the next table.
    * - ``--reference FILE``
      - signoff's c netlist of the cell, for checks (a) and (b) of Section 4
 
-The reference is written by ``signoff extract CONFIG CELL`` to ``build/extracted/CELL.spice``, a folder that every engineer shares, so it must be copied elsewhere at once. ``make sim SIM_REFERENCE=FILE`` passes it to the rule. The generator prints the device counts before and after merging, the resistor count and every check. When a check fails it exits with 1 and renames both netlists with ``.failed`` appended, so make runs it again. Magic's script, log and intermediate netlists stay in ``OUT.magic/`` beside the output.
+The reference is written by ``signoff extract CONFIG CELL`` to ``build/extracted/CELL.spice``, a folder that every engineer shares, so it must be copied elsewhere at once. ``make sim SIM_REFERENCE=FILE`` passes it to the rule. The generator prints the device counts before and after merging, the resistor count, one row of check (f) for each networked net and every other check. When a check fails it exits with 1 and renames the netlists with ``.failed`` appended, so make runs it again. The rule runs the generator with one BLAS thread, because the reduction's small matrix inversions ran slower on several. Magic's script, log and intermediate netlists stay in ``OUT.magic/`` beside the output.
 
 2 Extraction
 ------------
@@ -146,10 +146,40 @@ A network gives each finger its own terminal node, so Magic merges no finger tha
 
 The integrator needs this merge to pass check (e). Its networked netlist holds 1232 devices without it, 583 with ``--merge-within 2`` (the value ``make sim`` passes as ``SIM_MERGE``), 538 with 5 and 527 with 10, against a limit of 952.
 
+3.4 Reduction
+~~~~~~~~~~~~~
+
+The networks as extresist writes them made a settle point at ss about twice as slow as the lumped netlist, so the generator reduces them before it writes ``build/sim/integrator.spice``. Each networked net is taken as a conductance graph with a capacitance on each node, its root being the node named after the net. Two steps are repeated until neither finds more.
+
+- Quick nodes are eliminated by Gaussian elimination, as in TICER. Eliminating node n puts g_i g_j / G_n between each pair of its neighbours and moves its capacitors, to ground and couplings alike, onto the neighbours in proportion to g_i / G_n. A series node is the case of two neighbours. The nodes that change the net's capacitance-weighted resistance least go first.
+- Neighbouring nodes are merged, the quickest first, where their resistance times their summed capacitance is under the same time constant. Device terminals are reduced this way only. Fingers whose terminals merge then merge as devices, as in Section 3.3.
+
+The root of each network, every name given in ``--names`` and the ports are never eliminated or merged away, and device terminals are never eliminated. Both steps stop at the limits of the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+     - Reason
+   * - Time constant of a node or a merged pair
+     - 4 ps
+     - A hundredth of the settle bench's 400 ps step ceiling and a 25th of its 100 ps clock edges
+   * - Change of a net's capacitance-weighted resistance
+     - 0.5 %
+     - Half of the 1 % that check (f) allows
+   * - Neighbours of an eliminated node
+     - 6
+     - Eliminating every quick node put 3596 resistors among the 456 nodes left, and the factorization slowed down
+
+The capacitance-weighted resistance is the sum over the net's nodes of C_i times the resistance from the root to node i, over the net's total capacitance, where the resistances come from the inverse of the conductance matrix with the root grounded. Elimination leaves each remaining node's resistance from the root unchanged, so the change of each elimination is known exactly. This figure, not the time constant, limits the reduction. Every node of the integrator's networks is quick (the slowest at 0.22 ps), but the leaves that hold a finger's poly and contact resistance carry much of it: eliminating every quick node moved it by +395 % on ph1d_n, and eliminating those of at most three neighbours moved it by -48 % on ph1_n. Terminals lie tens to hundreds of ohms apart, so few merge within the limit.
+
+The lumped capacitors are then spread again over the nodes left, in proportion to the capacitance the reduction gave each node, as in Section 3.2, with one change. Each net's nodes are filled one after another, largest first, and the capacitors to the nets with the fewest capacitors are placed first. Spread thinly, the couplings to small signal nets (topp, bp0 to bn14, INP) tie many network nodes to them, and the sparse factorization fills in between. Packed onto the largest nodes, they touch few of them, and the supplies, which touch everything anyway, fill the rest. Each node keeps its capacitance, so check (f) is not changed by this.
+
 4 Checks
 --------
 
-The checks are functions of ``drover.simnet``, run by the generator and by ``tests/test_simnet.py``. They are given in the next table.
+The checks are functions of ``drover.simnet``, run by the generator (check (f) whenever it writes networks) and by ``tests/test_simnet.py``. They are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +196,8 @@ The checks are functions of ``drover.simnet``, run by the generator and by ``tes
      - The netlist is not older than the GDS. For each model, w and l the summed m equals the schematic's, with shorted dummies left out on both sides as signoff's LVS does. Every MOS has nf=1 and every merged device mult equal to m.
    * - (e) Count
      - The netlist holds at most twice the schematic's device instances
+   * - (f) Reduction
+     - Each networked net of the reduced netlist has its total capacitance (each coupling once) and its capacitance-weighted resistance from the root (Section 3.4) within 1 % of the ``_full`` netlist's. A net missing from either, or a node not joined to its root, fails.
 
 signoff names a net by the schematic where its match finds one, so nets are mapped before (a) and (b). A net of the same name maps to itself. A net Magic names by position (``a_n6112_21471#``) maps to signoff's name for that position (``net_n30_56_107_355``, in um). The rest are found through merged devices of equal model, size and count whose other nets are already mapped. On the OTA every one of the 28 nets was mapped this way.
 
@@ -200,6 +232,72 @@ The next table gives the settle bench at tt (``signoff sim``, ``--samples 0``, t
    * - Run time
      - 379 s
      - 109 s
+
+The reduction of Section 3.4 gives the counts of the next table (``make sim``, 15.5 s for the whole generator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Resistors
+     - Nodes
+     - Capacitors
+     - Devices
+   * - ``integrator_full.spice``
+     - 2147
+     - 2152
+     - 4775
+     - 583
+   * - ``integrator.spice``, reduced
+     - 1216
+     - 911
+     - 3534
+     - 577
+   * - ``integrator_lumped.spice``
+     - 0
+     - 193
+     - 2816
+     - 524
+
+Check (f) read the capacitance of every net within 0.0002 % of the full network's, and its capacitance-weighted resistance between -0.48 % (VREFP) and +0.01 % (VREFN). The next table gives the settle bench at ss on the three netlists. Each deck was built as signoff's run.sp is (the corner's model files, ``ngbehavior=hsa``, one thread), and each time is the median CPU time of three runs on one core after one run not counted, with other jobs on the machine. The reduced and lumped runs alternated, and their ratio is the median of the ratios of each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Full networks
+     - Reduced
+     - Lumped
+   * - error_pct
+     - 0.053310
+     - 0.053214
+     - 0.049460
+   * - supply_ma
+     - 0.83301
+     - 0.83292
+     - 0.83316
+   * - vref_charge_pc
+     - 2.7051
+     - 2.7060
+     - 2.6951
+   * - step5
+     - -0.532731
+     - -0.532751
+     - -0.532757
+   * - step7
+     - 0.533081
+     - 0.533062
+     - 0.533067
+   * - CPU time
+     - 103.3 s
+     - 73.0 s
+     - 39.3 s
+
+A reduced point therefore costs 1.86 times a lumped one, not the 1.2 times that the CI budget needs. One run of each with ngspice's ``rusage`` at a quiet moment shows where the time goes: the reduced netlist took 12251 iterations against 13073, 35.5 s of device and element loading against 22.4 s, and 14.5 s of factorization against 5.2 s. Loading costs 2.9 ms an iteration against 1.7 ms, more than the 53 extra devices explain, so the network's 1216 resistors and 718 extra capacitors count too. The 1 % limit on the capacitance-weighted resistance is what keeps those 911 nodes (Section 3.4).
+
+The packed fill of Section 3.4 came from single ``rusage`` runs on the full networks, beside other jobs. With every coupling to a net other than VSSA moved onto its network's root, factorization took 12.4 s against 40.2 s. With only the couplings to networked nets moved it took 29.0 s, and with only those to the other signal nets 17.3 s.
+
+``tests/test_integrator_layout.py`` runs the settle bench at ss on the reduced and the full networks in parallel, and holds error_pct within 0.005 (absolute), supply_ma within 0.15 mA and step5 and step7 within 0.05 % of each other. It passed in 88 s.
 
 5.2 OTA
 ~~~~~~~
@@ -258,4 +356,5 @@ The generator takes 2 to 3 s on the OTA without networks and 3 to 4 s with five 
 - A flattened cell must be selected again (``select top cell``) before ``extresist all``, or Magic prints "Couldn't find def corresponding to box" and writes no network.
 - A port inside a subcell is lost when the GDS is flattened. The integrator is drawn as one flat cell, so its ports are in the top cell.
 - With Magic 8.3.629, extresist networked every listed net and printed no "Couldn't find wire", on the OTA (OUTP, OUTN, VCM, IBIAS and VDDA, all port labels) and on the integrator (eight name-only labels and two ports). That message is still looked for, and a net without a network is still refused as in Section 3.1.
+- Magic numbers the subnodes and orders the capacitors differently from run to run, so two builds of the same GDS give netlists that differ in names and in where each coupling lands. On the full networks error_pct read 0.053289 in one build and 0.053310 in another.
 - A networked net loses the geometry of its couplings. Each coupling lands on the subnodes with the most free capacitance, which need not be the subnodes nearest the other net.
