@@ -106,7 +106,7 @@ signoff: layout sim lef
 	signoff run signoff/integrator.toml
 
 test: layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 
 check-headroom: $(BUILD)/spice/ota.spice
 	$(PYTHON) -m drover.headroom $(BUILD)/spice/ota.spice --build $(BUILD)/headroom
