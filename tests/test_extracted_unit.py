@@ -4,13 +4,12 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import signoff
+
 UNIT_UM = 10.0
 
 # Magic adds the metal4 landing over metal3 inside capm (about 8.7 fF for
@@ -34,11 +33,9 @@ def hand_unit_ff():
     return 1e15 * area * (UNIT_UM + grow) ** 2
 
 
-def bench_unit_ff(*extra):
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    done = subprocess.run(
-        ["signoff", "sim", "signoff/integrator.toml", "cap", "--corner", "tt", "--samples", "0", *extra],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
+def bench_unit_ff(folder, *extra):
+    done = signoff(folder, "sim", "signoff/integrator.toml", "cap", "--corner", "tt", "--samples", "0", *extra,
+                   timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     line = next((l for l in done.stdout.splitlines() if l.startswith("cap tt:")), None)
     assert line, done.stdout
@@ -51,11 +48,11 @@ def test_hand_calculation_is_about_206_ff():
     assert hand_unit_ff() == pytest.approx(206.0, abs=0.5)
 
 
-def test_bench_reads_the_schematic_unit():
-    assert bench_unit_ff("--schematic") == pytest.approx(hand_unit_ff(), rel=0.005)
+def test_bench_reads_the_schematic_unit(tmp_path):
+    assert bench_unit_ff(tmp_path, "--schematic") == pytest.approx(hand_unit_ff(), rel=0.005)
 
 
-def test_unit_capacitance_against_kit_parameters():
+def test_unit_capacitance_against_kit_parameters(tmp_path):
     hand = hand_unit_ff()
-    extracted = bench_unit_ff()
+    extracted = bench_unit_ff(tmp_path)
     assert hand <= extracted <= hand * (1 + EXTRACTED_MARGIN), (extracted, hand)

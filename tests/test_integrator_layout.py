@@ -4,11 +4,10 @@
 
 import os
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extract
 from drover import simnet
 from drover.integrator import (BAND, ELEMENTS, LANDING, PORTS, STACK, SWITCH_X, TOP_EXIT, Integrator,
                                IntegratorLayout)
@@ -108,15 +107,9 @@ def test_a_netlist_older_than_its_gds_fails(netlist, tmp_path):
 
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
-    """signoff's c netlist of the integrator, copied out of the shared build folder."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    done = subprocess.run(["signoff", "extract", "signoff/integrator.toml", "integrator"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    written = BUILD / "extracted" / "integrator.spice"
-    assert done.returncode == 0, done.stdout + done.stderr
-    copy = tmp_path_factory.mktemp("reference") / "integrator.spice"
-    shutil.copy(written, copy)
-    return simnet.read_flat_file(copy)
+    """signoff's c netlist of the integrator."""
+    path = extract(tmp_path_factory.mktemp("reference"), "signoff/integrator.toml", ["integrator"])["integrator"]
+    return simnet.read_flat_file(path)
 
 
 def test_small_couplings_kept(netlist, reference):

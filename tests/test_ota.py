@@ -16,7 +16,6 @@ from drover.netlist import check_models, subcircuits
 from drover.ota import MODELS, PORTS
 
 NETLIST = ROOT / "build" / "spice" / "ota.spice"
-CONFIG  = "signoff/integrator.toml"
 CLOAD   = 3.124e-12
 CM_LIMIT_MV = 20.0
 
@@ -27,25 +26,9 @@ def netlist():
     return NETLIST.read_text()
 
 
-def bench_figures(text):
-    """Figures per corner from the lines that signoff sim prints."""
-    figures = {}
-    for line in text.splitlines():
-        match = re.match(r"ota (\w+): (.*)", line)
-        if match:
-            pairs = re.findall(r"(\w+)=([-+0-9.e]+(?:\.\.[-+0-9.e]+)?)", match.group(2))
-            figures[match.group(1)] = {name: float(value.split("..")[-1]) for name, value in pairs}
-    return figures
-
-
 @pytest.fixture(scope="module")
-def bench(netlist):
-    done = subprocess.run(["signoff", "sim", CONFIG, "ota", "--schematic", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    figures = bench_figures(done.stdout)
-    assert set(figures) == {"tt", "ss", "ff"}, done.stdout
-    return figures
+def bench(netlist, ota_bench):
+    return ota_bench
 
 
 # ---------------------------------------------------------------------------
@@ -80,7 +63,7 @@ def test_sump_drives_the_half_of_outp(netlist):
 # ---------------------------------------------------------------------------
 
 def test_common_mode_held_on_the_schematic(bench):
-    """Stands in for the own row ota_cm_error until the OTA has a layout."""
+    """At tt. The own row ota_cm_error judges every corner on the extracted OTA."""
     for corner, figures in bench.items():
         assert figures["cm_error_mv"] <= CM_LIMIT_MV, corner
 
@@ -126,13 +109,18 @@ def hand_figures(folder):
     return 20 * math.log10(gain), gm["pair"], output_cap
 
 
-def test_gain_against_hand_calculation(bench, tmp_path):
-    gain_db, _, _ = hand_figures(tmp_path)
+@pytest.fixture(scope="module")
+def hand(netlist, tmp_path_factory):
+    return hand_figures(tmp_path_factory.mktemp("ota_hand"))
+
+
+def test_gain_against_hand_calculation(bench, hand):
+    gain_db, _, _ = hand
     assert abs(bench["tt"]["gain_balance_db"] - gain_db) <= 1.5
 
 
-def test_ugb_against_gm_over_load(bench, tmp_path):
-    _, gm_pair, output_cap = hand_figures(tmp_path)
+def test_ugb_against_gm_over_load(bench, hand):
+    _, gm_pair, output_cap = hand
     expected_mhz = gm_pair / (2 * math.pi * (CLOAD + output_cap)) / 1e6
     assert bench["tt"]["ugb_mhz"] == pytest.approx(expected_mhz, rel=0.25)
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import re
-import subprocess
 from collections import Counter, defaultdict
 from pathlib import Path
 
@@ -18,7 +17,6 @@ from drover.primitives.wiring import estimate
 from drover.prelayout import CompareError, bench_deck, parse_figures, run
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/integrator.toml"
 
 
 # ---------------------------------------------------------------------------
@@ -232,11 +230,8 @@ def extracted_wiring(path):
 
 
 @pytest.fixture(scope="module")
-def magic_wiring():
-    subprocess.run(["make", "-s", "build/gds/ota.gds"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", CONFIG, "ota"], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return extracted_wiring(ROOT / "build" / "extracted" / "ota.spice")
+def magic_wiring(ota_extracted):
+    return extracted_wiring(ota_extracted)
 
 
 def test_estimate_follows_magic(ota_wiring, magic_wiring):

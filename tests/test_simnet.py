@@ -5,12 +5,11 @@
 import importlib.util
 import os
 import shutil
-import subprocess
 from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extract
 from drover import simnet
 from drover.simnet import Device, Flat, SimnetError
 
@@ -26,8 +25,7 @@ def load_fixture():
 
 
 def reference_of(folder, gds, schematic, cell):
-    """signoff's c netlist of the cell, copied out of the shared build folder."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
+    """signoff's c netlist of the cell."""
     config = folder / "simnet.toml"
     config.write_text(
         f'include = "{ROOT / "signoff" / "integrator.limits.toml"}"\n'
@@ -36,14 +34,7 @@ def reference_of(folder, gds, schematic, cell):
         f'layout = "{gds.parent.resolve()}/{{cell}}.gds"\n'
         f'schematic = "{schematic.parent.resolve()}/{{cell}}.spice"\n'
         f'parasitics = "c"\n')
-    done = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT, capture_output=True,
-                          text=True, timeout=300)
-    written = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert done.returncode == 0, done.stdout + done.stderr
-    copy = folder / "reference.spice"
-    shutil.copy(written, copy)
-    written.unlink()
-    return copy
+    return extract(folder, config, [cell])[cell]
 
 
 @pytest.fixture(scope="module")
@@ -145,19 +136,14 @@ def test_command_line_fails_on_a_missing_name(views, capsys):
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def ota(tmp_path_factory):
+def ota(tmp_path_factory, ota_extracted):
     folder = tmp_path_factory.mktemp("simnet_ota")
-    subprocess.run(["make", "-s", "build/gds/ota.gds", "build/spice/ota.spice"], cwd=ROOT, check=True,
-                   capture_output=True)
     gds = folder / "ota.gds"
     schematic = folder / "ota.spice"
     shutil.copy(ROOT / "build" / "gds" / "ota.gds", gds)
     shutil.copy(ROOT / "build" / "spice" / "ota.spice", schematic)
-    done = subprocess.run(["signoff", "extract", "signoff/integrator.toml", "ota"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
     reference = folder / "reference.spice"
-    shutil.copy(ROOT / "build" / "extracted" / "ota.spice", reference)
+    shutil.copy(ota_extracted, reference)
     lumped = simnet.generate("ota", gds, schematic, folder / "lumped" / "ota.spice")
     networked = simnet.generate("ota", gds, schematic, folder / "networked" / "ota.spice", ["OUTP", "VCM"])
     return {"gds": gds, "schematic": schematic, "reference": simnet.read_flat_file(reference),

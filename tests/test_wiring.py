@@ -7,7 +7,7 @@ import subprocess
 import hdl21 as h
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extract
 from drover.magic import MagicScript
 from drover.primitives.diff_pair import DiffPair
 from drover.primitives.wiring import WiringError, add_wiring, estimate, kit_capacitance
@@ -124,12 +124,10 @@ def extracted_totals(path):
 
 
 @pytest.fixture(scope="module")
-def extraction():
+def extraction(tmp_path_factory):
     subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", CONFIG, *SIGNALS], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: extracted_totals(ROOT / "build" / "extracted" / f"{name}.spice") for name in SIGNALS}
+    paths = extract(tmp_path_factory.mktemp("wiring"), CONFIG, list(SIGNALS))
+    return {name: extracted_totals(path) for name, path in paths.items()}
 
 
 @pytest.mark.parametrize("cell", sorted(SIGNALS))
