@@ -89,8 +89,8 @@ def bench_in(project, bench, figure, corner="tt"):
     return float(match.group(1))
 
 
-def deck_run(folder, body, netlist=NETLIST):
-    corner = corners()["tt"]
+def deck_run(folder, body, netlist=NETLIST, corner="tt"):
+    corner = corners()[corner]
     header = "\n".join([model_header(corner).rstrip(), f".param vdd={corner.vdd:g}",
                         f".include {Path(netlist).resolve()}"])
     lines = body.splitlines()
@@ -103,23 +103,47 @@ def deck_run(folder, body, netlist=NETLIST):
 
 
 def cross_check_deck():
-    """The settle bench with two readings inside the held PH2 of cycle 5,
-    8 and 12 ns after it starts, where the settling is linear."""
+    """The settle bench with its operating point first, PH1 high, and two
+    readings inside the held PH2 of cycle 5, 8 and 12 ns after it starts,
+    where the settling is linear."""
     text = (ROOT / "benches" / "settle.sp").read_text()
+    static = "op\nlet static_ma = -1000 * i(vdda)\nprint static_ma\n"
     extra = """meas tran va find vout at=283n
 meas tran vb find vout at=287n
 let tau_ns = 4 / ln(abs(va - long5) / abs(vb - long5))
 print error_pct supply_ma tau_ns
 """
+    tran = re.search(r"^tran ", text, re.M)
+    assert tran, "settle.sp has no tran line"
+    text = text[:tran.start()] + static + text[tran.start():]
     return text.replace("print error_pct supply_ma vref_charge_pc step5 step7 error5 error7\n", extra)
 
 
-def static_deck():
-    """The same bench stopped at its operating point, PH1 high."""
-    text = (ROOT / "benches" / "settle.sp").read_text()
-    control = text[text.index(".control"):]
-    return text.replace(control, ".control\nset num_threads=1\nop\nlet static_ma = -1000 * i(vdda)\n"
-                        "print static_ma\n.endc\n.end\n")
+def sampling_deck():
+    """The circuit of settle_edges up to its control block, with the control
+    block of the sampling row alone: cycles 0 to 2 and the long-PH1 twin,
+    under half of the bench's simulated time."""
+    text = (ROOT / "benches" / "settle_edges.sp").read_text()
+    return text[:text.index(".control")] + (CASES / "sampling_control.sp").read_text()
+
+
+SAMPLING_NAMES = {"v0", "v1", "sample_step", "step1", "rest", "step1_rest", "twin", "vtwin", "change",
+                  "sample_error_pct"}
+
+
+def sampling_lines_apart(bench, control):
+    """Lines of the cut control block that the bench lacks, and lines of the
+    bench's control block on the sampling row's names that the cut block
+    lacks. Prints and comments are left out."""
+    def lines(text):
+        found = [" ".join(line.split()) for line in text.splitlines()]
+        return [line for line in found if line and not line.startswith(("*", "print"))]
+
+    theirs = lines(bench[bench.index(".control"):])
+    ours = lines(control)
+    extra = [line for line in ours if line not in theirs]
+    lacking = [line for line in theirs if SAMPLING_NAMES & set(re.findall(r"\w+", line)) and line not in ours]
+    return extra, lacking
 
 
 @pytest.fixture(scope="module")
@@ -129,6 +153,11 @@ def runs(netlist, tmp_path_factory):
     def patched(patch, bench="settle", figure="error_pct", corner="tt"):
         return bench_in(copy_with(patch, folder / patch.split(".")[0]), bench, figure, corner)
 
+    def weak_input():
+        copy = copy_with("input_switch_weak.patch", folder / "input_switch_weak")
+        return deck_run(folder / "weak_input_run", sampling_deck(), copy / "build" / "spice" / "integrator.spice",
+                        "ss")["sample_error_pct"]
+
     def offset():
         copy = copy_with("sump_offset.patch", folder / "offset")
         body = (CASES / "zero_steps.sp").read_text()
@@ -137,10 +166,9 @@ def runs(netlist, tmp_path_factory):
     jobs = {
         "cf_halved": lambda: patched("cf_halved.patch"),
         "ota_swapped": lambda: patched("ota_inputs_swapped.patch"),
-        "weak_input": lambda: patched("input_switch_weak.patch", "settle_edges", "sample_error_pct", "ss"),
+        "weak_input": weak_input,
         "offset": offset,
         "cross": lambda: deck_run(folder / "cross", cross_check_deck()),
-        "static": lambda: deck_run(folder / "static", static_deck()),
     }
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -163,6 +191,26 @@ def test_weak_input_switch_fails_the_sampling_row(runs):
     assert runs["weak_input"] > 0.01
 
 
+def test_sampling_deck_is_the_benchs_sampling_row():
+    bench = (ROOT / "benches" / "settle_edges.sp").read_text()
+    assert sampling_lines_apart(bench, (CASES / "sampling_control.sp").read_text()) == ([], [])
+    assert sampling_deck().startswith(bench[:bench.index(".control")])
+
+
+def test_sampling_deck_drifting_from_the_bench_fails():
+    bench = (ROOT / "benches" / "settle_edges.sp").read_text()
+    control = (CASES / "sampling_control.sp").read_text()
+    moved = "meas tran v1     find vout at=98.0n"
+    extra, lacking = sampling_lines_apart(bench.replace("meas tran v1     find vout at=98.5n", moved), control)
+    assert extra == ["meas tran v1 find vout at=98.5n"]
+    assert lacking == ["meas tran v1 find vout at=98.0n"]
+    extra, lacking = sampling_lines_apart(bench, control.replace("/ 0.5\n", "/ 0.25\n"))
+    assert extra == ["let sample_error_pct = 100 * abs($change) / 0.25"]
+    assert lacking == ["let sample_error_pct = 100 * abs($change) / 0.5"]
+    with pytest.raises(ValueError):
+        sampling_lines_apart(bench.replace(".control", ".c0ntrol"), control)
+
+
 def test_offset_at_sump_ramps_the_output_by_a1_per_cycle(runs):
     ramp = runs["offset"]["ramp_mv"]
     assert abs(ramp) == pytest.approx(A1 * 1.0, rel=0.2)
@@ -172,16 +220,8 @@ def test_offset_at_sump_ramps_the_output_by_a1_per_cycle(runs):
 # Cross-checks
 # ---------------------------------------------------------------------------
 
-def ota_ugb_mhz():
-    done = subprocess.run(["signoff", "sim", CONFIG, "ota", "--corner", "tt", "--schematic", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True)
-    match = re.search(rf"\bugb_mhz=({NUMBER})", done.stdout)
-    assert match, done.stdout + done.stderr
-    return float(match.group(1))
-
-
-def test_settling_time_constant_against_the_ota_bandwidth(runs):
-    expected_ns = 1e3 / (2 * math.pi * BETA * ota_ugb_mhz())
+def test_settling_time_constant_against_the_ota_bandwidth(runs, ota_bench):
+    expected_ns = 1e3 / (2 * math.pi * BETA * ota_bench["tt"]["ugb_mhz"])
     assert runs["cross"]["tau_ns"] == pytest.approx(expected_ns, rel=0.3)
 
 
@@ -220,7 +260,7 @@ def gate_area_and_edge():
 def test_supply_against_operating_point_and_switched_charge(runs):
     area, edge = gate_area_and_edge()
     switched = (area * COX + edge * OVERLAP) * corners()["tt"].vdd * FS
-    expected_ma = runs["static"]["static_ma"] + 1e3 * switched + 0.010
+    expected_ma = runs["cross"]["static_ma"] + 1e3 * switched + 0.010
     assert runs["cross"]["supply_ma"] == pytest.approx(expected_ma, rel=0.1)
 
 

@@ -48,10 +48,13 @@ vd12  d12 0  0
 vd13  d13 0  0
 vd14  d14 0  0
 
-.options reltol=1e-5
+* KLU and only the outputs saved, as in the benches; the tolerance stays tight
+* because the ramp is a fraction of a millivolt
+.options reltol=1e-5 klu
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 tran 10p 349n 0 400p
 let vout = v(outp) - v(outn)
 meas tran e1 find vout at=98.5n
