@@ -329,6 +329,9 @@ from drover.clocks import read_buffers  # noqa: E402
 from drover.magic import LayoutError, MagicScript, Rect  # noqa: E402
 from drover.primitives.floor import find_shorts  # noqa: E402
 from drover.testcells import CELLS, write_views  # noqa: E402
+from drover import simnet  # noqa: E402
+from drover.simnet import SimnetError  # noqa: E402
+from conftest import extract  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -486,27 +489,105 @@ def test_buffer_netlist_must_match_the_ports(tmp_path):
         run_bench(corners()["ss"], tmp_path, stages=STAGES, netlist=path)
 
 
+def merged_fingers(text, source="extracted netlist"):
+    """The flat cell with every set of fingers that agree in model, nets in
+    order and every parameter written as one device with m. The circuit is
+    the same, and ngspice evaluates far fewer devices; the capacitors and
+    resistors are kept as read."""
+    flat = simnet.read_flat(text, source)
+    counts = {}
+    for device in flat.devices:
+        if not device.is_mos or len(device.nodes) != 4:
+            raise ClockError(f"{source}: {device.name} is not a four-terminal MOS")
+        parameters = tuple(sorted((name, value) for name, value in device.parameters if name != "m"))
+        key = (device.model, tuple(device.nodes), parameters)
+        counts[key] = counts.get(key, 0) + device.count
+    lines = [f".subckt {flat.cell} {' '.join(flat.ports)}"]
+    for index, ((model, nodes, parameters), count) in enumerate(counts.items()):
+        words = [f"X{index}", *nodes, model, *(f"{name}={value}" for name, value in parameters), f"m={count}"]
+        lines.append(" ".join(words))
+    lines += [f"R{index} {a} {b} {ohms!r}" for index, (a, b, ohms) in enumerate(flat.resistors)]
+    lines += [f"C{index} {a} {b} {farads!r}" for index, (a, b, farads) in enumerate(flat.capacitors)]
+    lines.append(f".ends {flat.cell}")
+    return "\n".join(lines) + "\n"
+
+
+FINGERS = """* probe
+.subckt probe A Y VDDA VSSA
+X0 Y A VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15
+X1 Y A VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15
+X2 Y A VSSA VSSA sky130_fd_pr__nfet_01v8 ad=0.285 pd=2.57 as=0.14 ps=1.28 w=1 l=0.15
+X3 VSSA A Y VSSA sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15
+X4 Y A VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15 m=2
+X5 Y A VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.15
+C0 Y VSSA 2.94047e-15
+C1 A Y 2.06e-18
+.ends probe
+"""
+
+
+def test_equal_fingers_merge_and_others_stay():
+    merged = simnet.read_flat(merged_fingers(FINGERS))
+    devices = [(device.nodes, device.get("ad"), device.count) for device in merged.devices]
+    assert devices == [(["Y", "A", "VSSA", "VSSA"], "0.14", 2), (["Y", "A", "VSSA", "VSSA"], "0.285", 1),
+                       (["VSSA", "A", "Y", "VSSA"], "0.14", 1), (["Y", "A", "VDDA", "VDDA"], "0.14", 3)]
+    assert merged.capacitors == [("Y", "VSSA", 2.94047e-15), ("A", "Y", 2.06e-18)]
+    assert merged.ports == ["A", "Y", "VDDA", "VSSA"]
+
+
+def test_fingers_differing_in_one_parameter_stay_apart():
+    for first, second in (("l=0.15", "l=0.16"), ("l=0.16", "l=0.15")):
+        lines = FINGERS.splitlines()
+        lines[2] = lines[2].replace("l=0.15", first)
+        lines[3] = lines[3].replace("l=0.15", second)
+        merged = simnet.read_flat(merged_fingers("\n".join(lines)))
+        assert sorted(device.get("l") for device in merged.devices if device.get("ad") == "0.14"
+                      and device.nodes[0] == "Y" and "nfet" in device.model) == ["0.15", "0.16"]
+
+
+def test_garbled_or_foreign_netlist_fails_the_merge():
+    with pytest.raises(SimnetError, match="holds no subcircuit"):
+        merged_fingers("* nothing\n")
+    with pytest.raises(SimnetError, match="is not a number"):
+        merged_fingers(FINGERS.replace("2.06e-18", "oops"))
+    with pytest.raises(ClockError, match="X9 is not a four-terminal MOS"):
+        merged_fingers(FINGERS.replace(".ends", "X9 A Y sky130_fd_pr__res_generic_po w=1 l=2\n.ends"))
+
+
 @pytest.fixture(scope="module")
 def extracted_buffers(tmp_path_factory):
-    """The cell written to its own folder and extracted by signoff, which
-    writes under build/extracted, so the netlist is copied out at once."""
+    """The cell written to its own folder, extracted by signoff and written
+    again with its equal fingers merged."""
     folder = tmp_path_factory.mktemp("clock_cell")
     write_views("clock_buffers", folder)
     config = folder / "clocks.toml"
     config.write_text(f'include = "{ROOT / "signoff" / "integrator.limits.toml"}"\nname = "clock_cell"\n'
                       f'[library]\ncells = ["clock_buffers"]\nlayout = "{folder}/gds/{{cell}}.gds"\n'
                       f'schematic = "{folder}/spice/{{cell}}.spice"\nparasitics = "c"\n')
-    done = subprocess.run(["signoff", "extract", str(config), "clock_buffers"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    netlist = folder / "clock_buffers.extracted.spice"
-    netlist.write_text((ROOT / "build" / "extracted" / "clock_buffers.spice").read_text())
-    return netlist
+    extracted = extract(folder, config, ["clock_buffers"])["clock_buffers"]
+    netlist = folder / "clock_buffers.merged.spice"
+    netlist.write_text(merged_fingers(extracted.read_text(), str(extracted)))
+    return extracted, netlist
+
+
+def test_merged_buffers_keep_every_finger(extracted_buffers):
+    extracted, merged = extracted_buffers
+
+    def fingers(path):
+        found = Counter()
+        for device in simnet.read_flat_file(path).devices:
+            found[(device.model, device.nodes[1], device.get("w"), device.get("l"))] += device.count
+        return found
+
+    assert fingers(merged) == fingers(extracted)
+    assert sum(fingers(extracted).values()) == sum(n + p for chain in STAGES.values() for n, p in chain)
+    assert simnet.read_flat_file(merged).capacitors == simnet.read_flat_file(extracted).capacitors
 
 
 def test_extracted_buffers_open_the_switches_in_time_at_ss(extracted_buffers, timings, tmp_path):
     assert "clock_buffers" in CELLS
-    timing = run_bench(corners()["ss"], tmp_path, netlist=extracted_buffers)
+    _, merged = extracted_buffers
+    timing = run_bench(corners()["ss"], tmp_path, netlist=merged)
     for phase in clocks.TIMED:
         print(f"extracted at ss: {phase} margin {timing.margins[phase] * 1e12:.0f} ps "
               f"(schematic {timings['ss'].margins[phase] * 1e12:.0f} ps)")
