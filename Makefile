@@ -105,6 +105,8 @@ $(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integr
 signoff: layout sim lef
 	signoff run signoff/integrator.toml
 
+# Each test file goes to one worker, so a module fixture is built once.
+# loadgroup is not used because under pytest 9.2 it ignores xdist_group.
 test: layout
 	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -170,7 +171,10 @@ def runs(netlist, tmp_path_factory):
         "offset": offset,
         "cross": lambda: deck_run(folder / "cross", cross_check_deck()),
     }
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # Under xdist the other worker holds the second core, and more runs at
+    # once than cores only add to the core time, so the jobs go one at a time.
+    workers = 1 if os.environ.get("PYTEST_XDIST_WORKER") else 2
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
