@@ -48,8 +48,8 @@ vd12  d12 0  0
 vd13  d13 0  0
 vd14  d14 0  0
 
-* KLU and only the outputs saved, as in the benches; the tolerance stays tight
-* because the ramp is a fraction of a millivolt
+* KLU, and only the outputs saved, as in the benches. The tolerance stays
+* tight because the ramp is a fraction of a millivolt.
 .options reltol=1e-5 klu
 
 .control
