@@ -110,8 +110,10 @@ $(BUILD)/sim/ota.spice: $(BUILD)/gds/ota.gds $(BUILD)/spice/ota.spice drover/sim
 signoff: layout sim lef
 	signoff run signoff/integrator.toml
 
-test: layout
-	$(PYTHON) -m pytest -q tests
+# Each test file goes to one worker, so a module fixture is built once.
+# loadgroup is not used because under pytest 9.2 it ignores xdist_group.
+test: layout sim
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 
 check-headroom: $(BUILD)/spice/ota.spice
 	$(PYTHON) -m drover.headroom $(BUILD)/spice/ota.spice --build $(BUILD)/headroom

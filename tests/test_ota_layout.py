@@ -3,13 +3,11 @@
 # ============================================================================
 
 import re
-import subprocess
 from collections import Counter, defaultdict
 from pathlib import Path
 
 import pytest
 
-from conftest import signoff_extraction
 from drover.magic import MagicScript
 from drover.ota import PORTS, Ota, OtaLayout
 from drover.primitives.cascode_mirror import Branch, CascodeMirror, aligned_mirror_rows
@@ -232,9 +230,8 @@ def extracted_wiring(path):
 
 
 @pytest.fixture(scope="module")
-def magic_wiring(tmp_path_factory):
-    subprocess.run(["make", "-s", "build/gds/ota.gds"], cwd=ROOT, check=True, capture_output=True)
-    return extracted_wiring(signoff_extraction("ota", tmp_path_factory.mktemp("ota_wiring")))
+def magic_wiring(ota_extracted):
+    return extracted_wiring(ota_extracted)
 
 
 def test_estimate_follows_magic(ota_wiring, magic_wiring):

@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT, signoff_extraction
+from conftest import ROOT
 from drover import simnet
 from drover.ota import PORTS
 
@@ -24,9 +24,9 @@ def netlist():
 
 
 @pytest.fixture(scope="module")
-def reference(tmp_path_factory):
+def reference(ota_extracted):
     """signoff's c netlist of the OTA, one device a finger."""
-    return simnet.read_flat_file(signoff_extraction("ota", tmp_path_factory.mktemp("ota_reference")))
+    return simnet.read_flat_file(ota_extracted)
 
 
 # ---------------------------------------------------------------------------
