@@ -11,7 +11,7 @@ Two commands run everything on a fresh machine of this kind (Debian with Magic, 
 | Command | What it does |
 |---|---|
 | `make all` | Makes `.venv`, builds every view from source, then runs the sign-off |
-| `make test` | Makes `.venv`, builds the layouts and runs the tests (pytest) |
+| `make test` | Makes `.venv`, builds the layouts and simulation netlists and runs the tests (pytest on two workers) |
 
 `.ci/run` installs the packages that it uses, runs both and prints the open items.
 
