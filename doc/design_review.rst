@@ -230,3 +230,95 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - Medium
      - Every fault entry that touches the caparray, the OTA or the integrator builds with ``make layout sim``, ``make sim`` depends on the GDS, and the netlist fails when it is older than the GDS or a device size differs from the schematic.
      - ``tests/test_simnet.py::test_stale_netlist_fails``, ``::test_changed_device_size_fails`` and ``::test_changed_finger_count_fails``, ``tests/test_integrator_layout.py::test_a_netlist_older_than_its_gds_fails``, and the faults check of ``signoff run``: plate_short fails the integrator's and the caparray's LVS, and with the same patch ``make sim`` refuses the netlist (plate_short_simnet), because the shorted unit takes topp into bp7. That fault builds with ``make layout`` alone for that reason.
+
+6 Review of the settling revision
+---------------------------------
+
+The review of the revision that followed the first extraction of the whole integrator (the two sides kept apart, the settling study, the settle bench's solver and the redrawn budget) gave five failing cases, S1 to S5 of that review. They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Raising the tail current either does not raise it or pulls the common mode off VCM.
+     - The sizing code keeps the tail at 120 fingers and widens only the other devices, so a higher tail_ua target changes nothing but capacitance. With the tail fingers raised alone, the CMFB replica no longer balances the tail and the output common mode sits about 44 mV low.
+     - High
+     - Tail and CMFB tail fingers derived from the target current, a test that the tail equals REPLICA times the CMFB tails, and the current rows run again on the resized netlist before a current is chosen.
+     - Not built yet (step 5 of the order of work). The tail current has not been changed.
+   * - S2
+     - The settle ceiling could not be reached, so CI ran past 60 minutes.
+     - Two levers bring a networked settle point to about 78 s alone at the bench's 449 ns, and at 61 to 70 s a point the settle line alone is 44 to 50 core-minutes.
+     - High
+     - The budget redrawn from measured points, the resistor networks reduced with a test that the reduction moves no settle figure by a tenth of its target, and the OTA on a merged netlist of its own.
+     - The integrator datasheet, Section 8, gives the point times and the CI stages. ``tests/test_integrator_layout.py::test_reduced_networks_settle_as_the_full_ones`` and ``::test_reduced_networks_keep_every_net``, ``tests/test_ota_simnet.py``. The reduced settle point still costs about 1.9 times a lumped one (the simulation-netlist datasheet, Section 5.1).
+   * - S3
+     - The twin-coupling check counted only same-name pairs.
+     - TOPP-SUMN (25 fF) and TOPN-SUMP (11 fF) load the summing nodes in PH2 as SUMP-SUMN does, and SUMP-OUTN with SUMN-OUTP (19 fF) act as a negative Cf, so a check of same-name pairs alone could pass a layout that does not settle faster.
+     - Medium to high
+     - The check sums the four couplings between {SUMP, TOPP} and {SUMN, TOPN}, OUTP-OUTN and the two cross pairs, and prints each half's ground capacitance.
+     - Not built yet (step 5 of the order of work).
+   * - S4
+     - Separating the sides moves a cross term onto the seam, where the cap bench cannot see it.
+     - After a split, only the seam units face the other side, and 0.5 fF on three seam elements moves their weights by 0.25 %.
+     - Medium
+     - A row or column of VSSA dummies on the seam, and the cap bench driving each element as the DAC does.
+     - Not built yet (step 5 of the order of work). The caparray is still interleaved.
+   * - S5
+     - The looser tolerance was shown only on a twin inside one transient.
+     - sample_error_pct compares two separate runs and must resolve 0.001 %, where a node tolerance at reltol 1e-4 is about 90 uV.
+     - Medium
+     - The tolerance rule (a 200 ps ceiling and reltol 1e-5) applied to every figure of both benches at ss and ff, with reltol 1e-5 kept for any figure where it fails.
+     - The integrator datasheet, Section 3.1: every figure of both benches, sample_error_pct included, moved by less than a tenth of its target at ss and ff, so both benches run at reltol 1e-4.
+
+7 Review of the simulation-netlist code
+---------------------------------------
+
+The review of ``drover/simnet.py`` against the netlists that it wrote for the integrator gave five faults, C1 to C5. They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A coupling between two networked nets piles up on one node.
+     - The share of such a coupling on the second net went to the node with the most room, whose room then grew instead of shrinking, so all of ph2_n's capacitance sat on its root node, where extresist puts 37 %.
+     - High
+     - A coupling between two networked nets takes its share from both nets' budgets, spread over the nodes of each.
+     - ``tests/test_simnet.py::test_coupled_networks_keep_each_nodes_share`` (both orders of the two nets; it fails on the code before the fix). On the networked netlist at ss the fix moved error_pct from 0.053228 % to 0.053291 % (the settle deck of commit 63d7f5d, plain ngspice runs) and the opening margin of PH1 and PH2 from 271.8 and 262.6 ps to 270.8 and 261.0 ps (a clocked transient of the simulation netlist at ss, measured at every top-plate switch gate).
+   * - C2
+     - A merged device carries its first finger's diffusion areas times m.
+     - Summed per net against the finger netlist, bp3's drain area reads 47 % high, and topp and topn differ by about 2 fF of junction capacitance.
+     - Medium
+     - The merged device takes the mean areas and perimeters of its fingers per terminal net, with a check of the sums per net.
+     - Not mended yet.
+   * - C3
+     - The merge across networks depends on the order of the fingers and on straight-line distance.
+     - The PH1 switches' gates merge as 9+5+1+1 fingers on topp but 7+8+1 on topn, a skew of 23.7 against 2.6 Ohm that the layout does not have.
+     - Medium
+     - Merge only fingers whose resistance from the root differs by a stated bound, in position order.
+     - Not mended yet.
+   * - C4
+     - Failures that pass silently.
+     - A missing .res.ext file, or a device subnode missing from the places, merges without a distance limit and spreads the capacitance evenly without a word, and Magic's extraction warnings are never read.
+     - Medium
+     - A missing file or place fails, every terminal on a networked net lies on its resistor graph, and each extraction warning is accepted by name or fails.
+     - Not mended yet.
+   * - C5
+     - The capacitance checks against signoff's netlist do not run in make sim.
+     - Without SIM_REFERENCE the sim rule skips checks (a) and (b) without saying so.
+     - Low
+     - The rule says that the checks were skipped and where they run, and a check holds each networked node's capacitance to extresist's share.
+     - Not mended yet. The integrator's checks (a) and (b) run in ``tests/test_integrator_layout.py``, which until this change compared the simulation netlist with itself, because ``signoff extract`` hands back the netlist that ``extracted`` names. The tests now extract the bare cell.

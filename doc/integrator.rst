@@ -88,16 +88,75 @@ The clock buffers (the primitives datasheet, Section 7) make each phase in both 
 3 Benches
 ---------
 
-The settle bench (``benches/settle.sp``) loads each output with 0.5 pF for the next stage, feeds VREFP and VREFN through 10 Ohm and holds SUMP and SUMN through 1 TOhm resistors across Cf, with the transient starting from the outputs and summing nodes at VCM. At 85 C the junction leakage of the off PH2 switches outweighs 1 TOhm, and an operating point on the resistors alone left SUMP at 0.17 V with both outputs at VDDA, so the start is set by initial conditions. Cycle 0 takes a half step (+VREF/2 with y = 7). Cycles 1 to 4 alternate -VREF with y = 8 and +VREF with y = 7, so every step is full scale (about 0.53 V differential) and the outputs stay within 0.14 V of VCM per side. They set supply_ma, the mean VDDA current over the four cycles plus the 10 uA of IBIAS, and vref_charge_pc, the charge drawn from VREFP per cycle. Cycles 5 and 7 are the judged full-scale steps. The PH2 of each is held into the PH2 of the next cycle, whose PH1 is dropped, so it lasts 73.5 ns, more than three phase widths. Up to the normal end of the phase the held run is the same run that a normal phase would be, so each held phase is its own twin and error_pct = 100 |V(end) - V(held end)| / |V(held end) - V(start)| on the differential output, worst of the two.
+The settle bench (``benches/settle.sp``) loads each output with 0.5 pF for the next stage, feeds VREFP and VREFN through 10 Ohm and holds SUMP and SUMN through 1 TOhm resistors across Cf, with the transient starting from the outputs and summing nodes at VCM. At 85 C the junction leakage of the off PH2 switches outweighs 1 TOhm, and an operating point on the resistors alone left SUMP at 0.17 V with both outputs at VDDA, so the start is set by initial conditions. Cycle 0 takes a half step (+VREF/2 with y = 7). Cycles 1 to 4 alternate -VREF with y = 8 and +VREF with y = 7, so every step is full scale (about 0.53 V differential) and the outputs stay within 0.14 V of VCM per side. They set supply_ma, the mean VDDA current over the four cycles (48 to 248 ns) plus the 10 uA of IBIAS, and vref_charge_pc, the charge drawn from VREFP per cycle. Cycle 4 (+VREF) and cycle 6 (-VREF) are the judged full-scale steps. The PH2 of each is held into the PH2 of the next cycle, whose PH1 is dropped, so it lasts 73.5 ns, more than three phase widths, and the transient ends with the second held phase at 399 ns. The supply window closes 0.5 ns before the first hold begins. Up to the normal end of the phase the held run is the same run that a normal phase would be, so each held phase is its own twin and error_pct = 100 |V(end) - V(held end)| / |V(held end) - V(start)| on the differential output, worst of the two.
 
 The settle_edges bench (``benches/settle_edges.sp``) walks the outputs to VCM +0.2 V per side and takes a full-scale step that starts there and one that ends there, and does the same at VCM -0.2 V, each held as above (edge_error_pct). It starts with a zero step (-VREF with y = 0), which leaves every P unit on VREFN, and then samples +VREF, so all 15 units of each side swing by 1 V. A twin holds that PH1 into the next one and takes the step one cycle later. The change it makes to the step, against the 0.5 V that the sampled charge gives at the output, is sample_error_pct. cm_error_mv is the largest output common-mode error at a PH2 end.
 
-Both benches print 100 % when a step's size or sign differs from the equation by more than 10 %, when an output at a PH2 end lies outside VCM +-0.25 V, or when the output common mode at a PH2 end is more than 20 mV from VCM. They run with reltol 1e-5 and a 400 ps ceiling on the step. Halving the ceiling to 200 ps moved error_pct by 1e-10 % at tt and 7.5e-5 % at ss, and supply_ma by 5e-5 mA, against a tenth of the limits of 0.005 % and 0.15 mA (the settle bench at both ceilings, run by ngspice on the deck that ``signoff sim`` wrote). A measure keeps seven digits, so the benches resolve 0.1 uV, 2e-5 % of a sampled volt.
+Both benches print 100 % when a step's size or sign differs from the equation by more than 10 %, when an output at a PH2 end lies outside VCM +-0.25 V, or when the output common mode at a PH2 end is more than 20 mV from VCM. A measure keeps seven digits, so the benches resolve 0.1 uV, 2e-5 % of a sampled volt.
+
+3.1 Solver and tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both benches run with KLU (``.options klu``), reltol 1e-4, a 400 ps ceiling on the step, and only the vectors that they measure saved. Each phase source is a B-source that sets its net through min() and max(), and KLU stopped on such a source at the first PH2 edge, so each drives its pin through 1 Ohm. The solver and the tolerance are held by one rule: halving the ceiling to 200 ps and tightening reltol tenfold to 1e-5 must each move every figure by less than a tenth of its target, at ss and at ff. The rule held for every figure, sample_error_pct included, so no run keeps reltol 1e-5. The next table gives the largest move of each figure over the two changes. The runs were plain ngspice runs of each bench behind the corner's own header, as ``signoff sim`` writes it, on the reduced simulation netlist of commit 425e6c5, one run per deck and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - At ss
+     - Largest move, ss
+     - At ff
+     - Largest move, ff
+     - Tenth of the target
+   * - error_pct (%)
+     - 0.05243
+     - 5.3e-4 (200 ps)
+     - 0.00270
+     - 1.9e-5 (200 ps)
+     - 0.005
+   * - supply_ma (mA)
+     - 0.8330
+     - 3.6e-5 (200 ps)
+     - 0.8479
+     - 3.3e-4 (1e-5)
+     - 0.15
+   * - vref_charge_pc (pC)
+     - 2.7072
+     - 7.1e-4 (1e-5)
+     - 2.2689
+     - 3.7e-4 (1e-5)
+     - no row, 0.03 % of the figure
+   * - Judged steps (V)
+     - +0.532878, -0.532893
+     - 1.3e-6 (200 ps)
+     - +0.533071, -0.532906
+     - 2.5e-6 (200 ps)
+     - 2.7e-5 (0.005 % of a step)
+   * - edge_error_pct (%)
+     - 0.05345
+     - 5.1e-4 (200 ps)
+     - 0.00255
+     - 1.9e-5 (both)
+     - 0.005
+   * - sample_error_pct (%)
+     - under 2e-5
+     - under 2e-5
+     - 4e-5
+     - 4e-5 (200 ps)
+     - 0.001
+   * - cm_error_mv (mV)
+     - 12.24
+     - 0.023 (200 ps)
+     - 2.74
+     - 2e-4 (200 ps)
+     - 2
+
+The earlier decks ran Sparse 1.3 with reltol 1e-5 and took 385 s (settle) and 515 s (settle_edges) a point at ss on the networked netlist. Point times are given in Section 8.
 
 4 Figures on the schematic
 --------------------------
 
-The figures per corner are given in the next table (``signoff run signoff/integrator.toml``, whose benches ran on the integrator's schematic because it has no layout yet).
+The figures per corner are given in the next table (``signoff run signoff/integrator.toml``, whose benches ran on the integrator's schematic before it had a layout). That run's settle deck judged cycles 5 and 7 with Sparse 1.3 and reltol 1e-5. The deck of Section 3 reads 0.00071 % and 0.789 mA at tt on the schematic (``signoff sim signoff/integrator.toml settle --corner tt --schematic --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +347,7 @@ The cross-checks are tests in ``tests/test_integrator.py``, each a run of its ow
      - Bench
      - Compared with
      - Allowed
-   * - Time constant of the linear settling, from two points 8 and 12 ns into the held PH2 of cycle 5
+   * - Time constant of the linear settling, from two points 8 and 12 ns into the held PH2 of cycle 4
      - 1.10 ns
      - 1 / (2 pi beta UGB) = 1.20 ns, with beta = 0.593 and 223 MHz from the ota bench
      - 30 %

@@ -209,7 +209,7 @@ signoff names a net by the schematic where its match finds one, so nets are mapp
 
 On the first integrator layout (build/gds/integrator.gds of 9.9 MB) the generator ran in 11.6 s and 130 MB. Magic merged the 2001 fingers into 524 devices, and the networked netlist holds 583 devices and 2147 resistors against 476 schematic instances. All 193 nets of signoff's c netlist were mapped, and the 1531 couplings under 2 fF among them are all present. signoff's lvs and pex passed with this netlist as ``extracted``.
 
-The next table gives the settle bench at tt (``signoff sim``, ``--samples 0``, two cores shared with other jobs) on both variants.
+The next table gives the settle bench at tt on both variants, before the networks were reduced (``signoff sim``, ``--samples 0``, two cores shared with other jobs). That deck judged cycles 5 and 7 and ran Sparse 1.3 at reltol 1e-5.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The reduction of Section 3.4 gives the counts of the next table (``make sim``, 1
      - 2816
      - 524
 
-Check (f) read the capacitance of every net within 0.0002 % of the full network's, and its capacitance-weighted resistance between -0.48 % (VREFP) and +0.01 % (VREFN). The next table gives the settle bench at ss on the three netlists. Each deck was built as signoff's run.sp is (the corner's model files, ``ngbehavior=hsa``, one thread), and each time is the median CPU time of three runs on one core after one run not counted, with other jobs on the machine. The reduced and lumped runs alternated, and their ratio is the median of the ratios of each pair.
+Check (f) read the capacitance of every net within 0.0002 % of the full network's, and its capacitance-weighted resistance between -0.48 % (VREFP) and +0.01 % (VREFN). The next table gives the settle bench at ss on the three netlists of commit 425e6c5. Each deck was built as signoff's run.sp is (the corner's model files, ``ngbehavior=hsa``, one thread). Each time is the median wall time of three runs pinned to one core after one run not counted, with other jobs on the other cores. The reduced and lumped runs alternated, and their ratio is the median of the ratios of each pair.
 
 .. list-table::
    :header-rows: 1
@@ -269,35 +269,35 @@ Check (f) read the capacitance of every net within 0.0002 % of the full network'
      - Reduced
      - Lumped
    * - error_pct
-     - 0.053310
-     - 0.053214
-     - 0.049460
+     - 0.052488
+     - 0.052431
+     - 0.048734
    * - supply_ma
-     - 0.83301
-     - 0.83292
-     - 0.83316
+     - 0.83298
+     - 0.83303
+     - 0.83327
    * - vref_charge_pc
-     - 2.7051
-     - 2.7060
-     - 2.6951
-   * - step5
-     - -0.532731
-     - -0.532751
-     - -0.532757
-   * - step7
-     - 0.533081
-     - 0.533062
-     - 0.533067
-   * - CPU time
-     - 103.3 s
-     - 73.0 s
-     - 39.3 s
+     - 2.7061
+     - 2.7072
+     - 2.6964
+   * - step4
+     - 0.5328895
+     - 0.5328780
+     - 0.5328963
+   * - step6
+     - -0.5328821
+     - -0.5328930
+     - -0.5328881
+   * - Time a point
+     - 89.3 s
+     - 62.1 s
+     - 40.5 s
 
-A reduced point therefore costs 1.86 times a lumped one, not the 1.2 times that the CI budget needs. One run of each with ngspice's ``rusage`` at a quiet moment shows where the time goes: the reduced netlist took 12251 iterations against 13073, 35.5 s of device and element loading against 22.4 s, and 14.5 s of factorization against 5.2 s. Loading costs 2.9 ms an iteration against 1.7 ms, more than the 53 extra devices explain, so the network's 1216 resistors and 718 extra capacitors count too. The 1 % limit on the capacitance-weighted resistance is what keeps those 911 nodes (Section 3.4).
+A reduced point therefore costs 1.53 times a lumped one, not the 1.2 times that the CI budget asks for. On the settle deck of commit 63d7f5d, which ran 449 ns, the ratio was 1.86. One run of each on that deck with ngspice's ``rusage`` at a quiet moment shows where the time goes: the reduced netlist took 12251 iterations against 13073, 35.5 s of device and element loading against 22.4 s, and 14.5 s of factorization against 5.2 s. Loading costs 2.9 ms an iteration against 1.7 ms, more than the 53 extra devices explain, so the network's 1216 resistors and 718 extra capacitors count too. The 1 % limit on the capacitance-weighted resistance is what keeps those 911 nodes (Section 3.4).
 
 The packed fill of Section 3.4 came from single ``rusage`` runs on the full networks, beside other jobs. With every coupling to a net other than VSSA moved onto its network's root, factorization took 12.4 s against 40.2 s. With only the couplings to networked nets moved it took 29.0 s, and with only those to the other signal nets 17.3 s.
 
-``tests/test_integrator_layout.py`` runs the settle bench at ss on the reduced and the full networks in parallel, and holds error_pct within 0.005 (absolute), supply_ma within 0.15 mA and step5 and step7 within 0.05 % of each other. It passed in 88 s.
+``tests/test_integrator_layout.py`` runs the settle bench at ss on the reduced and the full networks in parallel, and holds error_pct within 0.005 (absolute), supply_ma within 0.15 mA and step4 and step6 within 0.05 % of each other.
 
 5.2 OTA
 ~~~~~~~
