@@ -247,7 +247,11 @@ def check_size(text, cell, box):
         raise LayoutError(f"Magic's LEF of {cell} has no SIZE")
     width, height = float(found.group(1)), float(found.group(2))
     expected = (box[2] - box[0], box[3] - box[1])
-    if abs(width - expected[0]) > SIZE_TOLERANCE or abs(height - expected[1]) > SIZE_TOLERANCE:
+
+    # The differences are rounded before the comparison because float
+    # subtraction leaves 10.0005 - 10.0 just above half a nanometre.
+    off = (round(abs(width - expected[0]), 9), round(abs(height - expected[1]), 9))
+    if off[0] > SIZE_TOLERANCE or off[1] > SIZE_TOLERANCE:
         raise LayoutError(f"Magic's SIZE {width} BY {height} differs from the GDS box "
                           f"{expected[0]:.3f} by {expected[1]:.3f} um")
 

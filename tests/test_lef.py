@@ -301,3 +301,39 @@ def test_cell_missing_from_the_gds_fails(built, tmp_path):
     _, gds_path, _, _ = built
     with pytest.raises(LayoutError, match=f"holds no cell ota; it holds {CELL}"):
         lef.write_lef("ota", gds_path, tmp_path / "ota.lef")
+
+
+# ---------------------------------------------------------------------------
+# Edges of the checks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, height", [(10.0005, 5.0), (9.9995, 5.0), (10.0, 5.0005), (10.0, 4.9995)])
+def test_size_exactly_half_a_nanometre_off_passes(width, height):
+    lef.check_size(magic_lef(width, height), "top", BOX)
+
+
+@pytest.mark.parametrize("width, height", [(10.000501, 5.0), (9.999499, 5.0), (10.0, 5.000501), (10.0, 4.999499)])
+def test_size_a_picometre_past_half_a_nanometre_fails(width, height):
+    with pytest.raises(LayoutError, match="differs from the GDS box"):
+        lef.check_size(magic_lef(width, height), "top", BOX)
+
+
+def unclosed(*elements):
+    """A library whose elements follow its only structure's ENDSTR."""
+    return gds({"top": LEAF}, end=False) + b"".join(elements) + record(0x04, 0)
+
+
+NO_XY = element(0x08, record(0x0D, 2, ints(68)), record(0x0E, 2, ints(20)))
+
+
+@pytest.mark.parametrize("data", [
+    unclosed(box(0, 0, 100, 100)),
+    unclosed(sref("top", 0, 0)),
+    gds({"top": LEAF + [NO_XY]}),
+    gds({"leaf": LEAF, "top": [element(0x0A, record(0x12, 6, b"leaf"))]}),
+], ids=["box_outside", "reference_outside", "box_without_xy", "reference_without_xy"])
+def test_element_outside_a_structure_or_without_xy_fails(tmp_path, data):
+    path = tmp_path / "case.gds"
+    path.write_bytes(data)
+    with pytest.raises(LayoutError, match="outside a structure or has no XY"):
+        lef.gds_bbox(path, "top")
