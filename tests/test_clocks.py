@@ -595,3 +595,41 @@ def test_extracted_buffers_open_the_switches_in_time_at_ss(extracted_buffers, ti
     for phase in clocks.TIMED:
         # the cell's own wiring only adds load
         assert timing.margins[phase] < timings["ss"].margins[phase]
+
+
+# ---------------------------------------------------------------------------
+# Edges of the checks
+# ---------------------------------------------------------------------------
+
+def timing_at(late, off):
+    """PH1 with its later half off at `off` and the other 100 ps earlier,
+    PH1D falling at 25.5 ns; PH2 with 300 ps to spare."""
+    early = off - 100e-12
+    figures = {"fall_ph1d": 25.5e-9, "fall_ph2d": 50.5e-9, "off_ph2_n": 50.2e-9, "off_ph2_p": 50.1e-9,
+               "off_ph1_n": off if late == "n" else early, "off_ph1_p": off if late == "p" else early}
+    return clocks.Timing("ss", 1.8, {}, figures, clocks.WIRING)
+
+
+@pytest.mark.parametrize("late", ["n", "p"])
+def test_switch_off_exactly_as_the_delayed_phase_falls_passes(late):
+    margins = check_opening(timing_at(late, 25.5e-9))
+    assert margins["PH1"] == 0.0
+    assert margins["PH2"] == pytest.approx(300e-12)
+
+
+@pytest.mark.parametrize("late", ["n", "p"])
+def test_switch_off_a_picosecond_after_the_delayed_phase_fails(late):
+    with pytest.raises(ClockError, match=r"^ss: top-plate switches open after the delayed phase: PH1 by 1 ps$"):
+        check_opening(timing_at(late, 25.501e-9))
+
+
+@pytest.mark.parametrize("count", [10, 9])
+def test_sweep_file_needs_ten_rows(tmp_path, count):
+    path = tmp_path / "off.txt"
+    rows = "".join(f"{index * 0.01:g} 1e-6 -1e-6\n" for index in range(count))
+    path.write_text("v-sweep i(vhigh0) i(vhigh1)\n" + rows)
+    if count == 10:
+        assert len(read_columns(path, 2, "sweep")) == 10
+    else:
+        with pytest.raises(ClockError, match="off.txt holds 9 rows"):
+            read_columns(path, 2, "sweep")
