@@ -3,7 +3,9 @@
 # ============================================================================
 
 import importlib.util
+import math
 import os
+import re
 import shutil
 from collections import Counter
 from dataclasses import replace
@@ -775,3 +777,80 @@ def test_ordered_spread_keeps_node_shares_and_packs_signal_couplings():
         on_node[a] += farads
     assert dict(on_node) == pytest.approx({"A": 4e-15, "A.n1": 2e-15, "A.n2": 2e-15, "B": 1e-15})
     assert {a for a, b, _ in spread if b in ("S", "T")} == {"A"}
+
+
+# ---------------------------------------------------------------------------
+# Edges of the checks
+# ---------------------------------------------------------------------------
+
+def run_command_line(views, folder, *extra):
+    out = views["folder"] / folder / f"{views['cell']}.spice"
+    code = simnet.main([views["cell"], "--gds", str(views["gds"]), "--schematic", str(views["schematic"]),
+                        "--out", str(out), "--networked", "mid,OUT", "--names", "mid", "--merge-within", "10",
+                        *extra])
+    return code, out
+
+
+def test_command_line_without_a_reference_compares_nothing(views, capsys):
+    code, out = run_command_line(views, "cli_plain")
+    printed = capsys.readouterr()
+    assert code == 0, printed.err
+    assert "couplings under 2 fF compared" not in printed.out
+    assert "mid:" not in printed.out
+    assert out.is_file()
+
+
+def test_command_line_fails_on_a_reference_it_does_not_match(views, reference, tmp_path, capsys):
+    raised = [(a, b, 1.05 * farads if "mid" in (simnet.group_of(a), simnet.group_of(b)) else farads)
+              for a, b, farads in reference.capacitors]
+    doctored = tmp_path / "reference.spice"
+    doctored.write_text(replace(reference, capacitors=raised).text())
+    code, out = run_command_line(views, "cli_reference", "--reference", str(doctored))
+    printed = capsys.readouterr()
+    assert code == 1
+    assert "couplings under 2 fF compared" in printed.out
+    assert re.search(r"FAIL mid: capacitance off by -4\.\d\d %", printed.err), printed.err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("line", ["X1 x", "X1", "X1 w=1 l=0.15"])
+def test_device_without_a_model_fails(line):
+    with pytest.raises(SimnetError, match="device without a model"):
+        simnet.read_flat(f".subckt a x\n{line}\n.ends\n")
+
+
+def test_device_with_a_node_and_a_model_is_read():
+    flat = simnet.read_flat(".subckt a x\nX1 x sky130_fd_pr__res_high_po_0p35 l=1\n.ends\n")
+    assert [(device.nodes, device.model) for device in flat.devices] == [(["x"], "sky130_fd_pr__res_high_po_0p35")]
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_high_po_0p35"])
+def test_device_with_one_end_is_no_dummy(model):
+    assert not simnet.shorted(model, ["a"])
+    assert not simnet.shorted(model, [])
+    assert simnet.shorted(model, ["a", "A", "a"])
+
+
+# The remainder that float arithmetic leaves after the first piece is exactly
+# 1e-9 of the value (10 * 2**-70 F) only for a value chosen like this one.
+AT_BOUND = 8.470329472543003e-12
+
+
+@pytest.mark.parametrize("order", [None, ["A.n1", "A.n2"]])
+def test_budget_remainder_at_the_bound_is_dropped(order):
+    bound = AT_BOUND * 1e-9
+    room = AT_BOUND - bound
+    assert AT_BOUND - room == bound
+    weights = {"A.n1": room, "A.n2": AT_BOUND / 2}
+    budget = simnet.Budget(weights, sum(weights.values()), order)
+    assert budget.take(AT_BOUND) == [("A.n1", room)]
+
+
+@pytest.mark.parametrize("order", [None, ["A.n1", "A.n2"]])
+def test_budget_remainder_just_past_the_bound_is_placed(order):
+    room = math.nextafter(AT_BOUND - AT_BOUND * 1e-9, 0.0)
+    left = AT_BOUND - room
+    assert left > AT_BOUND * 1e-9
+    weights = {"A.n1": room, "A.n2": AT_BOUND / 2}
+    budget = simnet.Budget(weights, sum(weights.values()), order)
+    assert budget.take(AT_BOUND) == [("A.n1", room), ("A.n2", left)]
