@@ -87,7 +87,8 @@ BITS       := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 NETWORKED  := $(PHASES) VREFP VREFN
 SIM_NAMES  := topp topn $(BITS:%=bp%) $(BITS:%=bn%) $(PHASES)
 SIM_LUMPED ?=
-SIM_MERGE  := 2
+# ohms along a network within which fingers merge; the PH switch gates lie 600 to 1400 Ohm out
+SIM_MERGE  := 5
 SIM_REFERENCE ?=
 
 sim: $(BUILD)/sim/integrator.spice $(BUILD)/sim/ota.spice
@@ -98,6 +99,8 @@ $(BUILD)/sim/integrator.spice: $(BUILD)/gds/integrator.gds $(BUILD)/spice/integr
 	    --networked $(subst $(SPACE),$(COMMA),$(NETWORKED)) --names $(subst $(SPACE),$(COMMA),$(SIM_NAMES)) \
 	    --merge-within $(SIM_MERGE) $(if $(SIM_LUMPED),--lumped $(SIM_LUMPED)) \
 	    $(if $(SIM_REFERENCE),--reference $(SIM_REFERENCE))
+	@$(if $(SIM_REFERENCE),true,echo "sim: checks (a) and (b) skipped without SIM_REFERENCE; \
+	    tests/test_integrator_layout.py runs them on signoff's extraction")
 
 # OTA, lumped with its fingers merged
 $(BUILD)/sim/ota.spice: $(BUILD)/gds/ota.gds $(BUILD)/spice/ota.spice drover/simnet.py | $(VENV)/.done

@@ -19,6 +19,9 @@ from drover.magic import LayoutError, run_magic
 COUPLING_LIMIT = 2e-15       # Magic's default cthresh drops couplings up to this
 CAPACITANCE_TOLERANCE = 0.01
 DEVICE_RATIO = 2
+DIFFUSION = ("ad", "as", "pd", "ps")
+DIFFUSION_TOLERANCE = 1e-4   # means are written to six digits
+NODE_SHARE_TOLERANCE = 0.001
 MAGIC_UNITS_PER_UM = 200     # internal grid of the kit's magicrc
 SIZE_DIGITS = 4              # um digits kept when sizes are compared
 
@@ -117,6 +120,7 @@ class Flat:
     resistors: list = field(default_factory=list)      # (a, b, ohms)
     capacitors: list = field(default_factory=list)     # (a, b, farads)
     title: str = ""
+    shares: dict = field(default_factory=dict)         # net: {node: weight} the spread followed
 
     def nodes(self):
         found = set(self.ports)
@@ -304,21 +308,73 @@ def magic_script(cell, gds, networked):
             "ext2spice extresist on",
             f"ext2spice -o {cell}_networked.spice",
         ]
-    lines += ["quit -noprompt", ""]
+    lines += ["", "# every warning of the extraction, for the generator to judge",
+              f"feedback save {cell}_feedback.tcl", "quit -noprompt", ""]
     return "\n".join(lines)
+
+
+# Magic's warnings that the generator accepts, each with the condition
+# under which it holds. A shorted dummy has its drain and source on one
+# diffusion, so Magic finds one terminal fewer and ties the device to that
+# net, which is what the schematic's dummy says.
+DUMMY_WARNING = re.compile(r"device missing 1 terminal; connecting remainder to node (\S+)$")
+
+
+def judge_warnings(texts, fingers, allowed_lumped=()):
+    """(text, reason) for each of Magic's warnings, the reason None where it
+    is not accepted. A missing terminal is accepted as often as the finger
+    netlist holds shorted dummies on that net, and a network that extresist
+    could not find only on a net allowed to stay lumped."""
+    dummies = Counter(device.nodes[0] for device in fingers.devices
+                      if device.is_mos and shorted(device.model, device.nodes))
+    judged = []
+    for text in texts:
+        dummy = DUMMY_WARNING.search(text)
+        if dummy and dummies[dummy.group(1)] > 0:
+            dummies[dummy.group(1)] -= 1
+            judged.append((text, "shorted dummy"))
+        elif re.search(r"couldn't find", text, re.IGNORECASE) and any(
+                re.search(rf"(?<![\w#]){re.escape(net)}(?![\w#])", text) for net in allowed_lumped):
+            judged.append((text, "net allowed lumped"))
+        else:
+            judged.append((text, None))
+    return judged
 
 
 def read_rnodes(path):
     """Capacitance in farads and place in um of each node of the resistor
     networks."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimnetError(f"extresist's node file missing: {path}")
     capacitance, places = {}, {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if words and words[0] == "rnode":
+        if not words or words[0] != "rnode":
+            continue
+        try:
             name = words[1].strip('"')
             capacitance[name] = float(words[3]) * 1e-18
             places[name] = (float(words[4]) / MAGIC_UNITS_PER_UM, float(words[5]) / MAGIC_UNITS_PER_UM)
+        except (IndexError, ValueError):
+            raise SimnetError(f"{path}:{number}: unreadable rnode line: {line.strip()[:80]}") from None
+    if not capacitance:
+        raise SimnetError(f"{path} holds no rnode")
     return capacitance, places
+
+
+def read_feedback(path):
+    """Texts of the feedback that Magic saved, one per entry, its lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimnetError(f"Magic's feedback file missing: {path}")
+    text = path.read_text()
+    texts = [" ".join(found.split()) for found in re.findall(r'^feedback add "((?:[^"\\]|\\.)*)"', text,
+                                                             re.MULTILINE)]
+    entries = len(re.findall(r"^feedback add", text, re.MULTILINE))
+    if entries != len(texts):
+        raise SimnetError(f"{path}: {entries - len(texts)} of {entries} feedback entries unreadable")
+    return texts
 
 
 # ---------------------------------------------------------------------------
@@ -340,41 +396,186 @@ def fix_devices(flat):
             device.set("nf", "1")
 
 
-def merge_across_networks(flat, places, within, networked=()):
-    """Merge devices on a network that differ only in which of its subnodes
-    they touch, drain and source unordered, as Magic's conservative merge
-    does on lumped nets, where their subnodes lie within `within` um of the
-    group's first finger. Devices on no network stay as Magic wrote them. The merged device keeps the subnodes and the
-    diffusion areas of that first finger, so a finger moves at most that
-    far along the network. places holds each subnode's (x, y) in um, and
-    a device on a net named in networked counts as on a network too."""
-    groups = defaultdict(list)
+def _network_slots(device, on_network):
+    """(slot, node) of each terminal on a network: gate, bulk, a drain or
+    source by its net (the two are interchangeable), or a position."""
+    nodes = device.nodes
+    if device.is_mos and len(nodes) >= 4:
+        labelled = [("g", nodes[1]), ("b", nodes[3])]
+        labelled += [("ds " + group_of(node), node) for node in (nodes[0], nodes[2])]
+        labelled += [(f"n{index}", node) for index, node in enumerate(nodes[4:], 4)]
+    else:
+        labelled = [(f"n{index}", node) for index, node in enumerate(nodes)]
+    return [(slot, node) for slot, node in labelled if on_network(node)]
+
+
+def _diffusion(device):
+    """Area and perimeter of one finger's drain and source on each net, or
+    None for a device without diffusion."""
+    if not device.is_mos:
+        return None
+    values = [device.get(name) for name in DIFFUSION]
+    if any(value is None for value in values):
+        raise SimnetError(f"{device.name} ({device.model}) lacks one of {', '.join(DIFFUSION)}")
+    if len(device.nodes) < 4:
+        raise SimnetError(f"{device.name} ({device.model}) has {len(device.nodes)} terminals")
+    drain_area, source_area, drain_perimeter, source_perimeter = (value_of(value) for value in values)
+    found = defaultdict(lambda: [0.0, 0.0])
+    for node, area, perimeter in ((device.nodes[0], drain_area, drain_perimeter),
+                                  (device.nodes[2], source_area, source_perimeter)):
+        found[group_of(node)][0] += area
+        found[group_of(node)][1] += perimeter
+    return found
+
+
+def _set_diffusion(device, totals, count):
+    """Drain and source of a device of count fingers whose summed area and
+    perimeter on each net are totals; the mean finger is written."""
+    drain, source = group_of(device.nodes[0]), group_of(device.nodes[2])
+    sides = 2 if drain == source else 1
+    for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+        if net not in totals:
+            raise SimnetError(f"{device.name}: no diffusion of its fingers on {net}")
+        mean_area, mean_perimeter = (value / count / sides for value in totals[net])
+        if mean_area < 0 or mean_perimeter < 0:
+            raise SimnetError(f"{device.name}: negative mean diffusion on {net}")
+        device.set(area, f"{mean_area:.6g}")
+        device.set(perimeter, f"{mean_perimeter:.6g}")
+
+
+def _merge_key(device, nets):
+    parameters = tuple((name, value) for name, value in device.parameters
+                       if name not in ("m", "mult", "nf") + DIFFUSION)
+    if device.is_mos and len(nets) >= 4:
+        nets = (nets[1], nets[3], frozenset((nets[0], nets[2]))) + tuple(nets[4:])
+    return device.model.lower(), tuple(nets), parameters
+
+
+def merge_across_networks(flat, resistance, bound, networked=(), places=None):
+    """Merge devices on a network that differ only in which of its nodes they
+    touch, drain and source unordered, as Magic's conservative merge does on
+    lumped nets. resistance holds every network node's resistance from its
+    root. The fingers of one kind are taken along the network, nearest the
+    root first, and each joins the group before it while every one of its
+    network terminals lies within bound ohms of that group's first finger,
+    so the grouping depends on the network alone and mirrored halves merge
+    alike. The merged device sits on the nodes of the member nearest the
+    group's mean and carries its fingers' mean diffusion on each net.
+    Devices on no network stay as Magic wrote them. places, where given,
+    must hold every network terminal and breaks ties of equal resistance."""
+    networked = set(networked)
+
+    def on_network(node):
+        return bool(SUBNODE.match(node)) or node in networked
+
+    groups, order = defaultdict(list), []
     for device in flat.devices:
-        if not any(SUBNODE.match(node) or node in networked for node in device.nodes):
-            groups[device.name].append([device, device.count, []])
+        slots = _network_slots(device, on_network)
+        if not slots:
+            order.append(("alone", device.name, len(order)))
+            groups[order[-1]].append(device)
             continue
-        nodes = [group_of(node) for node in device.nodes]
-        if device.is_mos and len(nodes) >= 4:
-            nets = (nodes[1], nodes[3], frozenset((nodes[0], nodes[2])))
-        else:
-            nets = tuple(nodes)
-        parameters = tuple((name, value) for name, value in device.parameters
-                           if name not in ("m", "mult", "ad", "as", "pd", "ps"))
-        seats = [places[node] for node in device.nodes if node in places]
-        for group in groups[(device.model, nets, parameters)]:
-            first = group[2]
-            if all(math.dist(seat, other) <= within for seat in seats for other in first):
-                group[1] += device.count
-                break
-        else:
-            groups[(device.model, nets, parameters)].append([device, device.count, seats])
+        for _, node in slots:
+            if node not in resistance:
+                raise SimnetError(f"{device.name}: terminal {node} is on no resistor network")
+            if places is not None and node not in places:
+                raise SimnetError(f"{device.name}: terminal {node} has no place in the .res.ext file")
+        key = _merge_key(device, [group_of(node) for node in device.nodes])
+        if key not in groups:
+            order.append(key)
+        groups[key].append(device)
+
+    def signature(device):
+        return tuple(sorted((slot, resistance[node]) for slot, node in _network_slots(device, on_network)))
+
+    def place(device):
+        return tuple(places[node] for _, node in _network_slots(device, on_network)) if places else ()
+
     merged = []
-    for found in groups.values():
-        for device, count, _ in found:
-            if count > 1:
-                device.set("m", str(count))
-            merged.append(device)
+    for key in order:
+        devices = groups[key]
+        if len(devices) == 1:
+            merged += devices
+            continue
+        ranked = sorted(devices, key=lambda device: ([ohms for _, ohms in signature(device)], place(device),
+                                                     device.name))
+        runs = []
+        for device in ranked:
+            first = runs[-1][0] if runs else None
+            if first is not None and _within(signature(device), signature(first), bound):
+                runs[-1].append(device)
+            else:
+                runs.append([device])
+        for members in runs:
+            merged.append(_merged_device(members, signature))
     flat.devices = merged
+
+
+def _within(signature, first, bound):
+    return ([slot for slot, _ in signature] == [slot for slot, _ in first]
+            and all(abs(ohms - other) <= bound for (_, ohms), (_, other) in zip(signature, first)))
+
+
+def _merged_device(members, signature):
+    if len(members) == 1:
+        return members[0]
+    count = sum(device.count for device in members)
+    mean = [sum(device.count * ohms for device in members for _, ohms in [signature(device)[index]]) / count
+            for index in range(len(signature(members[0])))]
+    seat = min(members, key=lambda device: sum(abs(ohms - centre) for (_, ohms), centre
+                                              in zip(signature(device), mean)))
+    device = replace(seat, nodes=list(seat.nodes), parameters=list(seat.parameters))
+    device.set("m", str(count))
+    if device.get("mult") is not None:
+        device.set("mult", str(count))
+    if device.is_mos:
+        totals = defaultdict(lambda: [0.0, 0.0])
+        for member in members:
+            for net, (area, perimeter) in _diffusion(member).items():
+                totals[net][0] += member.count * area
+                totals[net][1] += member.count * perimeter
+        _set_diffusion(device, totals, count)
+    return device
+
+
+def mean_diffusion(flat, fingers):
+    """Diffusion of every device that Magic merged, from the finger netlist:
+    the mean of its fingers on each net, where Magic keeps its first
+    finger's values, which SPICE multiplies by m. Fingers are matched by
+    model, size and nets, as the conservative merge matches them. Where
+    the fingers of one kind end on several devices (on a network), the
+    single ones keep their own values and the merged ones share the rest."""
+    kinds = defaultdict(lambda: [0, defaultdict(lambda: [0.0, 0.0])])
+    for device in fingers.devices:
+        if not device.is_mos:
+            continue
+        kind = kinds[_merge_key(device, [group_of(node) for node in device.nodes])]
+        kind[0] += device.count
+        for net, (area, perimeter) in _diffusion(device).items():
+            kind[1][net][0] += device.count * area
+            kind[1][net][1] += device.count * perimeter
+
+    merged = defaultdict(list)
+    for device in flat.devices:
+        if not device.is_mos:
+            continue
+        key = _merge_key(device, [group_of(node) for node in device.nodes])
+        if key not in kinds:
+            raise SimnetError(f"{device.name} ({device.model}) matches no finger of the finger netlist")
+        if device.count == 1:
+            kinds[key][0] -= 1
+            for net, (area, perimeter) in _diffusion(device).items():
+                kinds[key][1][net][0] -= area
+                kinds[key][1][net][1] -= perimeter
+        else:
+            merged[key].append(device)
+    for key, devices in merged.items():
+        left, totals = kinds[key]
+        if sum(device.count for device in devices) != left:
+            raise SimnetError(f"{devices[0].name}: m adds up to {sum(device.count for device in devices)} "
+                              f"where the finger netlist leaves {left} fingers of its kind")
+        for device in devices:
+            _set_diffusion(device, totals, left)
 
 
 def order_ports(flat, ports):
@@ -511,9 +712,11 @@ def with_networks(lumped, networked_flat, nets, rnodes):
     for a, b, _ in networked_flat.resistors:
         for node in (a, b):
             if group_of(node) in got:
-                weights[group_of(node)][node] = rnodes.get(node, 0.0)
+                if node not in rnodes:
+                    raise SimnetError(f"network node {node} has no rnode in extresist's node file")
+                weights[group_of(node)][node] = rnodes[node]
     result = Flat(networked_flat.cell, list(networked_flat.ports), networked_flat.devices,
-                  networked_flat.resistors, spread_capacitance(lumped, weights))
+                  networked_flat.resistors, spread_capacitance(lumped, weights), shares=dict(weights))
     return result, missed
 
 
@@ -543,6 +746,7 @@ class Network:
     capacitance: dict                        # node: farads
     fixed: set = field(default_factory=set)  # never eliminated
     kept: set = field(default_factory=set)   # never merged away
+    spans: dict = field(default_factory=dict)  # node: least and greatest ohms from the root it took in
 
     def total(self):
         return sum(self.capacitance.values())
@@ -653,7 +857,7 @@ def merge_nodes(network, survivor, absorbed):
 
 def _copy(network):
     return Network(network.root, {node: dict(neighbours) for node, neighbours in network.conductance.items()},
-                   dict(network.capacitance), set(network.fixed), set(network.kept))
+                   dict(network.capacitance), set(network.fixed), set(network.kept), dict(network.spans))
 
 
 def _eliminate_quick(network, reference, limit, quick):
@@ -695,15 +899,24 @@ def _eliminate_quick(network, reference, limit, quick):
     return count
 
 
-def _merge_terminals(network, reference, limit, quick):
+def _merge_terminals(network, reference, limit, quick, terminals=(), terminal_ohms=None, origin=None):
     """Short neighbouring nodes whose resistance times their capacitance is
     quick, the quickest first, while the moment stays within limit of the
-    reference. Returns {absorbed: survivor}."""
+    reference. Nodes that take in a device terminal span at most
+    terminal_ohms of resistance from the root on the full network (origin),
+    the bound within which fingers merge, so that the reduction merges
+    fingers by the same rule. Returns {absorbed: survivor}."""
     others = sorted(node for node in network.conductance if node != network.root)
     index = {node: position for position, node in enumerate(others)}
     impedance = np.linalg.inv(_grounded(network, others, index)) if others else np.zeros((0, 0))
     farads = np.array([network.capacitance[node] for node in others])
     now = moment(network)
+    terminals = set(terminals)
+
+    def ohms_of(node):
+        if origin is not None:
+            return origin[node]
+        return float(impedance[index[node], index[node]]) if node != network.root else 0.0
 
     candidates = []
     for node, neighbours in network.conductance.items():
@@ -724,6 +937,11 @@ def _merge_terminals(network, reference, limit, quick):
         if (network.capacitance[first] + network.capacitance[second]) / network.conductance[first][second] > quick:
             continue
         survivor, absorbed = (second, first) if second in network.kept else (first, second)
+        if terminal_ohms is not None and {first, second} & terminals:
+            span = [network.spans.get(node) or (ohms_of(node),) * 2 for node in (first, second)]
+            span = (min(span[0][0], span[1][0]), max(span[0][1], span[1][1]))
+            if span[1] - span[0] > terminal_ohms:
+                continue
 
         # shorting the two is a conductance without limit between them
         column = impedance[:, index[absorbed]].copy()
@@ -735,6 +953,10 @@ def _merge_terminals(network, reference, limit, quick):
             continue
         impedance -= np.outer(column, column) / across
         now += change
+        if terminal_ohms is not None and {first, second} & terminals:
+            network.spans[survivor] = span
+            network.spans.pop(absorbed, None)
+            terminals.add(survivor)
         merge_nodes(network, survivor, absorbed)
         renamed[absorbed] = survivor
         if survivor != network.root:
@@ -743,14 +965,15 @@ def _merge_terminals(network, reference, limit, quick):
     return renamed
 
 
-def reduce_network(network, reference, limit=MOMENT_LIMIT, quick=QUICK_SECONDS):
+def reduce_network(network, reference, limit=MOMENT_LIMIT, quick=QUICK_SECONDS, terminals=(), terminal_ohms=None,
+                   origin=None):
     """Eliminate quick nodes and merge quick neighbours in turn until neither
     finds more. reference is the full network's moment. Returns
     {absorbed: survivor} of the merged nodes."""
     renamed = {}
     while True:
         eliminated = _eliminate_quick(network, reference, limit, quick)
-        merged = _merge_terminals(network, reference, limit, quick)
+        merged = _merge_terminals(network, reference, limit, quick, terminals, terminal_ohms, origin)
         for absorbed, survivor in merged.items():
             renamed[absorbed] = survivor
         if not eliminated and not merged:
@@ -767,15 +990,22 @@ def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
                     limit=MOMENT_LIMIT, quick=QUICK_SECONDS):
     """The networked netlist with its networks reduced. Device terminals,
     ports and kept names are never eliminated, and the roots and kept names
-    are never merged away. Merged terminals let their fingers merge too,
-    and the lumped netlist's capacitors are spread again over the nodes
-    left, in proportion to the capacitance the reduction gave each."""
+    are never merged away. Fingers are merged again on the reduced networks
+    by the rule of merge_across_networks, so fingers whose terminals merge
+    merge too, and the lumped netlist's capacitors are spread again over
+    the nodes left, in proportion to the capacitance the reduction gave
+    each. The reduced netlist's shares hold those capacitances."""
     groups = {node: group_of(node) for node in full.nodes()}
     networks = {net: network_of(full, net, groups) for net in nets}
     references = {net: moment(network) for net, network in networks.items()}
+    # fingers merge by their place on the full networks, which the reduction
+    # moves by up to the moment limit
+    origin = {}
+    for network in networks.values():
+        origin.update(resistance_from_root(network))
     devices = [replace(device, nodes=list(device.nodes), parameters=list(device.parameters))
                for device in full.devices]
-    places = dict(places or {})
+    places = dict(places) if places is not None else None
     for _ in range(len(full.devices) + 1):
         terminals = {node for device in devices for node in device.nodes}
         renamed = {}
@@ -783,13 +1013,14 @@ def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
             nodes = set(network.conductance)
             network.kept = {network.root} | (set(keep) & nodes) | (set(full.ports) & nodes)
             network.fixed = network.kept | (terminals & nodes)
-            renamed.update(reduce_network(network, references[net], limit, quick))
+            renamed.update(reduce_network(network, references[net], limit, quick, terminals & nodes, merge_within,
+                                          origin))
         for device in devices:
             device.nodes = [renamed.get(node, node) for node in device.nodes]
         count = len(devices)
         if merge_within is not None:
             flat = Flat(full.cell, list(full.ports), devices)
-            merge_across_networks(flat, places, merge_within, networked=set(nets))
+            merge_across_networks(flat, origin, merge_within, set(nets), places)
             devices = flat.devices
         if len(devices) == count:
             break
@@ -801,7 +1032,7 @@ def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
         for node, neighbours in sorted(network.conductance.items()):
             resistors += [(node, other, 1 / siemens) for other, siemens in sorted(neighbours.items()) if node < other]
     return Flat(full.cell, list(full.ports), devices, resistors, spread_capacitance(lumped, weights, orders),
-                full.title)
+                full.title, weights)
 
 
 def weighted_resistance(flat, net):
@@ -855,6 +1086,10 @@ class Result:
     full: Path = None
     full_devices: int = None
     full_resistors: int = None
+    fingers_netlist: Path = None
+    warnings: list = field(default_factory=list)       # (text, reason it is accepted)
+    shares: dict = field(default_factory=dict)
+    full_shares: dict = field(default_factory=dict)
 
 
 def refuse_lumped(missed, allowed_lumped, messages=()):
@@ -903,17 +1138,25 @@ def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=N
 
     fingers = read_flat_file(work / f"{cell}_fingers.spice")
     lumped = read_flat_file(work / f"{cell}_lumped.spice")
+    warnings = judge_warnings(read_feedback(work / f"{cell}_feedback.tcl") + messages, fingers, allowed_lumped)
+    refused = [text for text, reason in warnings if reason is None]
+    if refused:
+        raise SimnetError(f"Magic warned {len(refused)} times where no warning is accepted: " + "; ".join(refused))
+    mean_diffusion(lumped, fingers)
     if networked:
         named = magic_names(networked, lumped)
         networked_flat = read_flat_file(work / f"{cell}_networked.spice")
-        res_ext = work / f"{cell}.res.ext"
-        rnodes, places = read_rnodes(res_ext) if res_ext.is_file() else ({}, {})
+        mean_diffusion(networked_flat, fingers)
+        rnodes, places = read_rnodes(work / f"{cell}.res.ext")
         result, missed_magic = with_networks(lumped, networked_flat, list(named.values()), rnodes)
         missed = [net for net, magic in named.items() if magic in missed_magic]
-        if merge_within is not None:
-            merge_across_networks(result, places, merge_within)
-        full = result
         reduced_nets = [magic for magic in named.values() if magic not in missed_magic]
+        if merge_within is not None:
+            resistance = {}
+            for net in reduced_nets:
+                resistance.update(resistance_from_root(network_of(result, net)))
+            merge_across_networks(result, resistance, merge_within, set(reduced_nets), places)
+        full = result
         result = reduce_networks(full, lumped, reduced_nets, keep, places, merge_within)
     else:
         result, full, missed = lumped, None, []
@@ -937,7 +1180,8 @@ def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=N
                   len(result.resistors), missed, time.monotonic() - start, messages,
                   full_path(out) if full is not None else None,
                   len(full.devices) if full is not None else None,
-                  len(full.resistors) if full is not None else None)
+                  len(full.resistors) if full is not None else None,
+                  work / f"{cell}_fingers.spice", warnings, result.shares, full.shares if full is not None else {})
 
 
 # ---------------------------------------------------------------------------
@@ -1148,6 +1392,81 @@ def compare_files(netlist, reference, tolerance=CAPACITANCE_TOLERANCE):
     return compare_extraction(read_flat_file(netlist), read_flat_file(reference), tolerance)
 
 
+def diffusion_by_net(flat):
+    """m times the drain and source area and perimeter of every MOS, summed
+    per net, drain and source together: {net: [um2, um]}."""
+    found = defaultdict(lambda: [0.0, 0.0])
+    for device in flat.devices:
+        if not device.is_mos:
+            continue
+        for net, (area, perimeter) in _diffusion(device).items():
+            found[net][0] += device.count * area
+            found[net][1] += device.count * perimeter
+    return found
+
+
+def check_diffusion(ours, fingers, tolerance=DIFFUSION_TOLERANCE):
+    """Problems: a net whose summed diffusion area or perimeter differs from
+    the finger netlist's by more than the tolerance."""
+    own, theirs = diffusion_by_net(ours), diffusion_by_net(fingers)
+    if not theirs:
+        return ["the finger netlist holds no MOS"]
+    problems = []
+    for net in sorted(set(own) | set(theirs)):
+        for index, name in enumerate(("area", "perimeter")):
+            value = own[net][index] if net in own else 0.0
+            wanted = theirs[net][index] if net in theirs else 0.0
+            if abs(value - wanted) > tolerance * abs(wanted) or (wanted == 0 and value != 0):
+                change = f" ({100 * (value / wanted - 1):+.2f} %)" if wanted else ""
+                problems.append(f"{net}: diffusion {name} {value:.6g} against {wanted:.6g} in the fingers{change}")
+    return problems
+
+
+def check_terminals(flat, nets):
+    """Problems: a device terminal on a networked net that none of that net's
+    resistors touches."""
+    nets = set(nets)
+    graph = {node for a, b, _ in flat.resistors for node in (a, b)}
+    return [f"{device.name}: terminal {node} is not on the resistor network of {group_of(node)}"
+            for device in flat.devices for node in device.nodes
+            if group_of(node) in nets and node not in graph]
+
+
+def check_node_shares(flat, shares, tolerance=NODE_SHARE_TOLERANCE):
+    """Rows (net, nodes, worst node, its farads, its share, verdict): each
+    node's capacitance, as the reduction counts it, against its share of the
+    net's total, the shares being extresist's node capacitance on the full
+    networks and the reduction's on the reduced ones. A node may stray from
+    its share by the tolerance, and by a millionth of the net's total for
+    the rounding of the written values."""
+    if not shares:
+        raise SimnetError("no node shares to compare")
+    groups = {node: group_of(node) for node in flat.nodes()}
+    rows = []
+    for net, weights in sorted(shares.items()):
+        found = _node_capacitance(flat, net, groups)
+        total, weight = sum(found.values()), sum(weights.values())
+        if total <= 0 or weight <= 0:
+            rows.append((net, len(weights), None, None, None, "no capacitance"))
+            continue
+        stray = sorted(set(found) - set(weights))
+        if stray:
+            rows.append((net, len(weights), stray[0], found[stray[0]], 0.0, f"capacitance on {stray[0]}, "
+                         f"which has no share"))
+            continue
+
+        def excess(node):
+            share = total * weights[node] / weight
+            return abs(found.get(node, 0.0) - share) - tolerance * share - 1e-6 * total
+
+        worst = max(sorted(weights), key=excess)
+        share = total * weights[worst] / weight
+        verdict = "ok" if excess(worst) <= 0 else (f"{worst} holds {found.get(worst, 0.0) * 1e15:.4g} fF against "
+                                                   f"its share {share * 1e15:.4g} fF")
+        rows.append((net, len(weights), worst, found.get(worst, 0.0), share, verdict))
+    return rows
+
+
 def check_names(flat, names, schematic_ports):
     """Problems: names missing from the netlist, and ports unlike the schematic's."""
     nodes = {group_of(node) for node in flat.nodes()}
@@ -1220,8 +1539,9 @@ def main(argv=None):
     parser.add_argument("--networked", default="", help="nets given resistor networks, comma separated")
     parser.add_argument("--names", default="", help="nets that must be in the netlist, comma separated")
     parser.add_argument("--lumped", default="", help="networked nets allowed to stay lumped")
-    parser.add_argument("--merge-within", type=float, metavar="UM",
-                        help="merge fingers that differ only in their subnodes on a network within UM um")
+    parser.add_argument("--merge-within", type=float, metavar="OHMS",
+                        help="merge fingers that differ only in their nodes on a network, within OHMS of each "
+                             "other in resistance from the root")
     parser.add_argument("--reference", help="signoff's c netlist of the cell, for the capacitance checks")
     args = parser.parse_args(argv)
 
@@ -1237,8 +1557,17 @@ def main(argv=None):
               f"{result.devices} with the networks, {result.resistors} resistors")
         for net in result.missed:
             print(f"simnet: no network on {net} (allowed lumped)")
-        for message in result.messages:
-            print(f"simnet: magic: {message}")
+        for text, reason in result.warnings:
+            print(f"simnet: magic warned: {text} ({reason or 'not accepted'})")
+
+        # diffusion per net against Magic's fingers
+        fingers = read_flat_file(result.fingers_netlist)
+        for name, path in (("lumped", result.lumped), ("full", result.full), ("reduced", result.out)):
+            if path is not None:
+                found = check_diffusion(read_flat_file(path), fingers)
+                print(f"simnet: diffusion of the {name} netlist per net against the fingers: "
+                      f"{'ok' if not found else f'{len(found)} nets off'}")
+                problems += [f"{name} {problem}" for problem in found]
 
         # reduced networks against the full ones
         if result.full is not None:
@@ -1260,11 +1589,24 @@ def main(argv=None):
                 if verdict != "ok":
                     problems.append(f"reduced {net}: {verdict}")
 
+            # terminals and node shares of both
+            nets = [magic_names([net], full)[net] for net in networked if net not in result.missed]
+            for name, flat_of, shares in (("full", full, result.full_shares),
+                                          ("reduced", read_flat_file(result.out), result.shares)):
+                problems += [f"{name} {problem}" for problem in check_terminals(flat_of, nets)]
+                rows = check_node_shares(flat_of, shares)
+                failed = [(net, verdict) for net, _, _, _, _, verdict in rows if verdict != "ok"]
+                print(f"simnet: node capacitance of the {name} networks within "
+                      f"{100 * NODE_SHARE_TOLERANCE:g} % of its share: {len(rows) - len(failed)} of {len(rows)} nets")
+                problems += [f"{name} {net}: {verdict}" for net, verdict in failed]
+
         problems += check_names(flat, names + networked, ports)
         problems += check_devices(flat, result.out, args.gds, leaves)
         devices, instances, problem = check_count(flat, leaves)
         print(f"simnet: {devices} devices against {instances} schematic instances")
         problems += [problem] if problem else []
+        if not args.reference:
+            print("simnet: checks (a) and (b) against signoff's netlist skipped: no --reference")
         if args.reference:
             reference = read_flat_file(args.reference)
             compared, missing = check_couplings(flat, reference)

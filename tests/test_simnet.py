@@ -7,12 +7,13 @@ import os
 import shutil
 from collections import Counter
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, extract
 from drover import simnet
-from drover.simnet import Device, Flat, SimnetError
+from drover.simnet import Device, Flat, SimnetError, value_of
 
 CASES = ROOT / "tests" / "cases" / "simnet"
 NETWORKED = ["mid", "OUT"]
@@ -83,14 +84,15 @@ def test_fingers_merged(views, ours):
     result = views["result"]
     assert result.fingers == 14
     assert result.lumped_devices == 4
-    assert len(ours.devices) == 4
+    # the second inverter's gate fingers lie 24 to 44 Ohm apart along mid
+    assert len(ours.devices) == 7
 
 
 def test_devices_carry_nf_and_mult(ours):
     for device in ours.devices:
         assert device.get("nf") == "1"
         assert device.get("mult") == device.get("m")
-    assert sorted(device.count for device in ours.devices) == [3, 3, 4, 4]
+    assert sorted(device.count for device in ours.devices) == [1, 1, 1, 2, 2, 3, 4]
 
 
 def test_name_only_label_is_no_port(views, ours):
@@ -198,11 +200,13 @@ def test_with_networks_names_the_net_left_lumped():
     assert {a for a, _, _ in result.capacitors} == {"A", "A.n1"}
 
 
-def test_network_without_node_capacitance_spread_evenly():
+def test_network_node_without_extresist_capacitance_fails():
     lumped = small_flat([("A", "B", 2e-15)])
     networked = small_flat([], resistors=[("A", "A.n1", 5.0)])
-    result, _ = simnet.with_networks(lumped, networked, ["A"], {})
-    assert sorted(result.capacitors) == [("A", "B", 1e-15), ("A.n1", "B", 1e-15)]
+    with pytest.raises(SimnetError, match="A.n1 has no rnode"):
+        simnet.with_networks(lumped, networked, ["A"], {"A": 1e-18})
+    with pytest.raises(SimnetError, match="no rnode"):
+        simnet.with_networks(lumped, networked, ["A"], {})
 
 
 def test_networked_node_outside_the_lumped_nets_fails():
@@ -416,7 +420,7 @@ def test_device_count_of_empty_schematic_fails():
 
 def test_fixture_count_within_limit(views, ours):
     _, leaves = simnet.schematic_file(views["schematic"], views["cell"])
-    assert simnet.check_count(ours, leaves) == (4, 4, None)
+    assert simnet.check_count(ours, leaves) == (7, 4, None)
 
 
 # ---------------------------------------------------------------------------
@@ -501,26 +505,27 @@ def test_comparison_of_missing_or_garbled_files_fails(tmp_path):
 # Merging across networks
 # ---------------------------------------------------------------------------
 
-def finger(name, gate):
-    return Device(name, ["OUT", gate, "VSSA", "VSSA"], "sky130_fd_pr__nfet_01v8",
-                  [("ad", "0.14"), ("w", "1"), ("l", "0.15")])
+def finger(name, gate, ad="0.14", source="VSSA"):
+    return Device(name, ["OUT", gate, source, "VSSA"], "sky130_fd_pr__nfet_01v8",
+                  [("ad", ad), ("pd", "1.28"), ("as", "0.14"), ("ps", "1.28"), ("w", "1"), ("l", "0.15")])
 
 
-PLACES = {"G.n1": (0.0, 0.0), "G.n2": (6.0, 8.0), "G.n3": (6.0, 8.01)}
+OHMS = {"G.n1": 100.0, "G.n2": 110.0, "G.n3": 110.01}
 
 
 @pytest.mark.parametrize("gates", [["G.n1", "G.n2"], ["G.n2", "G.n1"]])
 def test_fingers_within_reach_merged(gates):
     flat = small_flat([], devices=[finger(f"X{index}", gate) for index, gate in enumerate(gates)])
-    simnet.merge_across_networks(flat, PLACES, 10.0)
-    assert [(device.nodes[1], device.count) for device in flat.devices] == [(gates[0], 2)]
+    simnet.merge_across_networks(flat, OHMS, 10.0)
+    assert [device.count for device in flat.devices] == [2]
+    assert flat.devices[0].nodes[1] in gates
 
 
 @pytest.mark.parametrize("gates", [["G.n1", "G.n3"], ["G.n3", "G.n1"]])
 def test_fingers_just_out_of_reach_kept(gates):
     flat = small_flat([], devices=[finger(f"X{index}", gate) for index, gate in enumerate(gates)])
-    simnet.merge_across_networks(flat, PLACES, 10.0)
-    assert [(device.nodes[1], device.count) for device in flat.devices] == [(gates[0], 1), (gates[1], 1)]
+    simnet.merge_across_networks(flat, OHMS, 10.0)
+    assert [(device.nodes[1], device.count) for device in flat.devices] == [("G.n1", 1), ("G.n3", 1)]
 
 
 def test_devices_off_the_networks_left_to_magic():
@@ -531,8 +536,257 @@ def test_devices_off_the_networks_left_to_magic():
 
 def test_fingers_on_other_nets_kept():
     flat = small_flat([], devices=[finger("X0", "G.n1"), finger("X1", "H.n1")])
-    simnet.merge_across_networks(flat, {"G.n1": (0.0, 0.0), "H.n1": (0.0, 0.0)}, 10.0)
+    simnet.merge_across_networks(flat, {"G.n1": 0.0, "H.n1": 0.0}, 10.0)
     assert len(flat.devices) == 2
+
+
+# ---------------------------------------------------------------------------
+# Diffusion of merged devices, merge bound, silent failures, node shares
+# ---------------------------------------------------------------------------
+
+def mos_on(name, drain, gate, source, ad, as_, pd, ps, count=1):
+    parameters = [("ad", ad), ("pd", pd), ("as", as_), ("ps", ps), ("w", "1"), ("l", "0.15")]
+    if count > 1:
+        parameters.append(("m", str(count)))
+    return Device(name, [drain, gate, source, "VSSA"], "sky130_fd_pr__nfet_01v8", parameters)
+
+
+def three_fingers():
+    """An end finger with the wider drain, and one written the other way round."""
+    return small_flat([], devices=[mos_on("X0", "D", "G", "S", "0.5", "0.2", "3", "1.5"),
+                                   mos_on("X1", "D", "G", "S", "0.2", "0.2", "1.5", "1.5"),
+                                   mos_on("X2", "S", "G", "D", "0.2", "0.2", "1.5", "1.5")])
+
+
+def test_magic_merge_takes_the_mean_of_its_fingers():
+    fingers = three_fingers()
+    lumped = small_flat([], devices=[mos_on("X0", "D", "G", "S", "0.5", "0.2", "3", "1.5", count=3)])
+    assert simnet.check_diffusion(lumped, fingers) == ["D: diffusion area 1.5 against 0.9 in the fingers (+66.67 %)",
+                                                       "D: diffusion perimeter 9 against 6 in the fingers (+50.00 %)"]
+    simnet.mean_diffusion(lumped, fingers)
+    device = lumped.devices[0]
+    assert [value_of(device.get(name)) for name in ("ad", "as", "pd", "ps")] == pytest.approx([0.3, 0.2, 2.0, 1.5])
+    assert simnet.check_diffusion(lumped, fingers) == []
+
+
+def test_mean_of_a_kind_split_over_devices():
+    fingers = three_fingers()
+    networked = small_flat([], devices=[mos_on("X1", "D", "G.n1", "S", "0.2", "0.2", "1.5", "1.5"),
+                                        mos_on("X0", "D", "G.n2", "S", "0.5", "0.2", "3", "1.5", count=2)])
+    simnet.mean_diffusion(networked, fingers)
+    assert value_of(networked.devices[0].get("ad")) == pytest.approx(0.2)
+    assert value_of(networked.devices[1].get("ad")) == pytest.approx(0.35)
+    assert simnet.check_diffusion(networked, fingers) == []
+
+
+def test_mean_diffusion_refuses_a_count_the_fingers_lack():
+    lumped = small_flat([], devices=[mos_on("X0", "D", "G", "S", "0.5", "0.2", "3", "1.5", count=4)])
+    with pytest.raises(SimnetError, match="adds up to 4"):
+        simnet.mean_diffusion(lumped, three_fingers())
+    stranger = small_flat([], devices=[mos_on("X0", "D", "H", "S", "0.5", "0.2", "3", "1.5", count=3)])
+    with pytest.raises(SimnetError, match="matches no finger"):
+        simnet.mean_diffusion(stranger, three_fingers())
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_merge_across_networks_sums_unequal_fingers(order):
+    devices = three_fingers().devices
+    for device, gate in zip(devices, ("G.n1", "G.n2", "G.n3")):
+        device.nodes[1] = gate
+    flat = small_flat([], devices=[devices[index] for index in order])
+    simnet.merge_across_networks(flat, {"G.n1": 10.0, "G.n2": 11.0, "G.n3": 12.0}, 5.0)
+    assert [device.count for device in flat.devices] == [3]
+    assert flat.devices[0].nodes[1] == "G.n2"
+    assert simnet.check_diffusion(flat, three_fingers()) == []
+
+
+@pytest.mark.parametrize("scale, failed", [(1.00009, False), (1.00011, True), (0.99989, True)])
+def test_diffusion_limit(scale, failed):
+    fingers = three_fingers()
+    ours = three_fingers()
+    ours.devices[1].set("ad", str(0.2 * scale / (1 + 1e-12)))
+    ours.devices[2].set("as", str(0.2 * scale))
+    ours.devices[0].set("ad", str(0.5 * scale))
+    problems = simnet.check_diffusion(ours, fingers)
+    assert bool(problems) == failed, problems
+    assert all(problem.startswith("D: diffusion area") for problem in problems)
+
+
+def test_drain_and_source_summed_per_net_in_either_order():
+    flipped = three_fingers()
+    for device in flipped.devices:
+        device.nodes[0], device.nodes[2] = device.nodes[2], device.nodes[0]
+        parameters = dict(device.parameters)
+        device.set("ad", parameters["as"])
+        device.set("as", parameters["ad"])
+        device.set("pd", parameters["ps"])
+        device.set("ps", parameters["pd"])
+    assert simnet.check_diffusion(flipped, three_fingers()) == []
+    assert simnet.check_diffusion(three_fingers(), flipped) == []
+
+
+def test_diffusion_check_cannot_run_on_garbled_devices():
+    bare = small_flat([], devices=[Device("X0", ["D", "G", "S", "VSSA"], "sky130_fd_pr__nfet_01v8",
+                                          [("ad", "0.2"), ("w", "1"), ("l", "0.15")])])
+    with pytest.raises(SimnetError, match="lacks one of"):
+        simnet.check_diffusion(bare, three_fingers())
+    assert simnet.check_diffusion(three_fingers(), small_flat([])) == ["the finger netlist holds no MOS"]
+
+
+def mirrored_line():
+    """A gate line fed in the middle, its two halves alike, with a switch
+    of five fingers on each side written in different orders."""
+    resistors, ohms = [], {"P": 0.0}
+    for first, side in ((0, "L"), (10, "R")):
+        previous = "P"
+        for index, step in enumerate((100.0, 4.0, 20.0, 3.0, 3.0)):
+            node = f"P.n{first + index}"
+            resistors.append((previous, node, step))
+            ohms[node] = ohms[previous] + step
+            previous = node
+    taps = {"L": [0, 1, 2, 3, 4], "R": [3, 0, 4, 2, 1]}
+    devices = [mos_on(f"X{side}{tap}", "TOP" + side, f"P.n{first + tap}", "VCM", "0.2", "0.2", "1.5", "1.5")
+               for first, side in ((0, "L"), (10, "R")) for tap in taps[side]]
+    return small_flat([], resistors=resistors, devices=devices), ohms
+
+
+def test_mirrored_halves_merge_alike():
+    flat, ohms = mirrored_line()
+    simnet.merge_across_networks(flat, ohms, 5.0, {"P"})
+    halves = {side: sorted((ohms[device.nodes[1]], device.count) for device in flat.devices
+                           if device.nodes[0] == "TOP" + side) for side in "LR"}
+    assert halves["L"] == halves["R"] == [(100.0, 2), (124.0, 2), (130.0, 1)]
+
+
+def test_merge_bound_is_no_chain():
+    flat = small_flat([], devices=[finger(f"X{index}", f"G.n{index}") for index in range(3)])
+    simnet.merge_across_networks(flat, {"G.n0": 0.0, "G.n1": 4.0, "G.n2": 8.0}, 5.0)
+    assert [device.count for device in flat.devices] == [2, 1]
+
+
+def test_merge_refuses_a_terminal_off_the_network_or_without_place():
+    flat = small_flat([], devices=[finger("X0", "G.n1"), finger("X1", "G.n9")])
+    with pytest.raises(SimnetError, match="G.n9 is on no resistor network"):
+        simnet.merge_across_networks(flat, {"G.n1": 0.0}, 5.0)
+    with pytest.raises(SimnetError, match="G.n9 has no place"):
+        simnet.merge_across_networks(flat, {"G.n1": 0.0, "G.n9": 1.0}, 5.0, places={"G.n1": (0.0, 0.0)})
+
+
+@pytest.mark.parametrize("between, merged", [(4.0, [("A.t1", 2)]), (20.0, [("A.t1", 1), ("A.t2", 1)])])
+def test_reduction_moves_no_terminal_past_the_bound(between, merged):
+    resistors = [("A", "A.t1", 10.0), ("A.t1", "A.t2", between)]
+    capacitors = [("A", "VSSA", 1e-15), ("A.t1", "VSSA", 1e-17), ("A.t2", "VSSA", 1e-17)]
+    full = Flat("cell", ["A"], [finger("X0", "A.t1"), finger("X1", "A.t2")], resistors, capacitors)
+    lumped = Flat("cell", ["A"], [], [], [("A", "VSSA", 1.02e-15)])
+    reduced = simnet.reduce_networks(full, lumped, ["A"], places={"A.t1": (0, 0), "A.t2": (1, 0)}, merge_within=5.0,
+                                     limit=1.0)
+    assert [(device.nodes[1], device.count) for device in reduced.devices] == merged
+
+
+def test_extresist_node_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SimnetError, match="node file missing"):
+        simnet.read_rnodes(tmp_path / "none.res.ext")
+    garbled = tmp_path / "garbled.res.ext"
+    garbled.write_text('rnode "A.n1" 0 12.5 100 200 0\nrnode "A.n2" 0 twelve 100 200 0\n')
+    with pytest.raises(SimnetError, match=":2: unreadable rnode"):
+        simnet.read_rnodes(garbled)
+    garbled.write_text('resist "A" "A.n1" 7.3\n')
+    with pytest.raises(SimnetError, match="holds no rnode"):
+        simnet.read_rnodes(garbled)
+
+
+def test_generator_fails_without_the_res_ext_file(views, monkeypatch):
+    run = simnet.run_magic
+
+    def without_nodes(script, log):
+        output = run(script, log)
+        for found in Path(script).parent.glob("*.res.ext"):
+            found.unlink()
+        return output
+
+    monkeypatch.setattr(simnet, "run_magic", without_nodes)
+    with pytest.raises(SimnetError, match="node file missing"):
+        simnet.generate(views["cell"], views["gds"], views["schematic"], views["folder"] / "nores" / "x.spice",
+                        NETWORKED, merge_within=10.0)
+
+
+def test_terminal_off_its_network_fails():
+    flat = small_flat([], resistors=[("A", "A.n1", 5.0)], devices=[finger("X0", "A.n1"), finger("X1", "A.n2")])
+    assert simnet.check_terminals(flat, ["A"]) == ["X1: terminal A.n2 is not on the resistor network of A"]
+    assert simnet.check_terminals(flat, ["B"]) == []
+
+
+def test_feedback_read_and_garbled_feedback_fails(tmp_path):
+    saved = tmp_path / "cell_feedback.tcl"
+    saved.write_text('box 0 0 10 10\nfeedback add "device missing 1 terminal;\n connecting remainder to node VSSA"'
+                     ' pale\nbox 5 5 6 6\nfeedback add "odd \\"quoted\\" text" pale\n')
+    assert simnet.read_feedback(saved) == ["device missing 1 terminal; connecting remainder to node VSSA",
+                                           'odd \\"quoted\\" text']
+    saved.write_text('feedback add "never closed pale\n')
+    with pytest.raises(SimnetError, match="1 of 1 feedback entries unreadable"):
+        simnet.read_feedback(saved)
+    with pytest.raises(SimnetError, match="feedback file missing"):
+        simnet.read_feedback(tmp_path / "none.tcl")
+
+
+def test_warnings_accepted_by_name_or_refused():
+    fingers = small_flat([], devices=[Device("X0", ["VSSA"] * 4, "sky130_fd_pr__nfet_01v8", [])])
+    dummy = "device missing 1 terminal; connecting remainder to node VSSA"
+    judged = simnet.judge_warnings([dummy, dummy, dummy.replace("VSSA", "OUT"), "Couldn't find wire ph1_n",
+                                    "Couldn't find wire ph2_n", "something new"], fingers, ["ph1_n"])
+    assert [reason for _, reason in judged] == ["shorted dummy", None, None, "net allowed lumped", None, None]
+
+
+def test_generator_lists_the_fixtures_warnings(views):
+    for text, reason in views["result"].warnings:
+        assert reason is not None, text
+
+
+def shares_case():
+    lumped = small_flat([("A", "VSSA", 6e-15), ("A", "S", 1e-15), ("A", "B", 1e-15), ("B", "VSSA", 2e-15)])
+    weights = {"A": {"A": 4e-18, "A.n1": 2e-18, "A.n2": 2e-18}, "B": {"B": 1e-18, "B.n1": 3e-18}}
+    return lumped, weights
+
+
+def test_spread_keeps_every_node_share():
+    lumped, weights = shares_case()
+    flat = small_flat(simnet.spread_capacitance(lumped, weights))
+    assert [row[-1] for row in simnet.check_node_shares(flat, weights)] == ["ok", "ok"]
+
+
+def test_pile_up_on_one_node_fails():
+    # C1's fault: every coupling on the root of A
+    lumped, weights = shares_case()
+    flat = small_flat([(simnet.group_of(a) if simnet.group_of(a) == "A" else a, b, farads)
+                       for a, b, farads in simnet.spread_capacitance(lumped, weights)])
+    verdicts = [row[-1] for row in simnet.check_node_shares(flat, weights)]
+    assert verdicts[0].startswith("A holds 8 fF against its share 4 fF") and verdicts[1] == "ok"
+
+
+@pytest.mark.parametrize("excess, verdict", [(0.00099, "ok"), (-0.00099, "ok"), (0.00101, "A.n1 holds"),
+                                             (-0.00101, "A.n1 holds")])
+def test_node_share_limit_both_sides(excess, verdict):
+    # A.n1 strays by excess of its share and the root by a quarter of that
+    total = 1e-15
+    shares = {"A": {"A": 0.8, "A.n1": 0.2}}
+    moved = 0.2 * total * excess
+    flat = small_flat([("A", "VSSA", 0.8 * total - moved), ("A.n1", "VSSA", 0.2 * total + moved)])
+    assert simnet.check_node_shares(flat, shares)[0][-1].startswith(verdict)
+
+
+def test_node_shares_missing_or_stray_fail():
+    lumped, weights = shares_case()
+    flat = small_flat(simnet.spread_capacitance(lumped, weights) + [("A.n7", "VSSA", 1e-16)])
+    assert simnet.check_node_shares(flat, weights)[0][-1] == "capacitance on A.n7, which has no share"
+    with pytest.raises(SimnetError, match="no node shares"):
+        simnet.check_node_shares(flat, {})
+
+
+def test_reduced_netlist_holds_the_reductions_shares():
+    full, lumped = ladder()
+    reduced = simnet.reduce_networks(full, lumped, ["A"], keep=["A"])
+    assert set(reduced.shares["A"]) == {node for a, b, _ in reduced.resistors for node in (a, b)}
+    assert [row[-1] for row in simnet.check_node_shares(reduced, reduced.shares)] == ["ok"]
 
 
 # ---------------------------------------------------------------------------
