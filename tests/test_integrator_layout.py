@@ -129,6 +129,50 @@ def test_networked_capacitance_within_one_percent(netlist, reference):
 
 
 # ---------------------------------------------------------------------------
+# Merged devices and node shares against Magic's own output
+# ---------------------------------------------------------------------------
+
+MAGIC = BUILD / "sim" / "integrator.magic"
+
+
+@pytest.mark.parametrize("path", [NETLIST, LUMPED, FULL], ids=["reduced", "lumped", "full"])
+def test_diffusion_per_net_equals_the_fingers(path):
+    fingers = simnet.read_flat_file(MAGIC / "integrator_fingers.spice")
+    assert simnet.check_diffusion(simnet.read_flat_file(path), fingers) == []
+
+
+@pytest.mark.parametrize("path", [NETLIST, FULL], ids=["reduced", "full"])
+def test_every_terminal_on_its_network(path):
+    assert simnet.check_terminals(simnet.read_flat_file(path), NETWORKED) == []
+
+
+def test_switch_halves_merge_alike(netlist):
+    for gate in ("ph1_n", "ph1_p", "ph2_n", "ph2_p"):
+        counts = {side: sorted(device.count for device in netlist.devices
+                               if simnet.group_of(device.nodes[1]) == gate and side in device.nodes[::2])
+                  for side in ("topp", "topn")}
+        assert counts["topp"] == counts["topn"], (gate, counts)
+        assert sum(counts["topp"]) == 16, (gate, counts)
+
+
+def test_full_network_nodes_hold_extresists_share():
+    full = simnet.read_flat_file(FULL)
+    rnodes, _ = simnet.read_rnodes(MAGIC / "integrator.res.ext")
+    on_resistors = {node for a, b, _ in full.resistors for node in (a, b)}
+    shares = {net: {node: rnodes[node] for node in on_resistors if simnet.group_of(node) == net}
+              for net in NETWORKED}
+    rows = simnet.check_node_shares(full, shares)
+    assert len(rows) == len(NETWORKED)
+    assert [row[-1] for row in rows] == ["ok"] * len(NETWORKED)
+
+
+def test_magic_warnings_all_accepted():
+    fingers = simnet.read_flat_file(MAGIC / "integrator_fingers.spice")
+    judged = simnet.judge_warnings(simnet.read_feedback(MAGIC / "integrator_feedback.tcl"), fingers)
+    assert [text for text, reason in judged if reason is None] == []
+
+
+# ---------------------------------------------------------------------------
 # Reduced networks against the full ones
 # ---------------------------------------------------------------------------
 
