@@ -16,7 +16,7 @@ The integrator is simulated on a netlist that the project extracts itself, becau
         --schematic build/spice/integrator.spice --out build/sim/integrator.spice \
         --networked ph1_n,ph1_p,ph1d_n,ph1d_p,ph2_n,ph2_p,ph2d_n,ph2d_p,VREFP,VREFN \
         --names topp,topn,bp0,...,bp14,bn0,...,bn14,ph1_n,...,ph2d_p \
-        --merge-within 2
+        --merge-within 5
 
 The options are given in the next table.
 
@@ -31,12 +31,12 @@ The options are given in the next table.
      - Nets that must be in the netlist, such as the nets a bench probes
    * - ``--lumped NET,...``
      - Networked nets that may stay lumped when Magic writes no network for them. ``make sim SIM_LUMPED=...`` passes it.
-   * - ``--merge-within UM``
-     - Also merge fingers that differ only in their subnodes on a network, within UM um of each other (Section 3.3)
+   * - ``--merge-within OHMS``
+     - Also merge fingers that differ only in their nodes on a network, within OHMS of each other in resistance from the network's root (Section 3.3)
    * - ``--reference FILE``
      - signoff's c netlist of the cell, for checks (a) and (b) of Section 4
 
-The reference is written by ``signoff extract CONFIG CELL`` to ``build/extracted/CELL.spice``, a folder that every engineer shares, so it must be copied elsewhere at once. ``make sim SIM_REFERENCE=FILE`` passes it to the rule. The generator prints the device counts before and after merging, the resistor count, one row of check (f) for each networked net and every other check. When a check fails it exits with 1 and renames the netlists with ``.failed`` appended, so make runs it again. The rule runs the generator with one BLAS thread, because the reduction's small matrix inversions ran slower on several. Magic's script, log and intermediate netlists stay in ``OUT.magic/`` beside the output.
+The reference is written by ``signoff extract CONFIG CELL`` to ``build/extracted/CELL.spice``, a folder that every engineer shares, so it must be copied elsewhere at once. ``make sim SIM_REFERENCE=FILE`` passes it to the rule. Without it the generator and the rule print that checks (a) and (b) were skipped, and ``tests/test_integrator_layout.py`` runs them on signoff's extraction of the bare cell. The generator prints the device counts before and after merging, the resistor count, one row of check (f) for each networked net, every warning of Magic with the reason it is accepted, and every other check. When a check fails it exits with 1 and renames the netlists with ``.failed`` appended, so make runs it again. The rule runs the generator with one BLAS thread, because the reduction's small matrix inversions ran slower on several. Magic's script, log and intermediate netlists stay in ``OUT.magic/`` beside the output.
 
 2 Extraction
 ------------
@@ -63,8 +63,9 @@ Magic runs in batch with the kit's ``sky130A.magicrc`` through ``drover.magic.ru
     extresist all
     ext2spice extresist on
     ext2spice -o CELL_networked.spice
+    feedback save CELL_feedback.tcl
 
-``ext2spice cthresh 0`` keeps every coupling, because Magic's default drops each capacitor of 2 fF or less and one track crossing is about 0.07 fF. ``merge conservative`` merges fingers whose terminals are equal, drain and source taken as interchangeable, and writes ``M=N`` on the merged device. The kit's mismatch term divides by the square root of l w mult, so the generator writes ``m=N mult=N``. Every MOS gets ``nf=1``, because the kit's model bins fail in ngspice with nf above 1, and a device that Magic writes with another nf stops the run. The subcircuit's ports are put in the schematic's order. A label made with ``label(..., port=False)`` names its net but is no port, so the cell keeps exactly the schematic's pins.
+``ext2spice cthresh 0`` keeps every coupling, because Magic's default drops each capacitor of 2 fF or less and one track crossing is about 0.07 fF. ``merge conservative`` merges fingers whose terminals are equal, drain and source taken as interchangeable, and writes ``M=N`` on the merged device. The kit's mismatch term divides by the square root of l w mult, so the generator writes ``m=N mult=N``. Magic keeps the first finger's ad, as, pd and ps on the merged device, and SPICE multiplies them by m. An end finger with a wider drain then counts N times, which read bp3's drain area 47 % high and put 46.25 um2 on topp against 44.8 um2 on topn where the fingers give 50.6 um2 to each. The generator therefore gives every merged device the mean of its fingers on each net, taken from ``CELL_fingers.spice`` with the fingers matched by model, size and nets as the conservative merge matches them. Where one kind of finger ends on several devices of the networked netlist, the single fingers keep their own values and the merged devices share the rest. Every MOS gets ``nf=1``, because the kit's model bins fail in ngspice with nf above 1, and a device that Magic writes with another nf stops the run. The subcircuit's ports are put in the schematic's order. A label made with ``label(..., port=False)`` names its net but is no port, so the cell keeps exactly the schematic's pins.
 
 3 Resistor networks
 -------------------
@@ -105,12 +106,16 @@ Each capacitance equals that of signoff's c netlist to the last digit printed.
 
 extresist spreads the sum of a networked net's couplings over its subnodes as capacitors to the substrate. On an unlabelled net it removes the lumped node, and with it the couplings and the net's own capacitance to the substrate. On a labelled net it keeps the lumped node with all its capacitors, so the net comes out with about twice its capacitance. On the OTA, OUTP came out with 236.7 fF against 121.7 fF lumped, and the unlabelled tail net with 80.3 fF against 137.1 fF.
 
-The generator therefore takes no capacitor from Magic's networked netlist. Every capacitor of the lumped netlist that touches a networked net is placed on that net's subnodes instead, in proportion to the capacitance extresist gave each subnode, the largest free share first. A capacitor is split only where it is larger than the share left on a subnode. Each coupling thus stays a coupling to its own other net, and is counted once, and the net keeps its capacitance to the substrate. On the OTA the networked nets came out within 0.0001 % of signoff's c netlist.
+The generator therefore takes no capacitor from Magic's networked netlist. The node capacitance is read from ``CELL.res.ext``, and a missing file, an unreadable ``rnode`` line or a network node without one stops the run. Every capacitor of the lumped netlist that touches a networked net is placed on that net's subnodes instead, in proportion to the capacitance extresist gave each subnode, the largest free share first. A capacitor is split only where it is larger than the share left on a subnode. Each coupling thus stays a coupling to its own other net, and is counted once, and the net keeps its capacitance to the substrate. On the OTA the networked nets came out within 0.0001 % of signoff's c netlist.
 
 3.3 Devices on a network
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A network gives each finger its own terminal node, so Magic merges no finger that touches a networked net. ``--merge-within UM`` merges such fingers when they have equal model, size and nets and their subnodes lie within UM um of the first finger of the group. The merged device sits on that finger's subnodes. Devices on no network, the MIM units among them, are left as Magic wrote them. The next table gives the OTA at tt with OUTP, OUTN and VCM networked, from ``signoff sim`` with the netlist given as ``extracted``.
+A network gives each finger its own terminal node, so Magic merges no finger that touches a networked net. ``--merge-within OHMS`` merges such fingers when they have equal model, size and nets and each of their terminals on a network lies within OHMS of resistance from the network's root of the group's first finger. The fingers of one kind are taken in order of that resistance, nearest the root first, and a group closes at the first finger out of reach, so a group never spans more than the bound and the grouping depends on the network alone. Mirrored halves therefore merge alike, where a grouping around the first finger Magic wrote merged the PH1 switch gates as 9+5+1+1 fingers on topp and 7+8+1 on topn. The merged device sits on the nodes of the member nearest the group's mean resistance and carries its fingers' mean diffusion on each net. Every terminal on a network must lie on that network and have a place in ``CELL.res.ext``, or the run stops. Devices on no network, the MIM units among them, are left as Magic wrote them.
+
+``make sim`` passes 5 Ohm. The PH switch gates lie 600 to 1400 Ohm from their drivers and about 23 Ohm apart along the lines, so neighbouring gate contacts keep their own nodes, and a merged finger moves by under 1 % of its resistance from the driver. On the integrator this gives 771 devices (1232 unmerged, 779 at 3 Ohm, 741 at 10 Ohm, counted on the full networks of one build), against a limit of 952. The 16 fingers of each PH1 and PH2 switch gate line on each top plate merge alike on both halves, into one pair and fourteen single fingers.
+
+The next table was measured with the earlier rule, which merged fingers whose subnodes lay within UM um in a straight line of the group's first finger, and was not run again with the resistance bound. It gives the OTA at tt with OUTP, OUTN and VCM networked, from ``signoff sim`` with the netlist given as ``extracted``.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +149,7 @@ A network gives each finger its own terminal node, so Magic merges no finger tha
      - 63.815
      - 65.638
 
-The integrator needs this merge to pass check (e). Its networked netlist holds 1232 devices without it, 583 with ``--merge-within 2`` (the value ``make sim`` passes as ``SIM_MERGE``), 538 with 5 and 527 with 10, against a limit of 952.
+Under that rule the integrator held 583 devices at 2 um. Two gates 1.72 um apart in a straight line but 2.13 kOhm apart along their network were merged.
 
 3.4 Reduction
 ~~~~~~~~~~~~~
@@ -152,7 +157,7 @@ The integrator needs this merge to pass check (e). Its networked netlist holds 1
 The networks as extresist writes them made a settle point at ss about twice as slow as the lumped netlist, so the generator reduces them before it writes ``build/sim/integrator.spice``. Each networked net is taken as a conductance graph with a capacitance on each node, its root being the node named after the net. Two steps are repeated until neither finds more.
 
 - Quick nodes are eliminated by Gaussian elimination, as in TICER. Eliminating node n puts g_i g_j / G_n between each pair of its neighbours and moves its capacitors, to ground and couplings alike, onto the neighbours in proportion to g_i / G_n. A series node is the case of two neighbours. The nodes that change the net's capacitance-weighted resistance least go first.
-- Neighbouring nodes are merged, the quickest first, where their resistance times their summed capacitance is under the same time constant. Device terminals are reduced this way only. Fingers whose terminals merge then merge as devices, as in Section 3.3.
+- Neighbouring nodes are merged, the quickest first, where their resistance times their summed capacitance is under the same time constant. Device terminals are reduced this way only, and a node that takes in a terminal may span at most the merge bound of Section 3.3 in resistance from the root, measured on the full network. Fingers are then merged again by the rule of Section 3.3 on their resistance on the full network, so fingers whose terminals merge always merge, and no finger moves further than the bound. The reduction moves the resistance of nodes far down a line by tens of ohms within its 0.5 % limit, and merging on the reduced resistances made the two halves merge unequally.
 
 The root of each network, every name given in ``--names`` and the ports are never eliminated or merged away, and device terminals are never eliminated. Both steps stop at the limits of the next table.
 
@@ -179,7 +184,7 @@ The lumped capacitors are then spread again over the nodes left, in proportion t
 4 Checks
 --------
 
-The checks are functions of ``drover.simnet``, run by the generator (check (f) whenever it writes networks) and by ``tests/test_simnet.py``. They are given in the next table.
+The checks are functions of ``drover.simnet``, run by the generator (checks (f), (h) and (i) whenever it writes networks, (a) and (b) only with ``--reference``) and by ``tests/test_simnet.py`` and ``tests/test_integrator_layout.py``. They are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +203,14 @@ The checks are functions of ``drover.simnet``, run by the generator (check (f) w
      - The netlist holds at most twice the schematic's device instances
    * - (f) Reduction
      - Each networked net of the reduced netlist has its total capacitance (each coupling once) and its capacitance-weighted resistance from the root (Section 3.4) within 1 % of the ``_full`` netlist's. A net missing from either, or a node not joined to its root, fails.
+   * - (g) Diffusion
+     - For every net of the lumped, full and reduced netlists, the sum of m times ad and as (and of m times pd and ps) over the drains and sources on it is within 0.01 % of the finger netlist's. Drain and source are summed together, because they are interchangeable. A MOS without one of the four values fails.
+   * - (h) Terminals
+     - Every device terminal on a networked net is a node of that net's resistors, in the full and the reduced netlist
+   * - (i) Node shares
+     - Each node of a network holds its share of the net's capacitance (extresist's node capacitance on the full networks, the capacitance the reduction gave it on the reduced ones) within 0.1 % of that share plus a millionth of the net's total. A capacitor on a node without a share fails.
+   * - (j) Warnings
+     - Every entry of ``CELL_feedback.tcl`` and every "Couldn't find" line of Magic's log is accepted by name. A missing terminal is accepted as often as the finger netlist holds a shorted dummy on the net named, and a missing network only on a net listed in ``--lumped``. Any other warning stops the run, as does a missing or unreadable feedback file.
 
 signoff names a net by the schematic where its match finds one, so nets are mapped before (a) and (b). A net of the same name maps to itself. A net Magic names by position (``a_n6112_21471#``) maps to signoff's name for that position (``net_n30_56_107_355``, in um). The rest are found through merged devices of equal model, size and count whose other nets are already mapped. On the OTA every one of the 28 nets was mapped this way.
 
@@ -207,7 +220,7 @@ signoff names a net by the schematic where its match finds one, so nets are mapp
 5.1 Integrator
 ~~~~~~~~~~~~~~
 
-On the first integrator layout (build/gds/integrator.gds of 9.9 MB) the generator ran in 11.6 s and 130 MB. Magic merged the 2001 fingers into 524 devices, and the networked netlist holds 583 devices and 2147 resistors against 476 schematic instances. All 193 nets of signoff's c netlist were mapped, and the 1531 couplings under 2 fF among them are all present. signoff's lvs and pex passed with this netlist as ``extracted``.
+On the first integrator layout (build/gds/integrator.gds of 9.9 MB) the generator ran in 11.6 s and 130 MB. Magic merged the 2001 fingers into 524 devices, and the networked netlist held 583 devices and 2147 resistors against 476 schematic instances under the distance rule of Section 3.3. All 193 nets of signoff's c netlist were mapped, and the 1531 couplings under 2 fF among them are all present. signoff's lvs and pex passed with this netlist as ``extracted``.
 
 The next table gives the settle bench at tt on both variants, before the networks were reduced (``signoff sim``, ``--samples 0``, two cores shared with other jobs). That deck judged cycles 5 and 7 and ran Sparse 1.3 at reltol 1e-5.
 
@@ -299,6 +312,47 @@ The packed fill of Section 3.4 came from single ``rusage`` runs on the full netw
 
 ``tests/test_integrator_layout.py`` runs the settle bench at ss on the reduced and the full networks in parallel, and holds error_pct within 0.005 (absolute), supply_ma within 0.15 mA and step4 and step6 within 0.05 % of each other.
 
+The mean diffusion and the resistance bound of Section 3.3 change the netlist as the next table gives. Both columns come from ``make sim`` in one clone on the same GDS, the first at commit c936416 and the second with the changes. The figures are from ``signoff sim signoff/integrator.toml settle --corner ss --samples 0`` pinned to two cores, each netlist run twice with equal figures. The settling row missed its 0.05 % limit in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Merge within 2 um
+     - Merge within 5 Ohm
+   * - Devices (full networks)
+     - 583
+     - 771
+   * - Devices, resistors (reduced)
+     - 578, 1224
+     - 771, 1299
+   * - Capacitors, nodes (reduced)
+     - 3536, 913
+     - 3620, 997
+   * - Generator run time
+     - 15.0 s
+     - 17.5 s
+   * - error_pct
+     - 0.052506
+     - 0.052300
+   * - supply_ma
+     - 0.83299
+     - 0.83300
+   * - vref_charge_pc
+     - 2.7075
+     - 2.7087
+   * - step4
+     - 0.5328782
+     - 0.5328842
+   * - step6
+     - -0.5328933
+     - -0.5328882
+   * - ``signoff sim`` wall time
+     - 60.3 s, 88.1 s
+     - 95.4 s, 109.5 s
+
+The wall times are of two runs of each netlist beside other engineers' jobs on the same two cores, and one of the 95.4 s run's neighbours was a pytest run of this clone, so only their order holds. The reduced netlist keeps every merged device of the full one, because no terminal node may take in more than 5 Ohm, and the 193 extra devices make a point slower.
+
 5.2 OTA
 ~~~~~~~
 
@@ -355,6 +409,7 @@ The generator takes 2 to 3 s on the OTA without networks and 3 to 4 s with five 
 
 - A flattened cell must be selected again (``select top cell``) before ``extresist all``, or Magic prints "Couldn't find def corresponding to box" and writes no network.
 - A port inside a subcell is lost when the GDS is flattened. The integrator is drawn as one flat cell, so its ports are in the top cell.
-- With Magic 8.3.629, extresist networked every listed net and printed no "Couldn't find wire", on the OTA (OUTP, OUTN, VCM, IBIAS and VDDA, all port labels) and on the integrator (eight name-only labels and two ports). That message is still looked for, and a net without a network is still refused as in Section 3.1.
+- With Magic 8.3.629, extresist networked every listed net and printed no "Couldn't find wire", on the OTA (OUTP, OUTN, VCM, IBIAS and VDDA, all port labels) and on the integrator (eight name-only labels and two ports). That message is still judged by check (j), and a net without a network is still refused as in Section 3.1.
+- Magic reports 12 extraction warnings on the OTA and the same 12 on the integrator, each "device missing 1 terminal" on a shorted dummy whose drain and source are one diffusion (4 on VSSA, 6 on VDDA, 2 on the OTA's tail net). The count is printed in the log only as a number, so the generator saves the feedback and reads the texts from it.
 - Magic numbers the subnodes and orders the capacitors differently from run to run, so two builds of the same GDS give netlists that differ in names and in where each coupling lands. On the full networks error_pct read 0.053289 in one build and 0.053310 in another.
 - A networked net loses the geometry of its couplings. Each coupling lands on the subnodes with the most free capacitance, which need not be the subnodes nearest the other net.
