@@ -1562,12 +1562,12 @@ def main(argv=None):
 
         # diffusion per net against Magic's fingers
         fingers = read_flat_file(result.fingers_netlist)
-        for name, path in (("lumped", result.lumped), ("full", result.full), ("reduced", result.out)):
+        for path in (result.lumped, result.full, result.out):
             if path is not None:
                 found = check_diffusion(read_flat_file(path), fingers)
-                print(f"simnet: diffusion of the {name} netlist per net against the fingers: "
+                print(f"simnet: diffusion per net in {path.name} against the fingers: "
                       f"{'ok' if not found else f'{len(found)} nets off'}")
-                problems += [f"{name} {problem}" for problem in found]
+                problems += [f"{path.name}: {problem}" for problem in found]
 
         # reduced networks against the full ones
         if result.full is not None:
