@@ -303,22 +303,22 @@ The review of ``drover/simnet.py`` against the netlists that it wrote for the in
      - Summed per net against the finger netlist, bp3's drain area reads 47 % high, and topp and topn differ by about 2 fF of junction capacitance.
      - Medium
      - The merged device takes the mean areas and perimeters of its fingers per terminal net, with a check of the sums per net.
-     - Not mended yet.
+     - ``tests/test_simnet.py::test_magic_merge_takes_the_mean_of_its_fingers``, ``::test_merge_across_networks_sums_unequal_fingers`` (both orders), ``::test_diffusion_limit`` (just inside and past 0.01 %) and ``::test_diffusion_check_cannot_run_on_garbled_devices``, and ``tests/test_integrator_layout.py`` on the lumped, full and reduced netlists. On the build before the fix the check found 138 nets off (bp3 7.04 against 4.793 um2, topp 46.25 and topn 44.8 against 50.6), and none after.
    * - C3
      - The merge across networks depends on the order of the fingers and on straight-line distance.
      - The PH1 switches' gates merge as 9+5+1+1 fingers on topp but 7+8+1 on topn, a skew of 23.7 against 2.6 Ohm that the layout does not have.
      - Medium
      - Merge only fingers whose resistance from the root differs by a stated bound, in position order.
-     - Not mended yet.
+     - The bound is 5 Ohm, against gates 600 to 1400 Ohm from their drivers and about 23 Ohm apart. ``tests/test_simnet.py::test_mirrored_halves_merge_alike``, ``::test_merge_bound_is_no_chain`` and ``::test_reduction_moves_no_terminal_past_the_bound``, and ``tests/test_integrator_layout.py::test_switch_halves_merge_alike``: every PH1 and PH2 gate line now merges alike on topp and topn. The netlist holds 771 devices against 578, and a settle point at ss took 75.9 s against 62.2 s with a 50 Ohm bound, which merges the halves unequally (single runs side by side on one core each).
    * - C4
      - Failures that pass silently.
      - A missing .res.ext file, or a device subnode missing from the places, merges without a distance limit and spreads the capacitance evenly without a word, and Magic's extraction warnings are never read.
      - Medium
      - A missing file or place fails, every terminal on a networked net lies on its resistor graph, and each extraction warning is accepted by name or fails.
-     - Not mended yet.
+     - ``tests/test_simnet.py::test_extresist_node_file_missing_or_garbled_fails``, ``::test_generator_fails_without_the_res_ext_file``, ``::test_terminal_off_its_network_fails``, ``::test_feedback_read_and_garbled_feedback_fails`` and ``::test_warnings_accepted_by_name_or_refused``, and ``tests/test_integrator_layout.py::test_every_terminal_on_its_network`` and ``::test_magic_warnings_all_accepted``. The one warning accepted by name is a device missing a terminal where the fingers hold a shorted dummy.
    * - C5
      - The capacitance checks against signoff's netlist do not run in make sim.
      - Without SIM_REFERENCE the sim rule skips checks (a) and (b) without saying so.
      - Low
      - The rule says that the checks were skipped and where they run, and a check holds each networked node's capacitance to extresist's share.
-     - Not mended yet. The integrator's checks (a) and (b) run in ``tests/test_integrator_layout.py``, which until this change compared the simulation netlist with itself, because ``signoff extract`` hands back the netlist that ``extracted`` names. The tests now extract the bare cell.
+     - ``make sim`` prints that checks (a) and (b) were skipped without SIM_REFERENCE and that ``tests/test_integrator_layout.py`` runs them; those tests compared the simulation netlist with itself until this change, because ``signoff extract`` hands back the netlist that ``extracted`` names, and now extract the bare cell. ``tests/test_simnet.py::test_node_share_limit_both_sides``, ``::test_pile_up_on_one_node_fails``, ``::test_node_shares_missing_or_stray_fail`` and ``::test_reduced_netlist_holds_the_reductions_shares``, and ``tests/test_integrator_layout.py::test_full_network_nodes_hold_extresists_share``.
