@@ -88,7 +88,9 @@ NETWORKED  := $(PHASES) VREFP VREFN
 SIM_NAMES  := topp topn $(BITS:%=bp%) $(BITS:%=bn%) $(PHASES)
 SIM_LUMPED ?=
 # ohms along a network within which fingers merge; the PH switch gates lie 600 to 1400 Ohm out
-SIM_MERGE  := 5
+# and about 23 Ohm apart. 5 Ohm merges the mirrored halves alike but leaves 771 devices, which
+# took the two-core CI job past its 50 minutes, so 50 Ohm is kept until the halves merge alike.
+SIM_MERGE  := 50
 SIM_REFERENCE ?=
 
 sim: $(BUILD)/sim/integrator.spice $(BUILD)/sim/ota.spice
