@@ -81,7 +81,7 @@ The ten findings of the first review are given in the next table, in the order o
      - 129 bench runs at 30 s are 64.5 core-minutes, dwa_disabled reruns 40 loop samples (20 core-minutes), four faults rebuild and re-extract, and a 200-sample ladder Monte Carlo at 10 s of model loading each is 33 core-minutes. The total came to about 70 to 90 minutes against 60 minutes on 2 cores.
      - Medium
      - Each point has a ceiling (loop 15 s, ota 12 s, settle 40 s) and each bench runs one ngspice session. The ladder deck loads only the resistor models of the kit, the trnoise check uses per-cycle variance over a short run, and dwa_disabled is budgeted on a separate line.
-     - CI prints the wall time of each stage. ``.ci/run`` on a clean clone of 425e6c5 pinned to two cores took 2461 s, under 55 minutes (install 83, build 128, test 305, sign-off 1945 s, of which spec 1478 and faults 465), and the budget table is redrawn from it in the integrator datasheet, Section 8. One settle point still takes 62.1 s at ss against its 45 s ceiling (finding L1), and the loop bench and dwa_disabled are not built yet.
+     - CI prints the wall time of each stage. ``.ci/run`` on a clean clone of c9079b0 pinned to two cores took 3006 s, under 55 minutes (install 74, build 108, test 363, sign-off 2461 s, of which spec 1949 and faults 510), and 2461 s on 425e6c5. The budget table is redrawn from it in the integrator datasheet, Section 8. One settle point still takes 58.8 s at ss against its 45 s ceiling (finding L1), and the loop bench and dwa_disabled are not built yet.
 
 2 Second review
 ---------------
@@ -205,7 +205,7 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - The table priced settle at 40 s a point while the merged netlist read 72 s beside other jobs, priced pytest at 3 minutes while it ran 333 s, and left the netlist cross-check's settle runs out. Re-totalled, the job came to about 130 core-minutes, 65 minutes on two cores.
      - High
      - Per-point ceilings measured alone on one core on the merged integrator at ss, a settle bench of about 300 ns, pytest on two workers, the netlist cross-check on a short deck of one step, and the table redrawn from those runs.
-     - Partly met. The settle benches run on KLU at reltol 1e-4 with only the probed vectors saved, the settle deck stops at 399 ns, the resistor networks are reduced and the OTA has a merged netlist of its own. Alone on one core at ss a settle point takes 62.1 s against its 45 s ceiling, settle_edges 95.1 s (120 s), ota 1.08 s (7.5 s) and cap 0.49 s (3 s), and pytest 294 s on two workers. ``.ci/run`` on a clean clone of 425e6c5 pinned to two cores took 2461 s (the integrator datasheet, Section 8). The short-deck cross-check comes with the extraction cross-checks (step 6 of the order of work).
+     - Partly met. The settle benches run on KLU at reltol 1e-4 with only the probed vectors saved, the settle deck stops at 399 ns, the resistor networks are reduced and the OTA has a merged netlist of its own. Alone on one core at ss a settle point takes 58.8 s against its 45 s ceiling, settle_edges 99.1 s (120 s), ota 1.08 s (7.5 s) and cap 0.49 s (3 s), and pytest 353 s on two workers. ``.ci/run`` on a clean clone of c9079b0 pinned to two cores took 3006 s (the integrator datasheet, Section 8). The short-deck cross-check comes with the extraction cross-checks (step 6 of the order of work).
    * - L2
      - Magic's default capacitance threshold hides the systematic weight spread.
      - ext2spice drops every capacitor of 2 fF or less unless told otherwise, and one track crossing is about 0.07 fF, so a track that picks up 1.9 fF beside SUMP would make a true spread of about 0.25 % while the netlist reads only the equal units.

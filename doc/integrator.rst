@@ -278,7 +278,7 @@ The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`
 5.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 578 devices against the schematic's 476 instances and 1219 resistors on the eight buffered phase lines and the two reference buses, reduced from the 2147 that extresist writes. The figures are given in the next table beside the schematic's of Section 4 (``.ci/run`` on a clean clone of 425e6c5, pinned to two cores, and the run of Section 4).
+signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 586 devices against the schematic's 476 instances and 1205 resistors on the eight buffered phase lines and the two reference buses, reduced from the 2147 that extresist writes. The figures are given in the next table beside the schematic's of Section 4 (``.ci/run`` on a clean clone of c9079b0, pinned to two cores, and the run of Section 4).
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +289,9 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - ff
      - Limit
    * - error_pct, extracted (%)
-     - 0.0039
+     - 0.0040
      - 0.0524
-     - 0.0027
+     - 0.0026
      - 0.05
    * - error_pct, schematic (%)
      - 0.00066
@@ -315,21 +315,21 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - +-0.5333 by the equation
    * - edge_error_pct, extracted (%)
      - 0.0068
-     - 0.0535
+     - 0.0534
      - 0.0026
      - 0.05
    * - sample_error_pct, extracted (%)
-     - 2e-4
-     - 6e-5
+     - 1.2e-4
+     - 8e-5
      - 2e-5
      - 0.01
    * - cm_error_mv, extracted (mV)
-     - 6.2
-     - 12.2
+     - 6.1
+     - 12.1
      - 2.7
      - 20
 
-Over the 40 mismatch samples at tt error_pct spans 0.0025 % to 0.0066 % (sample 13) and supply_ma 0.811 to 0.874 mA (sample 25). The supply, sampling, common-mode and mismatch rows are met after extraction. The settling and settling_edges rows are missed at ss, by 0.0024 % and 0.0035 %, and stay open in ``signoff/pending``. Without the resistor networks the same ss point reads 0.0487 % (the simulation-netlist datasheet, Section 5.1). Before the networks were reduced and the settle bench moved to cycles 4 and 6, the same rows read 0.0533 % and 0.0535 % at ss (``.ci/run`` on a clean clone of 548754f).
+Over the 40 mismatch samples at tt error_pct spans 0.0025 % to 0.0050 % (sample 6) and supply_ma 0.823 to 0.864 mA (sample 38). The supply, sampling, common-mode and mismatch rows are met after extraction. The settling and settling_edges rows are missed at ss, by 0.0024 % and 0.0034 %, and stay open in ``signoff/pending``. Without the resistor networks the same ss point reads 0.0487 % (the simulation-netlist datasheet, Section 5.1). Before the networks were reduced and the settle bench moved to cycles 4 and 6, the same rows read 0.0533 % and 0.0535 % at ss (``.ci/run`` on a clean clone of 548754f).
 
 The output of the earlier settle bench at ss was read every few nanoseconds through its held PH2 of cycle 5, on the netlist without networks and on the schematic. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase. After extraction it falls with about 2.3 ns, and 10 ns into the phase the output still lies 60 mV behind the schematic's (-0.154 V against -0.214 V, out of a step to -0.249 V). The extraction adds the caparray's own couplings between SUMP and SUMN (224 fF) and between TOPP and TOPN (132 fF), which a differential step sees twice, the couplings of TOPP and TOPN to their DAC tracks, and about 0.6 pF on each output from the Cf bottom plates and the output buses, while the schematic's capacitors carry none of these. A faster OTA or less capacitance on the summing and top-plate nets is needed to meet the row at ss.
 
@@ -387,7 +387,7 @@ The halved Cf and the swapped inputs read 100 %. The weak input switches read 0.
 8 Run times
 -----------
 
-The time of one point of each bench, alone on one core at ss, is given in the next table. Each is the median wall time of three runs pinned to one core after one run not counted, with other jobs on the other cores, of the deck that ``signoff sim`` writes (ngspice alone, without signoff's own start). The settle benches ran on the reduced simulation netlist of commit 425e6c5, the ota bench on the OTA's merged netlist and the cap bench on signoff's c netlist of the caparray.
+The time of one point of each bench, alone on one core at ss, is given in the next table. Each is the median wall time of three runs pinned to one core after one run not counted, with other jobs on the other cores, of the deck that ``signoff sim`` writes (ngspice alone, without signoff's own start). The settle benches ran on the reduced simulation netlist of commit c9079b0, the ota bench on the OTA's merged netlist and the cap bench on signoff's c netlist of the caparray.
 
 .. list-table::
    :header-rows: 1
@@ -398,11 +398,11 @@ The time of one point of each bench, alone on one core at ss, is given in the ne
      - Verdict
    * - settle
      - 45 s
-     - 62.1 s (40.5 s on the netlist without networks)
+     - 58.8 s (37.0 s on the netlist without networks)
      - over
    * - settle_edges
      - 120 s
-     - 95.1 s
+     - 99.1 s
      - under
    * - ota
      - 7.5 s
@@ -413,9 +413,9 @@ The time of one point of each bench, alone on one core at ss, is given in the ne
      - 0.49 s
      - under
 
-The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 62.1 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
+The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 58.8 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
 
-The CI budget is given in the next table, stage by stage as the plan draws it, in core-minutes, where 120 fill the 60 minutes on two cores. The measured column comes from ``.ci/run`` on a clean clone of 425e6c5 with an empty HOME, pinned to two cores (``taskset -c 0,1``). A stage's wall time on two cores is at most half its core time, so twice the wall time bounds it.
+The CI budget is given in the next table, stage by stage as the plan draws it, in core-minutes, where 120 fill the 60 minutes on two cores. The measured column comes from ``.ci/run`` on a clean clone of c9079b0 with an empty HOME, pinned to two cores (``taskset -c 0,1``). A stage's wall time on two cores is at most half its core time, so twice the wall time bounds it.
 
 .. list-table::
    :header-rows: 1
@@ -427,15 +427,15 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - Install and build
      - venv, layouts, netlists, simulation netlists
      - 4
-     - 211 s of wall time (install 83 s, build 128 s), mostly on one core
+     - 182 s of wall time (install 74 s, build 108 s), mostly on one core
    * - pytest
      - two workers, each bench once at one corner
      - 8
-     - 294 s on two workers, so at most 9.8 (8.5 minutes of CPU in a pinned run of the same commit)
+     - 353 s on two workers, so at most 11.8 (294 s on 425e6c5, before the tests of the simulation-netlist repairs)
    * - DRC, LVS, extraction
      - library cells and the integrator
      - 8
-     - 83 s of wall time, at most 2.8
+     - 80 s of wall time, at most 2.7
    * - cap bench
      - 43 points
      - 2
@@ -447,11 +447,11 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - settle
      - 43 points
      - 32
-     - 43 x 62.1 s, 44.5
+     - 43 x 58.8 s alone at ss, 42.1 (the spec check read about 80 s a point at tt over the samples)
    * - settle_edges
      - 3 points
      - 6
-     - 3 x 95.1 s, 4.8
+     - 3 x 99.1 s, 5.0
    * - loop
      - 43 points
      - 11
@@ -463,10 +463,10 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - Other faults
      - rebuilds with ``make layout sim`` or ``make layout`` and their rows
      - 16
-     - 465 s of wall time, at most 15.5
+     - 510 s of wall time, at most 17
    * - Total
      -
      - 103
-     - 2461 s of wall time, 82 of the two cores' 120
+     - 3006 s of wall time, 100 of the two cores' 120
 
-The spec check took 1478 s and the faults 465 s of the sign-off's 1945 s. The job met the 50-minute target with 9 minutes to spare, but the loop and dwa_disabled lines are not built yet, and at their planned 21 core-minutes the job would come to about 52 minutes. The settle line and pytest are the stages over their lines.
+The spec check took 1949 s and the faults 510 s of the sign-off's 2461 s, and the job ended 6 s past the 50-minute target. The same job on 425e6c5, before the simulation-netlist repairs, took 2461 s with a spec check of 1478 s. One mismatch sample of the settle bench at tt took 72.9 s on the netlist of c9079b0 and 70.7 s on that of 425e6c5, run side by side on one core each, so most of the difference between the two spec checks is the machine's own speed from run to run. The loop and dwa_disabled lines are not built yet, and at their planned 21 core-minutes the job would come to about 60 minutes. The settle line and pytest are the stages over their lines.
