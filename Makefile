@@ -88,8 +88,9 @@ NETWORKED  := $(PHASES) VREFP VREFN
 SIM_NAMES  := topp topn $(BITS:%=bp%) $(BITS:%=bn%) $(PHASES)
 SIM_LUMPED ?=
 # ohms along a network within which fingers merge; the PH switch gates lie 600 to 1400 Ohm out
-# and about 23 Ohm apart. 5 Ohm merges the mirrored halves alike but leaves 771 devices, which
-# took the two-core CI job past its 50 minutes, so 50 Ohm is kept until the halves merge alike.
+# and about 23 Ohm apart. A group's fingers all lie within the bound, through the reduction too,
+# and the mirrored halves merge alike (1+2+3+3+3+4 on each). 5 Ohm left 771 devices, which took
+# the two-core CI job past its 50 minutes; 50 Ohm leaves 594.
 SIM_MERGE  := 50
 SIM_REFERENCE ?=
 

@@ -309,7 +309,7 @@ The review of ``drover/simnet.py`` against the netlists that it wrote for the in
      - The PH1 switches' gates merge as 9+5+1+1 fingers on topp but 7+8+1 on topn, a skew of 23.7 against 2.6 Ohm that the layout does not have.
      - Medium
      - Merge only fingers whose resistance from the root differs by a stated bound, in position order.
-     - Partly mended. Fingers merge only within a bound in resistance from the root, in order of that resistance, so gates 2.13 kOhm apart along a network no longer merge (``tests/test_simnet.py::test_mirrored_halves_merge_alike``, ``::test_merge_bound_is_no_chain`` and ``::test_reduction_moves_no_terminal_past_the_bound``). At 5 Ohm every PH1 and PH2 gate line merges alike on topp and topn, but the netlist holds 771 devices against 578 and the spec check of ``.ci/run`` on two cores took 2258 s against 1478 s, past the CI budget. ``make sim`` passes 50 Ohm (586 devices), where the halves still merge unequally, so ``tests/test_integrator_layout.py::test_switch_halves_merge_alike`` is a listed miss (xfail) (the simulation-netlist datasheet, Section 3.3).
+     - Mended. Fingers merge only within a bound in resistance from the root, in order of that resistance, so gates 2.13 kOhm apart along a network no longer merge (``tests/test_simnet.py::test_mirrored_halves_merge_alike``, ``::test_merge_bound_is_no_chain`` and ``::test_reduction_moves_no_terminal_past_the_bound``). A merged device carries the resistance span of its fingers, so neither the reduction nor a second merge chains groups past the bound (``::test_merge_again_keeps_the_bound`` in both orders, ``::test_reduction_keeps_merged_fingers_within_the_bound``). At the 50 Ohm of ``make sim`` every PH1 and PH2 gate line then merges as 1+2+3+3+3+4 fingers on topp and on topn, 594 devices against 586 (``tests/test_integrator_layout.py::test_switch_halves_merge_alike``, no longer a listed miss; the simulation-netlist datasheet, Section 3.3). settle_edges at ss on that netlist read 0.05332 % against 0.0534 % before (``signoff sim ... settle_edges --corner ss``).
    * - C4
      - Failures that pass silently.
      - A missing .res.ext file, or a device subnode missing from the places, merges without a distance limit and spreads the capacitance evenly without a word, and Magic's extraction warnings are never read.

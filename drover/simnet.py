@@ -451,7 +451,7 @@ def _merge_key(device, nets):
     return device.model.lower(), tuple(nets), parameters
 
 
-def merge_across_networks(flat, resistance, bound, networked=(), places=None):
+def merge_across_networks(flat, resistance, bound, networked=(), places=None, spans=None):
     """Merge devices on a network that differ only in which of its nodes they
     touch, drain and source unordered, as Magic's conservative merge does on
     lumped nets. resistance holds every network node's resistance from its
@@ -462,7 +462,12 @@ def merge_across_networks(flat, resistance, bound, networked=(), places=None):
     alike. The merged device sits on the nodes of the member nearest the
     group's mean and carries its fingers' mean diffusion on each net.
     Devices on no network stay as Magic wrote them. places, where given,
-    must hold every network terminal and breaks ties of equal resistance."""
+    must hold every network terminal and breaks ties of equal resistance.
+    spans, where given, maps a node to the least and greatest resistance of
+    the fingers that sit on it: it is read, so that a device merged before
+    counts with all its fingers, and written for every merged device, so
+    that no later merge joins groups whose fingers lie further apart than
+    bound."""
     networked = set(networked)
 
     def on_network(node):
@@ -485,8 +490,15 @@ def merge_across_networks(flat, resistance, bound, networked=(), places=None):
             order.append(key)
         groups[key].append(device)
 
+    spans = {} if spans is None else spans
+
     def signature(device):
         return tuple(sorted((slot, resistance[node]) for slot, node in _network_slots(device, on_network)))
+
+    def reach(device):
+        """(slot, least, greatest) over the fingers the device stands for."""
+        return tuple(sorted((slot,) + spans.get(node, (resistance[node], resistance[node]))
+                            for slot, node in _network_slots(device, on_network)))
 
     def place(device):
         return tuple(places[node] for _, node in _network_slots(device, on_network)) if places else ()
@@ -499,21 +511,35 @@ def merge_across_networks(flat, resistance, bound, networked=(), places=None):
             continue
         ranked = sorted(devices, key=lambda device: ([ohms for _, ohms in signature(device)], place(device),
                                                      device.name))
-        runs = []
+        runs, extent = [], None
         for device in ranked:
-            first = runs[-1][0] if runs else None
-            if first is not None and _within(signature(device), signature(first), bound):
+            joined = _joined_reach(extent, reach(device)) if runs else None
+            if joined is not None and all(greatest - least <= bound for _, least, greatest in joined):
                 runs[-1].append(device)
+                extent = joined
             else:
                 runs.append([device])
+                extent = reach(device)
         for members in runs:
-            merged.append(_merged_device(members, signature))
+            device = _merged_device(members, signature)
+            merged.append(device)
+            if len(members) > 1:
+                extent = reach(members[0])
+                for member in members[1:]:
+                    extent = _joined_reach(extent, reach(member))
+                for (slot, node), (_, least, greatest) in zip(sorted(_network_slots(device, on_network)),
+                                                              extent):
+                    old = spans.get(node, (least, greatest))
+                    spans[node] = (min(old[0], least), max(old[1], greatest))
     flat.devices = merged
+    return spans
 
 
-def _within(signature, first, bound):
-    return ([slot for slot, _ in signature] == [slot for slot, _ in first]
-            and all(abs(ohms - other) <= bound for (_, ohms), (_, other) in zip(signature, first)))
+def _joined_reach(first, second):
+    """The two reaches taken together, or None where their slots differ."""
+    if [slot for slot, *_ in first] != [slot for slot, *_ in second]:
+        return None
+    return tuple((slot, min(a, c), max(b, d)) for (slot, a, b), (_, c, d) in zip(first, second))
 
 
 def _merged_device(members, signature):
@@ -987,14 +1013,17 @@ def reduce_network(network, reference, limit=MOMENT_LIMIT, quick=QUICK_SECONDS, 
 
 
 def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
-                    limit=MOMENT_LIMIT, quick=QUICK_SECONDS):
+                    limit=MOMENT_LIMIT, quick=QUICK_SECONDS, spans=None):
     """The networked netlist with its networks reduced. Device terminals,
     ports and kept names are never eliminated, and the roots and kept names
     are never merged away. Fingers are merged again on the reduced networks
     by the rule of merge_across_networks, so fingers whose terminals merge
     merge too, and the lumped netlist's capacitors are spread again over
     the nodes left, in proportion to the capacitance the reduction gave
-    each. The reduced netlist's shares hold those capacitances."""
+    each. The reduced netlist's shares hold those capacitances. spans holds
+    the reach of the fingers merged before, as merge_across_networks
+    writes it, so that neither the reduction nor a later merge joins
+    fingers further apart than merge_within."""
     groups = {node: group_of(node) for node in full.nodes()}
     networks = {net: network_of(full, net, groups) for net in nets}
     references = {net: moment(network) for net, network in networks.items()}
@@ -1006,6 +1035,9 @@ def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
     devices = [replace(device, nodes=list(device.nodes), parameters=list(device.parameters))
                for device in full.devices]
     places = dict(places) if places is not None else None
+    spans = dict(spans or {})
+    for network in networks.values():
+        network.spans = {node: span for node, span in spans.items() if node in network.conductance}
     for _ in range(len(full.devices) + 1):
         terminals = {node for device in devices for node in device.nodes}
         renamed = {}
@@ -1020,7 +1052,12 @@ def reduce_networks(full, lumped, nets, keep=(), places=None, merge_within=None,
         count = len(devices)
         if merge_within is not None:
             flat = Flat(full.cell, list(full.ports), devices)
-            merge_across_networks(flat, origin, merge_within, set(nets), places)
+            spans = {}
+            for network in networks.values():
+                spans.update(network.spans)
+            merge_across_networks(flat, origin, merge_within, set(nets), places, spans)
+            for network in networks.values():
+                network.spans.update({node: span for node, span in spans.items() if node in network.conductance})
             devices = flat.devices
         if len(devices) == count:
             break
@@ -1155,9 +1192,11 @@ def generate(cell, gds, schematic, out, networked=(), allowed_lumped=(), title=N
             resistance = {}
             for net in reduced_nets:
                 resistance.update(resistance_from_root(network_of(result, net)))
-            merge_across_networks(result, resistance, merge_within, set(reduced_nets), places)
+            spans = merge_across_networks(result, resistance, merge_within, set(reduced_nets), places)
+        else:
+            spans = {}
         full = result
-        result = reduce_networks(full, lumped, reduced_nets, keep, places, merge_within)
+        result = reduce_networks(full, lumped, reduced_nets, keep, places, merge_within, spans=spans)
     else:
         result, full, missed = lumped, None, []
 

@@ -146,8 +146,6 @@ def test_every_terminal_on_its_network(path):
     assert simnet.check_terminals(simnet.read_flat_file(path), NETWORKED) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the 50 Ohm merge bound of make sim the "
-                   "mirrored switch halves merge into unequal groups (C3 of the design review)")
 def test_switch_halves_merge_alike(netlist):
     for gate in ("ph1_n", "ph1_p", "ph2_n", "ph2_p"):
         counts = {side: sorted(device.count for device in netlist.devices

@@ -1108,3 +1108,44 @@ def test_budget_remainder_just_past_the_bound_is_placed(order):
     weights = {"A.n1": room, "A.n2": AT_BOUND / 2}
     budget = simnet.Budget(weights, sum(weights.values()), order)
     assert budget.take(AT_BOUND) == [("A.n1", room), ("A.n2", left)]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_merge_again_keeps_the_bound(order):
+    """A device merged before counts with every finger it stands for: the
+    pair at 0 and 4 Ohm may not take in the finger at 8 Ohm on a second
+    pass, though its seat lies within the bound of it."""
+    ohms = {"G.n0": 0.0, "G.n1": 4.0, "G.n2": 8.0}
+    flat = small_flat([], devices=[finger(f"X{index}", f"G.n{index}") for index in order])
+    spans = simnet.merge_across_networks(flat, ohms, 5.0)
+    assert sorted(device.count for device in flat.devices) == [1, 2]
+    pair = next(device for device in flat.devices if device.count == 2)
+    assert spans[pair.nodes[1]] == (0.0, 4.0)
+    simnet.merge_across_networks(flat, ohms, 5.0, spans=spans)
+    assert sorted(device.count for device in flat.devices) == [1, 2]
+    # without the reach of the pair, its seat alone would let the third in
+    if pair.nodes[1] == "G.n1":
+        simnet.merge_across_networks(flat, ohms, 5.0)
+        assert [device.count for device in flat.devices] == [3]
+
+
+def test_reduction_keeps_merged_fingers_within_the_bound():
+    """Fingers at 10, 12, 14 and 16.5 Ohm with a bound of 5 Ohm: the first
+    three merge, seated at 12 Ohm, and the reduction may not short their
+    node into the fourth finger's, 4.5 Ohm from the seat but 6.5 Ohm from
+    the first finger."""
+    steps = (10.0, 2.0, 2.0, 2.5)
+    resistors, previous, ohms = [], "A", {"A": 0.0}
+    for index, step in enumerate(steps):
+        resistors.append((previous, f"A.t{index}", step))
+        ohms[f"A.t{index}"] = ohms[previous] + step
+        previous = f"A.t{index}"
+    capacitors = [("A", "VSSA", 1e-15)] + [(f"A.t{index}", "VSSA", 1e-18) for index in range(4)]
+    full = Flat("cell", ["A"], [finger(f"X{index}", f"A.t{index}") for index in range(4)], resistors, capacitors)
+    lumped = Flat("cell", ["A"], [], [], [("A", "VSSA", 1.004e-15)])
+    places = {f"A.t{index}": (index, 0) for index in range(4)}
+    spans = simnet.merge_across_networks(full, ohms, 5.0, {"A"}, places)
+    assert [(device.nodes[1], device.count) for device in full.devices] == [("A.t1", 3), ("A.t3", 1)]
+    assert spans == {"A.t1": (10.0, 14.0)}
+    reduced = simnet.reduce_networks(full, lumped, ["A"], places=places, merge_within=5.0, limit=1.0, spans=spans)
+    assert sorted(device.count for device in reduced.devices) == [1, 3]
