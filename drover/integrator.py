@@ -89,12 +89,12 @@ class Integrator:
 # ---------------------------------------------------------------------------
 
 # The array keeps its own frame; everything else is placed around it.
-# TOPP and TOPN leave the array upward on the met4 lines of two inner
-# gaps, carried to met5 above the last Cf row, so both top-plate nets
-# cross the same two SUMP and two SUMN buses on the way out.
-TOP_EXIT     = {"topn": 10, "topp": 11}           # array gap of each riser
+# TOPP and TOPN leave the array upward on the met4 lines of the two gaps
+# beside the seam, carried to met5 above the last Cf row, so each top-plate
+# net passes only its own side's units on the way out.
+TOP_EXIT     = {"topp": 7, "topn": 8}             # array gap of each riser
 OTA_GAP      = 7.0                                 # array right edge to the OTA's left edge
-SWITCH_X     = 125.3                               # left of the top-plate switch stack, local 0
+SWITCH_X     = 90.5                                # left of the top-plate switch stack, local 0
 SWITCH_Y     = 118.5
 SWITCH_PITCH = 10.6                                # n-wells 1.49 um apart
 STACK        = ("top_n2", "top_p2", "top_n1", "top_p1")   # bottom to top
@@ -121,7 +121,7 @@ BAND  = ("ph1_n", "ph2_n", "ph2_p", "ph1_p")
 LEFT  = {"ph1_n": -3.5, "ph2_n": -2.5}              # vertical x, switch local
 RIGHT = {"ph2_p": 22.3, "ph1_p": 23.3}
 PAD_RISE = tech.RULES["licon.1"] / 2                 # gate-bar contact to its pad centre
-LANDING = {"topn": 2.0, "topp": 13.6, "SUMP": 7.8, "SUMN": 18.8, "VCM": 18.8}   # switch local x
+LANDING = {"topp": 2.0, "topn": 13.6, "SUMP": 7.8, "SUMN": 18.8, "VCM": 18.8}   # switch local x
 
 
 class IntegratorLayout:
@@ -207,11 +207,15 @@ class IntegratorLayout:
         half = tech.CONTACT["via4"] / 2
         self.riser_x = {}
         self.riser_top = {}
+        segments = array.bus_segments()
         for net, gap in TOP_EXIT.items():
             x = array.gap_x(gap)
-            line = next(link for link in array.bus_links(array.bus_segments())
-                        if link[0] == net.upper() and abs(link[1] - x) < 1e-6)
-            self.script.rect("met4", snap(x - half), snap(line[3] - half), snap(x + half), snap(via_y + half), net)
+            # the riser starts on the top bus of the highest row it crosses
+            row = max(r for (r, index), pieces in segments.items()
+                      if any(name == net.upper() and x1 < x < x2 for name, x1, x2 in pieces))
+            start = snap(array.origin(0, row + 1)[1] + (2.5 if array.bus_index(net.upper()) == 0 else 7.5))
+            self.script.rect("via4", snap(x - half), snap(start - half), snap(x + half), snap(start + half), net)
+            self.script.rect("met4", snap(x - half), snap(start - half), snap(x + half), snap(via_y + half), net)
             route.stack(self.script, x, via_y, "met4", "met5", net)
             if abs(x - (SWITCH_X + LANDING[net])) > 1e-6:
                 raise DeviceError(f"{net} riser at {x} misses its landing on the switches")
@@ -239,7 +243,7 @@ class IntegratorLayout:
         for index, net in enumerate(array.summing):
             column = 0 if index == 0 else array.ring_columns - 1
             x, _ = array.origin(column, 0)
-            top = array.origin(0, array.ring_rows - 2)[1] + (1.5 if index == 0 else 6.5) + 2.0
+            top = array.origin(0, array.ring_rows - 2)[1] + (1.5 if array.bus_index(net) == 0 else 6.5) + 2.0
             straps[net] = (snap(x + (array.unit - 6.0) / 2), snap(x + (array.unit + 6.0) / 2), top)
 
         # SUMP: up the left strap, over the switches, down onto the OTA
@@ -285,8 +289,8 @@ class IntegratorLayout:
         output trunks, in met5."""
         width = route.WIDTH["met5"]
         buses = {net: self.array.bottom_bus(index) for index, net in enumerate(self.array.bottom_buses)}
-        last_active = self.array.origin(self.array.ring_columns - 2, 0)[0] + self.array.unit
-        for net, x, level in (("OUTP", snap(last_active - 13.0), 8.0), ("OUTN", snap(last_active - 3.0), None)):
+        ends = {net: self.array.bottom_bus_span(net)[1] for net in buses}
+        for net, x, level in (("OUTP", snap(ends["OUTP"] - 3.0), 8.0), ("OUTN", snap(ends["OUTN"] - 3.0), None)):
             y1, y2 = buses[net]
             y = snap((y1 + y2) / 2)
             route.stack(self.script, x, y, "met3", "met5", net)

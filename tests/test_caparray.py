@@ -41,23 +41,67 @@ def test_unit_counts(array):
     assert kinds[("cf", "SUMN")] == CF_UNITS
 
 
-def test_centroids_coincide(array):
-    centre = ((array.columns - 1) / 2, (array.rows - 1) / 2)
+def side_centre(array, side):
+    columns = array.side_columns(side)
+    return ((columns[0] + columns[-1]) / 2, (array.rows - 1) / 2)
+
+
+def test_centroids_coincide_on_each_side(array):
     groups = defaultdict(list)
     for place, site in array.sites.items():
         groups[(site.kind, site.top)].append(place)
-    for key in (("dac", "TOPP"), ("dac", "TOPN"), ("cf", "SUMP"), ("cf", "SUMN")):
-        assert centroid(groups[key]) == pytest.approx(centre, abs=1e-12), key
+    for side, keys in ((0, (("dac", "TOPP"), ("cf", "SUMP"))), (1, (("dac", "TOPN"), ("cf", "SUMN")))):
+        for key in keys:
+            assert centroid(groups[key]) == pytest.approx(side_centre(array, side), abs=1e-12), key
 
 
-def test_pairs_adjacent(array):
+def test_sides_mirror_about_the_seam(array):
     where = {site.bottom: place for place, site in array.sites.items() if site.kind == "dac"}
-    diagonal = 0
     for element in range(ELEMENTS):
         (cp, rp), (cn, rn) = where[f"BP{element}"], where[f"BN{element}"]
-        assert max(abs(cp - cn), abs(rp - rn)) == 1, element
-        diagonal += cp != cn and rp != rn
-    assert diagonal == 1
+        assert (cn, rn) == (2 * array.seam - cp, rp), element
+    for (c, r), site in array.sites.items():
+        twin = array.sites[(2 * array.seam - c, r)]
+        assert (site.kind, array.bus_index(site.top)) == (twin.kind, array.bus_index(twin.top)), (c, r)
+
+
+def test_seam_and_sides_apart(array):
+    assert {array.sites[(array.seam, r)].top for r in range(array.rows)} == {"VSSA"}
+    sides = {"TOPP": 0, "SUMP": 0, "TOPN": 1, "SUMN": 1}
+    for (c, r), site in array.sites.items():
+        if site.top in sides:
+            assert array.side_of(c) == sides[site.top], (c, r)
+
+
+def unit_neighbours(array, c, r):
+    """Kinds of the four units beside one active unit; the ring counts as a dummy."""
+    found = []
+    for dc, dr in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+        site = array.sites.get((c + dc, r + dr))
+        found.append("dummy" if site is None else (site.kind, site.top))
+    return found
+
+
+def test_every_dac_unit_has_only_its_own_side_beside_it(array):
+    other = {"TOPP": ("TOPN", "SUMN"), "TOPN": ("TOPP", "SUMP")}
+    for (c, r), site in array.sites.items():
+        if site.kind != "dac":
+            continue
+        beside = unit_neighbours(array, c, r)
+        assert not any(entry != "dummy" and entry[1] in other[site.top] for entry in beside), (c, r)
+
+
+def test_element_twins_have_alike_neighbourhoods(array):
+    where = {site.bottom: place for place, site in array.sites.items() if site.kind == "dac"}
+    rename = {"TOPN": "TOP", "TOPP": "TOP", "SUMN": "SUM", "SUMP": "SUM"}
+
+    def kinds(place):
+        found = unit_neighbours(array, *place)
+        # the N side is the mirror, so its left and right swap
+        return sorted(("dummy", "") if entry == "dummy" else (entry[0], rename[entry[1]]) for entry in found)
+
+    for element in range(ELEMENTS):
+        assert kinds(where[f"BP{element}"]) == kinds(where[f"BN{element}"]), element
 
 
 def test_dummy_ring_complete(array, script):
@@ -105,44 +149,49 @@ def test_tracks_equal_overlap_and_crossings(script):
             if overlap > 0:
                 crossings[SIDE[bus.net]] += 1
                 area[SIDE[bus.net]] += overlap
-        seen.add((crossings["P"], crossings["N"], round(area["P"], 4), round(area["N"], 4)))
+        own, other = net[1], "N" if net[1] == "P" else "P"
+        assert crossings[other] == 0, net
+        seen.add((crossings[own], round(area[own], 4)))
     assert len(seen) == 1, seen
-    (p_side, n_side, _, _), = seen
-    assert p_side == n_side > 0
+    (count, _), = seen
+    assert count > 0
 
 
-def test_every_column_has_one_bus_of_each_side_a_row(array):
+def test_every_column_carries_its_own_buses(array):
     segments = array.bus_segments()
+    dac_rows = {r for (c, r), site in array.sites.items() if site.kind == "dac"}
     for (row, index), pieces in segments.items():
         for column in range(array.columns):
             x, _ = array.origin(column + 1, 0)
             covering = [net for net, x1, x2 in pieces if x1 <= x and x + array.unit <= x2]
-            assert len(covering) == 1, (row, index, column, covering)
+            if column == array.seam:
+                assert covering == [], (row, index)
+                continue
+            side = array.side_of(column)
+            expected = array.summing[side] if index == 0 else array.tops[side]
+            assert covering == [expected], (row, index, column, covering)
         for (_, a1, a2), (_, b1, _) in zip(pieces, pieces[1:]):
             assert b1 - a2 >= tech.RULES["met5.2"] - 1e-9
+    assert {row for row, index in segments if index == 1} == dac_rows
+    assert {row for row, index in segments if index == 0} == set(range(array.rows))
 
 
-def test_top_plates_and_feedback_plates_are_apart(array, script):
-    top_nets = {r.net for r in script.rects if r.layer == "capm"}
-    assert {"TOPP", "TOPN", "SUMP", "SUMN"} <= top_nets
+def test_no_summing_jumpers(array):
     links = array.bus_links(array.bus_segments())
-    jumpers = [net for net, _, _, _, _, _ in links if net in ("SUMP", "SUMN")]
-    assert sorted(jumpers) == ["SUMN", "SUMN", "SUMP", "SUMP"]
+    assert [net for net, *_ in links if net in ("SUMP", "SUMN")] == []
 
 
-def test_every_dac_unit_has_one_line_of_each_side_beside_it(array):
+def test_every_dac_unit_has_a_line_of_its_own_side_on_either_hand(array):
     links = array.bus_links(array.bus_segments())
     lines = {round(x, 3): (net, y1, y2) for net, x, y1, y2, _, _ in links if net in ("TOPP", "TOPN")}
     for (c, r), site in array.sites.items():
         if site.kind != "dac":
             continue
         x, y = array.origin(c + 1, r + 1)
-        beside = []
         for gap in (c, c + 1):
             net, y1, y2 = lines[round(array.gap_x(gap), 3)]
             assert y1 <= y - 1.0 + 1e-9 and y + array.unit + 1.0 <= y2 + 1e-9, (c, r, gap)
-            beside.append(net)
-        assert sorted(beside) == ["TOPN", "TOPP"], (c, r)
+            assert net == site.top, (c, r, gap)
 
 
 def test_met4_links_short_nothing(script):
@@ -217,3 +266,18 @@ def test_refuses_gap_in_sites():
 def test_refuses_unknown_token():
     with pytest.raises(LayoutError, match="P15"):
         build_array(PLACEMENT.replace("P14", "P15"))
+
+
+def test_refuses_a_unit_on_the_wrong_side_of_the_seam():
+    rows = PLACEMENT.strip().splitlines()
+    rows[1] = rows[1].replace("p   p   S   n", "p   n   S   n", 1)
+    with pytest.raises(LayoutError, match="wrong side"):
+        build_array("\n".join(rows))
+
+
+def test_refuses_a_placement_without_one_seam():
+    with pytest.raises(LayoutError, match="0 seam columns"):
+        build_array(PLACEMENT.replace("S", "X"))
+    with pytest.raises(LayoutError, match="not an inner column"):
+        MimArray("a", 2, 1, {(0, 0): Site("VSSA", "VSSA", 0, "dummy"), (1, 0): Site("SUMN", "OUTN", 1, "cf")},
+                 seam=0)

@@ -46,6 +46,10 @@ class MimArray:
     sites maps (column, row) of the active area, origin at its lower left,
     to a Site; empty places are not allowed. Every active column carries
     `tracks` met2 tracks of one length; a track no site uses is grounded.
+    seam, where given, is an active column of ground dummies with the P
+    side left of it and the N side right of it. Each side's summing bus
+    then runs through every row and its top bus through every row that
+    holds one of its DAC units, so no bus crosses to the other side.
     """
 
     name: str
@@ -59,6 +63,7 @@ class MimArray:
     tops: tuple = ()
     bottom_buses: tuple = ("OUTN", "OUTP")
     ports: tuple = ()
+    seam: int = None
     pitch_x: float = field(init=False)
     pitch_y: float = field(init=False)
 
@@ -84,6 +89,8 @@ class MimArray:
                 raise LayoutError(f"site {place} top plate {site.top!r} is not a summing bus, a top bus or ground")
         if len(self.tops) not in (0, 2):
             raise LayoutError(f"tops names a P and an N top-plate bus or none, not {self.tops!r}")
+        if self.seam is not None:
+            self._check_sides()
         self._check_tracks()
 
         plate = self.unit + 2 * tech.RULES["capm.3"]
@@ -106,10 +113,32 @@ class MimArray:
                     raise LayoutError(
                         f"column {column} track {track} is shared by nets {sorted(nets)}")
 
+    def _check_sides(self):
+        if not (isinstance(self.seam, int) and 0 < self.seam < self.columns - 1):
+            raise LayoutError(f"seam {self.seam!r} is not an inner column")
+        for (c, r), site in self.sites.items():
+            if c == self.seam:
+                allowed = (self.ground,)
+            else:
+                side = self.side_of(c)
+                allowed = (self.summing[side], self.ground) + ((self.tops[side],) if self.tops else ())
+            if site.top not in allowed or (c == self.seam and site.bottom != self.ground):
+                raise LayoutError(f"site {(c, r)} top plate {site.top!r} is on the wrong side of the seam")
+
+    def side_of(self, column):
+        """0 for a column of the P side, 1 for the N side."""
+        return 0 if column < self.seam else 1
+
+    def side_columns(self, side):
+        return range(0, self.seam) if side == 0 else range(self.seam + 1, self.columns)
+
     def bus_index(self, net):
-        """Met5 bus of a top-plate net: 0 for the P side, 1 for the N side."""
+        """Met5 bus of a top-plate net: 0 for the P side, 1 for the N side,
+        or with a seam 0 for the summing nets and 1 for the top nets."""
         for names in (self.summing, self.tops):
             if net in names:
+                if self.seam is not None:
+                    return 0 if names is self.summing else 1
                 return names.index(net)
         return None
 
@@ -145,6 +174,17 @@ class MimArray:
         bottom = self.bottom_bus(len(self.bottom_buses))[0]
         return bottom, bottom + 1.2
 
+    def bottom_bus_span(self, net):
+        """x1, x2 of a bottom bus: the whole active width, or with a seam
+        the active columns of the bus's own side."""
+        columns = range(self.columns)
+        if self.seam is not None:
+            sides = {self.side_of(c) for (c, _), site in self.sites.items() if site.bottom == net and c != self.seam}
+            if len(sides) != 1:
+                raise LayoutError(f"bottom bus {net} serves {len(sides)} sides of the seam")
+            columns = self.side_columns(sides.pop())
+        return self.origin(columns[0] + 1, 0)[0], self.origin(columns[-1] + 1, 0)[0] + self.unit
+
     def bottom_bus(self, index):
         y = BUS_FIRST + BUS_PITCH * index
         return round(y, 3), round(y + BUS_WIDTH, 3)
@@ -154,6 +194,30 @@ class MimArray:
         x, _ = self.origin(column + 1, 0)
         return round(x - (self.pitch_x - self.unit) / 2, 3)
 
+    def side_span(self, side):
+        """x of the gap centres at the two ends of one side."""
+        columns = self.side_columns(side)
+        return self.gap_x(columns[0]), self.gap_x(columns[-1] + 1)
+
+    def _split_segments(self):
+        found = {}
+        via_half = tech.CONTACT["via4"] / 2 + 0.12
+        straps = (self.origin(0, 0)[0] + (self.unit - STRAP_WIDTH) / 2,
+                  self.origin(self.ring_columns - 1, 0)[0] + (self.unit + STRAP_WIDTH) / 2)
+        for r in range(self.rows):
+            for side in (0, 1):
+                x1, x2 = self.side_span(side)
+                x1, x2 = round(x1 - via_half, 3), round(x2 + via_half, 3)
+                columns = self.side_columns(side)
+                summing = self.summing[side]
+                if side == 0:
+                    found.setdefault((r, 0), []).append((summing, round(straps[0], 3), x2))
+                else:
+                    found.setdefault((r, 0), []).append((summing, x1, round(straps[1], 3)))
+                if self.tops and any(self.sites[(c, r)].top == self.tops[side] for c in columns):
+                    found.setdefault((r, 1), []).append((self.tops[side], x1, x2))
+        return found
+
     def bus_segments(self):
         """(row, index) -> [(net, x1, x2)] of the met5 bus over an active row.
         Every column carries one net on each bus, so each bottom-plate track
@@ -161,6 +225,8 @@ class MimArray:
         its units up to the gap before the next net's first unit; summing
         runs at the array edge go on to their strap, and the others stop
         half a gap into the outer gap, where a jumper or strap may land."""
+        if self.seam is not None:
+            return self._split_segments()
         found = {}
         via_half = tech.CONTACT["via4"] / 2 + 0.12
         left_strap = self.origin(0, 0)[0] + (self.unit + STRAP_WIDTH) / 2
@@ -199,6 +265,8 @@ class MimArray:
         plate couples to its own side's top bus as every other unit's does.
         A summing run that cannot reach its strap takes a jumper to the same
         bus of the next row toward the array edge."""
+        if self.seam is not None:
+            return self._split_links(segments)
         links = []
         for gap in range(self.columns + 1) if self.tops else ():
             net = self.tops[(gap + 1) % 2]
@@ -231,6 +299,29 @@ class MimArray:
                 ys = [self.origin(0, row + 1)[1] + (2.5 if index == 0 else 7.5) for row in (r, toward)]
                 half = tech.CONTACT["via4"] / 2
                 links.append((net, x, round(min(ys) - half, 3), round(max(ys) + half, 3), sorted((r, toward)), index))
+        return links
+
+    def _split_links(self, segments):
+        """A met4 line of the side's top net in every gap of that side
+        beside one of its DAC units, so each DAC unit has a line of its own
+        side on either hand."""
+        links = []
+        for side in (0, 1) if self.tops else ():
+            net = self.tops[side]
+            columns = self.side_columns(side)
+            for gap in range(columns[0], columns[-1] + 2):
+                neighbours = [r for r in range(self.rows) for c in (gap - 1, gap)
+                              if c in columns and self.sites[(c, r)].top == net]
+                if not neighbours:
+                    continue
+                x = self.gap_x(gap)
+                low = self.origin(0, min(neighbours) + 1)[1] - LINE_REACH
+                high = self.origin(0, max(neighbours) + 1)[1] + self.unit + LINE_REACH
+                rows = [r for r in sorted(set(neighbours))
+                        if any(name == net and x1 < x < x2 for name, x1, x2 in segments.get((r, 1), []))]
+                if not rows:
+                    raise LayoutError(f"gap {gap}: the {net} line crosses no {net} bus")
+                links.append((net, x, round(low, 3), round(high, 3), rows, 1))
         return links
 
     @property
@@ -322,11 +413,10 @@ class MimArray:
         # bottom buses and the ground band
         left, _ = self.origin(0, 0)
         right = self.origin(last_column, 0)[0] + unit
-        first_active = self.origin(1, 0)[0]
-        last_active = self.origin(last_column - 1, 0)[0] + unit
         script.rect("met3", left - margin, ground_band[0], right + margin, ground_band[1], self.ground)
         for net, (y1, y2) in bus_y.items():
-            script.rect("met3", first_active, y1, last_active, y2, net)
+            x1, x2 = self.bottom_bus_span(net)
+            script.rect("met3", x1, y1, x2, y2, net)
         for c in range(self.ring_columns):
             for k in range(self.tracks):
                 net = self.ground if c in (0, last_column) else self.track_net(c - 1, k)
@@ -349,9 +439,10 @@ class MimArray:
             bottom = y + (1.5 if index == 0 else 6.5)
             for net, x1, x2 in runs:
                 script.rect("met5", x1, bottom, x2, bottom + BUS_HEIGHT, net)
-        for index, net in enumerate(self.summing):
-            low = self.origin(0, 1)[1] + (1.5 if index == 0 else 6.5)
-            high = self.origin(0, last_row - 1)[1] + (1.5 if index == 0 else 6.5) + BUS_HEIGHT
+        for net in self.summing:
+            offset = 1.5 if self.bus_index(net) == 0 else 6.5
+            low = self.origin(0, 1)[1] + offset
+            high = self.origin(0, last_row - 1)[1] + offset + BUS_HEIGHT
             script.rect("met5", strap[net][0], low, strap[net][1], high, net)
 
         # met4 lines of the top buses and jumpers of cut-off summing runs
@@ -371,16 +462,17 @@ class MimArray:
                 tx = self.track_x(c, k)
                 script.label(net, "met2", tx - TRACK_WIDTH / 2, track_bottom,
                              tx + TRACK_WIDTH / 2, track_bottom + 0.4)
-        for index, net in enumerate(self.summing):
+        for net in self.summing:
             x1, x2 = strap[net]
-            y = self.origin(0, self.ring_rows // 2)[1] + (1.5 if index == 0 else 6.5)
+            y = self.origin(0, self.ring_rows // 2)[1] + (1.5 if self.bus_index(net) == 0 else 6.5)
             script.label(net, "met5", x1, y, x2, y + BUS_HEIGHT)
         for net in self.tops:
             _, x, _, _, rows, index = next(link for link in links if link[0] == net)
             y = self.origin(0, rows[0] + 1)[1] + (2.5 if index == 0 else 7.5)
             script.label(net, "met4", x - via4 / 2, y - via4 / 2, x + via4 / 2, y + via4 / 2)
         for net, (y1, y2) in bus_y.items():
-            script.label(net, "met3", first_active, y1, first_active + 1.0, y2)
+            x1, _ = self.bottom_bus_span(net)
+            script.label(net, "met3", x1, y1, x1 + 1.0, y2)
         script.label(self.ground, "met3", left, ground_band[0], left + 1.0, ground_band[1])
 
         labelled = [label.text for label in script.labels]
