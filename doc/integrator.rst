@@ -335,6 +335,59 @@ The output of the earlier settle bench at ss was read every few nanoseconds thro
 
 Point times and the CI stages are given in Section 8.
 
+5.2 Twin couplings
+~~~~~~~~~~~~~~~~~~
+
+In PH2 the top-plate switch joins TOPP to SUMP and TOPN to SUMN, so the integrator's two halves are {SUMP, TOPP} and {SUMN, TOPN}. A capacitance between the halves loads each summing node by twice its value, and SUMP-OUTN with SUMN-OUTP acts as a negative Cf. The twin-coupling check (``python -m drover.twins NETLIST``) sums every capacitor between the nets of each row, subnodes included and in either order of its terminals, and fails when a row exceeds its limit or when a twin net is missing, a capacitor line cannot be read or a twin net carries no capacitor. It also prints the capacitance of each half to every net outside both halves.
+
+The first layout's figures are given in the next table. They were read on the simulation netlist that ``make sim`` wrote from the interleaved array of commit b6fc3b8 and on signoff's own c netlist of the same GDS (``signoff extract`` of the bare cell), with ``python -m drover.twins build/sim/integrator.spice --reference REFERENCE``. The two netlists agree within 0.00001 fF on every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nets
+     - Simulation netlist (fF)
+     - signoff's c netlist (fF)
+     - Limit (fF)
+   * - halves
+     - SUMP-SUMN, TOPP-TOPN, SUMP-TOPN, TOPP-SUMN
+     - 392.24
+     - 392.24
+     - 40
+   * - SUMP-SUMN
+     - SUMP-SUMN
+     - 223.42
+     - 223.42
+     - 20
+   * - TOPP-TOPN
+     - TOPP-TOPN
+     - 132.64
+     - 132.64
+     - 20
+   * - OUTP-OUTN
+     - OUTP-OUTN
+     - 185.95
+     - 185.95
+     - 40
+   * - SUM-OUT
+     - SUMP-OUTN, SUMN-OUTP
+     - 19.16
+     - 19.16
+     - 20
+   * - ground P
+     - SUMP and TOPP to the rest
+     - 643.48
+     - 643.48
+     -
+   * - ground N
+     - SUMN and TOPN to the rest
+     - 613.96
+     - 613.96
+     -
+
+Of the halves row, SUMP-TOPN holds 10.75 fF and TOPP-SUMN 25.43 fF. The first layout misses the halves, SUMP-SUMN, TOPP-TOPN and OUTP-OUTN rows, and ``tests/test_twins.py`` carries the check on the built netlist as a listed miss until the separated array lands.
+
 6 Cross-checks
 --------------
 
