@@ -8,7 +8,7 @@ caparray DAC element weights
 * device under test
 xdut bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 topp topn sump sumn outp outn vssa caparray
 
-* bottom plates, one driven at a time
+* bottom plates
 vbp0   bp0   0  dc {vcm} ac 0
 vbp1   bp1   0  dc {vcm} ac 0
 vbp2   bp2   0  dc {vcm} ac 0
@@ -57,30 +57,21 @@ let fmeas = 1e6
 let wp = vector(15)
 let wn = vector(15)
 
-* P side into SUMP
-let index = 0
-foreach source vbp0 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 vbp9 vbp10 vbp11 vbp12 vbp13 vbp14
-  alter $source ac = 1
+* Each element is driven as the DAC drives it, BP up and BN down by 0.5 V,
+* so a weight loses the coupling of its other plate into its own half.
+* Charge is taken per 0.5 V, so a weight reads one unit without that term.
+foreach element 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alter vbp$element ac = 0.5
+  alter vbn$element ac = -0.5
   ac lin 1 $&fmeas $&fmeas
-  let weight = imag(i(vsump)) / (2 * pi * fmeas)
+  let weightp = imag(i(vsump)) / (2 * pi * fmeas * 0.5)
+  let weightn = -imag(i(vsumn)) / (2 * pi * fmeas * 0.5)
   setplot const
-  let wp[index] = ac1.weight
+  let wp[$element] = ac1.weightp
+  let wn[$element] = ac1.weightn
   destroy ac1
-  alter $source ac = 0
-  let index = index + 1
-end
-
-* N side into SUMN
-let index = 0
-foreach source vbn0 vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vbn9 vbn10 vbn11 vbn12 vbn13 vbn14
-  alter $source ac = 1
-  ac lin 1 $&fmeas $&fmeas
-  let weight = imag(i(vsumn)) / (2 * pi * fmeas)
-  setplot const
-  let wn[index] = ac1.weight
-  destroy ac1
-  alter $source ac = 0
-  let index = index + 1
+  alter vbp$element ac = 0
+  alter vbn$element ac = 0
 end
 
 * weights for the post script
