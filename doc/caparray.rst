@@ -64,7 +64,9 @@ Every column carries five metal2 tracks of one length, from the bottom edge of t
 4 Characteristics
 -----------------
 
-The figures below come from the sign-off run of this caparray (``signoff run signoff/integrator.toml``) and from ``signoff sim signoff/integrator.toml cap`` at each corner, both on the extracted layout with parasitic capacitance. The cap bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V and joins TOPP to SUMP and TOPN to SUMN through 0 V sources, as the PH2 top-plate switches join them. It drives one bottom plate at a time with AC 1 at 1 MHz and reads the current into the summing node of the same side, so a weight counts the charge that reaches it through either top net.
+The weights come from the cap bench on the extracted layout with parasitic capacitance. The bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V and joins TOPP to SUMP and TOPN to SUMN through 0 V sources, as the PH2 top-plate switches join them. It drives each element as the DAC does, with AC +0.5 V on its P plate and AC -0.5 V on its N plate in one analysis at 1 MHz, and reads the currents into SUMP and SUMN. The charge into each summing node per 0.5 V of drive is the element's weight on that side (with its sign turned on the N side), so a weight counts the charge that reaches the summing node through either top net, and it equals the unit capacitance less the coupling of the element's other plate into its own half.
+
+The next table gives the figures of ``signoff sim signoff/integrator.toml cap --corner tt --samples 0`` and the same command at ss and ff, run on commit 6a79e6c.
 
 .. list-table::
    :header-rows: 1
@@ -75,31 +77,33 @@ The figures below come from the sign-off run of this caparray (``signoff run sig
      - ff
      - Limit
    * - Unit weight (fF)
-     - 215.57
-     - 243.59
-     - 189.49
+     - 214.60
+     - 242.61
+     - 188.51
      -
    * - P-side weight spread (%)
-     - 0.0075
-     - 0.0067
-     - 0.0086
+     - 0.0435
+     - 0.0384
+     - 0.0495
      - 0.1 (stretch 0.03)
    * - N-side weight spread (%)
-     - 0.0283
-     - 0.0250
-     - 0.0322
+     - 0.0541
+     - 0.0478
+     - 0.0615
      - 0.1 (stretch 0.03)
    * - P to N total weight (%)
-     - +0.00003
-     - +0.00002
-     - +0.00003
+     - -0.0082
+     - -0.0073
+     - -0.0094
      -
 
-Over 40 mismatch samples at tt the worse side reached 0.0761 % (sample 31). The P side ranged from 0.0227 % to 0.0630 % and the N side from 0.0350 % to 0.0761 %, against the 0.1 % limit of caparray_spread_mc.
+Before the bench drove both plates, it drove one bottom plate at a time with AC 1 V and read the current into the summing node of the same side, so the cross term read as zero. The same three commands on that bench (at commit b6fc3b8) gave a unit weight of 215.57 fF at tt and a worse-side spread of 0.0283 %, 0.0250 % and 0.0322 % at tt, ss and ff. The DAC drive takes 1.11 to 1.14 fF off elements 0 to 3 and 0.86 to 0.97 fF off every other element, so even the interleaved array does not give every element the same cross term, and the spread grows. ``tests/test_cap_drive.py`` runs both drives on one extraction at tt and holds these differences, and it checks the change of element 0 on each side against the coupling capacitors of its other plate in the extraction.
 
-The extracted unit is 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
+Over 40 mismatch samples at tt with the one-plate drive the worse side reached 0.0761 % (sample 31). The P side ranged from 0.0227 % to 0.0630 % and the N side from 0.0350 % to 0.0761 %, against the 0.1 % limit of caparray_spread_mc. The mismatch run has not been repeated with the DAC drive, whose larger systematic spread leaves less room under that limit.
 
-The systematic spread of the N side comes from one element. N4 sits at column 10 of row 2, where the row breaks its P-N alternation (N3 and N4 stand side by side), so the line in its left gap is TOPN and its track 0 runs 1.8 um from a line of its own side. It reads 0.10 % above the mean at tt, and every other element of either side lies within 0.021 %. The stretch row caparray_systematic (0.03 %) is therefore missed at ff by 0.0022 %, while the binding rows keep a margin of 3 at the corners and 1.3 over mismatch. Before the top plates were split (one SUMP and one SUMN net over both the DAC and the Cf units) the N side read 0.0210 % at ff.
+With the one-plate drive the extracted unit read 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. The DAC drive takes the cross term of about 1 fF off, so the unit reads 8.6 fF above the model. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
+
+The systematic spread comes from the unequal cross term and from one element. Elements 0 to 3 fill row 2 with pairs that share an edge, and the track of a row-2 unit runs beside a line of the other side (Section 3), which is the likely source of their larger cross term. It has not been traced shape by shape. At tt these four elements read 0.064 % to 0.074 % below their side's mean on both sides. N4 sits at column 10 of row 2, where the row breaks its P-N alternation (N3 and N4 stand side by side), so the line in its left gap is TOPN and its track 0 runs 1.8 um from a line of its own side. It reads 0.133 % above the N-side mean at tt (0.101 % with the one-plate drive). The stretch row caparray_systematic (0.03 %) is therefore missed at every corner, by 0.0315 % at ff, while caparray_spread keeps a margin of 1.6 at ff. Before the top plates were split (one SUMP and one SUMN net over both the DAC and the Cf units) the N side read 0.0210 % at ff with the one-plate drive.
 
 The array measures 19 364 um2 (the caparray.area_um2 figure of the sign-off run), against about 25 000 um2 in the area budget.
 
@@ -121,6 +125,8 @@ The checks of the array are listed in the next table.
      - Faults caparray_unit_shrunk_p and caparray_unit_shrunk_n (0.485 % and 0.482 % at ff against 0.49 % by hand)
    * - Centroids, adjacency, dummy ring, track length, overlap and crossings
      - ``tests/test_caparray.py``
+   * - DAC drive against the one-plate drive, and the cross term of element 0 by hand
+     - ``tests/test_cap_drive.py``
    * - Extracted unit against the kit's MIM parameters
      - ``tests/test_extracted_unit.py``
    * - Netlist models
