@@ -101,7 +101,7 @@ Before the bench drove both plates, it drove one bottom plate at a time with AC 
 
 Over 40 mismatch samples at tt with the one-plate drive the worse side reached 0.0761 % (sample 31). The P side ranged from 0.0227 % to 0.0630 % and the N side from 0.0350 % to 0.0761 %, against the 0.1 % limit of caparray_spread_mc. The mismatch run has not been repeated with the DAC drive, whose larger systematic spread leaves less room under that limit.
 
-With the one-plate drive the extracted unit read 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. The DAC drive takes the cross term of about 1 fF off, so the unit reads 8.6 fF above the model. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
+With the one-plate drive the extracted unit read 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged. The DAC drive also takes the cross term of about 1 fF off, so the unit reads 8.6 fF above the model.
 
 The systematic spread comes from the unequal cross term and from one element. Elements 0 to 3 fill row 2 with pairs that share an edge, and the track of a row-2 unit runs beside a line of the other side (Section 3), which is the likely source of their larger cross term. It has not been traced shape by shape. At tt these four elements read 0.064 % to 0.074 % below their side's mean on both sides. N4 sits at column 10 of row 2, where the row breaks its P-N alternation (N3 and N4 stand side by side), so the line in its left gap is TOPN and its track 0 runs 1.8 um from a line of its own side. It reads 0.133 % above the N-side mean at tt (0.101 % with the one-plate drive). The stretch row caparray_systematic (0.03 %) is therefore missed at every corner, by 0.0315 % at ff, while caparray_spread keeps a margin of 1.6 at ff. Before the top plates were split (one SUMP and one SUMN net over both the DAC and the Cf units) the N side read 0.0210 % at ff with the one-plate drive.
 
