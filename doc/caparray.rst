@@ -40,26 +40,30 @@ The pins are given in the next table. Every pin is a label on metal in the top c
 2 Placement
 -----------
 
-The active area is 13 columns by 7 rows. The DAC units fill the middle three rows, and the Cf units the rest in a checkerboard of P and N. The centre unit is an inner dummy, because fifteen units with integer positions can only share a centroid on a unit position. The placement is shown below with the top row first (Pn and Nn are DAC element n, p and n are Cf units, X is the inner dummy).
+The active area is 15 columns by 7 rows. The P side fills the seven columns left of a seam column of ground dummies and the N side the seven columns right of it, each side the mirror image of the other, so no unit of one side stands beside a unit of the other. Each side's 15 DAC units fill the middle five columns of its middle three rows, and its 30 Cf units and four corner dummies the rest. The placement is shown below with the top row first (Pn and Nn are DAC element n, p and n are Cf units, X is a dummy and S the seam).
 
 .. code-block:: text
 
-   p   n   p   n   p   n   p   n   p   n   p   n   p
-   n   p   n   p   n   p   n   p   n   p   n   p   n
-   p   n   P11 N11 P12 N12 N8  N13 P13 N14 P14 n   p
-   N5  P5  N6  P6  N7  P7  X   P8  N9  P9  P4  P10 N10
-   p   n   P0  N0  P1  N1  P2  N2  P3  N3  N4  n   p
-   n   p   n   p   n   p   n   p   n   p   n   p   n
-   p   n   p   n   p   n   p   n   p   n   p   n   p
+   X   p   p   p   p   p   X   S   X   n   n   n   n   n   X
+   p   p   p   p   p   p   p   S   n   n   n   n   n   n   n
+   p   P10 P11 P12 P13 P14 p   S   n   N14 N13 N12 N11 N10 n
+   p   P5  P6  P7  P8  P9  p   S   n   N9  N8  N7  N6  N5  n
+   p   P0  P1  P2  P3  P4  p   S   n   N4  N3  N2  N1  N0  n
+   p   p   p   p   p   p   p   S   n   n   n   n   n   n   n
+   X   p   p   p   p   p   X   S   X   n   n   n   n   n   X
 
-The P-side and N-side DAC units share one centroid on the centre unit, and so do the P-side and N-side Cf units. Element i of the P side touches element i of the N side. Thirteen pairs share an edge, element 4 is a vertical pair and element 8 a diagonal one. Note that fifteen pairs cannot share one centroid if every pair shares an edge, because the P-to-N offsets of such pairs never sum to zero.
+The DAC units and the Cf units of one side share the centre of that side's 7 by 7 block, and element i of the N side is the mirror of element i of the P side about the seam. Every DAC unit has a DAC or Cf unit of its own side on each of its four edges and no dummy, so in PH2, when TOPP joins SUMP, every element's plate sees the same neighbourhood of its own half. The seam keeps the other side's plates one dummy away from every unit, and only the seam's dummies face both sides.
+
+The first layout interleaved the sides, with element i of the P side beside element i of the N side. Its extraction carried 223 fF between SUMP and SUMN, 133 fF between TOPP and TOPN and 186 fF between OUTP and OUTN, which loaded each half of the differential nets and took the settling error at ss past its limit (the integrator datasheet, Section 5).
 
 3 Unit and routing
 ------------------
 
 The unit is a 10 um square capm (206 fF at tt from the kit's MIM parameters), on a pitch of 11.6 um by 12.0 um. The pitch is set by the 1.34 um that Magic keeps between a capm and any foreign metal3, which is capm.2b measured from the plate plus capm.3. The bottom plate extends 0.6 um below the capm to carry a via2 down to its track, and the top plate lands on a metal4 square through a mimcc array.
 
-Every column carries five metal2 tracks of one length, from the bottom edge of the cell to the top of the dummy ring, under the bottom plates of its own units. Tracks 0 to 2 carry the DAC units of the three middle rows, track 3 collects the P-side Cf units and track 4 the N-side ones. A track that no unit uses is tied to VSSA. Each row carries a P-side and an N-side bus in metal5 over the units. The DAC units' top plates (TOPP, TOPN) and the Cf units' top plates (SUMP, SUMN) are separate nets, because the top-plate switches sit between them, so each bus is cut in the gap before the first unit of another net, and every column still carries exactly one bus of each side in every row. Every DAC track therefore crosses seven P-side and seven N-side buses with the same overlap, and under the bottom plates it is shielded from them. SUMP and SUMN reach their straps in the dummy columns; the two Cf runs at the far end of rows 2 and 4 reach the full Cf row next to them through a metal4 jumper in the outer gap. The TOPP and TOPN buses of the three middle rows are joined by metal4 lines, one in every gap beside a DAC unit, TOPN in the even gaps and TOPP in the odd ones. Each DAC unit then has one line of each side beside it, so its bottom plate couples to its own side's top net as every other unit's does, and the track of a row-2 unit (track 0, nearest its left gap) runs beside a line of the other side.
+Every column carries five metal2 tracks of one length, from the bottom edge of the cell to the top of the dummy ring, under the bottom plates of its own units. The DAC units use the three inner tracks (row 2 on track 1, row 3 on track 2 and row 4 on track 3 on the P side, mirrored on the N side), so each DAC track runs under its units' bottom plates, at least 3.8 um from the metal4 lines in the gaps. The Cf units use the outer track on the side of their strap (track 0 on the P side, track 4 on the N side), and a track that no unit uses is tied to VSSA, as are the seam's tracks. The bottom buses of the Cf units (OUTP, OUTN) run under their own side only.
+
+Each row carries the side's summing bus (SUMP or SUMN) in metal5 over all seven columns of the side, and each of the three middle rows also carries the side's top-plate bus (TOPP or TOPN) over the same columns. A Cf unit lands on the summing bus and a DAC unit on the top-plate bus, each through a via4 at its centre. Neither bus crosses the seam, and the summing buses reach their straps in the outer dummy columns with no jumper. Every DAC track of a side therefore crosses seven summing buses and three top-plate buses of its own side with the same overlap, and none of the other side. The top-plate buses of the three middle rows are joined by a metal4 line in every gap beside a DAC unit of the side, so each DAC unit has a line of its own net on either hand. TOPP and TOPN leave the array upward in the two gaps beside the seam, on their own side of it.
 
 4 Characteristics
 -----------------

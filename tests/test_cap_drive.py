@@ -46,17 +46,15 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|could not find|simulation\(s\)
                      re.I | re.M)
 
 # ---------------------------------------------------------------------------
-# Measured on the interleaved array at tt
+# Limits
 # ---------------------------------------------------------------------------
 
-# The DAC drive takes each element's cross term off its weight. The term is
-# 1.11 to 1.14 fF on elements 0 to 3 (the lower DAC row) and 0.86 to 0.97 fF
-# on the rest, so the drives differ by far more than 0.005 %, in every
-# weight, in the weights about their mean and in the spread.
-WORST_SHIFT_PCT  = {"p": -0.5290, "n": -0.5212}
-WORST_RELATIVE   = {"p": -0.0721, "n": -0.0724}
-SPREAD_SHIFT_PCT = {"spread_p_pct": 0.0359, "spread_n_pct": 0.0258, "weight_spread_pct": 0.0258}
-MARGIN_PCT       = 0.001
+# On the interleaved array of the first layout the DAC drive took 0.86 to
+# 1.14 fF of cross term off each weight and the drives differed by up to
+# 0.0721 % about the mean (the caparray datasheet, Section 4). With the
+# sides apart they must agree within AGREE_PCT.
+AGREE_PCT   = 0.005
+PLANTED     = 1e-15
 
 
 # ---------------------------------------------------------------------------
@@ -142,10 +140,6 @@ def worst(values):
     return max(values, key=abs)
 
 
-def within(measured, expected, margin):
-    return abs(measured - expected) <= margin
-
-
 # ---------------------------------------------------------------------------
 # Both drives on one extraction
 # ---------------------------------------------------------------------------
@@ -165,26 +159,17 @@ def drives(extracted, tmp_path_factory):
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
-def test_every_weight_loses_its_cross_term(drives, side):
+def test_drives_agree_weight_by_weight(drives, side):
     shifts = shifts_pct(drives["one_plate"][side], drives["dac"][side])
     assert len(shifts) == ELEMENTS
-    assert all(shift < 0 for shift in shifts), shifts
-    assert within(worst(shifts), WORST_SHIFT_PCT[side], MARGIN_PCT), shifts
+    assert abs(worst(shifts)) <= AGREE_PCT, shifts
 
 
-@pytest.mark.parametrize("side", ["p", "n"])
-def test_weights_about_their_mean_differ_between_drives(drives, side):
-    before = relative_pct(drives["one_plate"][side])
-    after = relative_pct(drives["dac"][side])
-    differences = [new - old for old, new in zip(before, after)]
-    assert within(worst(differences), WORST_RELATIVE[side], MARGIN_PCT), differences
-
-
-def test_spread_differs_between_drives(drives):
+def test_drives_agree_on_the_spread(drives):
     before = figures(drives["one_plate"]["p"], drives["one_plate"]["n"])
     after = figures(drives["dac"]["p"], drives["dac"]["n"])
-    for name, expected in SPREAD_SHIFT_PCT.items():
-        assert within(after[name] - before[name], expected, MARGIN_PCT), (name, before[name], after[name])
+    for name in ("spread_p_pct", "spread_n_pct", "weight_spread_pct"):
+        assert abs(after[name] - before[name]) <= AGREE_PCT, (name, before[name], after[name])
 
 
 # ---------------------------------------------------------------------------
@@ -196,11 +181,37 @@ OTHER_PLATE = {"p": "BN", "n": "BP"}
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
-def test_change_of_element_zero_is_its_cross_term(drives, extracted, side):
-    cross = cross_term(couplings(extracted), f"{OTHER_PLATE[side]}0", HALF[side])
-    assert 0.5e-15 < cross < 2e-15, cross
-    change = drives["dac"][side][0] - drives["one_plate"][side][0]
-    assert change == pytest.approx(-cross, rel=0.02, abs=2e-18), (change, cross)
+def test_cross_terms_are_under_the_agreement(drives, extracted, side):
+    found = couplings(extracted)
+    weights = drives["one_plate"][side]
+    for element in range(ELEMENTS):
+        cross = cross_term(found, f"{OTHER_PLATE[side]}{element}", HALF[side])
+        assert 100.0 * cross / weights[element] <= AGREE_PCT, (element, cross)
+
+
+def planted(extracted, folder, plate, net):
+    """A copy of the extraction with PLANTED farads from plate to net."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = Path(extracted).read_text().splitlines()
+    end = max(index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends"))
+    lines.insert(end, f"Cplanted {plate} {net} {PLANTED}")
+    path = folder / "planted.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("side, net", [("p", "TOPP"), ("p", "SUMP"), ("n", "TOPN"), ("n", "SUMN")])
+def test_planted_cross_term_comes_off_its_weight(drives, extracted, tmp_path, side, net):
+    """1 fF from element 0's other-side plate into this half: the DAC drive
+    must take exactly that off element 0 and nothing off the others, and
+    the one-plate drive must not see it."""
+    netlist = planted(extracted, tmp_path, f"{OTHER_PLATE[side]}0", net)
+    dac = dict(zip("pn", run_bench(BENCH, netlist, tmp_path / "dac")))[side]
+    one_plate = dict(zip("pn", run_bench(ONE_PLATE, netlist, tmp_path / "one_plate")))[side]
+    change = [new - old for old, new in zip(drives["dac"][side], dac)]
+    assert change[0] == pytest.approx(-PLANTED, rel=0.02), change[0]
+    assert max(abs(value) for value in change[1:]) < 0.02 * PLANTED, change
+    assert max(abs(new - old) for old, new in zip(drives["one_plate"][side], one_plate)) < 0.02 * PLANTED
 
 
 # ---------------------------------------------------------------------------
@@ -217,12 +228,6 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
 def test_worst_of_nothing_fails():
     with pytest.raises(AssertionError):
         worst([])
-
-
-def test_within_fails_just_past_the_margin():
-    assert within(-0.529 + 0.00099, -0.529, MARGIN_PCT)
-    assert not within(-0.529 + 0.00101, -0.529, MARGIN_PCT)
-    assert not within(-0.529 - 0.00101, -0.529, MARGIN_PCT)
 
 
 def test_shifts_need_equal_lengths():

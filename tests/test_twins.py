@@ -224,10 +224,6 @@ def test_built_netlist_reads_every_figure(built):
     assert all(figure > 0 for figure in built.values())
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the interleaved array holds 392.24 fF between the halves (40 fF), "
-                          "SUMP-SUMN 223.42 fF and TOPP-TOPN 132.64 fF (20 fF each) and OUTP-OUTN 185.95 fF "
-                          "(40 fF); SUM-OUT reads 19.16 fF (20 fF)")
 def test_built_netlist_within_limits(built):
     over = [row.name for row in twins.judge(built) if row.over]
     assert over == []
