@@ -225,14 +225,14 @@ The caparray keeps its own frame at the origin, with the OTA to its right and th
      - Size (um)
      - Place
    * - caparray
-     - 172.68 x 112.14
+     - 195.88 x 112.14
      - Lower left corner at (0.36, 0)
    * - OTA
      - 85.04 x 134.07
      - 7 um right of the array, bottom at -0.76 um
    * - Top-plate switches
      - 22.98 x 40.55, four stacked
-     - Over the array's right half, n gates on the left and p gates on the right
+     - Over the array's seam, n gates on the left and p gates on the right
    * - Switch row
      - 174.0 x 72.79, fifteen element columns of 11.6 um
      - 26.2 um under the array, centred on it
@@ -242,7 +242,7 @@ The caparray keeps its own frame at the origin, with the OTA to its right and th
 
 Each element column holds both input switches, the four reference switches and the element's NAND, NOR and two inverters, every group in its own ring (the primitives datasheet, Section 9). The columns abut, so their buses of INP, INN, VREFP, VREFN, the four delayed phases, VDDA and VSSA run through the row. Each bottom-plate track leaves the array in metal2, turns on a metal3 track of its own in a 25 um channel and drops in metal4 onto its column, so no track crosses another on the same metal.
 
-TOPP and TOPN leave the array upward on the metal4 lines of gaps 11 and 10, which cross the same two SUMP and two SUMN buses of the upper Cf rows, and rise in metal5 onto the top-plate switches. SUMN runs across in metal5 from the array's right strap to the OTA's input pad and up its strap to its PH2 switch. SUMP rises from the array's left strap and runs in metal5 over the switches to its switch and down onto the OTA. OUTP and OUTN leave the array's bottom buses in metal5 for the OTA's output trunks, and VCM runs in metal4 from the OTA to the two PH1 switches.
+The array keeps the P side left of its seam and the N side right of it (the caparray datasheet, Sections 2 and 3). TOPP and TOPN leave it upward in metal4 in the two gaps beside the seam, TOPP on the P side and TOPN on the N side, each starting on its own top-plate bus of the upper DAC row and passing only Cf units of its own side, and rise in metal5 onto the top-plate switches, which sit over the seam. SUMN runs across in metal5 from the array's right strap to the OTA's input pad and up its strap to its PH2 switch. SUMP rises from the array's left strap and runs in metal5 over the switches to its switch and down onto the OTA. OUTP and OUTN leave the right ends of their own sides' bottom buses in metal5 for the OTA's output trunks, OUTP over the dummy ring of the N side, and VCM runs in metal4 from the OTA to the two PH1 switches.
 
 The four top-plate phase lines rise from the clock buffers in a metal3 channel beside the array and run along a band over it to the switches. A metal4 ribbon on VSSA, tied to the array's dummy ring, covers the band where the TOPP and TOPN risers and the SUMN strap pass over it, and a second one covers the p-gate lines where SUMN crosses them and the channel where SUMN crosses it, so no phase line runs under a summing or top-plate net without a grounded plate between. The delayed phases reach the row's clock buses down metal4 lanes between the row and the buffers.
 
