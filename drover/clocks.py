@@ -12,6 +12,7 @@ import hdl21 as h
 
 from drover.gmid import SweepError, corners, model_header, printed_values, run_ngspice
 from drover.netlist import NetlistError, check_models, subcircuits
+from drover.simnet import SimnetError, group_of, read_flat_file, value_of
 from drover.primitives.inverter import Inverter
 from drover.primitives.mos import DeviceError, Mos, model_name
 
@@ -349,10 +350,16 @@ class Timing:
         return -self.figures["charge"] / PERIOD
 
 
+def late_keys(margins):
+    """Keys whose margin is negative or not a number. A margin of exactly
+    zero is in time."""
+    return [key for key, margin in margins.items() if not margin >= 0]
+
+
 def check_opening(timing):
     """Both halves of every top-plate switch must be off before the delayed
     phase falls at the pins."""
-    late = [f"{phase} by {-margin * 1e12:.0f} ps" for phase, margin in timing.margins.items() if not margin >= 0]
+    late = [f"{phase} by {-timing.margins[phase] * 1e12:.0f} ps" for phase in late_keys(timing.margins)]
     if late:
         raise ClockError(f"{timing.corner}: top-plate switches open after the delayed phase: {', '.join(late)}")
     return timing.margins
@@ -397,6 +404,277 @@ def run_bench(corner, folder, stages=None, loads=None, wiring=WIRING, netlist=No
 
 
 # ---------------------------------------------------------------------------
+# Opening on the integrator's simulation netlist
+# ---------------------------------------------------------------------------
+
+TOP_PLATES = ("topp", "topn")
+DUT        = "xdut"
+WAVES      = "opening.txt"
+OPEN_STOP  = RISE["PH2D"] + HIGH["PH2D"] + 2e-9     # past the first PH2D fall
+OPEN_STEP  = 20e-12                                 # 5 ps moved no margin by 1 ps at ss
+ASSERTED   = 7                                      # D0 to D6 high, y of the settle bench's +VREF steps
+
+# Every port of the integrator but the phases and the D bits. The summing
+# nodes see the outputs through 1 TOhm, as in the settle bench.
+#    port      lines
+PORT_LINES = {
+    "VDDA":   ("vvdda vdda 0 {vdd}",),
+    "VSSA":   ("vvssa vssa 0 0",),
+    "VCM":    ("vvcm vcm 0 0.9",),
+    "VREFP":  ("vvrefp vrefp 0 1.4",),
+    "VREFN":  ("vvrefn vrefn 0 0.4",),
+    "INP":    ("vinp inp 0 0.9",),
+    "INN":    ("vinn inn 0 0.9",),
+    "IBIAS":  ("vbias bias 0 {vdd}", "ibias bias ibias 10u"),
+    "OUTP":   ("cloadp outp 0 0.5p", "rfp sump outp 1T"),
+    "OUTN":   ("cloadn outn 0 0.5p", "rfn sumn outn 1T"),
+    "SUMP":   (),
+    "SUMN":   (),
+}
+
+
+@dataclass
+class SwitchGates:
+    cell: str
+    ports: list
+    halves: dict        # (phase, plate, line): gate nodes of that half
+    fingers: dict       # (phase, plate, line): fingers of that half
+    delayed: dict       # phase: {delayed line: gate nodes on it}
+
+    @property
+    def nodes(self):
+        found = {node for nodes in self.halves.values() for node in nodes}
+        found.update(node for lines in self.delayed.values() for nodes in lines.values() for node in nodes)
+        return sorted(found)
+
+
+def switch_gates(netlist):
+    """Gate nodes of each half of the top-plate switches, and of every gate
+    on the delayed lines, from a flat simulation netlist."""
+    try:
+        flat = read_flat_file(netlist)
+    except SimnetError as error:
+        raise ClockError(str(error)) from None
+    top_lines = {output: phase for phase in TIMED for output in outputs(phase)}
+    delayed_lines = {output: phase for phase, delayed in TIMED.items() for output in outputs(delayed)}
+    halves, fingers = {}, {}
+    delayed = {phase: {} for phase in TIMED}
+
+    for device in flat.devices:
+        if not device.is_mos:
+            continue
+        if len(device.nodes) != 4:
+            raise ClockError(f"{netlist}: {device.name} is not a four-terminal MOS")
+        drain, gate, source, _ = (node.lower() for node in device.nodes)
+        line = group_of(gate)
+        plates = [node for node in (drain, source) if node in TOP_PLATES]
+        if plates:
+            if line not in top_lines or len(plates) != 1:
+                raise ClockError(f"{netlist}: {device.name} on {plates[0]} is no top-plate switch "
+                                 f"(gate {gate}, channel {drain} to {source})")
+            load = LOADS[line]
+            try:
+                length = value_of(device.get("l", ""))
+            except SimnetError:
+                raise ClockError(f"{netlist}: {device.name} has no readable l") from None
+            if device.model.lower() != model_name(load.device) or abs(length - load.l) > 1e-6:
+                raise ClockError(f"{netlist}: {device.name} is {device.model} l={length:g}, where the off "
+                                 f"level of {line} is taken for {load.device} l={load.l:g}")
+            key = (top_lines[line], plates[0], line)
+            halves.setdefault(key, []).append(gate)
+            fingers[key] = fingers.get(key, 0) + device.count
+        elif line in delayed_lines:
+            delayed[delayed_lines[line]].setdefault(line, set()).add(gate)
+
+    for phase, delayed_phase in TIMED.items():
+        for plate in TOP_PLATES:
+            for line in outputs(phase):
+                if (phase, plate, line) not in halves:
+                    raise ClockError(f"{netlist}: no {line} gate of a switch on {plate}")
+        for line in outputs(delayed_phase):
+            if line not in delayed[phase]:
+                raise ClockError(f"{netlist}: no gate on {line}")
+    ordered = {key: sorted(set(halves[key])) for key in sorted(halves)}
+    return SwitchGates(flat.cell, flat.ports, ordered, fingers,
+                       {phase: {line: sorted(nodes) for line, nodes in sorted(lines.items())}
+                        for phase, lines in delayed.items()})
+
+
+def opening_deck(corner, netlist, gates, step=OPEN_STEP):
+    lines = [f"* top-plate switch opening on {Path(netlist).name} at {corner.name}", model_header(corner).rstrip(),
+             f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}",
+             f"{DUT} {' '.join(port.lower() for port in gates.ports)} {gates.cell}"]
+
+    # supplies, bias, loads and phases
+    bits = {f"D{index}": index for index in range(15)}
+    for port in gates.ports:
+        name = port.upper()
+        if name in PORT_LINES:
+            lines += [line.format(vdd=f"{corner.vdd:g}") for line in PORT_LINES[name]]
+        elif name in PHASES:
+            lines.append(pulse(name, corner.vdd))
+        elif name in bits:
+            level = corner.vdd if bits[name] < ASSERTED else 0
+            lines.append(f"v{name.lower()} {name.lower()} 0 {level:g}")
+        else:
+            raise ClockError(f"{netlist}: no source for port {port}")
+    lines.append(".ic v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9")
+
+    vectors = " ".join([f"v({DUT}.{node})" for node in gates.nodes] + [f"v({pin.lower()})" for pin in TIMED.values()])
+    lines += [".options reltol=1e-4 klu", ".control", "set norefvalue", f"save {vectors}",
+              f"tran {step:g} {OPEN_STOP:g} 0 {step:g}", f"wrdata {WAVES} {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def column_name(word):
+    """A wrdata column name as the node it holds: v(xdut.ph1_n.t31) is ph1_n.t31."""
+    name = word.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    prefix = DUT + "."
+    return name[len(prefix):] if name.startswith(prefix) else name
+
+
+def read_waves(path, nodes):
+    """Time and the waveform of each node, from wrdata with one scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise ClockError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ClockError(f"{path.name} is empty")
+    names = [column_name(word) for word in lines[0].split()]
+    columns = {name: index for index, name in enumerate(names) if index > 0}
+    missing = [node for node in nodes if node.lower() not in columns]
+    if missing:
+        raise ClockError(f"{path.name} holds no column for {', '.join(missing)}")
+
+    times, waves = [], {node: [] for node in nodes}
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise ClockError(f"{path.name} line {number} cannot be read: {line.strip()[:80]}")
+        if times and values[0] < times[-1]:
+            raise ClockError(f"{path.name} line {number}: time runs backwards")
+        times.append(values[0])
+        for node in nodes:
+            waves[node].append(values[columns[node.lower()]])
+    if len(times) < 10:
+        raise ClockError(f"{path.name} holds {len(times)} rows")
+    return times, waves
+
+
+def crossing(times, values, level, sense, start):
+    """First time from start at which values pass level in the given sense
+    ("rise" or "fall"), interpolated linearly; None if they never do."""
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        before, after = values[index - 1], values[index]
+        passed = before > level >= after if sense == "fall" else before < level <= after
+        if passed:
+            span = times[index] - times[index - 1]
+            return times[index - 1] + span * (level - before) / (after - before)
+    return None
+
+
+def sense_off(line):
+    """An _n line turns its gates off falling, a _p line rising."""
+    return "fall" if line.endswith("_n") else "rise"
+
+
+@dataclass
+class Opening:
+    corner: str
+    netlist: str
+    levels: dict        # top-plate line: off level, V
+    references: dict    # phase: (time, node) of the first delayed gate to pass mid-supply
+    offs: dict          # half: (time, node) of its last gate to pass its off level
+    margins: dict       # half: reference less off, s
+    pins: dict = field(default_factory=dict)    # phase: the delayed phase's fall at its pin, s
+
+    def pin_margin(self, half):
+        """Margin against the delayed phase at its pin, as check_opening takes it."""
+        return self.pins[half[0]] - self.offs[half][0]
+
+    def least(self):
+        """(half, margin) of the least margin; the first such half on a tie."""
+        return min(self.margins.items(), key=lambda item: item[1])
+
+
+def half_name(half):
+    phase, plate, line = half
+    return f"{phase} {plate} {line[-1]} half"
+
+
+def opening_margins(times, waves, gates, levels, vdd, corner="", netlist=""):
+    """Each half's margin: the delayed phase's first pass of mid-supply at
+    any bottom-plate gate, less the time its last gate passes the off
+    level. Edges are searched from the middle of their phase."""
+    def passing(node, level, sense, start):
+        time = crossing(times, waves[node], level, sense, start)
+        if time is None:
+            raise ClockError(f"{corner}: {node} never passes {level:.4f} V ({sense}) after {start * 1e9:g} ns")
+        return time, node
+
+    references, offs, margins, pins = {}, {}, {}, {}
+    for phase, delayed in TIMED.items():
+        start = RISE[phase] + HIGH[phase] / 2
+        if delayed.lower() in waves:
+            pins[phase] = passing(delayed.lower(), vdd / 2, "fall", start)[0]
+        references[phase] = min(passing(node, vdd / 2, sense_off(line), start)
+                                for line, nodes in gates.delayed[phase].items() for node in nodes)
+        for half, nodes in gates.halves.items():
+            if half[0] != phase:
+                continue
+            line = half[2]
+            offs[half] = max(passing(node, levels[line], sense_off(line), start) for node in nodes)
+            margins[half] = references[phase][0] - offs[half][0]
+    return Opening(corner, str(netlist), dict(levels), references, offs, margins, pins)
+
+
+def check_switch_opening(opening):
+    """Both halves of every top-plate switch must be off at their gates
+    before the delayed phase reaches the bottom-plate gates."""
+    late = [f"{half_name(half)} by {-opening.margins[half] * 1e12:.1f} ps" for half in late_keys(opening.margins)]
+    if late:
+        raise ClockError(f"{opening.corner}: top-plate switches open after the delayed phase at their gates: "
+                         f"{', '.join(late)}")
+    return opening.margins
+
+
+def run_opening(corner, netlist, folder, step=OPEN_STEP):
+    """Clocked transient of the integrator's simulation netlist over the
+    first PH1 and PH2, read at every switch gate."""
+    folder = Path(folder)
+    gates = switch_gates(netlist)
+    levels = off_levels(corner, LOADS, folder / "off")
+    (folder / "tran" / WAVES).unlink(missing_ok=True)
+    run_ngspice(folder / "tran", opening_deck(corner, netlist, gates, step), f"opening at {corner.name}")
+    times, waves = read_waves(folder / "tran" / WAVES, gates.nodes + [pin.lower() for pin in TIMED.values()])
+    return opening_margins(times, waves, gates, levels, corner.vdd, corner.name, netlist)
+
+
+def opening_report(openings):
+    lines = [f"{'corner':6s} {'half':16s} {'off (V)':>8s} {'last gate':14s} {'off (ns)':>9s} "
+             f"{'first delayed':14s} {'falls (ns)':>10s} {'margin (ps)':>11s} {'to pin (ps)':>11s}"]
+    for opening in openings:
+        for half, (off, node) in opening.offs.items():
+            reference, first = opening.references[half[0]]
+            lines.append(f"{opening.corner:6s} {half_name(half):16s} {opening.levels[half[2]]:8.4f} {node:14s} "
+                         f"{off * 1e9:9.4f} {first:14s} {reference * 1e9:10.4f} "
+                         f"{opening.margins[half] * 1e12:11.1f} {opening.pin_margin(half) * 1e12:11.1f}")
+    for opening in openings:
+        half, margin = opening.least()
+        lines.append(f"{opening.corner}: least margin {margin * 1e12:.1f} ps, {half_name(half)} "
+                     f"({opening.offs[half][1]}), on {Path(opening.netlist).name}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
@@ -422,21 +700,29 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--netlist", help="buffers from this netlist, such as the extracted cell")
+    parser.add_argument("--integrator", help="read the opening at the switch gates of this simulation netlist")
+    parser.add_argument("--step", type=float, default=OPEN_STEP * 1e12, help="largest time step of that run, ps")
     args = parser.parse_args(argv)
     try:
         table = corners()
-        timings = [run_bench(table[name], Path(args.build) / "clocks" / name, netlist=args.netlist)
-                   for name in args.corners]
+        if args.integrator:
+            folder = Path(args.build) / "clocks" / f"opening_{Path(args.integrator).stem}"
+            results = [run_opening(table[name], args.integrator, folder / name, args.step * 1e-12)
+                       for name in args.corners]
+        else:
+            results = [run_bench(table[name], Path(args.build) / "clocks" / name, netlist=args.netlist)
+                       for name in args.corners]
     except KeyError as error:
         print(f"clocks: no corner {error.args[0]}", file=sys.stderr)
         return 1
     except (ClockError, SweepError, NetlistError, DeviceError) as error:
         print(f"clocks: {error}", file=sys.stderr)
         return 1
-    print(report(timings))
-    for timing in timings:
+    print(opening_report(results) if args.integrator else report(results))
+    check = check_switch_opening if args.integrator else check_opening
+    for result in results:
         try:
-            check_opening(timing)
+            check(result)
         except ClockError as error:
             print(f"clocks: {error}", file=sys.stderr)
             return 1
