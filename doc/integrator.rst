@@ -411,6 +411,46 @@ The cross-checks are tests in ``tests/test_integrator.py``, each a run of its ow
 
 The C of C V f is the gate capacitance that switches once a cycle, at 8.3 fF/um2 of gate and 0.5 fF/um of gate edge: every gate on a clock line, and of the reference select the gates on PH2D and one of each element's two select paths. The full-swing gate capacitance overstates the charge of a gate that spends part of the swing in cutoff, and the estimate reads 6 % high. supply_ma exceeds the static current and IBIAS by 78 uA, of which the buffers with their gate loads drew 65 uA at tt in their own bench (the primitives datasheet, Section 7).
 
+6.1 Opening of the top-plate switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both halves of each top-plate switch must be off before the bottom-plate switches move. The clock-buffer bench judges this on the buffers alone with estimated loads (the primitives datasheet, Sections 7 and 8). On the integrator it is read by ``python -m drover.clocks --integrator NETLIST``, a clocked transient of the simulation netlist over the first PH1 and PH2. The phases are those of the clock-buffer bench, the inputs sit at VCM, D0 to D6 are asserted, and the summing nodes and loads are those of the settle bench. The deck takes the corner's model files, ``ngbehavior=hsa`` and one thread as signoff's run.sp does, with reltol 1e-4, KLU and a 20 ps largest step.
+
+The gates are found in the netlist. A half is the set of merged devices with topp or topn as drain or source and their gates on one of ph1_n, ph1_p, ph2_n and ph2_p (16 fingers each, merged into six devices on the networked netlist). It is off when the last of its gate nodes passes the off level of the clock-buffer bench, 1 % of the on current with the channel at 0.9 V. The delayed phase falls when the first gate on its two lines in the element columns (the input switches on ph1d_n and ph1d_p, the reference select on ph2d_n and ph2d_p) passes mid-supply. The margin is the second time less the first, and a negative margin fails as in ``drover.clocks.check_opening``. ``tests/test_opening.py`` runs it at ss on ``build/sim/integrator.spice``, which took 62 s pinned to one core of a busy machine.
+
+The margins are given in the next table, from commit 17646ef on the netlists that ``make sim`` wrote from the layout of 690815d (``--corners ss tt``, one run per netlist with one thread, beside other jobs). The halves on topp and topn agree within 1.3 ps, so the lesser of the two is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - ss, networked (ps)
+     - ss, lumped (ps)
+     - tt, networked (ps)
+     - tt, lumped (ps)
+   * - PH1, n device
+     - 542.4
+     - 557.4
+     - 519.1
+     - 534.9
+   * - PH1, p device
+     - 478.2
+     - 515.4
+     - 483.9
+     - 518.0
+   * - PH2, n device
+     - 542.7
+     - 559.5
+     - 518.1
+     - 534.5
+   * - PH2, p device
+     - 469.2
+     - 512.9
+     - 475.8
+     - 516.2
+
+The least margin is 469.2 ps at ss, on the p device of the PH2 switch on topn (gate node ph2_p.t55), against PH2D at ph2d_n.t16. The resistor networks take 44 ps of it at ss. Measured instead against the delayed phase's fall at its pin, as the clock-buffer bench does, the least margin is 242.4 ps networked and 289.8 ps lumped at ss. At ss on the networked netlist, a largest step of 5 ps moved no margin by more than 0.7 ps, and reltol 1e-5 none by more than 0.6 ps.
+
 7 Planted cases
 ---------------
 
