@@ -123,18 +123,21 @@ def test_half_off_a_picosecond_after_the_delayed_phase_fails(half):
         check_switch_opening(opening)
 
 
-def test_zero_margin_is_judged_as_check_opening_judges_it():
-    margins = {"PH1": 0.0, "PH2": 1e-12}
-    timing = clocks.Timing.__new__(clocks.Timing)
-    timing.corner, timing.margins = "ss", margins
-    assert check_opening(timing) == margins
-    opening = clocks.Opening("ss", "case.spice", LEVELS, {}, {}, {HALVES[0]: 0.0, HALVES[4]: 1e-12})
-    assert check_switch_opening(opening) == opening.margins
-    for value in (-1e-15, float("nan")):
-        timing.margins = {"PH1": value, "PH2": 1e-12}
-        opening.margins = {HALVES[0]: value, HALVES[4]: 1e-12}
+def timing_with(ph1_margin):
+    figures = {"fall_ph1d": 25.5e-9, "fall_ph2d": 50.5e-9, "off_ph1_n": 25.5e-9 - ph1_margin,
+               "off_ph1_p": 25.0e-9, "off_ph2_n": 50.0e-9, "off_ph2_p": 50.0e-9}
+    return clocks.Timing("ss", VDD, {}, figures, clocks.WIRING)
+
+
+@pytest.mark.parametrize("margin, passes", [(0.0, True), (-1e-15, False), (float("nan"), False)])
+def test_zero_margin_is_judged_as_check_opening_judges_it(margin, passes):
+    opening = clocks.Opening("ss", "case.spice", LEVELS, {}, {}, {HALVES[0]: margin, HALVES[4]: 1e-12})
+    if passes:
+        assert check_opening(timing_with(margin))["PH1"] == 0.0
+        assert check_switch_opening(opening)[HALVES[0]] == 0.0
+    else:
         with pytest.raises(ClockError):
-            check_opening(timing)
+            check_opening(timing_with(margin))
         with pytest.raises(ClockError):
             check_switch_opening(opening)
 
