@@ -51,6 +51,13 @@ def test_top_plate_switches_open_before_the_delayed_phase_at_ss(opening):
         assert margin < clocks.DELAY + clocks.GAP, half
 
 
+def test_top_plate_switches_are_off_before_the_delayed_phase_leaves_its_pin_at_ss(opening):
+    """The stricter reference: the delayed phase's fall at the buffers'
+    pin, before its own line and the element columns' gates delay it."""
+    for half in HALVES:
+        assert opening.pin_margin(half) >= 0.0, (half, opening.pin_margin(half))
+
+
 # ---------------------------------------------------------------------------
 # Waveforms
 # ---------------------------------------------------------------------------
