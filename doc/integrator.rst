@@ -388,6 +388,108 @@ The first layout's figures are given in the next table. They were read on the si
 
 Of the halves row, SUMP-TOPN holds 10.75 fF and TOPP-SUMN 25.43 fF. The first layout misses the halves, SUMP-SUMN, TOPP-TOPN and OUTP-OUTN rows, and ``tests/test_twins.py`` carries the check on the built netlist as a listed miss until the separated array lands.
 
+5.3 Attribution of the settling error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array of commit 690815d keeps the P and N sides apart on either hand of a seam of ground dummies (the caparray datasheet, Sections 2 and 3). Its couplings between the differential nets are given in the next table beside the first layout's. The new figures were read with ``python -m drover.couplings build/sim/integrator.spice --pair FIRST:SECOND`` on the simulation netlist of that commit, and the lumped netlist reads the same. Each figure counts every capacitor between the two nets, subnodes included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - New layout (fF)
+     - First layout (fF)
+   * - SUMP-SUMN
+     - 1.29
+     - 223
+   * - TOPP-TOPN
+     - 0.42
+     - 133
+   * - OUTP-OUTN
+     - 25.49
+     - 186
+   * - SUMP-TOPN
+     - 0.66
+     - 11
+   * - TOPP-SUMN
+     - 0.15
+     - 25
+   * - SUMP-OUTN and SUMN-OUTP
+     - 0.26 and 0.22 (0.48 together)
+     - 19 together
+   * - SUMP and TOPP to every other net (ground P)
+     - 660.99
+     - 643.48
+   * - SUMN and TOPN to every other net (ground N)
+     - 639.84
+     - 613.96
+
+The settling error was attributed as in the plan's study, by editing copies of the lumped simulation netlist ``build/sim/integrator_lumped.spice`` of commit 690815d and running the settle bench at ss on each, one run per row. Each copy was written by ``python -m drover.couplings build/sim/integrator_lumped.spice OUT --pair FIRST:SECOND ...`` (with ``--move`` for the shield row) at commit 57bea06. The deck is the ``run.sp`` that ``signoff sim signoff/integrator.toml settle --corner ss --samples 0`` wrote, with the edited copy in place of its ``cells.spice``, run by ngspice in batch mode with signoff's own start-up file on one thread, so every run differs from signoff's in the netlist alone. The networked row is that ``signoff sim`` run itself. The results are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist change
+     - Pairs edited
+     - error_pct, new (%)
+     - supply_ma, new (mA)
+     - error_pct, first (%)
+     - supply_ma, first (mA)
+   * - none
+     - none
+     - 0.01740
+     - 0.8357
+     - 0.0494
+     - 0.833
+   * - SUMP-SUMN removed
+     - SUMP:SUMN
+     - 0.01738
+     - 0.8357
+     - 0.0369
+     - 0.833
+   * - TOPP-TOPN removed
+     - TOPP:TOPN
+     - 0.01738
+     - 0.8357
+     - 0.0359
+     - 0.833
+   * - OUTP-OUTN removed
+     - OUTP:OUTN
+     - 0.01621
+     - 0.8357
+     - 0.0298
+     - 0.833
+   * - all three removed
+     - the three above
+     - 0.01615
+     - 0.8357
+     - 0.0154
+     - 0.833
+   * - all three and the cross pairs removed
+     - the three above, SUMP:TOPN, TOPP:SUMN, SUMP:OUTN, SUMN:OUTP
+     - no result (see below)
+     - no result
+     - 0.0134
+     - 0.833
+   * - all three moved to VSSA, each half keeping its value
+     - the three above with ``--move``
+     - 0.01675
+     - 0.8357
+     - 0.0279
+     - 0.833
+   * - networked netlist, as signoff simulates it
+     - none, ``build/sim/integrator.spice``
+     - 0.01905
+     - 0.8355
+     - 0.0533
+     - 0.833
+
+The bench's measures hold each voltage to seven significant digits, so error_pct moves in steps of about 0.00002 % and the first three rows differ by one step. The first layout's column is the plan's study on the netlists of the interleaved array, made with the earlier settle bench of 449 ns. On the same layout the present bench reads 0.0487 % on the lumped netlist, 0.0007 % under the plan's 0.0494 %, and 0.0524 % on the networked netlist after its networks were reduced (Section 5.1).
+
+The cross-pair row stopped at the first time point of the transient in 8 s ("Timestep too small; initial timepoint: trouble with node bph2#branch"), and a second run stopped in the same way, so that row has no figure on signoff's deck. As a diagnostic outside the table, the same deck with ``klu`` taken off its ``.options`` line (ngspice's default sparse solver) ran both the cross-pair copy and the all-three copy. It read 0.01611 % and 0.8357 mA with the cross pairs removed against 0.01615 % and 0.8357 mA without, so the cross pairs (1.29 fF together) move the error by about two such steps. The all-three copy read the same error on both solvers to four digits.
+
+With the couplings gone the new layout still settles to about 0.016 %, close to the 0.0154 % that the first layout reached with its three couplings removed, so the remaining error is set by something other than the couplings between the halves. The couplings that the new layout keeps account for 0.0013 % of its 0.0174 %, most of it OUTP-OUTN (25 fF), and moving them to VSSA costs 0.0006 % more than removing them. The networked netlist reads 0.0190 % at ss, under the 0.05 % row but short of the plan's 0.01 % target, so the current rows of the plan's study are the next step on this layout.
+
 6 Cross-checks
 --------------
 
