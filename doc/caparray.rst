@@ -70,7 +70,7 @@ Each row carries the side's summing bus (SUMP or SUMN) in metal5 over all seven 
 
 The weights come from the cap bench on the extracted layout with parasitic capacitance. The bench holds SUMP, SUMN, OUTP and OUTN at 0.9 V and joins TOPP to SUMP and TOPN to SUMN through 0 V sources, as the PH2 top-plate switches join them. It drives each element as the DAC does, with AC +0.5 V on its P plate and AC -0.5 V on its N plate in one analysis at 1 MHz, and reads the currents into SUMP and SUMN. The charge into each summing node per 0.5 V of drive is the element's weight on that side (with its sign turned on the N side), so a weight counts the charge that reaches the summing node through either top net, and it equals the unit capacitance less the coupling of the element's other plate into its own half.
 
-The next table gives the figures of ``signoff sim signoff/integrator.toml cap --corner tt --samples 0`` and the same command at ss and ff, run on commit 6a79e6c.
+The next table gives the figures of the sign-off run of commit 690815d (``signoff run signoff/integrator.toml``) at the three corners, with the first layout's figures on the same DAC drive beside them (``signoff sim signoff/integrator.toml cap --corner C --samples 0`` on commit 6a79e6c).
 
 .. list-table::
    :header-rows: 1
@@ -79,37 +79,42 @@ The next table gives the figures of ``signoff sim signoff/integrator.toml cap --
      - tt
      - ss
      - ff
+     - First layout, tt / ss / ff
      - Limit
    * - Unit weight (fF)
-     - 214.60
-     - 242.61
-     - 188.51
+     - 216.46
+     - 244.48
+     - 190.38
+     - 214.60 / 242.61 / 188.51
      -
    * - P-side weight spread (%)
-     - 0.0435
-     - 0.0384
-     - 0.0495
+     - 0.0107
+     - 0.0095
+     - 0.0122
+     - 0.0435 / 0.0384 / 0.0495
      - 0.1 (stretch 0.03)
    * - N-side weight spread (%)
-     - 0.0541
-     - 0.0478
-     - 0.0615
+     - 0.0107
+     - 0.0095
+     - 0.0122
+     - 0.0541 / 0.0478 / 0.0615
      - 0.1 (stretch 0.03)
    * - P to N total weight (%)
-     - -0.0082
-     - -0.0073
-     - -0.0094
+     - 0
+     - 0
+     - 0
+     - -0.0082 / -0.0073 / -0.0094
      -
 
-Before the bench drove both plates, it drove one bottom plate at a time with AC 1 V and read the current into the summing node of the same side, so the cross term read as zero. The same three commands on that bench (at commit b6fc3b8) gave a unit weight of 215.57 fF at tt and a worse-side spread of 0.0283 %, 0.0250 % and 0.0322 % at tt, ss and ff. The DAC drive takes 1.11 to 1.14 fF off elements 0 to 3 and 0.86 to 0.97 fF off every other element, so even the interleaved array does not give every element the same cross term, and the spread grows. ``tests/test_cap_drive.py`` runs both drives on one extraction at tt and holds these differences, and it checks the change of element 0 on each side against the coupling capacitors of its other plate in the extraction.
+The two sides read alike to the bench's printed digits, because each is the mirror of the other and no unit faces the other side. The weights fall into the three DAC rows: at ff the five elements of the lower row (0 to 4) read 0.046 fF, 0.024 %, below those of the other two rows, whose weights agree within 0.001 %. Within a row every unit carries its summing bus in the lower part and its top-plate bus in the upper part, so the array is not symmetric top to bottom, which is the likely source; it has not been traced shape by shape. The systematic spread thus meets the stretch row caparray_systematic (0.03 %) at every corner, where the first layout missed it at all three on the DAC drive. With the sides apart the drive no longer changes any weight: ``tests/test_cap_drive.py`` holds the one-plate and the DAC drive within 0.005 % of each other on every weight and spread, and holds the cross term that a planted 1 fF puts on element 0 of either side.
 
-Over 40 mismatch samples at tt with the one-plate drive the worse side reached 0.0761 % (sample 31). The P side ranged from 0.0227 % to 0.0630 % and the N side from 0.0350 % to 0.0761 %, against the 0.1 % limit of caparray_spread_mc. The mismatch run has not been repeated with the DAC drive, whose larger systematic spread leaves less room under that limit.
+On the first layout the DAC drive took 1.11 to 1.14 fF off elements 0 to 3 and 0.86 to 0.97 fF off every other element, because the interleaved array did not give every element the same cross term, and the spread grew from 0.0283 % to 0.0541 % at tt (``tests/test_cap_drive.py`` on commit 6a79e6c, since replaced by the agreement test above).
 
-With the one-plate drive the extracted unit read 9.5 fF above the 206.0 fF of the kit's model at tt, 0.6 fF of it the metal4 lines beside the DAC units. Most of that (8.7 fF) is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged. The DAC drive also takes the cross term of about 1 fF off, so the unit reads 8.6 fF above the model.
+Over 40 mismatch samples at tt the worse side reached 0.0706 % (sample 19), against the 0.1 % limit of caparray_spread_mc (the same sign-off run). The first layout reached 0.0761 % with the one-plate drive.
 
-The systematic spread comes from the unequal cross term and from one element. Elements 0 to 3 fill row 2 with pairs that share an edge, and the track of a row-2 unit runs beside a line of the other side (Section 3), which is the likely source of their larger cross term. It has not been traced shape by shape. At tt these four elements read 0.064 % to 0.074 % below their side's mean on both sides. N4 sits at column 10 of row 2, where the row breaks its P-N alternation (N3 and N4 stand side by side), so the line in its left gap is TOPN and its track 0 runs 1.8 um from a line of its own side. It reads 0.133 % above the N-side mean at tt (0.101 % with the one-plate drive). The stretch row caparray_systematic (0.03 %) is therefore missed at every corner, by 0.0315 % at ff, while caparray_spread keeps a margin of 1.6 at ff. Before the top plates were split (one SUMP and one SUMN net over both the DAC and the Cf units) the N side read 0.0210 % at ff with the one-plate drive.
+The extracted unit reads about 10 fF above the 206.0 fF of the kit's model at tt. Most of that is the area term that Magic extracts between the metal4 landing and the metal3 plate inside the capm footprint, which the capm plate shields in silicon. The term is the same for every unit, so it scales Cs and Cf together and leaves their ratio unchanged.
 
-The array measures 19 364 um2 (the caparray.area_um2 figure of the sign-off run), against about 25 000 um2 in the area budget.
+The array measures 21 966 um2 (the caparray.area_um2 figure of the same run), against 19 364 um2 for the first layout and about 25 000 um2 in the area budget.
 
 5 Checks
 --------
@@ -126,10 +131,10 @@ The checks of the array are listed in the next table.
    * - Weight spread at the three corners and over 40 samples
      - Rows caparray_spread, caparray_spread_mc and caparray_systematic
    * - One P-side or N-side DAC unit 2 % small must fail caparray_spread
-     - Faults caparray_unit_shrunk_p and caparray_unit_shrunk_n (0.485 % and 0.482 % at ff against 0.49 % by hand)
-   * - Centroids, adjacency, dummy ring, track length, overlap and crossings
+     - Faults caparray_unit_shrunk_p and caparray_unit_shrunk_n (0.488 % each at ff against 0.49 % by hand, the sign-off run of 690815d)
+   * - Centroids of each side, mirror about the seam, neighbourhoods, dummy ring, track length, overlap and crossings
      - ``tests/test_caparray.py``
-   * - DAC drive against the one-plate drive, and the cross term of element 0 by hand
+   * - DAC drive against the one-plate drive, and a planted cross term of 1 fF on element 0
      - ``tests/test_cap_drive.py``
    * - Extracted unit against the kit's MIM parameters
      - ``tests/test_extracted_unit.py``

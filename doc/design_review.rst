@@ -251,7 +251,7 @@ The review of the revision that followed the first extraction of the whole integ
      - The sizing code keeps the tail at 120 fingers and widens only the other devices, so a higher tail_ua target changes nothing but capacitance. With the tail fingers raised alone, the CMFB replica no longer balances the tail and the output common mode sits about 44 mV low.
      - High
      - Tail and CMFB tail fingers derived from the target current, a test that the tail equals REPLICA times the CMFB tails, and the current rows run again on the resized netlist before a current is chosen.
-     - Not built yet (step 5 of the order of work). The tail current has not been changed.
+     - Not needed on this design. With the sides of the caparray apart the worst settling figure after extraction is 0.0191 % at ss (settling_edges; settling 0.0191 %, settling_mc 0.0055 % at worst) in the sign-off run of 690815d, under the 0.025 % above which the current was to be raised, so the tail current was left at 600 uA and no sizing change was made (the OTA datasheet, Section 10). The fix stays the rule for any later change of the current.
    * - S2
      - The settle ceiling could not be reached, so CI ran past 60 minutes.
      - Two levers bring a networked settle point to about 78 s alone at the bench's 449 ns, and at 61 to 70 s a point the settle line alone is 44 to 50 core-minutes.
@@ -263,13 +263,13 @@ The review of the revision that followed the first extraction of the whole integ
      - TOPP-SUMN (25 fF) and TOPN-SUMP (11 fF) load the summing nodes in PH2 as SUMP-SUMN does, and SUMP-OUTN with SUMN-OUTP (19 fF) act as a negative Cf, so a check of same-name pairs alone could pass a layout that does not settle faster.
      - Medium to high
      - The check sums the four couplings between {SUMP, TOPP} and {SUMN, TOPN}, OUTP-OUTN and the two cross pairs, and prints each half's ground capacitance.
-     - Not built yet (step 5 of the order of work).
+     - ``drover/twins.py`` with ``tests/test_twins.py``: every row at, just under and just over its limit, both orders of every pair, subnodes, a missing net, a half without capacitors and garbled lines, and the check on the built netlist against signoff's c netlist of the same GDS. The separated array reads 2.52 fF between the halves, 25.49 fF OUTP-OUTN and 0.48 fF SUM-OUT, and the first layout 392.24, 185.95 and 19.16 fF (the integrator datasheet, Section 5.2). The attribution study, with the cross-pair row, is in the integrator datasheet, Section 5.3; that row stopped at its first time point and has no figure (see there).
    * - S4
      - Separating the sides moves a cross term onto the seam, where the cap bench cannot see it.
      - After a split, only the seam units face the other side, and 0.5 fF on three seam elements moves their weights by 0.25 %.
      - Medium
      - A row or column of VSSA dummies on the seam, and the cap bench driving each element as the DAC does.
-     - Not built yet (step 5 of the order of work). The caparray is still interleaved.
+     - The caparray keeps each side in a 7 by 7 block on either hand of a seam column of VSSA dummies, every DAC unit with units of its own side on all four edges (``tests/test_caparray.py``: centroids of each side, mirror about the seam, own-side neighbours, alike neighbourhoods of each element's two units, no bus across the seam). The cap bench drives each element's P plate up and N plate down by 0.5 V (``benches/cap.sp``); ``tests/test_cap_drive.py`` holds the two drives within 0.005 % on the separated array and reads a planted 1 fF cross term at its size. caparray_spread reads 0.0122 % at worst (ff) and caparray_spread_mc 0.0706 % on that drive (sign-off run of 690815d); on the first, interleaved array the same drive read 0.0615 % at ff, against 0.0322 % with the one-plate drive (the caparray datasheet, Section 4).
    * - S5
      - The looser tolerance was shown only on a twin inside one transient.
      - sample_error_pct compares two separate runs and must resolve 0.001 %, where a node tolerance at reltol 1e-4 is about 90 uV.

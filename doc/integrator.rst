@@ -211,7 +211,7 @@ One settle point took 39 to 42 s and one settle_edges point 52 to 67 s on the sc
 5 Layout
 --------
 
-The integrator is drawn in one flat cell of 271.68 x 260.53 um, 70 781 um2 (``signoff run signoff/integrator.toml``, figure integrator.area_um2), under the 80 000 um2 of the area row. It is clean in DRC (the kit's KLayout deck and Magic) and matches its schematic in LVS, and ``make check-rings`` finds every one of its 298 transistor groups inside a ring of its own net.
+The integrator is drawn in one flat cell of 294.22 x 260.53 um, 76 653 um2 (the sign-off run of 690815d, ``signoff run signoff/integrator.toml``, figure integrator.area_um2), under the 80 000 um2 of the area row. The first layout, with its sides interleaved, measured 271.68 x 260.53 um. It is clean in DRC (the kit's KLayout deck and Magic) and matches its schematic in LVS, and ``make check-rings`` finds every one of its 298 transistor groups inside a ring of its own net.
 
 .. image:: integrator_layout.png
    :width: 560
@@ -278,7 +278,7 @@ The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`
 5.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 586 devices against the schematic's 476 instances and 1205 resistors on the eight buffered phase lines and the two reference buses, reduced from the 2147 that extresist writes. The figures are given in the next table beside the schematic's of Section 4 (``.ci/run`` on a clean clone of c9079b0, pinned to two cores, and the run of Section 4).
+signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 612 devices against the schematic's 476 instances and 1191 resistors on the eight buffered phase lines and the two reference buses. The figures are given in the next table beside the schematic's of Section 4 and the first layout's (the sign-off run of 690815d, ``signoff run signoff/integrator.toml``, on eight cores; the first layout's from ``.ci/run`` on a clean clone of c9079b0).
 
 .. list-table::
    :header-rows: 1
@@ -287,51 +287,60 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - tt
      - ss
      - ff
+     - First layout, tt / ss / ff
      - Limit
    * - error_pct, extracted (%)
-     - 0.0040
-     - 0.0524
-     - 0.0026
+     - 0.0033
+     - 0.0191
+     - 0.0017
+     - 0.0040 / 0.0524 / 0.0026
      - 0.05
    * - error_pct, schematic (%)
      - 0.00066
      - 0.0022
      - 0.00004
+     -
      - 0.05
    * - supply_ma, extracted (mA)
-     - 0.842
-     - 0.833
-     - 0.848
+     - 0.845
+     - 0.835
+     - 0.851
+     - 0.842 / 0.833 / 0.848
      - 1.5
    * - vref_charge_pc, extracted (pC)
-     - 2.49
-     - 2.71
-     - 2.27
+     - 2.46
+     - 2.68
+     - 2.24
+     - 2.49 / 2.71 / 2.27
      -
    * - Judged steps, extracted (V)
-     - +0.5331, -0.5329
-     - +0.5329, -0.5329
-     - +0.5331, -0.5329
+     - +0.5353, -0.5352
+     - +0.5350, -0.5350
+     - +0.5356, -0.5355
+     - +0.5331, -0.5329 at tt
      - +-0.5333 by the equation
    * - edge_error_pct, extracted (%)
-     - 0.0068
-     - 0.0534
-     - 0.0026
+     - 0.0064
+     - 0.0191
+     - 0.0034
+     - 0.0068 / 0.0534 / 0.0026
      - 0.05
    * - sample_error_pct, extracted (%)
-     - 1.2e-4
-     - 8e-5
-     - 2e-5
+     - 4e-5
+     - 1.0e-4
+     - 1.4e-4
+     - 1.2e-4 / 8e-5 / 2e-5
      - 0.01
    * - cm_error_mv, extracted (mV)
-     - 6.1
-     - 12.1
+     - 7.3
+     - 13.1
      - 2.7
+     - 6.1 / 12.1 / 2.7
      - 20
 
-Over the 40 mismatch samples at tt error_pct spans 0.0025 % to 0.0050 % (sample 6) and supply_ma 0.823 to 0.864 mA (sample 38). The supply, sampling, common-mode and mismatch rows are met after extraction. The settling and settling_edges rows are missed at ss, by 0.0024 % and 0.0034 %, and stay open in ``signoff/pending``. Without the resistor networks the same ss point reads 0.0487 % (the simulation-netlist datasheet, Section 5.1). Before the networks were reduced and the settle bench moved to cycles 4 and 6, the same rows read 0.0533 % and 0.0535 % at ss (``.ci/run`` on a clean clone of 548754f).
+Over the 40 mismatch samples at tt error_pct spans 0.0022 % to 0.0055 % (sample 27) and supply_ma 0.820 to 0.868 mA (sample 39). Every row is met after extraction, the worst settling figure being edge_error_pct at ss, 0.0191 %, under the 0.025 % that the layout had to reach before the tail current would have been raised (the OTA datasheet gives the current, which is unchanged). The steps are 0.4 % larger than on the first layout and lie within 0.4 % of the equation. The ratio of Cs to Cf, with the parasitic share of each, sets them, and the change has not been traced.
 
-The output of the earlier settle bench at ss was read every few nanoseconds through its held PH2 of cycle 5, on the netlist without networks and on the schematic. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase. After extraction it falls with about 2.3 ns, and 10 ns into the phase the output still lies 60 mV behind the schematic's (-0.154 V against -0.214 V, out of a step to -0.249 V). The extraction adds the caparray's own couplings between SUMP and SUMN (224 fF) and between TOPP and TOPN (132 fF), which a differential step sees twice, the couplings of TOPP and TOPN to their DAC tracks, and about 0.6 pF on each output from the Cf bottom plates and the output buses, while the schematic's capacitors carry none of these. A faster OTA or less capacitance on the summing and top-plate nets is needed to meet the row at ss.
+The first layout missed the settling and settling_edges rows at ss, 0.0524 % and 0.0534 %. Its extraction added the caparray's own couplings between SUMP and SUMN (223 fF), TOPP and TOPN (133 fF) and OUTP and OUTN (186 fF), which a differential step sees twice; Sections 5.2 and 5.3 give the couplings of both layouts and their share of the error. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase, and on the first layout's extraction with about 2.3 ns.
 
 Point times and the CI stages are given in Section 8.
 
@@ -340,53 +349,53 @@ Point times and the CI stages are given in Section 8.
 
 In PH2 the top-plate switch joins TOPP to SUMP and TOPN to SUMN, so the integrator's two halves are {SUMP, TOPP} and {SUMN, TOPN}. A capacitance between the halves loads each summing node by twice its value, and SUMP-OUTN with SUMN-OUTP acts as a negative Cf. The twin-coupling check (``python -m drover.twins NETLIST``) sums every capacitor between the nets of each row, subnodes included and in either order of its terminals, and fails when a row exceeds its limit or when a twin net is missing, a capacitor line cannot be read or a twin net carries no capacitor. It also prints the capacitance of each half to every net outside both halves.
 
-The first layout's figures are given in the next table. They were read on the simulation netlist that ``make sim`` wrote from the interleaved array of commit b6fc3b8 and on signoff's own c netlist of the same GDS (``signoff extract`` of the bare cell), with ``python -m drover.twins build/sim/integrator.spice --reference REFERENCE``. The two netlists agree within 0.00001 fF on every row.
+The figures are given in the next table. Those of the separated array were read on the simulation netlist of commit 690815d and on signoff's own c netlist of the same GDS (``signoff extract`` of the bare cell), with ``python -m drover.twins build/sim/integrator.spice --reference REFERENCE``, and the two agree to the printed digit on every row. The first layout's were read the same way on the interleaved array of commit b6fc3b8, where the two netlists agreed within 0.00001 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Nets
-     - Simulation netlist (fF)
-     - signoff's c netlist (fF)
+     - Separated array (fF)
+     - First layout (fF)
      - Limit (fF)
    * - halves
      - SUMP-SUMN, TOPP-TOPN, SUMP-TOPN, TOPP-SUMN
-     - 392.24
+     - 2.52
      - 392.24
      - 40
    * - SUMP-SUMN
      - SUMP-SUMN
-     - 223.42
+     - 1.29
      - 223.42
      - 20
    * - TOPP-TOPN
      - TOPP-TOPN
-     - 132.64
+     - 0.42
      - 132.64
      - 20
    * - OUTP-OUTN
      - OUTP-OUTN
-     - 185.95
+     - 25.49
      - 185.95
      - 40
    * - SUM-OUT
      - SUMP-OUTN, SUMN-OUTP
-     - 19.16
+     - 0.48
      - 19.16
      - 20
    * - ground P
      - SUMP and TOPP to the rest
-     - 643.48
+     - 660.99
      - 643.48
      -
    * - ground N
      - SUMN and TOPN to the rest
-     - 613.96
+     - 639.84
      - 613.96
      -
 
-Of the halves row, SUMP-TOPN holds 10.75 fF and TOPP-SUMN 25.43 fF. The first layout misses the halves, SUMP-SUMN, TOPP-TOPN and OUTP-OUTN rows, and ``tests/test_twins.py`` carries the check on the built netlist as a listed miss until the separated array lands.
+Of the first layout's halves row, SUMP-TOPN held 10.75 fF and TOPP-SUMN 25.43 fF. The separated array meets every row, and ``tests/test_twins.py`` runs the check on the built netlist and compares it with signoff's c netlist within 5 % or 2 fF. About 24 fF of what is left of OUTP-OUTN lay inside the OTA on the first layout too, and the OTA is unchanged. Each half's capacitance to the rest grew by 17.5 fF (P) and 25.9 fF (N), which has not been traced net by net.
 
 5.3 Attribution of the settling error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -563,6 +563,8 @@ The cross-checks are tests in ``tests/test_ota.py``. The gain at balance at tt i
 
 The layout figures of Sections 6 to 8 come from the tree of the commit that finished the OTA's layout (4363a40 and later draw the same cell): ``make layout``, ``signoff run signoff/integrator.toml`` (SIGNOFF OPEN in 158 s on eight cores, with drc, lvs, pex and lock passing and faults open only on input_pair_halved_gain), ``signoff sim`` as named in each section, and ``python -m drover.prelayout``. The same gains came out of ``.ci/run`` on a clean clone of 4363a40.
 
+The OTA was left as it was when the caparray's sides were separated. With the separated array the integrator's worst settling figure after extraction is 0.0191 % at ss (the integrator datasheet, Section 5.1, sign-off run of 690815d), under the 0.025 % above which the tail current was to be raised through the sizing targets with the CMFB tails derived from it, so the tail stays at 600 uA (60 times IBIAS) and the CMFB replica at a sixth of the load on four 25 uA tails. The same run read the least gain at 62.37 dB at ss, 63.83 dB at worst over 40 samples at tt (sample 27), and ota_cm_error at 4.12 mV, the figures of Section 7, and input_pair_halved_gain read 61.56 dB at ss again (Section 8).
+
 The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) leaves little room under the settle benches' 20 mV. The PMOS body-effect term of the sizing code uses the NMOS estimate. The ota bench took 14.6 to 16.7 s a point on signoff's finger netlist, which Section 11 replaces with a merged netlist of about 1.1 s a point.
 
 11 Simulation netlist
