@@ -273,16 +273,8 @@ class MimArray:
             index = self.bus_index(net)
             neighbours = [r for r in range(self.rows) for c in (gap - 1, gap)
                           if 0 <= c < self.columns and self.sites[(c, r)].top in self.tops]
-            if not neighbours:
-                continue
-            x = self.gap_x(gap)
-            low = self.origin(0, min(neighbours) + 1)[1] - LINE_REACH
-            high = self.origin(0, max(neighbours) + 1)[1] + self.unit + LINE_REACH
-            rows = [r for r in sorted(set(neighbours))
-                    if any(name == net and x1 < x < x2 for name, x1, x2 in segments.get((r, index), []))]
-            if not rows:
-                raise LayoutError(f"gap {gap}: the {net} line crosses no {net} bus")
-            links.append((net, x, round(low, 3), round(high, 3), rows, index))
+            if neighbours:
+                links.append(self._line(net, gap, neighbours, index, segments))
         for (r, index), pieces in segments.items():
             net = self.summing[index]
             for number, (name, x1, x2) in enumerate(pieces):
@@ -312,17 +304,21 @@ class MimArray:
             for gap in range(columns[0], columns[-1] + 2):
                 neighbours = [r for r in range(self.rows) for c in (gap - 1, gap)
                               if c in columns and self.sites[(c, r)].top == net]
-                if not neighbours:
-                    continue
-                x = self.gap_x(gap)
-                low = self.origin(0, min(neighbours) + 1)[1] - LINE_REACH
-                high = self.origin(0, max(neighbours) + 1)[1] + self.unit + LINE_REACH
-                rows = [r for r in sorted(set(neighbours))
-                        if any(name == net and x1 < x < x2 for name, x1, x2 in segments.get((r, 1), []))]
-                if not rows:
-                    raise LayoutError(f"gap {gap}: the {net} line crosses no {net} bus")
-                links.append((net, x, round(low, 3), round(high, 3), rows, 1))
+                if neighbours:
+                    links.append(self._line(net, gap, neighbours, 1, segments))
         return links
+
+    def _line(self, net, gap, neighbours, index, segments):
+        """The met4 line of a top net in one gap, beside the rows of
+        neighbours, with a via4 onto each of its buses that it crosses."""
+        x = self.gap_x(gap)
+        low = self.origin(0, min(neighbours) + 1)[1] - LINE_REACH
+        high = self.origin(0, max(neighbours) + 1)[1] + self.unit + LINE_REACH
+        rows = [r for r in sorted(set(neighbours))
+                if any(name == net and x1 < x < x2 for name, x1, x2 in segments.get((r, index), []))]
+        if not rows:
+            raise LayoutError(f"gap {gap}: the {net} line crosses no {net} bus")
+        return (net, x, round(low, 3), round(high, 3), rows, index)
 
     @property
     def ring_columns(self):
