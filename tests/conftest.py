@@ -124,6 +124,18 @@ def ota_extracted(tmp_path_factory):
     return Path(once(shared_folder(tmp_path_factory), "ota_extracted", make))
 
 
+@pytest.fixture(scope="session")
+def integrator_extracted(tmp_path_factory):
+    """signoff's own c netlist of the integrator in the build."""
+    def make(folder):
+        gds = ROOT / "build" / "gds" / "integrator.gds"
+        assert gds.is_file(), f"{gds} is missing: run make layout sim"
+        folder.mkdir(parents=True, exist_ok=True)
+        return str(signoff_extraction("integrator", folder))
+
+    return Path(once(shared_folder(tmp_path_factory), "integrator_extracted", make))
+
+
 def signoff_extraction(cell, folder):
     """signoff's own c netlist of a cell's built GDS, written to folder.
     integrator.toml names the project's netlists of some cells as extracted,

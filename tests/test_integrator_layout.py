@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT, signoff_extraction
+from conftest import ROOT
 from drover import simnet
 from drover.integrator import (BAND, ELEMENTS, LANDING, PORTS, STACK, SWITCH_X, TOP_EXIT, Integrator,
                                IntegratorLayout)
@@ -108,11 +108,10 @@ def test_a_netlist_older_than_its_gds_fails(netlist, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def reference(tmp_path_factory):
-    """signoff's own c netlist of the integrator's GDS. The configuration
-    names the simulation netlist as extracted, and signoff extract hands that
-    back, so the bare cell is extracted instead."""
-    return simnet.read_flat_file(signoff_extraction("integrator", tmp_path_factory.mktemp("reference")))
+def reference(integrator_extracted):
+    """signoff's own c netlist of the integrator's GDS, one extraction for
+    the session."""
+    return simnet.read_flat_file(integrator_extracted)
 
 
 def test_small_couplings_kept(netlist, reference):
