@@ -76,7 +76,10 @@ vd12  d12   0  0
 vd13  d13   0  0
 vd14  d14   0  0
 
-.options reltol=1e-4 klu
+* The settle bench's reltol, but Sparse 1.3 in place of KLU: on signoff's
+* finger netlist KLU took about 20 Newton iterations a time point against
+* 3 on the lumped netlist, and Sparse took 2.
+.options reltol=1e-4
 
 .control
 set num_threads=1
