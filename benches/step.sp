@@ -87,12 +87,16 @@ save v(outp) v(outn) i(vdda)
 tran 10p 149n 0 400p
 let vout = v(outp) - v(outn)
 
-* start, normal end and held end of the step of cycle 1
-meas tran start find vout at=48.5n
-meas tran normal find vout at=98.5n
+* start, normal end and held end of the step of cycle 1. ngspice keeps a
+* measured value to seven digits, 0.1 uV of a 0.25 V output, which is 0.5 %
+* of the error at tt, so the ends are measured against the held end.
 meas tran held find vout at=148.5n
-let step = held - start
-let error_pct = 100 * abs(normal - held) / abs(step)
+let offset = vout - held
+meas tran start find offset at=48.5n
+meas tran normal find offset at=98.5n
+meas tran twin find offset at=148.5n
+let step = twin - start
+let error_pct = 100 * abs(normal - twin) / abs(step)
 
 * supply over cycle 1, up to the hold
 let ivdd = -i(vdda)
