@@ -411,6 +411,123 @@ The cross-checks are tests in ``tests/test_integrator.py``, each a run of its ow
 
 The C of C V f is the gate capacitance that switches once a cycle, at 8.3 fF/um2 of gate and 0.5 fF/um of gate edge: every gate on a clock line, and of the reference select the gates on PH2D and one of each element's two select paths. The full-swing gate capacitance overstates the charge of a gate that spends part of the swing in cutoff, and the estimate reads 6 % high. supply_ma exceeds the static current and IBIAS by 78 uA, of which the buffers with their gate loads drew 65 uA at tt in their own bench (the primitives datasheet, Section 7).
 
+6.1 Simulation netlist against signoff's extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three netlists that ``make sim`` writes (reduced networks, lumped and full networks) are compared with signoff's own c netlist of the same GDS, which ``signoff extract`` writes for a configuration of the bare cell, by ``tests/test_cross_check.py`` and by ``python -m drover.crosscheck NETLIST --reference REFERENCE [--step LUMPED]``. ``tests/test_integrator_layout.py`` keeps the totals of the ten networked nets and the couplings under 2 fF on the reduced netlist, and the new file adds every port and label of all three netlists, the merged devices against the fingers, one full-scale step and two cases that must fail. The limits are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Netlists
+     - Limit
+   * - Capacitance of every port and labelled net, subnodes and couplings inside the net counted once
+     - reduced, lumped, full
+     - 1 %
+   * - Summed m of each model, w and l against signoff's count of fingers
+     - reduced, lumped, full
+     - equal
+   * - error_pct of one full-scale step (``benches/step.sp``)
+     - lumped
+     - 5 %
+   * - Mean VDDA current over the step's cycle, plus IBIAS
+     - lumped
+     - 0.5 %
+   * - Size of the step
+     - lumped
+     - 0.05 %
+
+The capacitance and finger figures were read with ``python -m drover.crosscheck`` on each netlist that ``make sim`` built from the sources of commit 690815d, whose layout and generators the cross-check's commits leave unchanged. All 71 names of the netlist (the 31 ports, topp, topn, the 30 bottom plates and the eight buffered phase lines) agree within 0.0001 % on every netlist. The networked nets differ only in the last digit that the reduced and full networks write. Some of the nets are given in the next table, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Simulation netlist
+     - signoff's c netlist
+   * - SUMP, SUMN
+     - 554.575, 532.596
+     - 554.575, 532.596
+   * - topp, topn
+     - 346.676, 345.603
+     - 346.676, 345.603
+   * - OUTP, OUTN
+     - 756.399, 731.829
+     - 756.399, 731.829
+   * - VREFP, VREFN
+     - 243.128, 144.747
+     - 243.128, 144.747
+   * - VDDA, VSSA
+     - 2303.166, 3592.247
+     - 2303.166, 3592.247
+   * - bp0 to bp14
+     - 62.116 to 79.872
+     - the same to the last digit
+   * - bn0 to bn14
+     - 63.741 to 85.528
+     - the same to the last digit
+   * - ph1_n to ph2d_p
+     - 68.027 to 230.761
+     - within 0.0001 fF
+
+The 2019 fingers of signoff's netlist fall into 18 sizes, and the summed m of every size equals its count of fingers on all three netlists (542 devices in the lumped netlist, 612 with the networks). The sizes are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - w x l (um)
+     - Fingers
+   * - nfet_01v8
+     - 1 x 0.15, 1.2 x 1, 2 x 0.15, 5 x 0.5, 5 x 1
+     - 272, 1, 90, 72, 154
+   * - nfet_01v8_lvt
+     - 1 x 0.15, 5 x 0.15, 5 x 0.25, 5 x 0.5
+     - 30, 64, 34, 17
+   * - pfet_01v8
+     - 1 x 0.15, 1.6 x 1, 2.5 x 0.15, 5 x 0.5, 5 x 1
+     - 473, 1, 210, 286, 6
+   * - pfet_01v8_lvt
+     - 1 x 0.35, 5 x 0.35
+     - 90, 64
+   * - cap_mim_m3_1
+     - 10 x 10
+     - 153
+   * - res_high_po_0p35
+     - l = 5
+     - 2
+
+A copy of the reduced netlist with the largest merged device one finger short fails the finger count, and a copy without the capacitors of SUMP fails SUMP at -100 %, while no net that SUMP does not touch fails.
+
+The step deck keeps the settle bench's drive, load and reltol. Cycle 0 takes the half step and cycle 1 the full step (-VREF, y = 8), whose PH2 is held into the next cycle's so that the held end is its twin, and the transient stops at 149 ns. The deck takes the same model lines as the tt header that ``signoff sim`` writes. It uses Sparse 1.3 in place of KLU, because KLU took about 20 Newton iterations a time point on signoff's finger netlist against 3 on the lumped netlist (the first 0.2 ns of the deck on each), and with Sparse the finger netlist took about 2. With KLU signoff's netlist had not finished after 29 minutes. The figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lumped netlist
+     - signoff's c netlist
+     - Difference
+     - Limit
+   * - error_pct
+     - 0.0032527 %
+     - 0.0032536 %
+     - -0.026 %
+     - 5 %
+   * - Supply over cycle 1
+     - 0.847089 mA
+     - 0.846844 mA
+     - +0.029 %
+     - 0.5 %
+   * - Step
+     - -0.5352332 V
+     - -0.5352332 V
+     - +0.000004 %, under the 0.00002 % to which the start is measured
+     - 0.05 %
+
+The figures come from ``pytest tests/test_cross_check.py -k one_step`` on commit 72dfd22 at tt, with both decks run side by side on a machine loaded with other jobs. The lumped netlist took 28.2 s and signoff's netlist 164.0 s, so the pair took 164 s. ngspice keeps a measured value to seven digits, which is 0.1 uV of the output and 0.5 % of the error at tt, so the deck measures both ends of the step against the held end.
+
 7 Planted cases
 ---------------
 
