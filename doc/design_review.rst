@@ -211,13 +211,13 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - ext2spice drops every capacitor of 2 fF or less unless told otherwise, and one track crossing is about 0.07 fF, so a track that picks up 1.9 fF beside SUMP would make a true spread of about 0.25 % while the netlist reads only the equal units.
      - High
      - ``ext2spice cthresh 0`` in ``drover.simnet``, and every coupling under 2 fF of signoff's c netlist present in the simulation netlist.
-     - ``tests/test_simnet.py::test_small_couplings_all_present`` and ``::test_dropped_coupling_fails`` on the fixture, ``::test_ota_every_net_mapped_and_coupling_kept`` on the OTA, and ``tests/test_integrator_layout.py::test_small_couplings_kept`` on the integrator. Not built yet: the 30 element weights on the two netlists within 0.005 % (the loop bench), and dac_unit_shrunk.
+     - ``tests/test_simnet.py::test_small_couplings_all_present`` and ``::test_dropped_coupling_fails`` on the fixture, ``::test_ota_every_net_mapped_and_coupling_kept`` on the OTA, and ``tests/test_integrator_layout.py::test_small_couplings_kept`` on the integrator. ``tests/test_cross_check.py`` holds the capacitance of all 71 ports and labelled nets of the reduced, lumped and full netlists within 1 % of signoff's c netlist (all within 0.0001 % on the separated array), the merged devices' m against the fingers of each model and size, and one full-scale step of ``benches/step.sp`` on the lumped netlist against signoff's netlist (error within 5 %, supply within 0.5 %, step within 0.05 %), with a group cut by one finger and SUMP's capacitors dropped as cases that must fail (the integrator datasheet, Section 6.2). Not built yet: the 30 element weights on the two netlists within 0.005 % (the loop bench), and dac_unit_shrunk.
    * - L3
      - extresist doubles a labelled net's capacitance, or writes no network.
      - Magic adds every coupling of a networked net to its ground capacitance and keeps the lumped capacitance of a labelled net, and without ``extresist all`` a net of a few ohms behind a 140 Ohm switch gets no network.
      - Medium
      - Networks forced on the eight buffered phase lines and the two reference buses only. The generator takes none of Magic's networked capacitors: it spreads the lumped ones over each net's subnodes, so every coupling is counted once, and it refuses a listed net that comes out with no resistor.
-     - ``tests/test_simnet.py::test_networked_capacitance_matches_signoff``, ``::test_duplicated_capacitance_fails``, ``::test_networked_net_without_resistor_fails`` and ``::test_capacitance_limit_both_sides`` on the fixture, ``::test_ota_networks_keep_their_capacitance`` on the OTA, and ``tests/test_integrator_layout.py::test_networked_capacitance_within_one_percent`` and ``::test_every_networked_net_has_resistors`` on the integrator.
+     - ``tests/test_simnet.py::test_networked_capacitance_matches_signoff``, ``::test_duplicated_capacitance_fails``, ``::test_networked_net_without_resistor_fails`` and ``::test_capacitance_limit_both_sides`` on the fixture, ``::test_ota_networks_keep_their_capacitance`` on the OTA, and ``tests/test_integrator_layout.py::test_networked_capacitance_within_one_percent`` and ``::test_every_networked_net_has_resistors`` on the integrator. ``tests/test_cross_check.py`` extends the 1 % check to every port and labelled net of all three netlists, with a dropped-capacitance case that must fail.
    * - L4
      - The nets that benches probe had no names in the simulation netlist.
      - The phase lines, topp, topn and the bottom plates are inner nets, named only by labels, and the layout writer made every label a port, which would have given about 70 pins against the schematic's 31.
@@ -257,7 +257,7 @@ The review of the revision that followed the first extraction of the whole integ
      - Two levers bring a networked settle point to about 78 s alone at the bench's 449 ns, and at 61 to 70 s a point the settle line alone is 44 to 50 core-minutes.
      - High
      - The budget redrawn from measured points, the resistor networks reduced with a test that the reduction moves no settle figure by a tenth of its target, and the OTA on a merged netlist of its own.
-     - The integrator datasheet, Section 8, gives the point times and the CI stages. ``tests/test_integrator_layout.py::test_reduced_networks_settle_as_the_full_ones`` and ``::test_reduced_networks_keep_every_net``, ``tests/test_ota_simnet.py``. The reduced settle point still costs about 1.9 times a lumped one (the simulation-netlist datasheet, Section 5.1).
+     - The integrator datasheet, Section 8, gives the point times and the CI stages. ``tests/test_integrator_layout.py::test_reduced_networks_settle_as_the_full_ones`` and ``::test_reduced_networks_keep_every_net``, ``tests/test_ota_simnet.py``. The reduced settle point still costs about 1.9 times a lumped one (the simulation-netlist datasheet, Section 5.1). The opening margin was compared once, not in a test: on the separated array at ss the reduced networks give a least margin of 469.1 ps against 468.5 ps on the full networks (242.3 against 241.6 ps to the delayed phase's pin), from ``python -m drover.clocks --integrator build/sim/integrator.spice --corners ss`` and the same on ``integrator_full.spice`` at commit 8257d31.
    * - S3
      - The twin-coupling check counted only same-name pairs.
      - TOPP-SUMN (25 fF) and TOPN-SUMP (11 fF) load the summing nodes in PH2 as SUMP-SUMN does, and SUMP-OUTN with SUMN-OUTP (19 fF) act as a negative Cf, so a check of same-name pairs alone could pass a layout that does not settle faster.
@@ -297,7 +297,7 @@ The review of ``drover/simnet.py`` against the netlists that it wrote for the in
      - The share of such a coupling on the second net went to the node with the most room, whose room then grew instead of shrinking, so all of ph2_n's capacitance sat on its root node, where extresist puts 37 %.
      - High
      - A coupling between two networked nets takes its share from both nets' budgets, spread over the nodes of each.
-     - ``tests/test_simnet.py::test_coupled_networks_keep_each_nodes_share`` (both orders of the two nets; it fails on the code before the fix). On the networked netlist at ss the fix moved error_pct from 0.053228 % to 0.053291 % (the settle deck of commit 63d7f5d, plain ngspice runs) and the opening margin of PH1 and PH2 from 271.8 and 262.6 ps to 270.8 and 261.0 ps (a clocked transient of the simulation netlist at ss, measured at every top-plate switch gate).
+     - ``tests/test_simnet.py::test_coupled_networks_keep_each_nodes_share`` (both orders of the two nets; it fails on the code before the fix). On the networked netlist at ss the fix moved error_pct from 0.053228 % to 0.053291 % (the settle deck of commit 63d7f5d, plain ngspice runs) and the opening margin of PH1 and PH2 from 271.8 and 262.6 ps to 270.8 and 261.0 ps (a clocked transient of the simulation netlist at ss, from the last top-plate switch gate to turn off to the delayed phase's fall at the buffers' pin; measured against the gates in the element columns the margin is longer by the delayed line's own delay, 469.2 against 242.4 ps on the separated array at ss, the integrator datasheet, Section 6.1).
    * - C2
      - A merged device carries its first finger's diffusion areas times m.
      - Summed per net against the finger netlist, bp3's drain area reads 47 % high, and topp and topn differ by about 2 fF of junction capacitance.
