@@ -113,7 +113,7 @@ The generator therefore takes no capacitor from Magic's networked netlist. The n
 
 A network gives each finger its own terminal node, so Magic merges no finger that touches a networked net. ``--merge-within OHMS`` merges such fingers when they have equal model, size and nets and each of their terminals on a network lies within OHMS of resistance from the network's root of the group's first finger. The fingers of one kind are taken in order of that resistance, nearest the root first, and a group closes at the first finger out of reach, so a group never spans more than the bound and the grouping depends on the network alone. Mirrored halves therefore merge alike, where a grouping around the first finger Magic wrote merged the PH1 switch gates as 9+5+1+1 fingers on topp and 7+8+1 on topn. The merged device sits on the nodes of the member nearest the group's mean resistance and carries its fingers' mean diffusion on each net. Every terminal on a network must lie on that network and have a place in ``CELL.res.ext``, or the run stops. Devices on no network, the MIM units among them, are left as Magic wrote them.
 
-``make sim`` passes 50 Ohm. The PH switch gates lie 600 to 1400 Ohm from their drivers and about 23 Ohm apart along the lines, so a group holds two to four neighbouring gates, and a merged finger moves by under 5 % of its resistance from the driver. A merged device remembers the least and greatest resistance of the fingers it stands for, and neither the reduction of Section 3.4 nor a later merge may join groups whose fingers would then span more than the bound. Before this rule a second merge on the reduced networks judged a group by its seat alone, so groups chained past the bound and the halves, whose resistances from the root differ by about 1 Ohm, merged unequally (ph1_n as 1+3+3+4+5 on topp and 3+3+3+3+4 on topn in one build; every bound from 25 to 50 Ohm gave unequal halves). With it every PH1 and PH2 gate line merges as 1+2+3+3+3+4 fingers on each top plate, at 100 and 150 Ohm alike as well, and the integrator's netlist holds 594 devices (586 before, 771 at 5 Ohm, against a limit of 952). ``tests/test_integrator_layout.py::test_switch_halves_merge_alike`` checks the built netlist, and ``tests/test_simnet.py::test_merge_again_keeps_the_bound`` (both orders) and ``::test_reduction_keeps_merged_fingers_within_the_bound`` check the rule on small networks, the second failing when the reduction is given no spans.
+``make sim`` passes 50 Ohm. The PH switch gates lie 600 to 1400 Ohm from their drivers and about 23 Ohm apart along the lines, so a group holds two to four neighbouring gates, and a merged finger moves by under 5 % of its resistance from the driver. A merged device remembers the least and greatest resistance of the fingers it stands for, and neither the reduction of Section 3.4 nor a later merge may join groups whose fingers would then span more than the bound. Before this rule a second merge on the reduced networks judged a group by its seat alone, so groups chained past the bound and the halves, whose resistances from the root differ by about 1 Ohm, merged unequally (ph1_n as 1+3+3+4+5 on topp and 3+3+3+3+4 on topn in one build; every bound from 25 to 50 Ohm gave unequal halves). With it every PH1 and PH2 gate line merges as 1+2+3+3+3+4 fingers on each top plate, at 100 and 150 Ohm alike as well, and the integrator's netlist holds 594 devices (586 before, 771 at 5 Ohm, against a limit of 952; 612 on the separated caparray of 690815d, whose switch gates merge alike too). ``tests/test_integrator_layout.py::test_switch_halves_merge_alike`` checks the built netlist, and ``tests/test_simnet.py::test_merge_again_keeps_the_bound`` (both orders) and ``::test_reduction_keeps_merged_fingers_within_the_bound`` check the rule on small networks, the second failing when the reduction is given no spans.
 
 The next table was measured with the earlier rule, which merged fingers whose subnodes lay within UM um in a straight line of the group's first finger, and was not run again with the resistance bound. It gives the OTA at tt with OUTP, OUTN and VCM networked, from ``signoff sim`` with the netlist given as ``extracted``.
 
