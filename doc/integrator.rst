@@ -562,6 +562,74 @@ The margins are given in the next table, from commit 17646ef on the netlists tha
 
 The least margin is 469.2 ps at ss, on the p device of the PH2 switch on topn (gate node ph2_p.t55), against PH2D at ph2d_n.t16. The resistor networks take 44 ps of it at ss. Measured instead against the delayed phase's fall at its pin, as the clock-buffer bench does, the least margin is 242.4 ps networked and 289.8 ps lumped at ss. At ss on the networked netlist, a largest step of 5 ps moved no margin by more than 0.7 ps, and reltol 1e-5 none by more than 0.6 ps.
 
+6.2 Schematic against the extracted netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle bench and the opening margin are given in the next table on the schematic, on the simulation netlist without resistor networks (``build/sim/integrator_lumped.spice``) and on the one with them (``build/sim/integrator.spice``, which signoff simulates). Both netlists were written by ``make sim`` at commit 1a23aff. The schematic and networked settle figures come from ``signoff sim signoff/integrator.toml settle --corner C --samples 0``, with ``--schematic`` for the schematic. The lumped figures come from the ``run.sp`` of the networked run at the same corner, with its ``.include cells.spice`` line alone changed to the lumped netlist, run by ngspice in batch mode with signoff's own start-up file on one thread. Each figure is one run. The lumped error_pct at ss lies one measure step (0.00002 %) under the 0.01740 % of Section 5.3. The judged step of each column (step4 or step6, whichever sets error_pct) is named beside its time constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Schematic, ss
+     - Without networks, tt
+     - Without networks, ss
+     - With networks, tt
+     - With networks, ss
+   * - error_pct (%)
+     - 0.00071
+     - 0.00214
+     - 0.00318
+     - 0.01738
+     - 0.00329
+     - 0.01905
+   * - supply_ma (mA)
+     - 0.7895
+     - 0.7846
+     - 0.8456
+     - 0.8357
+     - 0.8454
+     - 0.8355
+   * - step4 (V)
+     - +0.53293
+     - +0.53289
+     - +0.53534
+     - +0.53499
+     - +0.53534
+     - +0.53499
+   * - step6 (V)
+     - -0.53294
+     - -0.53291
+     - -0.53524
+     - -0.53496
+     - -0.53523
+     - -0.53496
+   * - Time constant of the judged step (ns)
+     - 1.099 (step6)
+     - 1.753 (step4)
+     - 1.286 (step6)
+     - 1.917 (step6)
+     - 1.307 (step6)
+     - 1.939 (step6)
+   * - Least opening margin (ps)
+     - 367
+     - 316
+     - 516.2
+     - 512.9
+     - 475.8
+     - 469.2
+
+The time constant is read by ``python -m drover.settling WAVEFORM`` from a copy of each deck above with a ``wrdata`` of v(outp) and v(outn) added after its ``print`` line. Each copy read the same error_pct, supply_ma and steps as the deck it copies, to every printed digit. The tool takes the differential output through the judged PH2, takes the value at the end of the held phase as the final value, as error_pct does, and fits a straight line to ln|V - V_final| against time from 9 to 13 ns after the PH2 rise. The local time constant over each 1 ns is within 5 % of its later value from 8 ns on in every column, so slewing has ended before the window opens. The window closes at 13 ns because the schematic at tt leaves its line after that (an rms residual of 0.054 from 9 to 15 ns, over the tool's limit of 0.05). Every fit of the table holds 10 time points with an rms residual of 0.011 or less, and moving the window by 1 ns either way moves no figure by more than 2.3 %. At ss both extracted netlists hold the line nearly to the end of the phase, and 15 to 21 ns reads 2.00 ns without networks and 2.02 ns with them.
+
+The schematic at ss is compared with the hand figure C_L / (beta gm) of the plan's settling budget (drover-cells architecture, Section 3.7). The kit's unit reads 234.1 fF at ss (high C), so Cs = 3.51 pF and Cf = 7.02 pF, and with Cp = 1.2 pF the feedback factor is 0.599. With the output node's own 0.285 pF (read at tt, the OTA datasheet, Section 9) and Cnext = 0.5 pF the load is 3.60 pF, and with gm = 4.43 mS (the pair's 284 uA at gm/ID 15.6, the OTA datasheet, Section 4) the hand figure is 1.36 ns. The bench reads 1.753 ns, 1.29 times that, inside the factor of 1.5 allowed. The hand figure leaves out the top-plate switch, whose 139.6 Ohm with Cs is a time constant of 0.49 ns in series with the feedback network. Cp over the plan's 1.05 to 1.5 pF moves the hand figure from 1.32 to 1.43 ns, and the sizing's 4.61 mS would give 1.31 ns. A factor of 1.5 holds those and still fails a load or gm off by a factor of 2. The plan gives about 1.5 ns on the schematic and 2.3 ns after the first layout's extraction. The tt column agrees with the cross-check of Section 6 (1.10 ns from two points of step4).
+
+The time constant sets error_pct only at ss. There the line fitted from 9 to 13 ns reaches 75 uV (step4) and 78 uV (step6) at the end of the phase on the networked netlist, and the bench reads 50 uV and 102 uV, so a further 25 uV of one sign shortens the rising step's distance and lengthens the falling one's. At tt the lines reach under 1 uV and the bench reads 4.5 uV and 17.7 uV, of the same sign, and step4 crosses its final value about 18 ns into the phase, so the tt figures are set by a slow movement of the output between the normal end and the held end and not by the time constant. That movement has not been traced. On the schematic the ends sit at 4 to 11 uV, where Section 3.1 found error_pct to move by up to 5.3e-4 % (about 3 uV) between solver settings.
+
+The opening margins with and without networks are those of Section 6.1 (commit 17646ef, ``python -m drover.clocks --integrator NETLIST --corners ss tt`` on the 690815d layout), each the least of the four halves against the first gate of the delayed phase. The schematic's figures are the clock-buffer bench with estimated gate loads (the primitives datasheet, Section 7), whose ss figure is the plan's 0.32 ns. That bench measures against the delayed phase's fall at its pin, and measured that way Section 6.1 gives 242.4 ps networked and 289.8 ps lumped at ss, so the lumped netlist keeps 26 ps less than the schematic's 316 ps and the networks take a further 47 ps.
+
+The networks add 0.0017 % to error_pct at ss and 0.0001 % at tt, take 0.0002 mA off supply_ma, move no step by more than 7 uV and lengthen the time constant by 1.1 % at ss and 1.6 % at tt. Against the schematic, the extraction makes each step 0.0021 to 0.0024 V larger and supply_ma about 0.05 mA higher, and the time constant of the judged step 11 % longer at ss.
+
 7 Planted cases
 ---------------
 
