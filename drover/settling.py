@@ -25,6 +25,8 @@ OUTPUTS = ("v(outp)", "v(outn)")
 # Fit limits
 # ---------------------------------------------------------------------------
 
+# The window opens after slewing has ended in every netlist and closes
+# before the schematic's tail at tt leaves its line.
 WINDOW       = (9e-9, 13e-9)       # after the PH2 rise
 MIN_POINTS   = 8
 MIN_DECAY    = 0.1                 # nepers the line must fall over the window
