@@ -679,7 +679,7 @@ The step deck keeps the settle bench's drive, load and reltol. Cycle 0 takes the
 
 The figures come from ``pytest tests/test_cross_check.py -k one_step`` on commit 72dfd22 at tt, with both decks run side by side on a machine loaded with other jobs. The lumped netlist took 28.2 s and signoff's netlist 164.0 s, so the pair took 164 s. ngspice keeps a measured value to seven digits, which is 0.1 uV of the output and 0.5 % of the error at tt, so the deck measures both ends of the step against the held end.
 
-6.2 Schematic against the extracted netlists
+6.3 Schematic against the extracted netlists
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The settle bench and the opening margin are given in the next table on the schematic, on the simulation netlist without resistor networks (``build/sim/integrator_lumped.spice``) and on the one with them (``build/sim/integrator.spice``, which signoff simulates). Both netlists were written by ``make sim`` at commit 1a23aff. The schematic and networked settle figures come from ``signoff sim signoff/integrator.toml settle --corner C --samples 0``, with ``--schematic`` for the schematic. The lumped figures come from the ``run.sp`` of the networked run at the same corner, with its ``.include cells.spice`` line alone changed to the lumped netlist, run by ngspice in batch mode with signoff's own start-up file on one thread. Each figure is one run. The lumped error_pct at ss lies one measure step (0.00002 %) under the 0.01740 % of Section 5.3. The judged step of each column (step4 or step6, whichever sets error_pct) is named beside its time constant.
