@@ -97,8 +97,10 @@ vd14  d14   0  0
 
 * A 400 ps ceiling on the step and reltol 1e-4 with KLU. Halving the ceiling
 * and tightening reltol tenfold each moved every figure by less than a tenth
-* of its target at ss and ff (the integrator datasheet, Section 3).
-.options reltol=1e-4 klu
+* of its target at ss and ff (the integrator datasheet, Section 3). abstol is
+* 0.1 nA, because at the default 1 pA KLU took up to 12 Newton iterations a
+* time point on the separated array at ff, and no figure moved with it.
+.options reltol=1e-4 klu abstol=1e-10
 
 .control
 set num_threads=1

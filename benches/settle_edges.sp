@@ -128,8 +128,8 @@ vd13  d13   0  pwl(0 0 {later + 7 * T + 10n} 0 {later + 7 * T + 10n + tr} {vdd} 
 vd14  d14   0  pwl(0 0 {later + 7 * T + 10n} 0 {later + 7 * T + 10n + tr} {vdd} {later + 8 * T + 10n} {vdd}
 +                  {later + 8 * T + 10n + tr} 0)
 
-* the ceiling on the step, reltol and solver are settle.sp's
-.options reltol=1e-4 klu
+* the ceiling on the step, the tolerances and solver are settle.sp's
+.options reltol=1e-4 klu abstol=1e-10
 
 .control
 set num_threads=1

@@ -153,6 +153,63 @@ Both benches run with KLU (``.options klu``), reltol 1e-4, a 400 ps ceiling on t
 
 The earlier decks ran Sparse 1.3 with reltol 1e-5 and took 385 s (settle) and 515 s (settle_edges) a point at ss on the networked netlist. Point times are given in Section 8.
 
+
+On the separated caparray KLU needed 6.3 Newton iterations a time point at tt and 11.8 at ff at the default abstol of 1 pA, and a settle point took 130 s at tt and 338 s at ff against 70 s at ss (``rusage all`` on the decks of the two-core ``.ci/run`` of 75346e4), which took that job to 4648 s. Both benches therefore run with abstol 0.1 nA, far under every current that a figure reads, which took the same points to 74 s and 76 s. The rule was applied again on the netlist of that commit, with abstol 0.1 nA in every run, and held for every figure. The largest moves are given in the next table, and the runs were plain ngspice runs of each bench's deck from that job with only the options or the ceiling changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - At ss
+     - Largest move, ss
+     - At ff
+     - Largest move, ff
+     - Tenth of the target
+   * - error_pct (%)
+     - 0.01905
+     - 2.4e-4 (200 ps)
+     - 0.00175
+     - 1.9e-5 (200 ps)
+     - 0.005
+   * - supply_ma (mA)
+     - 0.8355
+     - 2.8e-5 (1e-5)
+     - 0.8506
+     - 7.9e-5 (1e-5)
+     - 0.15
+   * - vref_charge_pc (pC)
+     - 2.6778
+     - 4.8e-4 (1e-5)
+     - 2.2406
+     - 3.4e-4 (200 ps)
+     - no row, 0.03 % of the figure
+   * - Judged steps (V)
+     - +0.534986, -0.534961
+     - 7e-7 (1e-5)
+     - +0.535638, -0.535511
+     - 2.2e-6 (200 ps)
+     - 2.7e-5 (0.005 % of a step)
+   * - edge_error_pct (%)
+     - 0.01907
+     - 2.6e-4 (200 ps)
+     - 0.00342
+     - 1.9e-5 (1e-5)
+     - 0.005
+   * - sample_error_pct (%)
+     - 2e-5
+     - 2e-5 (both)
+     - 8e-5
+     - 4.0e-4 (200 ps)
+     - 0.001
+   * - cm_error_mv (mV)
+     - 13.13
+     - 0.012 (200 ps)
+     - 2.739
+     - 3e-4 (200 ps)
+     - 2
+
+Against the default abstol the change moved error_pct by 2e-5 % at ss (0.01907 % and 0.01903 % in two runs of the unchanged deck, 0.01905 % with 0.1 nA) and by under 1e-8 % at tt and ff, and supply_ma by 2.2e-4 mA at most.
+
 4 Figures on the schematic
 --------------------------
 
@@ -802,7 +859,7 @@ The time of one point of each bench, alone on one core at ss, is given in the ne
      - 0.49 s
      - under
 
-The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 58.8 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
+On the separated caparray (the netlist of 690815d, 612 devices against 594) the settle point at ss took 71.9 s as the median of three runs pinned to one core, with other jobs and a two-core CI run on the other cores (68.6 to 74.3 s). The other points were not timed again. The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 58.8 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
 
 The CI budget is given in the next table, stage by stage as the plan draws it, in core-minutes, where 120 fill the 60 minutes on two cores. The measured column comes from ``.ci/run`` on a clean clone of c9079b0 with an empty HOME, pinned to two cores (``taskset -c 0,1``). A stage's wall time on two cores is at most half its core time, so twice the wall time bounds it.
 
