@@ -205,7 +205,7 @@ The review of the revised plan (the simulation netlist, the floorplan rules and 
      - The table priced settle at 40 s a point while the merged netlist read 72 s beside other jobs, priced pytest at 3 minutes while it ran 333 s, and left the netlist cross-check's settle runs out. Re-totalled, the job came to about 130 core-minutes, 65 minutes on two cores.
      - High
      - Per-point ceilings measured alone on one core on the merged integrator at ss, a settle bench of about 300 ns, pytest on two workers, the netlist cross-check on a short deck of one step, and the table redrawn from those runs.
-     - Partly met. The settle benches run on KLU at reltol 1e-4 with only the probed vectors saved, the settle deck stops at 399 ns, the resistor networks are reduced and the OTA has a merged netlist of its own. Alone on one core at ss a settle point takes 58.8 s against its 45 s ceiling, settle_edges 99.1 s (120 s), ota 1.08 s (7.5 s) and cap 0.49 s (3 s), and pytest 353 s on two workers. ``.ci/run`` on a clean clone of c9079b0 pinned to two cores took 3006 s (the integrator datasheet, Section 8). The short-deck cross-check comes with the extraction cross-checks (step 6 of the order of work).
+     - Partly met. The settle benches run on KLU at reltol 1e-4 with only the probed vectors saved, the settle deck stops at 399 ns, the resistor networks are reduced and the OTA has a merged netlist of its own. Alone on one core at ss a settle point takes 58.8 s against its 45 s ceiling, settle_edges 99.1 s (120 s), ota 1.08 s (7.5 s) and cap 0.49 s (3 s), and pytest 353 s on two workers. ``.ci/run`` on a clean clone of c9079b0 pinned to two cores took 3006 s, and on 5ba95ea, the separated caparray with the benches at abstol 0.1 nA, 2939 s (install 76 s, build 113 s, test 406 s, sign-off 2344 s with spec 1930 s and faults 413 s; the integrator datasheet, Section 8). The same job at the default abstol took 4648 s on 75346e4. The short-deck cross-check is ``tests/test_cross_check.py`` (about 155 s of one pytest worker).
    * - L2
      - Magic's default capacitance threshold hides the systematic weight spread.
      - ext2spice drops every capacitor of 2 fF or less unless told otherwise, and one track crossing is about 0.07 fF, so a track that picks up 1.9 fF beside SUMP would make a true spread of about 0.25 % while the netlist reads only the equal units.

@@ -395,7 +395,7 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - 6.1 / 12.1 / 2.7
      - 20
 
-Over the 40 mismatch samples at tt error_pct spans 0.0022 % to 0.0055 % (sample 27) and supply_ma 0.820 to 0.868 mA (sample 39). Every row is met after extraction, the worst settling figure being edge_error_pct at ss, 0.0191 %, under the 0.025 % that the layout had to reach before the tail current would have been raised (the OTA datasheet gives the current, which is unchanged). The steps are 0.4 % larger than on the first layout and lie within 0.4 % of the equation. The ratio of Cs to Cf, with the parasitic share of each, sets them, and the change has not been traced.
+Over the 40 mismatch samples at tt error_pct spans 0.0022 % to 0.0055 % (sample 27) and supply_ma 0.820 to 0.868 mA (sample 39). The two-core ``.ci/run`` of 5ba95ea, with both benches at abstol 0.1 nA (Section 3.1), read settling 0.01905 % at ss (0.0018 % at ff), settling_mc 0.0055 % (sample 27), settling_edges 0.01907 % at ss, sampling_error 6e-5 % at worst, integrator_cm_error 13.14 mV at ss and supply 0.851 mA at worst, so the abstol moved no figure by more than 2e-5 % of error. Every row is met after extraction, the worst settling figure being edge_error_pct at ss, 0.0191 %, under the 0.025 % that the layout had to reach before the tail current would have been raised (the OTA datasheet gives the current, which is unchanged). The steps are 0.4 % larger than on the first layout and lie within 0.4 % of the equation. The ratio of Cs to Cf, with the parasitic share of each, sets them, and the change has not been traced.
 
 The first layout missed the settling and settling_edges rows at ss, 0.0524 % and 0.0534 %. Its extraction added the caparray's own couplings between SUMP and SUMN (223 fF), TOPP and TOPN (133 fF) and OUTP and OUTN (186 fF), which a differential step sees twice; Sections 5.2 and 5.3 give the couplings of both layouts and their share of the error. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase, and on the first layout's extraction with about 2.3 ns.
 
@@ -859,9 +859,9 @@ The time of one point of each bench, alone on one core at ss, is given in the ne
      - 0.49 s
      - under
 
-On the separated caparray (the netlist of 690815d, 612 devices against 594) the settle point at ss took 71.9 s as the median of three runs pinned to one core, with other jobs and a two-core CI run on the other cores (68.6 to 74.3 s). The other points were not timed again. The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 58.8 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
+On the separated caparray (the netlist of 690815d, 612 devices against 594) the settle point at ss took 71.9 s at the default abstol, as the median of three runs pinned to one core with other jobs and a two-core CI run on the other cores (68.6 to 74.3 s). With abstol 0.1 nA (Section 3.1) the same point took 58.0 s and the point at tt 55.1 s, medians of three runs taken in turn on one core beside a two-core CI run (decks of the two-core ``.ci/run`` of 75346e4 with the options changed). The other benches were not timed again. The settle point stays over its ceiling. The levers of Section 3.1 and the shorter deck (399 ns against 449 ns) took a networked point from 385 s to 89.3 s, and the reduction of the resistor networks to 58.8 s (the simulation-netlist datasheet, Section 5.1). The reduction stops where the capacitance-weighted resistance of a net would move by more than 1 %, and with the networks the solver still spends about 1.5 times the time of the netlist without them.
 
-The CI budget is given in the next table, stage by stage as the plan draws it, in core-minutes, where 120 fill the 60 minutes on two cores. The measured column comes from ``.ci/run`` on a clean clone of c9079b0 with an empty HOME, pinned to two cores (``taskset -c 0,1``). A stage's wall time on two cores is at most half its core time, so twice the wall time bounds it.
+The CI budget is given in the next table, stage by stage as the plan draws it, in core-minutes, where 120 fill the 60 minutes on two cores. The measured column comes from ``.ci/run`` on a clean clone of 5ba95ea (the separated caparray, benches at abstol 0.1 nA) with an empty HOME, pinned to two cores (``taskset -c 0,1``). A stage's wall time on two cores is at most half its core time, so twice the wall time bounds it.
 
 .. list-table::
    :header-rows: 1
@@ -873,15 +873,15 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - Install and build
      - venv, layouts, netlists, simulation netlists
      - 4
-     - 182 s of wall time (install 74 s, build 108 s), mostly on one core
+     - 189 s of wall time (install 76 s, build 113 s), mostly on one core
    * - pytest
      - two workers, each bench once at one corner
      - 8
-     - 353 s on two workers, so at most 11.8 (294 s on 425e6c5, before the tests of the simulation-netlist repairs)
+     - 393 s on two workers (863 tests), so at most 13.1; the cross-check's step on signoff's finger netlist alone takes about 155 s of one worker
    * - DRC, LVS, extraction
      - library cells and the integrator
      - 8
-     - 80 s of wall time, at most 2.7
+     - 79 s of wall time, at most 2.6
    * - cap bench
      - 43 points
      - 2
@@ -893,7 +893,7 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - settle
      - 43 points
      - 32
-     - 43 x 58.8 s alone at ss, 42.1 (the spec check read about 80 s a point at tt over the samples)
+     - 43 x 58.0 s alone at ss, 41.6 (the spec check read 68 to 79 s a point at tt over the samples)
    * - settle_edges
      - 3 points
      - 6
@@ -909,10 +909,10 @@ The CI budget is given in the next table, stage by stage as the plan draws it, i
    * - Other faults
      - rebuilds with ``make layout sim`` or ``make layout`` and their rows
      - 16
-     - 510 s of wall time, at most 17
+     - 413 s of wall time, at most 13.8
    * - Total
      -
      - 103
-     - 3006 s of wall time, 100 of the two cores' 120
+     - 2939 s of wall time, 98 of the two cores' 120
 
-The spec check took 1949 s and the faults 510 s of the sign-off's 2461 s, and the job ended 6 s past the 50-minute target. The same job on 425e6c5, before the simulation-netlist repairs, took 2461 s with a spec check of 1478 s. One mismatch sample of the settle bench at tt took 72.9 s on the netlist of c9079b0 and 70.7 s on that of 425e6c5, run side by side on one core each, so most of the difference between the two spec checks is the machine's own speed from run to run. The loop and dwa_disabled lines are not built yet, and at their planned 21 core-minutes the job would come to about 60 minutes. The settle line and pytest are the stages over their lines.
+The spec check took 1930 s and the faults 413 s of the sign-off's 2344 s, and the job ended 61 s under the 50-minute target. The same job on 75346e4, the separated caparray at the default abstol, took 4648 s with a sign-off of 3949 s, because KLU needed up to 12 Newton iterations a time point (Section 3.1), so a settle point read 90 to 143 s at tt over the samples and 262 s at ff. Before the separation, the job on c9079b0 took 3006 s with a spec check of 1949 s and faults of 510 s. The same job on 425e6c5, before the simulation-netlist repairs, took 2461 s with a spec check of 1478 s. One mismatch sample of the settle bench at tt took 72.9 s on the netlist of c9079b0 and 70.7 s on that of 425e6c5, run side by side on one core each, so most of the difference between the two spec checks is the machine's own speed from run to run. The loop and dwa_disabled lines are not built yet, and at their planned 21 core-minutes the job would come to about 60 minutes. The settle line and pytest are the stages over their lines.

@@ -13,15 +13,15 @@ Two commands run everything on a fresh machine of this kind (Debian with Magic, 
 | `make all` | Makes `.venv`, builds every view from source, then runs the sign-off |
 | `make test` | Makes `.venv`, builds the layouts and simulation netlists and runs the tests (pytest on two workers) |
 
-`.ci/run` installs the packages that it uses, runs both and prints the open items. It prints the wall time of each stage, and the next table gives them from a run on a clean clone of c9079b0 with an empty HOME, pinned to two cores (`taskset -c 0,1`). The budget is 60 minutes on two cores, and the target 50.
+`.ci/run` installs the packages that it uses, runs both and prints the open items. It prints the wall time of each stage, and the next table gives them from a run on a clean clone of 5ba95ea with an empty HOME, pinned to two cores (`taskset -c 0,1`). The budget is 60 minutes on two cores, and the target 50.
 
 | Stage | Wall time | Contents |
 |---|---|---|
-| install | 74 s | apt packages where missing, `.venv` |
-| build | 108 s | layouts, simulation netlists, LEF |
-| test | 363 s | pytest on two workers (353 s), guard-ring check |
-| signoff | 2461 s | DRC, LVS and extraction 80 s, spec 1949 s, faults 510 s |
-| total | 3006 s | |
+| install | 76 s | apt packages where missing, `.venv` |
+| build | 113 s | layouts, simulation netlists, LEF |
+| test | 406 s | pytest on two workers (393 s, 863 tests), guard-ring check |
+| signoff | 2344 s | DRC, LVS and extraction 79 s, spec 1930 s, faults 413 s |
+| total | 2939 s | |
 
 ## 2 Sign-off
 
