@@ -275,7 +275,7 @@ The review of the revision that followed the first extraction of the whole integ
      - sample_error_pct compares two separate runs and must resolve 0.001 %, where a node tolerance at reltol 1e-4 is about 90 uV.
      - Medium
      - The tolerance rule (a 200 ps ceiling and reltol 1e-5) applied to every figure of both benches at ss and ff, with reltol 1e-5 kept for any figure where it fails.
-     - The integrator datasheet, Section 3.1: every figure of both benches, sample_error_pct included, moved by less than a tenth of its target at ss and ff, so both benches run at reltol 1e-4.
+     - The integrator datasheet, Section 3.1: every figure of both benches, sample_error_pct included, moved by less than a tenth of its target at ss and ff, so both benches run at reltol 1e-4. The rule was applied again on the separated caparray with abstol 0.1 nA, which the benches took to keep KLU from up to 12 Newton iterations a time point at ff, and held for every figure (same section; decks of the two-core ``.ci/run`` of 75346e4).
 
 7 Review of the simulation-netlist code
 ---------------------------------------
