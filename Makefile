@@ -70,7 +70,11 @@ lef: $(BUILD)/lef/integrator.lef
 
 lef-ota: $(BUILD)/lef/ota.lef
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds drover/lef.py drover/magic.py | $(VENV)/.done
+# The integrator's abstract is a hand-over view: every pin must be reachable.
+$(BUILD)/lef/integrator.lef: $(BUILD)/gds/integrator.gds drover/lef.py drover/magic.py drover/tech.py | $(VENV)/.done
+	$(PYTHON) -m drover.lef integrator --reach --gds $< --out $@
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds drover/lef.py drover/magic.py drover/tech.py | $(VENV)/.done
 	$(PYTHON) -m drover.lef $* --gds $< --out $@
 
 extract: layout

@@ -10,6 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from drover import tech
 from drover.magic import LayoutError, run_magic
 
 # ---------------------------------------------------------------------------
@@ -256,6 +257,246 @@ def check_size(text, cell, box):
                           f"{expected[0]:.3f} by {expected[1]:.3f} um")
 
 
+# ---------------------------------------------------------------------------
+# Reach of the pins
+# ---------------------------------------------------------------------------
+
+# Routing layers of the kit, bottom to top: least width and spacing of a
+# wire, and the via that joins each layer to the one above it.
+ROUTING = {
+    "li1":  (tech.RULES["li.1"],   tech.RULES["li.3"],   "mcon"),
+    "met1": (tech.RULES["met1.1"], tech.RULES["met1.2"], "via1"),
+    "met2": (tech.RULES["met2.1"], tech.RULES["met2.2"], "via2"),
+    "met3": (tech.RULES["met3.1"], tech.RULES["met3.2"], "via3"),
+    "met4": (tech.RULES["met4.1"], tech.RULES["met4.2"], "via4"),
+    "met5": (tech.RULES["met5.1"], tech.RULES["met5.2"], None),
+}
+LAYERS = tuple(ROUTING)
+NM = 1000                  # LEF microns to the integer nanometres the grid works in
+
+
+def _number(token, line, number):
+    try:
+        return float(token)
+    except ValueError:
+        raise LayoutError(f"LEF line {number}: {token!r} is not a number in {line.strip()!r}") from None
+
+
+def read_abstract(text, cell):
+    """(box, pins, obstructions) of MACRO cell: box (x1, y1, x2, y2) from
+    ORIGIN and SIZE, pins {name: [(layer, rect)]} and obstructions
+    [(layer, rect)], in um. Only what a router needs is read; a RECT
+    outside a layer, a POLYGON or a pin without a shape fails."""
+    box = origin = size = None
+    pins, obstructions = {}, []
+    inside = False                  # within MACRO cell
+    pin = None                      # name of the open PIN
+    section = None                  # "PORT" or "OBS"
+    layer = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.rstrip(";").split()
+        keyword = words[0]
+        if not inside:
+            if keyword == "MACRO" and len(words) == 2 and words[1] == cell:
+                inside = True
+            continue
+        if section is not None:
+            if keyword == "END":
+                section, layer = None, None
+            elif keyword == "LAYER":
+                if len(words) != 2:
+                    raise LayoutError(f"LEF line {number}: garbled LAYER {line!r}")
+                layer = words[1]
+            elif keyword == "RECT":
+                values = [_number(word, raw, number) for word in words[1:]]
+                if len(values) != 4 or not line.endswith(";"):
+                    raise LayoutError(f"LEF line {number}: a RECT needs four numbers and a ';': {line!r}")
+                if layer is None:
+                    raise LayoutError(f"LEF line {number}: RECT before any LAYER")
+                x1, y1, x2, y2 = values
+                rect = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+                if section == "OBS":
+                    obstructions.append((layer, rect))
+                else:
+                    pins[pin].append((layer, rect))
+            elif keyword in ("POLYGON", "VIA"):
+                raise LayoutError(f"LEF line {number}: {keyword} is not read here")
+            continue
+        if pin is not None:
+            if keyword == "END" and len(words) == 2 and words[1] == pin:
+                if not pins[pin]:
+                    raise LayoutError(f"pin {pin} of {cell} has no shape")
+                pin = None
+            elif keyword == "END":
+                raise LayoutError(f"LEF line {number}: {line!r} inside PIN {pin}")
+            elif keyword == "PORT":
+                section = "PORT"
+            continue
+        if keyword == "PIN" and len(words) == 2:
+            pin = words[1]
+            pins.setdefault(pin, [])
+        elif keyword == "OBS":
+            section = "OBS"
+        elif keyword == "ORIGIN":
+            origin = [_number(word, raw, number) for word in words[1:]]
+        elif keyword == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise LayoutError(f"LEF line {number}: garbled SIZE {line!r}")
+            size = (_number(words[1], raw, number), _number(words[3], raw, number))
+        elif keyword == "END" and len(words) == 2 and words[1] == cell:
+            inside = None
+            break
+    if inside is False:
+        raise LayoutError(f"the LEF names no MACRO {cell}")
+    if inside is not None:
+        raise LayoutError(f"MACRO {cell} has no END {cell}; the LEF is cut short")
+    if origin is None or len(origin) != 2:
+        raise LayoutError(f"MACRO {cell} has no ORIGIN of two numbers")
+    if size is None or size[0] <= 0 or size[1] <= 0:
+        raise LayoutError(f"MACRO {cell} has no positive SIZE")
+    if not pins:
+        raise LayoutError(f"MACRO {cell} has no pins")
+    box = (-origin[0], -origin[1], size[0] - origin[0], size[1] - origin[1])
+    for name, shapes in pins.items():
+        for layer, _ in shapes:
+            if layer not in ROUTING:
+                raise LayoutError(f"pin {name} of {cell} lies on {layer}, which is no routing layer of the kit")
+    return box, pins, obstructions
+
+
+def _nm(value):
+    return round(value * NM)
+
+
+class _Plane:
+    """One layer of the abstract on a grid of the edges of its shapes.
+    Every edge is a line of cells of its own and every gap between two
+    edges a cell, so a channel exactly as wide as a wire needs is kept.
+    A point is blocked when it lies strictly inside a grown shape."""
+
+    def __init__(self, box, grown, marks=()):
+        x1, y1, x2, y2 = box
+        xs, ys = {x1, x2}, {y1, y2}
+        for kind in grown:
+            for r in kind:
+                xs.update(v for v in (r[0], r[2]) if x1 < v < x2)
+                ys.update(v for v in (r[1], r[3]) if y1 < v < y2)
+        for r in marks:
+            xs.update(v for v in (r[0], r[2]) if x1 < v < x2)
+            ys.update(v for v in (r[1], r[3]) if y1 < v < y2)
+        self.xs, self.ys = sorted(xs), sorted(ys)
+        self.nx, self.ny = 2 * len(self.xs) - 1, 2 * len(self.ys) - 1
+        self.blocked = [self._blocked(kind) for kind in grown]
+
+    def _span(self, values, low, high):
+        """Cells strictly inside (low, high) along one axis."""
+        first = 0 if low < values[0] else 2 * values.index(low) + 1
+        last = 2 * len(values) - 2 if high > values[-1] else 2 * values.index(high) - 1
+        return first, last
+
+    def _blocked(self, rects):
+        blocked = [bytearray(self.ny) for _ in range(self.nx)]
+        for r in rects:
+            if r[2] <= self.xs[0] or r[0] >= self.xs[-1] or r[3] <= self.ys[0] or r[1] >= self.ys[-1]:
+                continue
+            i1, i2 = self._span(self.xs, r[0], r[2])
+            j1, j2 = self._span(self.ys, r[1], r[3])
+            for i in range(i1, i2 + 1):
+                blocked[i][j1:j2 + 1] = b"\1" * (j2 - j1 + 1)
+        return blocked
+
+    def cells_in(self, rect):
+        """Cells whose points lie in the closed rect."""
+        x1, y1, x2, y2 = rect
+        if x1 > x2 or y1 > y2:
+            return []
+        i1 = next((i for i in range(self.nx) if self.point(self.xs, i) >= x1), self.nx)
+        i2 = max((i for i in range(self.nx) if self.point(self.xs, i) <= x2), default=-1)
+        j1 = next((j for j in range(self.ny) if self.point(self.ys, j) >= y1), self.ny)
+        j2 = max((j for j in range(self.ny) if self.point(self.ys, j) <= y2), default=-1)
+        return [(i, j) for i in range(i1, i2 + 1) for j in range(j1, j2 + 1)]
+
+    @staticmethod
+    def point(values, index):
+        if index % 2 == 0:
+            return values[index // 2]
+        return (values[index // 2] + values[index // 2 + 1]) / 2
+
+    def reaches_edge(self, seeds, blocked):
+        """Whether the free cells joined to the seeds touch the box."""
+        seen = set(cell for cell in seeds if not blocked[cell[0]][cell[1]])
+        todo = list(seen)
+        while todo:
+            i, j = todo.pop()
+            if i in (0, self.nx - 1) or j in (0, self.ny - 1):
+                return True
+            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if 0 <= a < self.nx and 0 <= b < self.ny and (a, b) not in seen and not blocked[a][b]:
+                    seen.add((a, b))
+                    todo.append((a, b))
+        return False
+
+
+def _grow(rect, by):
+    return (rect[0] - by, rect[1] - by, rect[2] + by, rect[3] + by)
+
+
+def _shapes(layer, obstructions, pins, net):
+    """Obstructions and other nets' pins on one layer, in nm."""
+    found = [tuple(_nm(v) for v in rect) for name, rect in obstructions if name == layer]
+    for other, shapes in pins.items():
+        if other != net:
+            found += [tuple(_nm(v) for v in rect) for name, rect in shapes if name == layer]
+    return found
+
+
+def pin_reach(box, pins, obstructions, net):
+    """How a router reaches pin net, or None: "edge" when the centre line
+    of a least-width wire, kept a spacing from every obstruction and
+    other pin of the layer, can run from the pin to the cell's edge, and
+    "via to LAYER" when a via lands on the pin under an opening of the
+    layer above from which such a wire runs to the edge. A way that
+    changes layer twice is not sought."""
+    box = tuple(_nm(v) for v in box)
+    for layer, rect in pins[net]:
+        width, spacing, via = ROUTING[layer]
+        rect = tuple(_nm(v) for v in rect)
+        blocks = _shapes(layer, obstructions, pins, net)
+        wire = _nm(width / 2 + spacing)
+        plane = _Plane(box, [[_grow(b, wire) for b in blocks]], marks=[rect])
+        if plane.reaches_edge(plane.cells_in(rect), plane.blocked[0]):
+            return "edge"
+        if via is None:
+            continue
+        above = LAYERS[LAYERS.index(layer) + 1]
+        width_up, spacing_up, _ = ROUTING[above]
+        cut = _nm(tech.CONTACT[via] / 2)
+        landing = (rect[0] + cut, rect[1] + cut, rect[2] - cut, rect[3] - cut)
+        blocks = _shapes(above, obstructions, pins, net)
+        pad = _nm(max(tech.CONTACT[via], width_up) / 2 + spacing_up)
+        wire = _nm(width_up / 2 + spacing_up)
+        plane = _Plane(box, [[_grow(b, wire) for b in blocks], [_grow(b, pad) for b in blocks]], marks=[landing])
+        seeds = [cell for cell in plane.cells_in(landing) if not plane.blocked[1][cell[0]][cell[1]]]
+        if plane.reaches_edge(seeds, plane.blocked[0]):
+            return f"via to {above}"
+    return None
+
+
+def unreachable_pins(text, cell):
+    """Pins of MACRO cell that no router reaches, in the LEF's order."""
+    box, pins, obstructions = read_abstract(text, cell)
+    return [net for net in pins if pin_reach(box, pins, obstructions, net) is None]
+
+
+def check_reach(text, cell):
+    walled = unreachable_pins(text, cell)
+    if walled:
+        raise LayoutError(f"{len(walled)} pin(s) of {cell} can't be reached in its LEF: {', '.join(walled)}")
+
+
 def _source_name(gds):
     path = Path(gds).resolve()
     try:
@@ -264,7 +505,10 @@ def _source_name(gds):
         return Path(gds).as_posix()
 
 
-def write_lef(cell, gds, out):
+def write_lef(cell, gds, out, reach=False):
+    """Magic's abstract of cell, with its SIZE held to the GDS box. With
+    reach, an abstract with a pin that no router reaches is refused too,
+    as a hand-over view must not hold one."""
     gds, out = Path(gds), Path(out)
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
         raise LayoutError(f"cell name {cell!r} is not a plain identifier")
@@ -283,6 +527,8 @@ def write_lef(cell, gds, out):
         text = raw.read_text()
 
     check_size(text, cell, box)
+    if reach:
+        check_reach(text, cell)
     header = f"# Generated by drover.lef (Magic lef write) from {_source_name(gds)}; do not edit\n"
     partial = out.with_name(out.name + ".partial")
     partial.write_text(header + text)
@@ -296,11 +542,13 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--gds", help="default build/gds/CELL.gds")
     parser.add_argument("--out", help="default build/lef/CELL.lef")
+    parser.add_argument("--reach", action="store_true",
+                        help="refuse an abstract with a pin that no router reaches (hand-over views)")
     args = parser.parse_args(argv)
     gds = args.gds or f"build/gds/{args.cell}.gds"
     out = args.out or f"build/lef/{args.cell}.lef"
     try:
-        write_lef(args.cell, gds, out)
+        write_lef(args.cell, gds, out, reach=args.reach)
     except LayoutError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

@@ -337,3 +337,183 @@ def test_element_outside_a_structure_or_without_xy_fails(tmp_path, data):
     path.write_bytes(data)
     with pytest.raises(LayoutError, match="outside a structure or has no XY"):
         lef.gds_bbox(path, "top")
+
+
+# ---------------------------------------------------------------------------
+# Reach of the pins
+# ---------------------------------------------------------------------------
+
+WALLED = ROOT / "tests" / "cases" / "lef" / "integrator_walled.lef"
+WALLED_PINS = ["VDDA", "VSSA", "INP", "INN", "VREFP", "VREFN", "VCM", "IBIAS", "PH1", "PH1D", "PH2", "PH2D",
+               "OUTP", "OUTN", "SUMN"]
+INTEGRATOR_PORTS = (["VDDA", "VSSA", "INP", "INN", "VREFP", "VREFN", "VCM", "IBIAS", "PH1", "PH1D", "PH2", "PH2D"]
+                    + [f"D{i}" for i in range(15)] + ["OUTP", "OUTN", "SUMP", "SUMN"])
+
+
+def abstract(pins, obstructions, size=(20.0, 20.0), origin=(0.0, 0.0), cell="top"):
+    """A LEF macro; pins {name: [(layer, rect)]}, obstructions [(layer, rect)]."""
+    lines = ["VERSION 5.7 ;", f"MACRO {cell}", f"  ORIGIN {origin[0]} {origin[1]} ;",
+             f"  SIZE {size[0]} BY {size[1]} ;"]
+    for name, shapes in pins.items():
+        lines += [f"  PIN {name}", "    PORT"]
+        for layer, rect in shapes:
+            lines += [f"      LAYER {layer} ;", "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*rect)]
+        lines += ["    END", f"  END {name}"]
+    lines.append("  OBS")
+    for layer, rect in obstructions:
+        lines += [f"      LAYER {layer} ;", "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*rect)]
+    lines += ["  END", f"END {cell}", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+PIN = (9.5, 9.5, 10.5, 10.5)          # met3, 1 um square in the middle of a 20 um cell
+HALO = 0.4                             # Magic's gap between a met3 pin and the obstruction
+
+
+def walls(layer="met3", channel=None):
+    """The layer obstructed all round the pin, as lef write -hide does;
+    with channel (width), a gap of that width runs from the halo to the
+    right edge, centred on the pin."""
+    x1, y1, x2, y2 = PIN[0] - HALO, PIN[1] - HALO, PIN[2] + HALO, PIN[3] + HALO
+    shapes = [(layer, (0, 0, 20, y1)), (layer, (0, y2, 20, 20)), (layer, (0, y1, x1, y2))]
+    if channel is None:
+        shapes.append((layer, (x2, y1, 20, y2)))
+    else:
+        shapes += [(layer, (x2, y1, 20, 10 - channel / 2)), (layer, (x2, 10 + channel / 2, 20, y2))]
+    return shapes
+
+
+def cover(layer="met4", slot=None):
+    """The layer above obstructed over the whole cell, or all but a slot
+    (x1, y1, x2) from y1 up to the top edge."""
+    if slot is None:
+        return [(layer, (0, 0, 20, 20))]
+    x1, y1, x2 = slot
+    return [(layer, (0, 0, 20, y1)), (layer, (0, y1, x1, 20)), (layer, (x2, y1, 20, 20))]
+
+
+def test_the_first_abstract_walls_in_fifteen_pins():
+    assert lef.unreachable_pins(WALLED.read_text(), "integrator") == WALLED_PINS
+
+
+@pytest.mark.parametrize("path", ["views/integrator.lef", "build/lef/integrator.lef"], ids=["committed", "built"])
+def test_every_pin_of_the_integrator_abstract_is_reachable(path):
+    text = (ROOT / path).read_text()
+    _, pins, _ = lef.read_abstract(text, "integrator")
+    assert sorted(pins) == sorted(INTEGRATOR_PORTS)
+    assert lef.unreachable_pins(text, "integrator") == []
+
+
+def test_walled_pin_under_a_covered_layer_fails():
+    text = abstract({"A": [("met3", PIN)]}, walls() + cover())
+    assert lef.unreachable_pins(text, "top") == ["A"]
+    with pytest.raises(LayoutError, match=r"1 pin\(s\) of top can't be reached in its LEF: A"):
+        lef.check_reach(text, "top")
+
+
+def test_the_same_pin_with_a_channel_to_the_edge_passes():
+    text = abstract({"A": [("met3", PIN)]}, walls(channel=1.0) + cover())
+    box, pins, obstructions = lef.read_abstract(text, "top")
+    assert lef.pin_reach(box, pins, obstructions, "A") == "edge"
+    lef.check_reach(text, "top")
+
+
+def test_channel_exactly_a_wire_and_two_spacings_wide_passes():
+    # met3: 0.3 um wire, 0.3 um spacing on each side
+    text = abstract({"A": [("met3", PIN)]}, walls(channel=0.9) + cover())
+    assert lef.unreachable_pins(text, "top") == []
+
+
+def test_channel_a_nanometre_narrower_fails():
+    text = abstract({"A": [("met3", PIN)]}, walls(channel=0.898) + cover())
+    assert lef.unreachable_pins(text, "top") == ["A"]
+
+
+def test_another_pin_in_the_channel_blocks_it():
+    other = {"B": [("met3", (15.0, 9.9, 15.3, 10.1))]}
+    text = abstract({"A": [("met3", PIN)], **other}, walls(channel=1.0) + cover())
+    assert lef.unreachable_pins(text, "top") == ["A"]
+
+
+def test_pin_on_the_edge_passes():
+    text = abstract({"A": [("met2", (5.0, 0.0, 5.28, 3.0))]},
+                    [("met2", (0, 0, 4.72, 20)), ("met2", (5.56, 0, 20, 20)), ("met2", (4.72, 3.28, 5.56, 20))]
+                    + cover("met3"))
+    box, pins, obstructions = lef.read_abstract(text, "top")
+    assert lef.pin_reach(box, pins, obstructions, "A") == "edge"
+
+
+def test_walled_pin_under_an_opening_of_the_layer_above_passes():
+    text = abstract({"A": [("met3", PIN)]}, walls() + cover(slot=(9.0, 9.0, 11.0)))
+    box, pins, obstructions = lef.read_abstract(text, "top")
+    assert lef.pin_reach(box, pins, obstructions, "A") == "via to met4"
+
+
+def test_opening_exactly_a_via_pad_and_two_spacings_wide_passes():
+    # a via3 pad is 0.32 um (wider than a 0.3 um met4 wire) and keeps 0.3 um
+    # from the met4 obstruction, so the opening must be 0.92 um
+    text = abstract({"A": [("met3", PIN)]}, walls() + cover(slot=(9.54, 9.0, 10.46)))
+    assert lef.unreachable_pins(text, "top") == []
+
+
+def test_opening_a_nanometre_narrower_fails():
+    text = abstract({"A": [("met3", PIN)]}, walls() + cover(slot=(9.541, 9.0, 10.459)))
+    assert lef.unreachable_pins(text, "top") == ["A"]
+
+
+def test_opening_beside_the_pin_fails():
+    # the slot clears the pin's right edge, so no via lands on the pin
+    text = abstract({"A": [("met3", PIN)]}, walls() + cover(slot=(10.4, 9.0, 11.4)))
+    assert lef.unreachable_pins(text, "top") == ["A"]
+
+
+def test_met5_pin_has_no_layer_above():
+    text = abstract({"A": [("met5", (8.0, 8.0, 12.0, 12.0))]},
+                    [("met5", (0, 0, 20, 6.4)), ("met5", (0, 13.6, 20, 20)), ("met5", (0, 6.4, 6.4, 13.6)),
+                     ("met5", (13.6, 6.4, 20, 13.6))])
+    assert lef.unreachable_pins(text, "top") == ["A"]
+
+
+def test_origin_moves_the_box():
+    # the pin touches the left edge only if ORIGIN is read
+    text = abstract({"A": [("met3", (-5.0, 4.5, -4.0, 5.5))]},
+                    [("met3", (-5.0, -5.0, 15.0, 4.1)), ("met3", (-5.0, 5.9, 15.0, 15.0)),
+                     ("met3", (-3.6, 4.1, 15.0, 5.9))] + cover(), origin=(5.0, 5.0))
+    assert lef.read_abstract(text, "top")[0] == (-5.0, -5.0, 15.0, 15.0)
+    assert lef.unreachable_pins(text, "top") == []
+
+
+GOOD = abstract({"A": [("met3", PIN)]}, walls(channel=1.0))
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("MACRO top", "MACRO other").replace("END top", "END other"), "names no MACRO top"),
+    (GOOD.replace("  SIZE 20.0 BY 20.0 ;\n", ""), "no positive SIZE"),
+    (GOOD.replace("  SIZE 20.0 BY 20.0 ;\n", "  SIZE 20.0 20.0 ;\n"), "garbled SIZE"),
+    (GOOD.replace("  ORIGIN 0.0 0.0 ;\n", ""), "no ORIGIN"),
+    (GOOD.replace("RECT 9.500 9.500 10.500 10.500 ;", "RECT 9.500 9.500 10.500 ;"), "four numbers"),
+    (GOOD.replace("RECT 9.500 9.500 10.500 10.500 ;", "RECT 9.500 9.500 10.500 10.5OO ;"), "not a number"),
+    (GOOD.replace("RECT 9.500 9.500 10.500 10.500 ;", "RECT 9.500 9.500 10.500 10.500"), "four numbers"),
+    (GOOD.replace("      LAYER met3 ;\n        RECT 9.500", "        RECT 9.500"), "before any LAYER"),
+    (GOOD.replace("LAYER met3 ;\n        RECT 9.500 9.500 10.500 10.500 ;", "LAYER met3 ;\n        POLYGON 9.5 9.5 10.5 9.5 10 10.5 ;"),
+     "POLYGON"),
+    (GOOD.replace("      LAYER met3 ;\n        RECT 9.500 9.500 10.500 10.500 ;\n", ""), "pin A of top has no shape"),
+    (GOOD.replace("LAYER met3 ;\n        RECT 9.500", "LAYER nwell ;\n        RECT 9.500"), "no routing layer"),
+    (GOOD.split("  OBS")[0], "cut short"),
+    (GOOD.replace("  END A\n", ""), "inside PIN A"),
+    ("", "names no MACRO top"),
+], ids=["other_macro", "no_size", "garbled_size", "no_origin", "short_rect", "bad_number", "no_semicolon",
+        "rect_without_layer", "polygon", "pin_without_shape", "pin_on_nwell", "cut_short", "unclosed_pin", "empty"])
+def test_missing_or_garbled_abstract_fails(text, message):
+    with pytest.raises(LayoutError, match=message):
+        lef.unreachable_pins(text, "top")
+
+
+def test_writer_refuses_a_walled_pin_only_when_asked(built, tmp_path):
+    _, gds_path, _, _ = built
+    out = tmp_path / "reach.lef"
+    with pytest.raises(LayoutError, match=f"can't be reached in its LEF: .*IN"):
+        lef.write_lef(CELL, gds_path, out, reach=True)
+    assert not out.exists()
+    lef.write_lef(CELL, gds_path, out)
+    assert out.exists()
