@@ -121,6 +121,11 @@ BAND  = ("ph1_n", "ph2_n", "ph2_p", "ph1_p")
 LEFT  = {"ph1_n": -3.5, "ph2_n": -2.5}              # vertical x, switch local
 RIGHT = {"ph2_p": 22.3, "ph1_p": 23.3}
 PAD_RISE = tech.RULES["licon.1"] / 2                 # gate-bar contact to its pad centre
+VCM_EXIT   = 2.0                                   # VCM's met4 pin stub, left of its drop to the OTA
+PIN_LENGTH = 1.0                                   # label of a pin along its stub, from the edge
+PHASE_VIA  = 1.2                                   # buffers' edge to the via of a phase pin's metal2 stub
+PHASE_PIN  = 0.3                                   # width of a phase pin's metal2 stub
+TRUNK_WIDTH = 0.42                                 # the OTA's metal3 trunks
 LANDING = {"topp": 2.0, "topn": 13.6, "SUMP": 7.8, "SUMN": 18.8, "VCM": 18.8}   # switch local x
 
 
@@ -252,6 +257,7 @@ class IntegratorLayout:
         over = snap(stack_top + 3.0)
         pad_x, pad_y = self.ota_pin("SUMP")
         self.script.rect("met5", x1, snap(top - 1.0), x2, snap(over + width / 2), "SUMP")
+        self.sump_strap = (x1, x2)
         route.path(self.script, "met5", [(snap((x1 + x2) / 2), over), (pad_x, over), (pad_x, pad_y)], width, "SUMP")
         route.stack(self.script, pad_x, pad_y, "met1", "met5", "SUMP")
         drop = snap(SWITCH_X + LANDING["SUMP"])
@@ -283,6 +289,7 @@ class IntegratorLayout:
         stub_x, stub_y = self.ota_pin("VCM")
         route.path(self.script, "met4", [(x, max(lands)), (stub_x, max(lands)), (stub_x, stub_y)], 0.5, "VCM")
         route.stack(self.script, stub_x, stub_y, "met3", "met4", "VCM")
+        self.vcm_exit = (snap(stub_x - VCM_EXIT), max(lands))
 
     def outputs(self):
         """OUTP and OUTN from the array's bottom buses over to the OTA's
@@ -510,6 +517,7 @@ class IntegratorLayout:
         pin_x = snap((pin.x1 + pin.x2) / 2)
         tx = snap((trunk[0] + trunk[2]) / 2)
         low = snap(bottom - 2 * SUPPLY_PITCH)
+        self.vssa_corner = (tx, low)
         route.path(self.script, "met3", [(tx, snap(trunk[1] + 0.3)), (tx, low), (pin_x, low),
                                           (pin_x, snap(pin.y1 + 0.2))], 0.8, "VSSA")
 
@@ -521,6 +529,7 @@ class IntegratorLayout:
         x, y = self.vdda_corner
         route.path(self.script, "met4", [(pin_x, low), (far, low), (far, y), (x, y)], 0.8, "VDDA")
         route.stack(self.script, x, y, "met3", "met4", "VDDA")
+        self.vdda_edge = (far, (low, y))
 
         # array's VSSA down its left side to the row's VSSA bus
         band = self.array_labels["VSSA"]
@@ -534,28 +543,77 @@ class IntegratorLayout:
         route.stack(self.script, x, bus_y, "met3", "met4", "VSSA")
         route.wire(self.script, "met3", x, bus_y, snap(self.row_left + 0.3), bus_y, 0.8, "VSSA")
 
-    def ports(self):
-        """Every port labelled on metal in the top cell, in the schematic's
-        order, and the inner names that benches probe."""
-        def moved(box, dx, dy):
-            return snap(box.x1 + dx), snap(box.y1 + dy), snap(box.x2 + dx), snap(box.y2 + dy)
+    def pin_stubs(self):
+        """Every pin brought to the cell's edge on its metal, so a router
+        reaches it in the abstract: the row's inputs and references left
+        in metal3, the phases right in metal2, IBIAS right and VSSA down
+        in metal3, OUTP and OUTN up their trunks in metal3, VCM up in
+        metal4 from its run to the switches, SUMN right in metal5 past the
+        OTA's input pad; VDDA is the metal4 run along the right edge, SUMP
+        the metal5 strap to the top edge, and D0 to D14 reach the bottom
+        edge in their columns. Nothing moves the cell's edges. Returns each
+        pin's label box (layer, x1, y1, x2, y2) at the edge."""
+        x_left, y_bottom, x_right, y_top = self.script.bbox()
+        pins = {}
 
+        for port in ("INP", "INN", "VREFP", "VREFN"):
+            y1, y2 = self.row_buses[port]
+            self.script.rect("met3", x_left, y1, snap(self.row_left + 0.3), y2, port)
+            pins[port] = ("met3", x_left, y1, snap(x_left + PIN_LENGTH), y2)
+
+        for port in ("PH1", "PH1D", "PH2", "PH2D"):
+            box = self.clock_pins[port]
+            y = snap((box.y1 + box.y2) / 2)
+            x = snap(box.x2 + PHASE_VIA)
+            self.script.rect("met3", snap(box.x2 - 0.3), box.y1, snap(x + route.PAD["met3"] / 2), box.y2, port)
+            route.stack(self.script, x, y, "met2", "met3", port)
+            half = PHASE_PIN / 2
+            self.script.rect("met2", x, snap(y - half), x_right, snap(y + half), port)
+            pins[port] = ("met2", snap(x_right - PIN_LENGTH), snap(y - half), x_right, snap(y + half))
+
+        trunk = self.ota_trunks["IBIAS"]
+        self.script.rect("met3", trunk[0], trunk[1], x_right, snap(trunk[1] + TRUNK_WIDTH), "IBIAS")
+        pins["IBIAS"] = ("met3", snap(x_right - PIN_LENGTH), trunk[1], x_right, snap(trunk[1] + TRUNK_WIDTH))
+
+        x, low = self.vssa_corner
+        self.script.rect("met3", snap(x - 0.4), y_bottom, snap(x + 0.4), low, "VSSA")
+        pins["VSSA"] = ("met3", snap(x - 0.4), y_bottom, snap(x + 0.4), snap(y_bottom + PIN_LENGTH))
+
+        for port in ("OUTP", "OUTN"):
+            trunk = self.ota_trunks[port]
+            self.script.rect("met3", trunk[0], snap(trunk[3] - 0.3), trunk[2], y_top, port)
+            pins[port] = ("met3", trunk[0], snap(y_top - PIN_LENGTH), trunk[2], y_top)
+
+        x, y = self.vcm_exit
+        self.script.rect("met4", snap(x - 0.25), y, snap(x + 0.25), y_top, "VCM")
+        pins["VCM"] = ("met4", snap(x - 0.25), snap(y_top - PIN_LENGTH), snap(x + 0.25), y_top)
+
+        half = route.WIDTH["met5"] / 2
+        pad_x, pad_y = self.ota_pin("SUMN")
+        self.script.rect("met5", pad_x, snap(pad_y - half), x_right, snap(pad_y + half), "SUMN")
+        pins["SUMN"] = ("met5", snap(x_right - 2 * PIN_LENGTH), snap(pad_y - half), x_right, snap(pad_y + half))
+
+        x, (y1, y2) = self.vdda_edge
+        y = snap((y1 + y2) / 2)
+        pins["VDDA"] = ("met4", snap(x - 0.4), snap(y - PIN_LENGTH / 2), snap(x + 0.4), snap(y + PIN_LENGTH / 2))
+
+        x1, x2 = self.sump_strap
+        pins["SUMP"] = ("met5", x1, snap(y_top - PIN_LENGTH), x2, y_top)
         for port in PORTS:
-            if port in ("VDDA", "VSSA", "VCM", "IBIAS", "OUTP", "OUTN"):
-                box = self.ota_pins[port]
-                self.script.label(port, box.layer, *moved(box, self.ota_dx, self.ota_dy))
-            elif port in ("SUMP", "SUMN"):
-                box = self.array_labels[port]
-                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
-            elif port in ("INP", "INN", "VREFP", "VREFN"):
-                y1, y2 = self.row_buses[port]
-                self.script.label(port, "met3", self.row_left, y1, snap(self.row_left + 1.0), y2)
-            elif port in ("PH1", "PH1D", "PH2", "PH2D"):
-                box = self.clock_pins[port]
-                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
-            else:
+            if port.startswith("D") and port[1:].isdigit():
                 box = self.row_pins[port]
-                self.script.label(port, box.layer, box.x1, box.y1, box.x2, box.y2)
+                pins[port] = (box.layer, box.x1, box.y1, box.x2, box.y2)
+        if (x_left, y_bottom, x_right, y_top) != self.script.bbox():
+            raise DeviceError(f"the pin stubs moved the cell's edges from {(x_left, y_bottom, x_right, y_top)} "
+                              f"to {self.script.bbox()}")
+        return pins
+
+    def ports(self):
+        """Every port labelled on metal at the cell's edge, in the
+        schematic's order, and the inner names that benches probe."""
+        pins = self.pin_stubs()
+        for port in PORTS:
+            self.script.label(port, *pins[port])
         for net, x in self.riser_x.items():
             y = snap(self.riser_top[net] - 1.0)
             self.script.label(net, "met5", snap(x - 0.8), y, snap(x + 0.8), snap(y + 0.8), port=False)

@@ -52,6 +52,28 @@ def test_probed_and_networked_names_are_labels_not_ports(layout):
     assert sorted(names) == sorted(PROBED)
 
 
+EDGES = {"VDDA": "right", "VSSA": "bottom", "INP": "left", "INN": "left", "VREFP": "left", "VREFN": "left",
+         "VCM": "top", "IBIAS": "right", "PH1": "right", "PH1D": "right", "PH2": "right", "PH2D": "right",
+         "OUTP": "top", "OUTN": "top", "SUMP": "top", "SUMN": "right", **{f"D{i}": "bottom" for i in range(ELEMENTS)}}
+
+
+def test_every_port_is_labelled_on_a_shape_at_its_edge(layout):
+    """Each port's label touches its edge of the cell and lies on a shape
+    of its own net and metal that reaches that edge."""
+    x1, y1, x2, y2 = layout.script.bbox()
+    assert sorted(EDGES) == sorted(PORTS)
+    for label in layout.script.labels:
+        if not label.port:
+            continue
+        box = label.rect
+        edge = EDGES[label.text]
+        at = {"left": box.x1 == x1, "right": box.x2 == x2, "bottom": box.y1 == y1, "top": box.y2 == y2}[edge]
+        assert at, f"{label.text} is labelled off the {edge} edge: {box}"
+        under = [r for r in layout.script.rects if r.layer == box.layer and r.net == label.text
+                 and r.x1 <= box.x1 and r.y1 <= box.y1 and r.x2 >= box.x2 and r.y2 >= box.y2]
+        assert under, f"{label.text}: no {box.layer} shape of its net under its label"
+
+
 def test_risers_land_on_their_switches(layout):
     for net, gap in TOP_EXIT.items():
         assert layout.array.gap_x(gap) == pytest.approx(SWITCH_X + LANDING[net])
