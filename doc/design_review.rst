@@ -5,7 +5,7 @@
 Design review of the first integrator
 =====================================
 
-The plan of the first integrator was examined in a review that gave ten findings, a second review of the plan added three failing cases, a review of the OTA revision added four more and a review of the integrator layout plan five. This document holds all four, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
+The plan of the first integrator was examined in a review that gave ten findings, a second review of the plan added three failing cases, a review of the OTA revision added four more and a review of the integrator layout plan five. This document holds them all, each with its failing case, severity, fix and the test or run that covers it. A row whose test does not exist yet names the step of the order of work (the plan, Section 11) that adds it.
 
 1 Review table
 --------------
@@ -322,3 +322,31 @@ The review of ``drover/simnet.py`` against the netlists that it wrote for the in
      - Low
      - The rule says that the checks were skipped and where they run, and a check holds each networked node's capacitance to extresist's share.
      - ``make sim`` prints that checks (a) and (b) were skipped without SIM_REFERENCE and that ``tests/test_integrator_layout.py`` runs them; those tests compared the simulation netlist with itself until this change, because ``signoff extract`` hands back the netlist that ``extracted`` names, and now extract the bare cell. ``tests/test_simnet.py::test_node_share_limit_both_sides``, ``::test_pile_up_on_one_node_fails``, ``::test_node_shares_missing_or_stray_fail`` and ``::test_reduced_netlist_holds_the_reductions_shares``, and ``tests/test_integrator_layout.py::test_full_network_nodes_hold_extresists_share``.
+
+8 Review of the hand-over views and datasheet statements
+--------------------------------------------------------
+
+Two findings about the hand-over views and what the datasheets claim, H1 and H2, are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The LEF abstract walled in 15 of 31 pins.
+     - Each was a small rectangle inside its layer's obstruction, covered by the layer above.
+     - High
+     - Pins brought to the cell's edge; ``make lef`` refuses unreachable pins.
+     - ``tests/test_lef.py``
+   * - H2
+     - Datasheets claimed more than was run.
+     - ss at -40 C fails sampling and ff at 85 C gain; OTA noise is C-only; the 650 Ohm rule is one-pole.
+     - Low
+     - Sentences narrowed to what was run.
+     - Datasheets: integrator 1, 2, 5.1; OTA 7, 11.

@@ -50,6 +50,8 @@ The pins are given in the next table, in the order of the subcircuit.
      - analog test
      - OTA summing nodes, open in the modulator
 
+The block is specified at the three corners of the specification only, which the datasheets' tables give: tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C) and ff (1.98 V, -40 C, low R and C). Their supplies and temperatures are no operating range at every process. Two crossings inside that span fail, as the review found (the design review, row H2): at ss with 1.62 V and -40 C the input switches at mid-rail are slower than at 85 C and the input sampling fails the settling limit, and at ff with 1.98 V and 85 C the least OTA gain over the output range held falls below 60 dB. No bench of the project runs either case, so no figure is given for them.
+
 2 Design
 --------
 
@@ -81,7 +83,7 @@ The switches are those of the switch primitive (the primitives datasheet, Sectio
      - 30
      - 358.1 Ohm at 1.4 V
 
-The whole PH1 path of a side, the 15 input switches in parallel and the top-plate switch as the sampling time constant with Cs sees them, reads 526.1 Ohm at ss at its worst input voltage (0.9 V), under the 650 Ohm rule that keeps the sampling error under 0.01 % with the extracted Cs at high C.
+The whole PH1 path of a side, the 15 input switches in parallel and the top-plate switch as the sampling time constant with Cs sees them, reads 526.1 Ohm at ss at its worst input voltage (0.9 V), under the 650 Ohm rule. That rule is a one-pole estimate, and it keeps the sampling error of the settle_edges twin, driven from ideal sources, under 0.01 % with the extracted Cs at high C (Section 5.1). It leaves out the bottom plates' own capacitance and any resistance at INP and INN, which adds to the path; the error grows exponentially with the path, so a driver's resistance can take it past 0.01 %.
 
 The clock buffers (the primitives datasheet, Section 7) make each phase in both senses from the project's own inverters: an even chain for the n gates and an odd one for the p gates, skewed so that the turn-off edge is the fast one. With the integrator's gate loads both halves of each top-plate switch are off 0.32 ns before the delayed phase falls at ss (``tests/test_clocks.py``). Each element's reference switches are driven by a NAND of PH2D and D, which turns on the asserted reference, and by a NOR of the inverted PH2D and D, which turns on the other one, each with an inverter for the switch of the other polarity (all of 1 um fingers at 0.15 um).
 
@@ -268,7 +270,7 @@ One settle point took 39 to 42 s and one settle_edges point 52 to 67 s on the sc
 5 Layout
 --------
 
-The integrator is drawn in one flat cell of 294.22 x 260.53 um, 76 653 um2 (the sign-off run of 690815d, ``signoff run signoff/integrator.toml``, figure integrator.area_um2), under the 80 000 um2 of the area row. The first layout, with its sides interleaved, measured 271.68 x 260.53 um. It is clean in DRC (the kit's KLayout deck and Magic) and matches its schematic in LVS, and ``make check-rings`` finds every one of its 298 transistor groups inside a ring of its own net.
+The integrator is drawn in one flat cell of 294.22 x 260.53 um, 76 653 um2 (the sign-off run of 66943fb, ``signoff run signoff/integrator.toml``, figure integrator.area_um2), under the 80 000 um2 of the area row. The first layout, with its sides interleaved, measured 271.68 x 260.53 um. It is clean in DRC (the kit's KLayout deck and Magic) and matches its schematic in LVS, and ``make check-rings`` finds every one of its 298 transistor groups inside a ring of its own net.
 
 .. image:: integrator_layout.png
    :width: 560
@@ -303,39 +305,64 @@ The array keeps the P side left of its seam and the N side right of it (the capa
 
 The four top-plate phase lines rise from the clock buffers in a metal3 channel beside the array and run along a band over it to the switches. A metal4 ribbon on VSSA, tied to the array's dummy ring, covers the band where the TOPP and TOPN risers and the SUMN strap pass over it, and a second one covers the p-gate lines where SUMN crosses them and the channel where SUMN crosses it, so no phase line runs under a summing or top-plate net without a grounded plate between. The delayed phases reach the row's clock buses down metal4 lanes between the row and the buffers.
 
-The pins are labelled on metal in the top cell, in the order of the subcircuit, as given in the next table. The inner nets that the benches probe or that carry resistor networks (topp, topn, bp0 to bp14, bn0 to bn14 and the eight buffered phase lines) carry labels that name the net and are no ports.
+Every pin reaches an edge of the cell on its own metal and is labelled there, in the order of the subcircuit, as given in the next table. Short stubs bring the pins out; none moves an edge of the cell. The inner nets that the benches probe or that carry resistor networks (topp, topn, bp0 to bp14, bn0 to bn14 and the eight buffered phase lines) carry labels that name the net and are no ports.
 
 .. list-table::
    :header-rows: 1
 
    * - Pins
      - Metal
-     - Where
-   * - VDDA, VCM, OUTP
+     - Edge
+     - Route to the edge
+   * - VDDA
+     - metal4
+     - Right
+     - The VDDA run from the buffers round the OTA to the switches, which forms the right edge from y = -56.5 to 159.3 um
+   * - VSSA
      - metal3
-     - The OTA's left trunks
-   * - VSSA, IBIAS, OUTN
-     - metal3
-     - The OTA's right trunks
+     - Bottom
+     - Down from the OTA's VSSA trunk past the buffers, at x = 283.3 um
    * - INP, INN, VREFP, VREFN
      - metal3
-     - Left end of the row's buses
-   * - PH1, PH1D, PH2, PH2D
+     - Left
+     - The row's buses carried on to the edge
+   * - VCM
+     - metal4
+     - Top
+     - Up from its run to the PH1 switches, 2 um left of its drop onto the OTA, at x = 203.1 um
+   * - IBIAS
      - metal3
-     - Right edge of the clock buffers
+     - Right
+     - Along the foot of the OTA's IBIAS trunk, at y = 0.2 um
+   * - PH1, PH1D, PH2, PH2D
+     - metal2
+     - Right
+     - From the buffers' inputs through a via2 1.2 um outside them, under the VSSA and VDDA runs
    * - D0 to D14
      - metal2
-     - Bottom edge of each element column
-   * - SUMP, SUMN
+     - Bottom
+     - Each element column's own input
+   * - OUTP, OUTN
+     - metal3
+     - Top
+     - The OTA's output trunks carried up, at x = 209.1 and 280.1 um
+   * - SUMP
      - metal5
-     - The array's left and right straps
+     - Top
+     - The array's left strap, which rises to the top edge
+   * - SUMN
+     - metal5
+     - Right
+     - From the OTA's SUMN pad across the OTA's right trunks, at y = 57.1 um
 
-The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`` with Magic's ``lef write -hide``, which gives each pin its labelled metal and covers the rest of every metal layer with an obstruction, so the abstract holds 309 lines instead of about 12 500. It passes signoff's lef check. The rebuilt check compares it with the one just built.
+OUTP and VCM pass under the SUMP run over the top, and SUMN's run to the right edge passes over the OTA's right trunks, OUTN among them. They added 0.29 fF to SUMP and TOPP's capacitance to the rest of the cell and 4.0 fF to SUMN and TOPN's, and moved no twin coupling of Section 5.2 at the printed digit (``python -m drover.twins build/sim/integrator.spice`` on the netlists that ``make layout sim`` wrote at 66943fb and at c98b2b2, before the stubs).
+
+The LEF abstract ``views/integrator.lef`` is written from the GDS by ``make lef`` with Magic's ``lef write -hide``, which gives each pin the metal joined to its label up to the first via and covers the rest of every metal layer with an obstruction, so the abstract holds 298 lines instead of about 12 500. It passes signoff's lef check, and the rebuilt check compares it with the one just built. ``make lef`` refuses an abstract in which a pin can't be reached (``python -m drover.lef --reach``): a pin passes when the centre line of a wire of the layer's least width, kept the layer's spacing from every obstruction and every other pin, runs from the pin to the cell's edge, or when a via lands on the pin under an opening of the layer above from which such a wire runs out. A way that changes layer twice is not sought, so the check can refuse a pin that a router would reach; it judges width and spacing alone, not a via's enclosure or a wire's least area. Every pin of the abstract reaches the edge on its own layer (``tests/test_lef.py``).
 
 5.1 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 612 devices against the schematic's 476 instances and 1191 resistors on the eight buffered phase lines and the two reference buses. The figures are given in the next table beside the schematic's of Section 4 and the first layout's (the sign-off run of 690815d, ``signoff run signoff/integrator.toml``, on eight cores; the first layout's from ``.ci/run`` on a clean clone of c9079b0).
+The figures of this section are at the three corners of the specification only (Section 1). signoff simulates the integrator on its own simulation netlist ``build/sim/integrator.spice`` (``make sim``, the simulation-netlist datasheet), which holds 612 devices against the schematic's 476 instances and 1191 resistors on the eight buffered phase lines and the two reference buses. The figures are given in the next table beside the schematic's of Section 4 and the first layout's (the sign-off run of 66943fb, ``signoff run signoff/integrator.toml``, on eight cores, with both benches at abstol 0.1 nA as in Section 3.1; the first layout's from ``.ci/run`` on a clean clone of c9079b0).
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +374,9 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - First layout, tt / ss / ff
      - Limit
    * - error_pct, extracted (%)
-     - 0.0033
-     - 0.0191
-     - 0.0017
+     - 0.0032
+     - 0.0189
+     - 0.0016
      - 0.0040 / 0.0524 / 0.0026
      - 0.05
    * - error_pct, schematic (%)
@@ -372,20 +399,20 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      -
    * - Judged steps, extracted (V)
      - +0.5353, -0.5352
-     - +0.5350, -0.5350
+     - +0.5350, -0.5349
      - +0.5356, -0.5355
      - +0.5331, -0.5329 at tt
      - +-0.5333 by the equation
    * - edge_error_pct, extracted (%)
-     - 0.0064
-     - 0.0191
+     - 0.0061
+     - 0.0188
      - 0.0034
      - 0.0068 / 0.0534 / 0.0026
      - 0.05
    * - sample_error_pct, extracted (%)
-     - 4e-5
-     - 1.0e-4
-     - 1.4e-4
+     - 1e-4
+     - 2e-5
+     - 1.6e-4
      - 1.2e-4 / 8e-5 / 2e-5
      - 0.01
    * - cm_error_mv, extracted (mV)
@@ -395,7 +422,7 @@ signoff simulates the integrator on its own simulation netlist ``build/sim/integ
      - 6.1 / 12.1 / 2.7
      - 20
 
-Over the 40 mismatch samples at tt error_pct spans 0.0022 % to 0.0055 % (sample 27) and supply_ma 0.820 to 0.868 mA (sample 39). The two-core ``.ci/run`` of 5ba95ea, with both benches at abstol 0.1 nA (Section 3.1), read settling 0.01905 % at ss (0.0018 % at ff), settling_mc 0.0055 % (sample 27), settling_edges 0.01907 % at ss, sampling_error 6e-5 % at worst, integrator_cm_error 13.14 mV at ss and supply 0.851 mA at worst, so the abstol moved no figure by more than 2e-5 % of error. Every row is met after extraction, the worst settling figure being edge_error_pct at ss, 0.0191 %, under the 0.025 % that the layout had to reach before the tail current would have been raised (the OTA datasheet gives the current, which is unchanged). The steps are 0.4 % larger than on the first layout and lie within 0.4 % of the equation. The ratio of Cs to Cf, with the parasitic share of each, sets them, and the change has not been traced.
+Over the 40 mismatch samples at tt error_pct spans 0.0021 % (sample 33) to 0.0054 % (sample 27) and supply_ma 0.820 to 0.868 mA (sample 39). Every row is met after extraction, the worst settling figure being error_pct at ss, 0.0189 %, under the 0.025 % that the layout had to reach before the tail current would have been raised (the OTA datasheet gives the current, which is unchanged). The steps are 0.4 % larger than on the first layout and lie within 0.4 % of the equation. The ratio of Cs to Cf, with the parasitic share of each, sets them, and the change has not been traced.
 
 The first layout missed the settling and settling_edges rows at ss, 0.0524 % and 0.0534 %. Its extraction added the caparray's own couplings between SUMP and SUMN (223 fF), TOPP and TOPN (133 fF) and OUTP and OUTN (186 fF), which a differential step sees twice; Sections 5.2 and 5.3 give the couplings of both layouts and their share of the error. On the schematic the remaining error falls with a time constant of about 1.5 ns in the last 5 ns of the phase, and on the first layout's extraction with about 2.3 ns.
 

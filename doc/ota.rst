@@ -416,7 +416,7 @@ The estimate is compared with Magic's extraction of the same layout on twelve ne
 7 Figures after extraction
 --------------------------
 
-The figures of the extracted OTA per corner are given in the next table (the ota bench runs of ``signoff run signoff/integrator.toml`` on the layout of Section 6, supply figures corrected by 10 uA as in Section 5).
+The figures of the extracted OTA per corner are given in the next table (the ota bench runs of ``signoff run signoff/integrator.toml`` on the layout of Section 6, supply figures corrected by 10 uA as in Section 5). They hold at the three corners of the table only, tt (1.8 V, 27 C), ss (1.62 V, 85 C) and ff (1.98 V, -40 C), not over every supply and temperature at each process: at ff with 1.98 V and 85 C, a case that no bench of the project runs, the least gain over the range held falls below 60 dB (the integrator datasheet, Section 1). The netlist is a C-only extraction without wiring resistance (Section 11), so the noise rows leave out the resistance from SUMP and SUMN to the input pair's gates.
 
 .. list-table::
    :header-rows: 1
@@ -449,15 +449,15 @@ The figures of the extracted OTA per corner are given in the next table (the ota
      - 0.711
      - 0.714
      - 0.704
-   * - noise_inband_uv (uV)
+   * - noise_inband_uv, C-only extraction without wiring resistance (uV)
      - 4.94
      - 5.71
      - 4.14
-   * - noise_thermal_nv (nV/rtHz)
+   * - noise_thermal_nv, C-only extraction without wiring resistance (nV/rtHz)
      - 3.92
      - 4.65
      - 3.12
-   * - noise_flicker_uv (uV)
+   * - noise_flicker_uv, C-only extraction without wiring resistance (uV)
      - 3.85
      - 4.37
      - 3.32
@@ -570,11 +570,11 @@ The common-mode spread over mismatch (18.8 mV at worst on the extracted OTA) lea
 11 Simulation netlist
 ---------------------
 
-The OTA is simulated on its own merged netlist, ``build/sim/ota.spice``, which ``make sim`` writes with ``python -m drover.simnet ota`` from ``build/gds/ota.gds`` and ``build/spice/ota.spice``. It carries no resistor network. Magic merges the 573 devices of the extraction (571 MOS fingers and two resistors) into 41, each merged device with mult equal to m and every MOS with nf=1, and the ports follow the schematic's order. ``signoff/integrator.toml`` names it as the OTA's ``extracted``, so signoff holds it to the schematic in LVS and simulates it in place of its own finger netlist. Any rebuild of the GDS, the input_pair_halved_gain fault's ``make layout sim`` among them, writes it again. On a copy with that patch, ``make layout sim`` wrote it from 557 devices, and the ota bench read a least gain of 61.56 dB at ss on it, as Section 8 gives for the finger netlist.
+The OTA is simulated on its own merged netlist, ``build/sim/ota.spice``, which ``make sim`` writes with ``python -m drover.simnet ota`` from ``build/gds/ota.gds`` and ``build/spice/ota.spice``. It carries no resistor network. Its noise figures are therefore those of a C-only extraction: the resistance from each input pin (SUMP, SUMN) to the pair's gates, which it leaves out, adds thermal noise in series with the input and raises the input-referred thermal noise above the figures given here. Magic merges the 573 devices of the extraction (571 MOS fingers and two resistors) into 41, each merged device with mult equal to m and every MOS with nf=1, and the ports follow the schematic's order. ``signoff/integrator.toml`` names it as the OTA's ``extracted``, so signoff holds it to the schematic in LVS and simulates it in place of its own finger netlist. Any rebuild of the GDS, the input_pair_halved_gain fault's ``make layout sim`` among them, writes it again. On a copy with that patch, ``make layout sim`` wrote it from 557 devices, and the ota bench read a least gain of 61.56 dB at ss on it, as Section 8 gives for the finger netlist.
 
 ``tests/test_ota_simnet.py`` compares it with signoff's finger netlist of the same GDS. The total capacitance of each of the 28 nets of that netlist must be within 1 % after the nets are mapped (``simnet.net_map``), and for each model and size the summed m must equal the reference's count of fingers. On the current layout every net agrees to the last digit printed and every size to the finger. The same test fails a copy with one merged device short of one finger and a copy with the capacitors of OUTP removed.
 
-The ota bench gave the figures of the next table on both netlists (``signoff sim signoff/integrator.toml ota --corner CORNER --samples 0``, and the same command on a copy of the configuration without the ``extracted`` line). Figures that agree to every printed digit are given once.
+The ota bench gave the figures of the next table on both netlists (``signoff sim signoff/integrator.toml ota --corner CORNER --samples 0``, and the same command on a copy of the configuration without the ``extracted`` line). Figures that agree to every printed digit are given once. Both netlists are C-only extractions without wiring resistance (the configuration's ``parasitics = "c"``), so their noise rows leave out the resistance from SUMP and SUMN to the pair's gates.
 
 .. list-table::
    :header-rows: 1

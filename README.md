@@ -77,7 +77,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, Net
 | views/integrator.lef | LEF abstract of the integrator, written by `make lef` and compared in the sign-off |
 | doc/ | Datasheets and the review table |
 
-Other targets: `make sim` writes the integrator's simulation netlist `build/sim/integrator.spice` (with resistor networks on the phase lines and reference buses) and its variant without networks, and the OTA's merged netlist `build/sim/ota.spice`, `make lef` writes `build/lef/integrator.lef` (copied to `views/` when the layout changes), `make netlist` writes `build/spice/*.spice`, `make prelayout` runs the ota bench before and after layout at tt and ss, `make check-headroom` runs the headroom check on the OTA, `make check-rings` runs the guard-ring check on every cell with a groups file (with the klayout module of `$PYTHON_EXE`), and `make gmid` regenerates the gm/ID tables.
+Other targets: `make sim` writes the integrator's simulation netlist `build/sim/integrator.spice` (with resistor networks on the phase lines and reference buses) and its variant without networks, and the OTA's merged netlist `build/sim/ota.spice`, `make lef` writes `build/lef/integrator.lef` (copied to `views/` when the layout changes) and refuses it when a pin can't be reached from the cell's edge, `make netlist` writes `build/spice/*.spice`, `make prelayout` runs the ota bench before and after layout at tt and ss, `make check-headroom` runs the headroom check on the OTA, `make check-rings` runs the guard-ring check on every cell with a groups file (with the klayout module of `$PYTHON_EXE`), and `make gmid` regenerates the gm/ID tables.
 
 ## 4 Python
 
