@@ -17,7 +17,7 @@ from drover.ota import Ota, OtaLayout
 from drover.primitives import route
 from drover.primitives.block import write_groups
 from drover.primitives.cmos_switch import TOP_PLATE
-from drover.primitives.floor import refuse_shorts
+from drover.primitives.floor import TRUNK, refuse_shorts
 from drover.primitives.gates import Gate2
 from drover.primitives.mos import DeviceError, model_name, snap
 from drover.switch_column import PORTS as ELEMENT_PORTS
@@ -125,7 +125,6 @@ VCM_EXIT   = 2.0                                   # VCM's met4 pin stub, left o
 PIN_LENGTH = 1.0                                   # label of a pin along its stub, from the edge
 PHASE_VIA  = 1.2                                   # buffers' edge to the via of a phase pin's metal2 stub
 PHASE_PIN  = 0.3                                   # width of a phase pin's metal2 stub
-TRUNK_WIDTH = 0.42                                 # the OTA's metal3 trunks
 LANDING = {"topp": 2.0, "topn": 13.6, "SUMP": 7.8, "SUMN": 18.8, "VCM": 18.8}   # switch local x
 
 
@@ -572,8 +571,8 @@ class IntegratorLayout:
             pins[port] = ("met2", snap(x_right - PIN_LENGTH), snap(y - half), x_right, snap(y + half))
 
         trunk = self.ota_trunks["IBIAS"]
-        self.script.rect("met3", trunk[0], trunk[1], x_right, snap(trunk[1] + TRUNK_WIDTH), "IBIAS")
-        pins["IBIAS"] = ("met3", snap(x_right - PIN_LENGTH), trunk[1], x_right, snap(trunk[1] + TRUNK_WIDTH))
+        self.script.rect("met3", trunk[0], trunk[1], x_right, snap(trunk[1] + TRUNK), "IBIAS")
+        pins["IBIAS"] = ("met3", snap(x_right - PIN_LENGTH), trunk[1], x_right, snap(trunk[1] + TRUNK))
 
         x, low = self.vssa_corner
         self.script.rect("met3", snap(x - 0.4), y_bottom, snap(x + 0.4), low, "VSSA")
@@ -599,10 +598,9 @@ class IntegratorLayout:
 
         x1, x2 = self.sump_strap
         pins["SUMP"] = ("met5", x1, snap(y_top - PIN_LENGTH), x2, y_top)
-        for port in PORTS:
-            if port.startswith("D") and port[1:].isdigit():
-                box = self.row_pins[port]
-                pins[port] = (box.layer, box.x1, box.y1, box.x2, box.y2)
+        for i in range(ELEMENTS):
+            box = self.row_pins[f"D{i}"]
+            pins[box.net] = (box.layer, box.x1, box.y1, box.x2, box.y2)
         if (x_left, y_bottom, x_right, y_top) != self.script.bbox():
             raise DeviceError(f"the pin stubs moved the cell's edges from {(x_left, y_bottom, x_right, y_top)} "
                               f"to {self.script.bbox()}")

@@ -287,7 +287,7 @@ def read_abstract(text, cell):
     ORIGIN and SIZE, pins {name: [(layer, rect)]} and obstructions
     [(layer, rect)], in um. Only what a router needs is read; a RECT
     outside a layer, a POLYGON or a pin without a shape fails."""
-    box = origin = size = None
+    origin = size = None
     pins, obstructions = {}, []
     inside = False                  # within MACRO cell
     pin = None                      # name of the open PIN
@@ -380,11 +380,7 @@ class _Plane:
     def __init__(self, box, grown, marks=()):
         x1, y1, x2, y2 = box
         xs, ys = {x1, x2}, {y1, y2}
-        for kind in grown:
-            for r in kind:
-                xs.update(v for v in (r[0], r[2]) if x1 < v < x2)
-                ys.update(v for v in (r[1], r[3]) if y1 < v < y2)
-        for r in marks:
+        for r in [r for kind in grown for r in kind] + list(marks):
             xs.update(v for v in (r[0], r[2]) if x1 < v < x2)
             ys.update(v for v in (r[1], r[3]) if y1 < v < y2)
         self.xs, self.ys = sorted(xs), sorted(ys)
